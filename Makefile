@@ -1,16 +1,20 @@
+SHELL := /bin/bash
 # GIRDER-VREF build.  `make` builds everything from source and runs the whole IP at the
 # typical corner; `make test` runs the project's own tests, then `signoff run` on each
 # configuration in signoff/.
 
 PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+TYP_LIB  := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 BUILD    := build
 CELLS    := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(addprefix $(BUILD)/xschem/,$(addsuffix .spice,$(CELLS)))
 CONFIGS  := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+PYTHON   ?= python3
 
-.PHONY: all netlist rtl typ test unit signoff clean
+.PHONY: all netlist rtl typ test unit rtl-test signoff clean
 
 all: netlist rtl typ
 
@@ -22,7 +26,54 @@ $(BUILD)/xschem/%.spice: cells/%.sch
 	xschem --rcfile $(XSCHEMRC) -n -s -q -x -o $(BUILD)/xschem \
 	  --tcl 'set undo_type memory; set top_is_subckt 1' $< >$(BUILD)/xschem/$*.log 2>&1
 	@test -s $@ || { echo "xschem wrote no netlist for $*"; cat $(BUILD)/xschem/$*.log; exit 1; }
-	@grep -q '^\.subckt $* ' $@ || { echo "$@ has no .subckt $*"; exit 1; }
+	@grep -qi '^\.subckt $* ' $@ || { echo "$@ has no .subckt $*"; exit 1; }
+
+# ---- calibration logic: Icarus image for d_cosim, Yosys netlist, OpenSTA power -------------
+rtl: $(BUILD)/rtl/vref_cal.vvp $(BUILD)/rtl/vref_cal_power.txt
+
+$(BUILD)/rtl/vref_cal.vvp: rtl/vref_cal.sv
+	@mkdir -p $(BUILD)/rtl
+	iverilog -g2012 -o $@ $<
+
+$(BUILD)/rtl/vref_cal_syn.v: rtl/vref_cal.sv rtl/synth.ys rtl/synth.tcl
+	@mkdir -p $(BUILD)/rtl
+	TYP_LIB=$(TYP_LIB) yosys -q -l $(BUILD)/rtl/synth.log -s rtl/synth.ys
+	@test -s $@ || { echo "yosys wrote no netlist"; exit 1; }
+
+$(BUILD)/rtl/vref_cal_power.txt: $(BUILD)/rtl/vref_cal_syn.v rtl/power.tcl
+	TYP_LIB=$(TYP_LIB) NETLIST=$< sta -no_init -exit rtl/power.tcl >$(BUILD)/rtl/power.log 2>&1 \
+	  || { cat $(BUILD)/rtl/power.log; exit 1; }
+	grep -E '^logic_ua = [0-9.eE+-]+$$' $(BUILD)/rtl/power.log >$@ \
+	  || { echo "no 'logic_ua = number' in the OpenSTA report"; cat $(BUILD)/rtl/power.log; exit 1; }
+	@cat $@
+
+# ---- the whole IP at the typical corner --------------------------------------------------------
+typ: netlist rtl
+	signoff sim signoff/girder_vref.toml startup --corner tt --samples 0 \
+	  | tee $(BUILD)/typ.log
+	@grep -E '^startup tt' $(BUILD)/typ.log >/dev/null || { echo "no startup figures"; exit 1; }
+
+# ---- tests -------------------------------------------------------------------------------------
+test: unit signoff
+
+unit: rtl-test
+	$(PYTHON) -m pytest -q tests
+
+rtl-test: rtl/vref_cal.sv tests/rtl/tb_vref_cal.sv
+	@mkdir -p $(BUILD)/rtl
+	iverilog -g2012 -o $(BUILD)/rtl/tb_vref_cal.vvp tests/rtl/tb_vref_cal.sv rtl/vref_cal.sv
+	vvp -n $(BUILD)/rtl/tb_vref_cal.vvp | tee $(BUILD)/rtl/tb_vref_cal.log
+	@grep -q '^failures = 0$$' $(BUILD)/rtl/tb_vref_cal.log || { echo "RTL test failed"; exit 1; }
+
+signoff: netlist rtl
+	@for c in $(SIGNOFF_CONFIGS); do \
+	  echo "== signoff run $$c"; \
+	  signoff run $$c | tee $(BUILD)/$$(basename $$c .toml).signoff.log; \
+	  rc=$${PIPESTATUS[0]}; \
+	  if [ $$rc -ne 0 ]; then echo "signoff run $$c: exit $$rc"; exit $$rc; fi; \
+	  tail -n 1 $(BUILD)/$$(basename $$c .toml).signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)' \
+	    || { echo "signoff run $$c did not end in PASS or OPEN"; exit 1; }; \
+	done
 
 clean:
 	rm -rf $(BUILD)

@@ -1,0 +1,283 @@
+#!/usr/bin/env python3
+"""Command benches on the analog part of GIRDER-VREF with the offset search done in DC.
+
+The calibration logic's SAR (rtl/vref_cal.sv) keeps, from the MSB down, each trial bit whose
+amplifier output in CAL lies at or below VGR (cmp = 0), and clears it otherwise (F6). The
+benches here perform that same search with operating points, where the whole-IP start-up bench
+runs it in time: the amplifier, its DAC (with the half-LSB shift of CAL), the follower's gate
+hold and the level shifters are the transistors of spice/vref_analog.spice; only the logic and
+the latch's decision (its offset, a few mV, is divided by the amplifier's open-loop gain) are
+stood in for by the search. Logic-side inputs come from sources through 1 kOhm.
+
+  spread  V_REF at the corner's temperature (the row asks 27 C) after the search; TRIM = 32.
+  tc      the search once at 27 C, the code held; V_REF from -40 to 125 C at TRIM codes 16 and 48;
+          V_REF is linear in the trim code, so the best code for box TC follows from the two
+          sweeps; a check sweep at that code gives tc_ppm.
+  psrr    the search at the corner's temperature, loop closed (CAL = 0), then AC from VDD:
+          psrr_db = -20 log10 |v(VREF) / v(VDD)| at 1 kHz.
+
+Runs in $SIGNOFF_DIR with $SIGNOFF_HEADER (models, corner, seed) and $SIGNOFF_NETLIST (the leaf
+cells). Prints only `name = number` lines on stdout; exits non-zero when a simulation fails or
+its output can't be read.
+"""
+import argparse
+import os
+import re
+import subprocess
+import sys
+
+import numpy as np
+
+TEMPS = (-40.0, 125.0)
+TRIM_A, TRIM_B = 16, 48
+NGSPICE_TIMEOUT_S = 900
+
+
+class BenchError(Exception):
+    """A simulation failed or its output is not what the bench needs."""
+
+
+def deck_text(root, header, netlist, body_control, trim=32, code=32, cal=1, ac=False):
+    """The ngspice deck: the analog part, its world, and a .control block."""
+    ac_part = " AC 1" if ac else ""
+    bits = "\n".join(
+        f"Vos{b} os{b}_src 0 {{vddd*bitv(code,{b})}}\nRos{b} os{b}_src OS_D{b} 1k"
+        for b in range(5, -1, -1))
+    trims = "\n".join(
+        f"Vtr{b} tr{b}_src 0 {{vddd*bitv(trim,{b})}}\nRtr{b} tr{b}_src TRIM{b} 1k"
+        for b in range(5, -1, -1))
+    return f"""* GIRDER-VREF DC bench, written by benches/dcsearch.py
+.include {header}
+.include {netlist}
+.include {root}/spice/vref_analog.spice
+* 1 TOhm from every node to ground (1 pA/V, far under the devices' own leakage): the latch's
+* dynamic nodes and the switched-off sides of the transmission gates have no DC path, and
+* without it the operating point fails to converge
+.option rshunt=1e12
+.func bitv(c, n) {{floor(c/pow(2,n)) - 2*floor(c/pow(2,n+1))}}
+.param code={code} cal={cal} trim={trim}
+* supplies through 10 ohm of wiring, as in the start-up bench
+Vvdd vdd_src 0 DC {{vdd}}{ac_part}
+Rvdd vdd_src VDD 10
+Vvddd vddd_src 0 DC {{vddd}}
+Rvddd vddd_src VDDD 10
+* logic side: the code, CAL and STROBE (low: the latch idles) through 1 kOhm
+{bits}
+Vcal cal_src 0 {{vddd*cal}}
+Rcal cal_src CAL_D 1k
+Vstb stb_src 0 0
+Rstb stb_src STROBE_D 1k
+{trims}
+xa VDD VDDD 0 VREF TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 OS_D5 OS_D4 OS_D3 OS_D2 OS_D1 OS_D0
++ CAL_D STROBE_D CMP_D OK_D GOOD_D vref_analog
+* the logic's inputs: a gate each
+Ccmp CMP_D 0 5f
+Cok OK_D 0 5f
+Cgood GOOD_D 0 5f
+* VREF's next stage: a buffer's input gate (hv PMOS 20/1 um) and 1 pF
+XMload nl_d VREF nl_s VDD sg13_hv_pmos w=20u l=1u ng=1 m=1
+Rload_s VDD nl_s 100k
+Rload_d nl_d 0 100k
+Xcload VREF 0 cap_cmim w=25.8e-6 l=25.8e-6 m=1
+.control
+set num_threads=1
+{body_control}
+.endc
+.end
+"""
+
+
+def sar_control(analysis):
+    """nutmeg lines of the SAR search; `analysis` makes one operating point (op or dc temp)."""
+    return f"""let code = 0
+let bit = 32
+while bit > 0.5
+  let trial = code + bit
+  alterparam code = $&trial
+  reset
+  {analysis}
+  if mean(v(xa.amp_out)) le mean(v(xa.vgr))
+    let code = trial
+  end
+  let bit = bit / 2
+end
+echo "sar_code = $&code"
+alterparam code = $&code
+alterparam cal = 0
+reset"""
+
+
+OSDI = ("mosvar", "psp103", "psp103_nqs", "r3_cmc")
+
+
+def write_spiceinit(workdir):
+    """ngspice's start-up file in the run folder: one thread, and the kit's compiled models
+    (the MOS are PSP 103 and the resistors R3_CMC, as OSDI) from $PDK_ROOT."""
+    osdi_dir = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech",
+                            "ngspice", "osdi")
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10"]
+    for name in OSDI:
+        path = os.path.join(osdi_dir, f"{name}.osdi")
+        if not os.path.isfile(path):
+            raise BenchError(f"the kit's compiled model {path} is missing")
+        lines.append(f"osdi {path}")
+    with open(os.path.join(workdir, ".spiceinit"), "w") as f:
+        f.write("\n".join(lines) + "\n")
+
+
+def run_ngspice(deck, workdir, name):
+    """Run one deck in batch mode; returns its stdout; raises BenchError on any failure."""
+    write_spiceinit(workdir)
+    path = os.path.join(workdir, f"{name}.sp")
+    with open(path, "w") as f:
+        f.write(deck)
+    log = os.path.join(workdir, f"{name}.log")
+    try:
+        res = subprocess.run(["ngspice", "-b", path], cwd=workdir, capture_output=True,
+                             text=True, timeout=NGSPICE_TIMEOUT_S)
+    except (OSError, subprocess.TimeoutExpired) as e:
+        raise BenchError(f"ngspice did not run {name}: {e}") from e
+    with open(log, "w") as f:
+        f.write(res.stdout + res.stderr)
+    text = res.stdout + res.stderr
+    if res.returncode != 0 or re.search(r"(?im)^\s*error|simulation interrupted|"
+                                        r"no convergence|timestep too small", text):
+        raise BenchError(f"ngspice failed on {name}; see {log}")
+    return res.stdout
+
+
+def parse_figures(text, names):
+    """The values of `name = number` lines for each of `names`; every one must be there once."""
+    out = {}
+    for n in names:
+        found = re.findall(rf"(?m)^\s*{re.escape(n)}\s*=\s*([-+0-9.eE]+)\s*$", text)
+        if len(found) != 1:
+            raise BenchError(f"expected one line '{n} = number', found {len(found)}")
+        try:
+            out[n] = float(found[0])
+        except ValueError as e:
+            raise BenchError(f"'{n}': not a number: {found[0]!r}") from e
+    return out
+
+
+def read_sweep(path):
+    """A wrdata file of a temperature sweep: (temperatures, V_REF)."""
+    try:
+        data = np.loadtxt(path, skiprows=1, ndmin=2)
+    except (OSError, ValueError) as e:
+        raise BenchError(f"cannot read sweep {path}: {e}") from e
+    if data.shape[0] < 5 or data.shape[1] < 2 or not np.all(np.isfinite(data)):
+        raise BenchError(f"sweep {path} is short or garbled")
+    return data[:, 0], data[:, 1]
+
+
+def box_tc_ppm(temps, vref, v27):
+    """Box temperature coefficient: (max - min) / (V_REF(27 C) * span of T) * 1e6, in ppm/C."""
+    span = float(np.max(temps) - np.min(temps))
+    if span <= 0 or v27 <= 0:
+        raise BenchError("box TC needs a temperature span and a positive V_REF")
+    return float((np.max(vref) - np.min(vref)) / (v27 * span) * 1e6)
+
+
+def best_trim(temps, va, vb, code_a=TRIM_A, code_b=TRIM_B):
+    """The trim code 0..63 whose V_REF(T), linear in the code between two sweeps, has the least
+    box TC; returns (code, predicted tc_ppm)."""
+    if len(temps) != len(va) or len(va) != len(vb):
+        raise BenchError("the two sweeps differ in length")
+    best = None
+    for code in range(64):
+        v = va + (code - code_a) / (code_b - code_a) * (vb - va)
+        v27 = float(np.interp(27.0, temps, v))
+        tc = box_tc_ppm(temps, v, v27)
+        if best is None or tc < best[1]:
+            best = (code, tc)
+    return best
+
+
+def op_check():
+    return """echo "vbe3_v = $&v(xa.vbe3)"
+echo "vref = $&v(VREF)\""""
+
+
+def mode_spread(root, header, netlist, work):
+    ctl = sar_control("op") + "\nop\n" + op_check()
+    out = run_ngspice(deck_text(root, header, netlist, ctl), work, "spread")
+    f = parse_figures(out, ["sar_code", "vbe3_v", "vref"])
+    check_core(f)
+    return [("vref", f["vref"]), ("code", f["sar_code"])]
+
+
+def mode_psrr(root, header, netlist, work):
+    ctl = (sar_control("op") + "\nop\n" + op_check() +
+           "\nac dec 20 10 1e6\n"
+           "meas ac vref_ac find vm(VREF) at=1e3\n"
+           "meas ac vdd_ac find vm(VDD) at=1e3\n"
+           "let psrr = -20*log10(vref_ac/vdd_ac)\n"
+           'echo "psrr_db = $&psrr"')
+    out = run_ngspice(deck_text(root, header, netlist, ctl, ac=True), work, "psrr")
+    f = parse_figures(out, ["sar_code", "vbe3_v", "vref", "psrr_db"])
+    check_core(f)
+    return [("psrr_db", f["psrr_db"]), ("vref", f["vref"]), ("code", f["sar_code"])]
+
+
+def mode_tc(root, header, netlist, work):
+    # 1. the search once at 27 C, then two sweeps at TRIM_A and TRIM_B with the code held
+    ctl = (sar_control("dc temp 27 27 1") + "\ndc temp 27 27 1\n" +
+           "let vb = mean(v(xa.vbe3))\nlet vr = mean(v(VREF))\n"
+           'echo "vbe3_v = $&vb"\necho "vref = $&vr"\n'
+           f"alterparam trim = {TRIM_A}\nreset\ndc temp {TEMPS[0]} {TEMPS[1]} 5\n"
+           "wrdata tc_a.dat v(VREF)\n"
+           f"alterparam trim = {TRIM_B}\nreset\ndc temp {TEMPS[0]} {TEMPS[1]} 5\n"
+           "wrdata tc_b.dat v(VREF)")
+    out = run_ngspice(deck_text(root, header, netlist, ctl), work, "tc_sweeps")
+    f = parse_figures(out, ["sar_code", "vbe3_v", "vref"])
+    check_core(f)
+    ta, va = read_sweep(os.path.join(work, "tc_a.dat"))
+    tb, vb = read_sweep(os.path.join(work, "tc_b.dat"))
+    if len(ta) != len(tb) or np.any(ta != tb):
+        raise BenchError("the two sweeps have different temperatures")
+    code, predicted = best_trim(ta, va, vb)
+    # 2. the check sweep at the best code, the offset code held
+    ctl = (f"dc temp {TEMPS[0]} {TEMPS[1]} 5\nwrdata tc_check.dat v(VREF)\n"
+           "dc temp 27 27 1\nlet vr = mean(v(VREF))\necho \"vref27 = $&vr\"")
+    deck = deck_text(root, header, netlist, ctl, trim=code, code=int(f["sar_code"]), cal=0)
+    out = run_ngspice(deck, work, "tc_check")
+    v27 = parse_figures(out, ["vref27"])["vref27"]
+    tc, vc = read_sweep(os.path.join(work, "tc_check.dat"))
+    return [("tc_ppm", box_tc_ppm(tc, vc, v27)), ("tc_predicted_ppm", predicted),
+            ("best_trim", code), ("vref27", v27), ("code", f["sar_code"]),
+            ("vref_min", float(np.min(vc))), ("vref_max", float(np.max(vc)))]
+
+
+def check_core(f):
+    """The operating point must be the working one, not the zero-current one of the core."""
+    if not 0.3 < f["vbe3_v"] < 1.1:
+        raise BenchError(f"V_BE3 = {f['vbe3_v']:.3f} V: the core is not running")
+
+
+MODES = {"spread": mode_spread, "tc": mode_tc, "psrr": mode_psrr}
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("mode", choices=sorted(MODES))
+    args = ap.parse_args(argv)
+    try:
+        env = {k: os.environ[k] for k in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")}
+    except KeyError as e:
+        print(f"dcsearch: {e.args[0]} is not set (run it through signoff)", file=sys.stderr)
+        return 2
+    root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+    try:
+        figs = MODES[args.mode](root, env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"],
+                                env["SIGNOFF_DIR"])
+    except BenchError as e:
+        print(f"dcsearch {args.mode}: {e}", file=sys.stderr)
+        return 1
+    for name, value in figs:
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

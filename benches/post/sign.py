@@ -1,0 +1,56 @@
+"""Figures of the sign bench (benches/sign.sp, design review F6).
+
+  code       the offset code held after READY
+  boff_mv    the offset put in on purpose (read back from the run)
+  corr_lsb   the correction against that offset, in LSB: (32 - code) * sign(boff). With a
+             +5 mV or a -5 mV offset and 0.5 mV steps it must be 10, within 1 LSB; a swapped
+             sign anywhere in the chain gives -10 or a saturated code (-31 or 32).
+  residual_mv  |V(amp +input) - V(amp -input)| in closed loop after READY, the offset put in
+             included: what the calibration left.
+Missing or garbled waveforms exit non-zero; without READY the figures are left out.
+"""
+import os
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import startup  # noqa: E402
+from waves import WaveError, read_wrdata  # noqa: E402
+
+NEEDED = [n for n in startup.NEEDED] + ["boff"]
+
+
+def figures(w):
+    base, notes = startup.figures(w, None)
+    f = dict(base)
+    boff = float(w["boff"][-1])
+    if abs(boff) < 1e-4:
+        raise WaveError(f"the offset put in is {boff * 1e3:.3f} mV: no sign to test")
+    out = [("boff_mv", boff * 1e3), ("code", f["code"])]
+    if "offset_mv" in f:
+        out.append(("corr_lsb", (32 - f["code"]) * (1 if boff > 0 else -1)))
+        out.append(("residual_mv", f["offset_mv"]))
+    return out, notes
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) != 1:
+        print("usage: sign.py DATA", file=sys.stderr)
+        return 2
+    path = argv[0]
+    if not os.path.isabs(path) and os.environ.get("SIGNOFF_DIR"):
+        path = os.path.join(os.environ["SIGNOFF_DIR"], path)
+    try:
+        out, notes = figures(read_wrdata(path, NEEDED))
+    except WaveError as e:
+        print(f"sign post: {e}", file=sys.stderr)
+        return 2
+    for name, value in out:
+        print(f"{name} = {value:.6g}")
+    for n in notes:
+        print(f"sign post: {n}", file=sys.stderr)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,309 @@
+#!/usr/bin/env python3
+"""Types out the xschem schematics of the PTAT-side leaf cells of GIRDER-VREF:
+vref_core, startup, supply_ok and ptat_trim (cells/<cell>.sch).
+
+These cells are regular (arrays of unit npn13G2, unit rppd and unit PMOS), so each one is
+described below as a list of kit devices, each with its nets, its sizes and the reason for
+them; this script places the devices on a grid, puts a net label on every device pin and
+writes the sizing reason as a text beside each device. The .sch files are this script's
+output: edit the lists here and run `python3 cells/gen_core_cells.py` from the project root.
+
+Conventions: every PMOS bulk is VDD, every NMOS bulk and npn substrate is VSS, every rppd body
+is VSS. Every npn13G2 is diode-connected (base tied to collector) and passes selft=0.
+"""
+import sys
+from pathlib import Path
+
+HEADER = "v {xschem version=3.4.5 file_version=1.2}\nG {}\nK {}\nV {}\nS {}\nE {}\n"
+SELFT = "selft=0: self-heating under 20 mK at these currents, and the kit's thermal node stalls cold"
+
+# pin offsets of the kit symbols at rotation 0 (checked against the .sym files of sg13g2_pr)
+PINS = {
+    "nmos": {"D": (20, -30), "G": (-20, 0), "S": (20, 30), "B": (20, 0)},
+    "pmos": {"S": (20, -30), "G": (-20, 0), "D": (20, 30), "B": (20, 0)},
+    "npn": {"C": (20, -30), "B": (-20, 0), "E": (20, 30), "S": (20, 0)},
+    "rppd": {"P": (0, -30), "M": (0, 30)},
+    "cpara": {"c0": (0, -30), "c1": (0, 30)},
+    "cmim": {"c0": (0, -30), "c1": (0, 30)},
+}
+SYMBOL = {
+    "nmos": "sg13g2_pr/sg13_hv_nmos.sym", "pmos": "sg13g2_pr/sg13_hv_pmos.sym",
+    "npn": "sg13g2_pr/npn13G2.sym", "rppd": "sg13g2_pr/rppd.sym", "cpara": "sg13g2_pr/cap_cpara.sym",
+    "cmim": "sg13g2_pr/cap_cmim.sym",
+}
+
+
+class Cell:
+    """A leaf cell: its ports in order, and rows of devices."""
+
+    def __init__(self, name, ports, title):
+        self.name, self.ports, self.title = name, ports, title
+        self.rows = []  # each row: (caption, [devices])
+        self.labels = 0
+
+    def row(self, caption):
+        self.rows.append((caption, []))
+
+    def mos(self, kind, name, d, g, s, w, l, note="", ng=1):
+        bulk = "VDD" if kind == "pmos" else "VSS"
+        attrs = f"name={name}\nl={l}\nw={w}\nng={ng}\nm=1\nmodel=sg13_hv_{kind}\nspiceprefix=X\n"
+        self.rows[-1][1].append((kind, {"D": d, "G": g, "S": s, "B": bulk}, attrs, note))
+
+    def npn(self, name, node, note=""):
+        attrs = (f"name={name}\nmodel=npn13G2\nspiceprefix=X\nNx=1\nselft=0\n"
+                 'format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"\n')
+        self.rows[-1][1].append(("npn", {"C": node, "B": node, "E": "VSS", "S": "VSS"}, attrs, note))
+
+    def res(self, name, p, m, w, l, note=""):
+        attrs = f"name={name}\nw={w}\nl={l}\nmodel=rppd\nbody=VSS\nspiceprefix=X\nb=0\nm=1\n"
+        self.rows[-1][1].append(("rppd", {"P": p, "M": m}, attrs, note))
+
+    def mim(self, name, top, bottom, w, l, note=""):
+        attrs = f"name={name}\nmodel=cap_cmim\nw={w}\nl={l}\nm=1\nspiceprefix=X\n"
+        self.rows[-1][1].append(("cmim", {"c0": top, "c1": bottom}, attrs, note))
+
+    def wire_cap(self, name, net, c, note=""):
+        attrs = f"name={name} model=cparasitic C={c} spiceprefix=X"
+        self.rows[-1][1].append(("cpara", {"c0": net, "c1": "VSS"}, attrs, note))
+
+    def label(self, x, y, net, flip=False):
+        self.labels += 1
+        return f"C {{lab_pin.sym}} {x} {y} 0 {1 if flip else 0} {{name=l{self.labels} sig_type=std_logic lab={net}}}\n"
+
+    def text(self):
+        out = [HEADER]
+        # ports first: their order is the .subckt's port order
+        for i, (port, kind) in enumerate(self.ports):
+            sym = {"in": "ipin.sym", "out": "opin.sym", "io": "iopin.sym"}[kind]
+            out.append(f"C {{{sym}}} {-400} {i * 30} 0 0 {{name=p{i + 1} lab={port}}}\n")
+        out.append(f"T {{{self.title}}} -400 -120 0 0 0.4 0.4 {{}}\n")
+        out.append("T {Typed out by cells/gen_core_cells.py from its device list: edit there.} "
+                   "-400 -70 0 0 0.25 0.25 {}\n")
+        y = 0
+        for caption, devices in self.rows:
+            out.append(f"T {{{caption}}} 0 {y - 90} 0 0 0.3 0.3 {{}}\n")
+            for i, (kind, nets, attrs, note) in enumerate(devices):
+                x = (i % 12) * 260
+                yy = y + (i // 12) * 220
+                rot = 0
+                out.append(f"C {{{SYMBOL[kind]}}} {x} {yy} {rot} 0 {{{attrs}}}\n")
+                for pin, (dx, dy) in PINS[kind].items():
+                    out.append(self.label(x + dx, yy + dy, nets[pin], flip=dx > 0))
+                if note:
+                    for k, line in enumerate(note.split("\n")):
+                        out.append(f"T {{{line}}} {x - 30} {yy + 45 + 16 * k} 0 0 0.15 0.15 {{}}\n")
+            y += ((len(devices) - 1) // 12 + 1) * 220 + 160
+        return "".join(out)
+
+
+# ------------------------------------------------------------------------------------------------
+# Unit sizes shared by the cells (the bias contract and the resistor array)
+UNIT_W, UNIT_L = "4u", "20u"       # PTAT mirror unit: I_U about 2 uA at tt 27 C (contract)
+CASC_W, CASC_L = "4u", "2u"        # its cascode (contract)
+RU_W, RU_L = "2u", "38.3u"         # rppd unit of the ratioed array: 35 + 260*38.3/2.006 = 5.0 kOhm
+RH_W, RH_L = "0.5u", "100u"        # rppd unit of the high-value strings: 140 + 260*100/0.506 = 51.5 kOhm
+
+
+def vref_core():
+    c = Cell("vref_core", [("VDD", "io"), ("VSS", "io"), ("VBP", "out"), ("VBPC", "out"), ("SU", "io"),
+                           ("VBE3", "out"), ("RCT", "io"), ("VREF", "io")],
+             "vref_core: self-biased PTAT core (Q1:Q2 = 1:8 as 12 and 96 units, 1x side at twice the current), "
+             "Q3 for the CTAT current, R_PTAT, R_CTAT, R_OUT")
+    k1, k2 = 12, 96
+    c.row("PMOS mirror (bulk VDD): the diode side (over R_PTAT and Q2) is one unit pair carrying I_U; the 1x side "
+          "carries 2 I_U, so dV_BE = V_T ln(8*2) = 71.7 mV at 27 C")
+    c.mos("pmos", "MP2", "n2", "VBP", "VDD", UNIT_W, UNIT_L,
+          "diode side: one unit 4u/20u,\nI_U = dV_BE / R_PTAT; a whole\nunit so VBP settles fast (gm 5 uS)")
+    c.mos("pmos", "MC2", "VBP", "VBPC", "n2", CASC_W, CASC_L, "unit cascode; its drain\nis tied to VBP (diode)")
+    for s_ in "AB":
+        c.mos("pmos", f"MP1{s_}", f"n1{s_.lower()}", "VBP", "VDD", UNIT_W, UNIT_L,
+              "1x-side mirror: unit 4u/20u,\ntwo of them give 2 I_U")
+        c.mos("pmos", f"MC1{s_}", "SU", "VBPC", f"n1{s_.lower()}", CASC_W, CASC_L, "unit cascode")
+    c.mos("pmos", "MP3", "n3", "VBP", "VDD", UNIT_W, UNIT_L, "Q3 feed: one unit copy, I_U\n(CTAT npn budget 2 uA)")
+    c.mos("pmos", "MC3", "VBE3", "VBPC", "n3", CASC_W, CASC_L, "unit cascode")
+    c.mos("pmos", "MPB", "VBPC", "VBPC", "VDD", "1u", "40u",
+          "cascode bias diode: W/L 1/8 of a unit at\n1/4 of I_U: Vov 1.4x a unit's, so each\n"
+          "unit mirror keeps Vsd near 0.65 V (0.5 V cold)")
+    c.row("NMOS forcing pair (bulk VSS): gates tied at SU, sources forced equal; fingers 30u/30u at 0.5 uA each "
+          "(weak inversion); MN2 3600 um2, MN1 7200 um2: pair offset 0.14 mV -> 0.8 mV on V_REF")
+    c.mos("nmos", "MN1", "SU", "SU", "e1", "240u", "30u",
+          "diode side over Q1: 8 fingers\n(2 I_U at the density of MN2)", ng=8)
+    c.mos("nmos", "MN2", "VBP", "SU", "x", "120u", "30u", "over R_PTAT + Q2: 4 fingers", ng=4)
+    c.mos("nmos", "MNS", "VBPC", "SU", "es", "30u", "30u",
+          "cascode-bias sink: one finger\nover QS, about 0.5 uA into MPB")
+    c.row(f"Q1: {k1} unit npn13G2, diode-connected, 0.33 uA each; {SELFT}")
+    for i in range(k1):
+        c.npn(f"Q1_{i + 1}", "e1", "Q1 unit (1x side)\n" + ("selft=0, reason above" if i == 0 else ""))
+    c.row(f"Q2: {k2} unit npn13G2 (8 x {k1}), diode-connected, 21 nA each; dV_BE sigma from the Is draws "
+          f"2.6 mV * sqrt(1/{k1} + 1/{k2}) = 0.80 mV -> 4.5 mV on V_REF (5.6 mV per mV of dV_BE); {SELFT}")
+    for i in range(k2):
+        c.npn(f"Q2_{i + 1}", "e2", "Q2 unit (8x side)" if i == 0 else "")
+    c.row(f"Q3 (8 units, 0.25 uA each, V_BE3 sigma 0.9 mV) and QS (cascode-bias branch); {SELFT}")
+    for i in range(8):
+        c.npn(f"Q3_{i + 1}", "VBE3", "Q3 unit: V_BE3 for the CTAT\ncurrent (8 average the Is draw)" if i == 0 else "")
+    c.npn("QS", "es", "QS: one unit under MNS\n(cascode bias, not matched)")
+    c.row("R_PTAT = 7 units = 35 kOhm: I_U = 71.7 mV / 35k = 2.05 uA at 27 C. "
+          "All ratioed resistors are one rppd unit 2u x 38.3u = 5.0 kOhm, in series")
+    nodes = ["x"] + [f"rp{i}" for i in range(1, 7)] + ["e2"]
+    for i in range(7):
+        c.res(f"RP{i + 1}", nodes[i], nodes[i + 1], RU_W, RU_L, "R_PTAT unit 5k" if i == 0 else "")
+    c.row("R_CTAT = 16.5 units = 82.5 kOhm (16 in series + two in parallel), RCT to VSS: I_CTAT = V_BE3 / R_CTAT "
+          "(7.6 uA at 27 C); R_OUT / R_CTAT = 0.970: V_BE3 falls 1.46 mV/K (sim, tt) and the PTAT part rises "
+          "0.36%/K, so the TC is near zero with V_REF about 1.00 V")
+    nodes = ["RCT"] + [f"rc{i}" for i in range(1, 17)]
+    for i in range(16):
+        c.res(f"RC{i + 1}", nodes[i], nodes[i + 1], RU_W, RU_L, "R_CTAT unit 5k" if i == 0 else "")
+    c.res("RC17", "rc16", "VSS", RU_W, RU_L, "half unit: two\nunits in parallel")
+    c.res("RC18", "rc16", "VSS", RU_W, RU_L, "")
+    c.row("R_OUT = 16 units = 80 kOhm, VREF to VSS: R_OUT * I_U = 164 mV, "
+          "so a trim LSB of I_U/128 is 1.28 mV")
+    nodes = ["VREF"] + [f"ro{i}" for i in range(1, 16)] + ["VSS"]
+    for i in range(16):
+        c.res(f"RO{i + 1}", nodes[i], nodes[i + 1], RU_W, RU_L, "R_OUT unit 5k" if i == 0 else "")
+    c.row("Estimated wire loads of the long nets (kit cap_cpara)")
+    for net, cap in [("VBP", "10f"), ("VBPC", "10f"), ("SU", "5f"), ("VBE3", "5f"), ("RCT", "5f"), ("VREF", "10f")]:
+        c.wire_cap(f"CW_{net}", net, cap, f"wire load {net}")
+    return c
+
+
+def startup():
+    c = Cell("startup", [("VDD", "io"), ("VSS", "io"), ("VBP", "in"), ("SU", "io"), ("OK", "out")],
+             "startup: injects into SU while the core carries no current; OK = core running (VDD level)")
+    c.row("Detector: a unit copy of the core current against a weak pull-down; DET high = core running")
+    c.mos("pmos", "MD", "DET", "VBP", "VDD", "1u", UNIT_L, "quarter-unit copy: about 0.5 uA\nonce the core runs "
+          "(small, to\nkeep VBP's load light)")
+    c.mos("nmos", "MPD", "DET", "VBP", "VSS", "0.3u", "200u",
+          "weak pull-down, gate at VBP: strong\nwith the core off (VBP near VDD),\n"
+          "about 0.1 uA with it running")
+    c.mim("CD", "DET", "VSS", "12u", "12u", "DET hold-down, about 0.2 pF:\nkeeps DET (and OK) low against\n"
+          "the coupling of a fast VDD ramp")
+    c.row("Injector: PMOS on while DET is low, pushes current into SU (the forcing-pair gate node)")
+    c.mos("pmos", "MI", "SU", "DET", "VDD", "1u", "4u",
+          "injector: some uA at DET = 0,\noff once DET is within |Vth| of VDD")
+    c.row("OK: two inverters from DET (long channels to limit crowbar current while DET moves)")
+    c.mos("pmos", "MPI1", "DETB", "DET", "VDD", "1u", "2u", "inverter 1")
+    c.mos("nmos", "MNI1", "DETB", "DET", "VSS", "1u", "2u", "inverter 1")
+    c.mos("pmos", "MPI2", "OK", "DETB", "VDD", "2u", "1u", "inverter 2 (drives ls_down)")
+    c.mos("nmos", "MNI2", "OK", "DETB", "VSS", "1u", "1u", "inverter 2")
+    c.row("Wire load")
+    c.wire_cap("CW_DET", "DET", "2f", "wire load DET")
+    return c
+
+
+def supply_ok():
+    c = Cell("supply_ok", [("VDD", "io"), ("VSS", "io"), ("VBP", "in"), ("GOOD", "out")],
+             "supply_ok: GOOD = VDD above 2.5 V (falls below 2.4 V) with the core's current near its nominal; "
+             "threshold V_BE + PTAT drop (flat) against a divided VDD")
+    c.row("Flat threshold VTH = V_BE(QR) + I_U/2 * R_REF, about 1.05 V: the PTAT drop (0.37 V, rising 1.3 mV/K "
+          "with rppd's own TC) cancels V_BE's -1.3 mV/K (sim, tt)")
+    c.mos("pmos", "MR", "VTH", "VBP", "VDD", "2u", UNIT_L, "reference copy: half a unit's\nW/L = I_U/2 = 1 uA")
+    nodes = ["VTH"] + [f"rr{i}" for i in range(1, 7)] + ["eqr"]
+    for i in range(7):
+        c.res(f"RR{i + 1}", nodes[i], nodes[i + 1], RH_W, RH_L,
+              "R_REF = 7 x 51.5k = 360k:\n0.37 V PTAT at 27 C" if i == 0 else "")
+    c.npn("QR", "eqr", "QR: one unit, V_BE about 0.66 V;\nselft=0: self-heating under 20 mK at\n"
+          "these currents, and the kit's\nthermal node stalls cold")
+    c.row("Core-current check VCK = V_BE(QK, 8 units) + I_U/2 * (R_REF + 1.5 units): VCK > VTH once "
+          "I_U/2 * 77k > V_T ln 8, i.e. once the core carries 2/3 of its nominal current (a ratio, flat "
+          "over temperature); below that (core off or starved at low VDD) VTH is low and must not count; " + SELFT)
+    c.mos("pmos", "MK", "VCK", "VBP", "VDD", "2u", UNIT_L, "check copy: I_U/2, as MR")
+    nodes = ["VCK"] + [f"rk{i}" for i in range(1, 9)]
+    for i in range(8):
+        c.res(f"RK{i + 1}", nodes[i], nodes[i + 1], RH_W, RH_L, "R_REF + 1 unit (8 units)" if i == 0 else "")
+    c.res("RK9", "rk8", "eqk", RH_W, RH_L, "+ half a unit:\ntwo in parallel")
+    c.res("RK10", "rk8", "eqk", RH_W, RH_L, "")
+    for i in range(8):
+        c.npn(f"QK{i + 1}", "eqk", "QK: 8 units (V_T ln 8 = 54 mV\nbelow QR at equal current)" if i == 0 else "")
+    c.row("Divider VDD -> 2.58 MOhm -> VSS (0.97 uA at 2.5 V): DIV = VDD * 21/50 rising, 21/48 once GOOD "
+          "(RT2 shorted): trips 2.51 V up, 2.41 V down with VTH = 1.054 V")
+    top = ["VDD", "dt1", "dh"]
+    for i in range(2):
+        c.res(f"RT2_{i + 1}", top[i], top[i + 1], RH_W, RH_L, "RT2: hysteresis,\nshorted by MH" if i == 0 else "")
+    nodes = ["dh"] + [f"dt{i}" for i in range(2, 28)] + ["DIV"]
+    for i in range(27):
+        c.res(f"RT1_{i + 1}", nodes[i], nodes[i + 1], RH_W, RH_L, "RT1 = 27 units" if i == 0 else "")
+    nodes = ["DIV"] + [f"db{i}" for i in range(1, 21)] + ["VSS"]
+    for i in range(21):
+        c.res(f"RB{i + 1}", nodes[i], nodes[i + 1], RH_W, RH_L, "RB = 21 units" if i == 0 else "")
+    c.mos("pmos", "MH", "dh", "GOODB", "VDD", "1u", "1u", "hysteresis switch:\non when GOOD is high")
+    c.row("Two comparators, NMOS pairs on 0.25 uA PTAT tails, PMOS mirror loads with the diode on the measured "
+          "side: OUT1 high when DIV > VTH, OUTK high when VCK > VTH; with too little VDD for the loads, both read low (bad)")
+    c.mos("pmos", "MB", "NB", "VBP", "VDD", "1u", UNIT_L, "bias copy: a quarter of a\nunit's W/L = I_U/4 = 0.5 uA")
+    c.mos("nmos", "MNB", "NB", "NB", "VSS", "2u", "10u", "NMOS bias diode")
+    c.mos("nmos", "MNT", "tail", "NB", "VSS", "1u", "10u", "tail: half of MNB, 0.25 uA")
+    c.mos("nmos", "MNA", "ld", "DIV", "tail", "8u", "4u", "input pair, weak inversion\n(32 um2: about 1 mV offset)")
+    c.mos("nmos", "MNR", "OUT1", "VTH", "tail", "8u", "4u", "input pair (reference side)")
+    c.mos("pmos", "MLD", "ld", "ld", "VDD", "2u", "10u", "mirror load, diode on\nthe DIV side")
+    c.mos("pmos", "MLO", "OUT1", "ld", "VDD", "2u", "10u", "mirror load, output side")
+    c.mos("nmos", "MNTK", "tailk", "NB", "VSS", "1u", "10u", "tail of the check: 0.25 uA")
+    c.mos("nmos", "MNAK", "ldk", "VCK", "tailk", "8u", "4u", "check pair")
+    c.mos("nmos", "MNRK", "OUTK", "VTH", "tailk", "8u", "4u", "check pair (reference side)")
+    c.mos("pmos", "MLDK", "ldk", "ldk", "VDD", "2u", "10u", "check mirror load,\ndiode on the VCK side")
+    c.mos("pmos", "MLOK", "OUTK", "ldk", "VDD", "2u", "10u", "check mirror load")
+    c.row("Second stage: BAD is pulled up by either comparator reading low (parallel PMOS) and pulled down by a "
+          "0.12 uA PTAT sink (none with the core off); a 0.2 pF cap to VDD holds BAD high while VDD ramps; "
+          "GOOD = NOT BAD, GOODB drives the hysteresis switch")
+    c.mos("pmos", "MQ1", "BAD", "OUT1", "VDD", "1u", "1u", "on while OUT1 is low\n(VDD below the trip)")
+    c.mos("pmos", "MQK", "BAD", "OUTK", "VDD", "1u", "1u", "on while OUTK is low\n(core current low)")
+    c.mos("nmos", "MNQ", "BAD", "NB", "VSS", "1u", "20u", "sink: a quarter of MNB,\n0.12 uA, 0 A with the core off")
+    c.mim("CQ", "VDD", "BAD", "12u", "12u", "BAD hold-up to VDD, about 0.2 pF")
+    c.mos("pmos", "MPI1", "GOOD", "BAD", "VDD", "2u", "1u", "inverter 1: GOOD\n(drives ls_down)")
+    c.mos("nmos", "MNI1", "GOOD", "BAD", "VSS", "1u", "2u", "inverter 1")
+    c.mos("pmos", "MPI2", "GOODB", "GOOD", "VDD", "1u", "1u", "inverter 2: GOODB")
+    c.mos("nmos", "MNI2", "GOODB", "GOOD", "VSS", "1u", "1u", "inverter 2")
+    c.row("Wire loads")
+    for net in ["DIV", "VTH", "VCK", "OUT1", "OUTK"]:
+        c.wire_cap(f"CW_{net}", net, "3f", f"wire load {net}")
+    return c
+
+
+N_ON_UNITS = 2        # always-on cascoded unit pairs
+
+
+def ptat_trim():
+    c = Cell("ptat_trim", [("VDD", "io"), ("VSS", "io"), ("VBP", "in"), ("VBPC", "in"), ("VREF", "io")]
+             + [(f"T{i}", "in") for i in range(5, -1, -1)] + [(f"TB{i}", "in") for i in range(5, -1, -1)],
+             "ptat_trim: always-on PTAT current plus six binary PTAT bits, each steered to VREF (T=1) "
+             "or VSS (T=0)")
+    c.row(f"Always-on: {N_ON_UNITS} cascoded unit pairs + a 1/16-unit branch = 2.0625 I_U = 264 LSB, plus the "
+          "ladder's terminating LSB: I_PTAT,out = (265 + code) I_U/128; at code 32 about 0.39 V on R_OUT")
+    for i in range(N_ON_UNITS):
+        c.mos("pmos", f"MA{i + 1}", f"na{i + 1}", "VBP", "VDD", UNIT_W, UNIT_L, "always-on unit pair:\nI_U" if i == 0 else "")
+        c.mos("pmos", f"MAC{i + 1}", "VREF", "VBPC", f"na{i + 1}", CASC_W, CASC_L, "unit cascode" if i == 0 else "")
+    sixteenth = ["VDD", "ns1", "ns2", "ns3", "ns4"]
+    for i in range(4):
+        c.mos("pmos", f"MS{i + 1}", sixteenth[i + 1], "VBP", sixteenth[i], "1u", UNIT_L,
+              "1/16 unit: four 1u/20u\nin series = I_U/16 = 8 LSB" if i == 0 else "")
+    c.mos("pmos", "MSC", "VREF", "VBPC", "ns4", "1u", CASC_L, "its cascode")
+    c.row("Binary bits from a PMOS M-2M current divider (all gates at VBP, all bulks at VDD): series element "
+          "M = one 1u/10u device (small, to keep VBP's load light), shunt 2M = two in series; the ladder from VDD carries I_U/2 and halves at "
+          "each node: bit5 = I_U/4 = 32 LSB ... bit0 = I_U/128 = 1 LSB (1.25 mV at VREF); every branch end sits "
+          "about 1 V, deep in saturation, so the division holds")
+    ladder = ["VDD"] + [f"nl{k}" for k in range(1, 6)]
+    for k in range(5):
+        c.mos("pmos", f"MLS{k}", ladder[k + 1], "VBP", ladder[k], "1u", "10u",
+              "series M: 1u/10u\n(half a unit's W/L)" if k == 0 else "")
+    for k in range(6):
+        bit = 5 - k
+        c.mos("pmos", f"MLA{bit}", f"nm{bit}", "VBP", ladder[k], "1u", "10u",
+              f"shunt 2M of bit {bit}:\ntwo 1u/10u in series" if k == 0 else f"shunt of bit {bit}")
+        c.mos("pmos", f"MLB{bit}", f"br{bit}", "VBP", f"nm{bit}", "1u", "10u", "")
+    c.mos("pmos", "MLTA", "nmt", "VBP", ladder[5], "1u", "10u", "terminating 2M: one LSB,\nalways to VREF")
+    c.mos("pmos", "MLTB", "VREF", "VBP", "nmt", "1u", "10u", "")
+    c.row("Steering: PMOS pair per bit, T=1 -> VREF (gate TB low), T=0 -> VSS (gate T low); the ladder's load "
+          "never changes")
+    for bit in range(5, -1, -1):
+        c.mos("pmos", f"MSV{bit}", "VREF", f"TB{bit}", f"br{bit}", "1u", "1u", f"bit {bit} to VREF")
+        c.mos("pmos", f"MSG{bit}", "VSS", f"T{bit}", f"br{bit}", "1u", "1u", f"bit {bit} to VSS")
+    c.row("Wire load")
+    c.wire_cap("CW_VREF", "VREF", "5f", "wire load VREF")
+    return c
+
+
+CELLS = {"vref_core": vref_core, "startup": startup, "supply_ok": supply_ok, "ptat_trim": ptat_trim}
+
+if __name__ == "__main__":
+    root = Path(__file__).resolve().parent
+    for name in sys.argv[1:] or CELLS:
+        (root / f"{name}.sch").write_text(CELLS[name]().text())
+        print(f"wrote cells/{name}.sch")

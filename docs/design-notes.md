@@ -1,0 +1,134 @@
+# GIRDER-VREF design notes
+
+Changes to the plan of record (architecture, "Blocks") with their reasons, and every design
+failure met, as symptom, cause and fix. Figures name the run that made them; all are schematic
+unless they say otherwise.
+
+## Changes to the plan
+
+1. **vref_analog between the leaves and the top.** The top girder_vref is two hand-written
+   levels: spice/vref_analog.spice (every analog block and the level shifters, with the logic's
+   VDDD-level side on its ports) and spice/girder_vref.spice (vref_analog plus the logic in
+   d_cosim). Reason: the spread, tc and psrr benches perform the SAR's search with operating
+   points (benches/dcsearch.py), driving the logic side through 1 kOhm, while every analog block,
+   level shifter and switch stays the transistors of the product.
+2. **ls_up has a complement output** (ports VDD VDDD VSS A Y YB). The offset DAC, the trim
+   branches and the CAL transmission gates steer with both phases; the cross-coupled shifter has
+   both for free, where a separate inverter on VDD would add a stage and static skew.
+3. **ctat_amp and ctat_follower have VBP and VBPC ports.** The amplifier's tail and second-stage
+   load are PTAT copies (weak-inversion pair, F2), and the follower's IFLAT sums a PTAT copy with a
+   CTAT copy: both need the core's bias lines, which the plan's port lists left out.
+4. **supply_ok refers its threshold to V_BE plus a PTAT drop** (a bandgap-like level), not to a
+   multiple of V_BE, so GOOD's trip is flat over temperature (second review, case 1; row
+   good_trip in the project's rows).
+5. **GOOD low clears READY and the calibration state asynchronously** in vref_cal, so a VDD
+   power cycle with CLK stopped cannot leave READY high (second review, case 2; rows clkstop_*).
+6. **The half-LSB shift lowers the DAC during CAL** (effective code = code - 0.5): the SAR keeps
+   the largest code whose output lies at or below VGR, so the shift must be downwards for the
+   kept code to be the nearest one.
+7. **The 1x side of the core runs at twice the current (p = 2), Q1:Q2 = 12:96 units**, so
+   dV_BE = V_T ln 16 = 72 mV (Budgets, "V_REF spread": the plan's own alternative). The diode side
+   (R_PTAT + Q2) is one whole unit pair at I_U = 2.1 uA, which sets VBP's settling (failure A1).
+8. **R_OUT / R_CTAT = 0.970, not 0.83** (R_OUT 80 kOhm, R_CTAT 82.5 kOhm, one rppd unit of
+   5.0 kOhm): V_BE3 of 8 units at about 0.25 uA falls only 1.46 mV/K, so less PTAT is needed.
+   The PTAT part at mid code is about 0.39 V.
+9. **The amplifier's tail and second-stage load mirror a local low-overdrive PMOS diode** (1 uA,
+   W/L 2), not the core's unit: a unit has about 0.9 V of overdrive, and V_BE3 + V_SG of the
+   input pair would not fit under a cascoded unit at ss, 2.7 V, -40 C (failure B1). The unit
+   still sets the current, so the tail stays PTAT and the weak-inversion gm1 flat.
+10. **The VGR replica gets a PTAT kick (I_U/5)** besides its copy of the follower's current:
+   fed only from the follower, "follower off, replica off, VGR low" is a second consistent state
+   while the gate is held at VGR in CAL (failure B4).
+11. **supply_ok also checks the core's current**: below about 2.3 V the core is starved and any
+   V_BE-derived threshold sags with VDD, so GOOD needs a second condition, that the core carries
+   about 2/3 of its nominal current (failure A4).
+12. **The trim bits come from a PMOS M-2M divider** (1u/10u elements on VBP) rather than scaled
+   mirrors: an LSB of I_U/128 from a mirror would need a device 128 times weaker than a unit.
+
+## Design failures met (symptom, cause, fix)
+
+### vref_core, startup, supply_ok, ptat_trim
+
+- **A1. Core settled in 24 to 29 us at tt (core_start, limit 20 us).** Cause: VBP carries about
+  5 pF of unit gates and the first core's diode side (a half unit at 1 uA, gm about 1.2 uS after
+  the loop gain) gave a 4 to 6 us time constant. Fix: the diode side is a whole unit pair at I_U,
+  the 1x side two units (p = 2); the trim ladder uses 1u/10u elements and supply_ok quarter copies
+  to keep VBP's load light. Now 6 to 11 us at every corner and temperature (core_start).
+- **A2. OK rose with VDD to 1.7 V during a 10 us ramp.** Cause: the detect node was pulled up
+  through the gate capacitance of the injector and the inverter against a very weak pull-down.
+  Fix: 0.2 pF cmim from the detect node to VSS; OK stays under 0.09 V until the core runs.
+- **A3. "Timestep too small" at the npn13G2 units as the core switches on** (core_start,
+  supply_trip; gear or trap alike). Cause: the kit's VBIC npn with large time steps at a fast
+  switch-on. Fix: a maximum step of 20 ns in the decks with a 10 us ramp (also in the whole-IP
+  decks), 0.4 us on the slow triangle of supply_trip.
+- **A4. GOOD high from VDD 1.0 to 2.05 V at tt.** Cause: below about 2.3 V the core is starved, so
+  the threshold falls with VDD and the divided VDD passes it; at 1.0 to 1.2 V the comparators
+  read "good" by default. Fix: a second comparator on the core's current, comparators whose
+  outputs read "bad" when VDD is too low for their loads, BAD held to VDD by a capacitor and sunk
+  by a PTAT current that is zero while the core is off.
+- **A5. GOOD's trip moved 0.23 V between slow_cold and fast_hot.** Cause: R_REF of 566 kOhm gave
+  a threshold of +0.84 mV/K (this npn's V_BE falls only 1.3 mV/K at 1 uA). Fix: R_REF 360 kOhm,
+  divider re-ratioed: rising 2.50 to 2.55 V, falling 2.40 to 2.43 V at every corner and
+  temperature (supply_trip).
+- **A6. V_REF 1.019 V with +0.12 mV/K at tt** (against an ideal 1:1 CTAT copy, R_OUT/R_CTAT =
+  16/17). Cause: V_BE3 falls 1.46 mV/K, less than planned. Fix: R_CTAT 16.5 units and 2.0625 I_U
+  always on (change 8).
+
+### ctat_amp, ctat_follower
+
+- **B1. Tail and second-stage load out of headroom** (first sketch, a hand check against a
+  unit's V_SG of 1.5 V at 2 uA): a cascoded unit tail leaves about 1.5 V of compliance at ss,
+  2.7 V, -40 C, where the tail sits at V_BE3 + V_SG = 1.75 V. Fix: change 9; the tail sits at
+  1.45 V at slow_cold with VDD 2.7 V.
+- **B2. Input pair with its bulk at VDD: V_SG 1.17 V at tt** (body effect), no room at
+  slow_cold. Fix: the bulk on the tail (own well): V_SG 0.56 V at tt.
+- **B3. DAC step rising 7% from -40 to 125 C** with IFLAT = I_CTAT/12 + I_U/4. Cause: gm1 falls
+  about 4% at 125 C (the pair leaves weak inversion a little) while IFLAT rose 2%. Fix: PTAT share
+  of IFLAT cut to I_U/5, the IFLAT diode set to 90 units: 0.508 / 0.508 / 0.518 mV at -40 / 27 /
+  125 C at tt.
+- **B4. Operating point did not converge** (gmin and source stepping, then "timestep too small")
+  for the loop with the real core. Causes: (a) a real second solution, change 10; (b) nodes
+  without a DC path (the latch's dynamic nodes, the off sides of transmission gates). Fix: the
+  PTAT kick, and `.option rshunt=1e12` in the DC and AC decks (1 TOhm from every node: 1 pA at
+  1 V, against the DAC's 11 nA unit and the devices' own leakage). benches/dcsearch.py hung for
+  minutes on the same operating point before it had the option.
+- **B5. Offset-DAC step at the major carry (31 to 32) of 0.37 to 1.44 LSB in 10 samples** with
+  2u/8u weak-inversion units. Cause: current matching in weak inversion is sigma_Vt / (n V_T),
+  and the MSB transition sums every bit's error. Fix: 1u/32u units (moderate inversion):
+  0.72 to 1.18 LSB in 10 samples at tt. Cost: about 8 pF on IFLAT.
+- **B6. The half-LSB shift read -1.6 LSB** when measured with OUT on a finite load: the second
+  stage is far from linear over the code steps. Fix in the dac bench: match OUT between CAL = 1
+  and CAL = 0 and read the input difference that does it.
+- **B7. (bench only)** With an ideal PTAT current standing in for I_U, the DAC step moved +-6%
+  with the resistor corner; with the real core I_U = dV_BE / R_PTAT scales as 1/R as gm1's tail
+  does, and the step is flat over the corners.
+
+### latch, ls_up, ls_down, vref_cal
+
+- **C1. d_cosim clocked the logic twice per edge** (strobes 3 to 7 cycles apart, READY after 41
+  cycles instead of 64). Cause: an adc_bridge with two thresholds reads UNKNOWN between them, and
+  Verilog counts 0 to X and X to 1 both as a rising edge. Fix: one threshold (VDDD/2 class) in
+  spice/vref_cal_dig.spice.
+- **C2. The latch decided Q = 0 for +1 mV and -1 mV.** Cause: a NAND SR latch straight on the
+  StrongARM's outputs loads them unequally according to the held state: a state-dependent
+  offset over 1 mV. Fix: an inverter on each output (equal loads) and a NOR SR latch after them.
+- **C3. ls_down's output rose to 1.363 V at tt with VDDD 1.2 V** (F5: at most VDDD + 0.1 V).
+  Cause: the fast internal edge coupled through the output stage's gate-drain capacitance
+  before its NMOS turned on. Fix: a weaker first stage (0.5u/1u) and a smaller output stage.
+- **C4. A block bench of the logic chain ended one code off** with a gain-100 stand-in for the
+  amplifier. Cause: the latch's kickback into unequal source capacitances is about 7 mV at the
+  latch, 0.07 mV at the amplifier's input at a gain of 100. Fix: the stand-in gain 3000 (under
+  the real amplifier's 105 dB); keep the capacitances at OUT and VGR alike.
+- **C5. Bench and tool slips.** A latch bench flipped its input on a clock edge (a race); `>`
+  inside an ngspice `let` is an output redirect (use gt); Icarus 13 returns 1 from $isunknown on
+  any concatenation; Yosys `check -assert` needed the Liberty read with `read_liberty -lib`.
+
+### The whole IP and its benches
+
+- **T1. The DC benches hung, then failed, on their first operating point** (spread at tt): a
+  command bench's ngspice runs in the run folder, where signoff's start-up file is not, so the
+  kit's compiled MOS models were not loaded. Fix: benches/dcsearch.py writes its own .spiceinit
+  (one thread and the kit's OSDI models from $PDK_ROOT), then B4's rshunt.
+- **T2. The review's 1 ms ramp started the clock and RST_N at the end of the VDD ramp**, so the
+  calibration could never run on a low VDD: the case of F3 was not tested. Fix: VDDD, RST_N and
+  CLK come up in 10 us; only VDD ramps slowly (ramp_us) or late (vdd_delay_us).
