@@ -1,15 +1,19 @@
 * sign: the sign of the calibration through the transistors (design review F6). The chain of
 * amplifier, offset DAC, latch, ls_down and the logic (d_cosim) calibrates against an offset put
-* in on purpose: a source of offset_mv in series with the amplifier's non-inverting input, as if
-* its input pair had that offset. The correction must end opposite to it, 2 LSB per mV
-* (0.5 mV steps): code = 32 - 2 * offset_mv, within 1 LSB. Figures: benches/post/sign.py.
-* The blocks are those of spice/vref_analog.spice, wired here with the offset source added; the
-* world around them is that of the start-up bench (10 us ramps, 10 ohm supplies, 1 kOhm logic
-* drivers, VREF loaded by a gate and 1 pF).
+* in on purpose inside the amplifier's input pair: the threshold of the non-inverting input
+* transistor (xamp.XM1, a PMOS) is shifted by offset_mv (the PSP model's delvto), which acts as
+* its gate sitting offset_mv higher, an input offset of +offset_mv. (A source in series with the
+* INP pin would not do: during CAL both input gates sit on INP inside the cell, so a source
+* outside the cell is common to both.) The correction must end opposite to the offset, 2 LSB per
+* mV (0.5 mV steps): code = 32 - 2 * offset_mv, within 1 LSB. Figures: benches/post/sign.py.
+* The blocks are those of spice/vref_analog.spice, wired here so that the shift can reach the
+* amplifier; the world around them is that of the start-up bench (10 us ramps, 10 ohm supplies,
+* 1 kOhm logic drivers, VREF loaded by a gate and 1 pF).
 .include $ROOT/spice/vref_cal_dig.spice
 .model vref_cal_cosim d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/vref_cal.vvp"]
 
 .param offset_mv = 5
+.csparam offset_v = {offset_mv*1m}
 .param tramp = 10u
 
 Vvdd   vdd_src  0 PWL(0 0 {tramp} {vdd})
@@ -26,9 +30,7 @@ xcore  VDD 0 vbp vbpc su vbe3 rct VREF vref_core
 xsu    VDD 0 vbp su ok startup
 xsok   VDD 0 vbp good supply_ok
 xtrim  VDD 0 vbp vbpc VREF t5 t4 t3 t2 t1 t0 tb5 tb4 tb3 tb2 tb1 tb0 ptat_trim
-* the offset put in on purpose, between V_BE3 and the amplifier's non-inverting input
-Voff   inp vbe3 {offset_mv*1m}
-xamp   VDD 0 vbp vbpc inp rct amp_out iflat cal calb os5 os4 os3 os2 os1 os0
+xamp   VDD 0 vbp vbpc vbe3 rct amp_out iflat cal calb os5 os4 os3 os2 os1 os0
 +      osb5 osb4 osb3 osb2 osb1 osb0 ctat_amp
 xfol   VDD 0 vbp vbpc amp_out rct VREF vgr iflat cal calb ctat_follower
 xlat   VDD 0 strobe amp_out vgr q latch
@@ -66,7 +68,9 @@ Ccsat  CAL_SAT 0 5f
 
 .control
 set num_threads=1
-save v(VDD) v(VDDD) v(VREF) v(READY) v(CAL_SAT) v(RST_N) i(Vvdd) i(Vvddd) v(inp) v(vbe3) v(rct)
+* the offset put in on purpose: the threshold shift of the non-inverting input transistor
+alter @n.xamp.xm1.nsg13_hv_pmos[delvto] = $&offset_v
+save v(VDD) v(VDDD) v(VREF) v(READY) v(CAL_SAT) v(RST_N) i(Vvdd) i(Vvddd) v(vbe3) v(rct)
 + v(q) v(strobe) v(cal) v(os5) v(os4) v(os3) v(os2) v(os1) v(os0) v(cmp_d) v(ok_d) v(good_d)
 * max step 20 ns: on larger steps the kit's npn13G2 stops with "timestep too small" as the core switches on
 tran 10n 150u 0 20n
@@ -76,9 +80,9 @@ let vref = v(VREF)
 let ready = v(READY)
 let calsat = v(CAL_SAT)
 let rstn = v(RST_N)
-let vinp = v(inp)
+let vinp = v(vbe3)
 let vinm = v(rct)
-let boff = v(inp) - v(vbe3)
+let boff = offset_v + 0 * v(VDD)
 let cmpd = v(cmp_d)
 let okd = v(ok_d)
 let goodd = v(good_d)

@@ -1,12 +1,12 @@
 """Figures of the sign bench (benches/sign.sp, design review F6).
 
   code       the offset code held after READY
-  boff_mv    the offset put in on purpose (read back from the run)
+  boff_mv    the offset put in on purpose (the deck writes it into the run as a vector)
   corr_lsb   the correction against that offset, in LSB: (32 - code) * sign(boff). With a
              +5 mV or a -5 mV offset and 0.5 mV steps it must be 10, within 1 LSB; a swapped
              sign anywhere in the chain gives -10 or a saturated code (-31 or 32).
-  residual_mv  |V(amp +input) - V(amp -input)| in closed loop after READY, the offset put in
-             included: what the calibration left.
+  residual_mv  |V(amp +input) - V(amp -input)| at the amplifier's pins in closed loop after
+             READY: the offset that the calibration left (without it, about offset_mv).
 Missing or garbled waveforms exit non-zero; without READY the figures are left out.
 """
 import os
@@ -14,7 +14,7 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import startup  # noqa: E402
-from waves import WaveError, read_wrdata  # noqa: E402
+from waves import WaveError, read_wrdata, report, run_path  # noqa: E402
 
 NEEDED = [n for n in startup.NEEDED] + ["boff"]
 
@@ -37,19 +37,7 @@ def main(argv=None):
     if len(argv) != 1:
         print("usage: sign.py DATA", file=sys.stderr)
         return 2
-    path = argv[0]
-    if not os.path.isabs(path) and os.environ.get("SIGNOFF_DIR"):
-        path = os.path.join(os.environ["SIGNOFF_DIR"], path)
-    try:
-        out, notes = figures(read_wrdata(path, NEEDED))
-    except WaveError as e:
-        print(f"sign post: {e}", file=sys.stderr)
-        return 2
-    for name, value in out:
-        print(f"{name} = {value:.6g}")
-    for n in notes:
-        print(f"sign post: {n}", file=sys.stderr)
-    return 0
+    return report("sign post", lambda: figures(read_wrdata(run_path(argv[0]), NEEDED)))
 
 
 if __name__ == "__main__":

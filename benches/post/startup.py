@@ -32,7 +32,8 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from waves import WaveError, crossings, mean_window, read_wrdata, settle_time, value_at  # noqa: E402
+from waves import (WaveError, crossings, mean_window, read_wrdata, report, run_path,  # noqa: E402
+                   settle_time, value_at)
 
 NEEDED = ["time", "vdd", "vddd", "vref", "ready", "calsat", "rstn", "vinp", "vinm", "q",
           "strobe", "cal", "os5", "os4", "os3", "os2", "os1", "os0", "cmpd", "okd", "goodd",
@@ -142,21 +143,12 @@ def main(argv=None):
     ap.add_argument("data", help="wrdata file of the run (relative to $SIGNOFF_DIR if set)")
     ap.add_argument("--logic-power", help="OpenSTA power report with a line 'logic_ua = number'")
     args = ap.parse_args(argv)
-    path = args.data
-    if not os.path.isabs(path) and os.environ.get("SIGNOFF_DIR"):
-        path = os.path.join(os.environ["SIGNOFF_DIR"], path)
-    try:
-        w = read_wrdata(path, NEEDED)
+
+    def compute():
+        w = read_wrdata(run_path(args.data), NEEDED)
         logic = read_logic_ua(args.logic_power) if args.logic_power else None
-        out, notes = figures(w, logic)
-    except WaveError as e:
-        print(f"startup post: {e}", file=sys.stderr)
-        return 2
-    for name, value in out:
-        print(f"{name} = {value:.6g}")
-    for n in notes:
-        print(f"startup post: {n}", file=sys.stderr)
-    return 0
+        return figures(w, logic)
+    return report("startup post", compute)
 
 
 if __name__ == "__main__":

@@ -6,6 +6,8 @@ numbers per time point. Everything here raises WaveError on input it cannot read
 so a post script never turns a broken run into a figure.
 """
 import math
+import os
+import sys
 
 import numpy as np
 
@@ -106,3 +108,25 @@ def settle_time(t, y, final, tol_rel):
     dy = y[k + 1] - y[k]
     frac = 0.0 if dy == 0 else (edge - y[k]) / dy
     return float(t[k] + min(max(frac, 0.0), 1.0) * (t[k + 1] - t[k]))
+
+
+def run_path(path):
+    """A run's file: as given when absolute, else inside the run folder ($SIGNOFF_DIR) if set."""
+    if not os.path.isabs(path) and os.environ.get("SIGNOFF_DIR"):
+        return os.path.join(os.environ["SIGNOFF_DIR"], path)
+    return path
+
+
+def report(tag, compute):
+    """Print the figures that compute() returns as `name = number` lines, and its notes on
+    stderr; a WaveError is reported and gives exit status 2."""
+    try:
+        out, notes = compute()
+    except WaveError as e:
+        print(f"{tag}: {e}", file=sys.stderr)
+        return 2
+    for name, value in out:
+        print(f"{name} = {value:.6g}")
+    for n in notes:
+        print(f"{tag}: {n}", file=sys.stderr)
+    return 0

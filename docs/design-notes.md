@@ -4,6 +4,53 @@ Changes to the plan of record (architecture, "Blocks") with their reasons, and e
 failure met, as symptom, cause and fix. Figures name the run that made them; all are schematic
 unless they say otherwise.
 
+## Blocks as built (first cut)
+
+Block figures below are schematic, from `signoff sim signoff/girder_vref.toml BENCH --samples 0`
+at each corner while the blocks were designed (no mismatch unless it says so); the rows' own
+figures are in the CI signoff run (README, Results).
+
+- **vref_core.** Q1:Q2 = 12:96 npn13G2 units, the 1x side at 2 I_U (dV_BE = V_T ln 16 = 72 mV),
+  NMOS forcing pair of 7200 and 3600 um2, cascoded PMOS mirror of unit pairs (4u/20u on VBP,
+  4u/2u on VBPC), R_PTAT 35 kOhm (7 units), cascode bias from a separate low-current branch.
+  Q3 = 8 units on one unit copy (V_BE3 0.630 V at tt, 27 C), R_CTAT 82.5 kOhm, R_OUT 80 kOhm.
+  I_U 2.11 uA at tt 27 C (1.48 to 3.10 uA over the corners and -40 to 125 C; core_start).
+- **startup.** A quarter-unit copy against a 0.3u/200u pull-down makes a detect node held low by
+  0.2 pF while VDD ramps; it turns on a 1u/4u injector into SU; two inverters make OK. 0.006 to
+  0.24 uA after start-up (core_start).
+- **supply_ok.** Threshold V_BE(1 npn) + I_U/2 x 360 kOhm = 1.047 to 1.067 V over every corner
+  and temperature, against 21/50 of VDD rising (21/48 with GOOD high); a second comparator checks
+  the core's current. GOOD rises at 2.50 to 2.55 V and falls at 2.40 to 2.43 V (supply_trip at
+  each corner, -40/27/125 C). 4.7 uA at tt, over its 3 uA budget.
+- **ptat_trim.** Always-on 2 unit pairs + a 1/16 unit, and six bits from a PMOS M-2M divider,
+  each steered to VREF or VSS by a PMOS pair. LSB 1.42 mV at 27 C (span -45.5/+44.3 mV at tt,
+  27 C; trim). In PTAT units the span shrinks cold (-35.5/+34.6 mV at slow_cold, -40 C).
+- **ctat_amp.** PMOS pair 100u/1u in weak inversion (gm1 about 44 uS), bulk on its 4 uA tail;
+  NMOS mirror 8u/4u; second stage 16u/4u at 4 uA; Cc 7.4 pF cmim with Rz 21 kOhm rppd. DC gain
+  105 dB, GBW 1.0 MHz, 11.8 uA at tt (amp_ol). CAL moves the inverting input transistor's gate to
+  INP inside the cell and opens Cc. Offset DAC: 1u/32u NMOS units of IFLAT/90 (about 11 nA),
+  binary 32..1 units steered to either side of the first stage; code 32 is zero; a half unit
+  moves sides in CAL (effective code - 0.5). Step 0.506 / 0.512 / 0.514 mV, reach -16.2 / +15.7 mV
+  at tt (dac at tt, slow_cold, fast_hot).
+- **ctat_follower.** NMOS 48u/1u follower into a self-biased cascode PMOS diode (96u/10u and
+  96u/2u, 34 kOhm between their gates), a 1:1 copy to ICTAT, one-twelfth copies to IFLAT (with
+  I_U/5 of PTAT) and to the VGR replica (two fingers of the follower on four npn13G2, with a PTAT
+  kick of I_U/5). Gate hold: two transmission gates of 2u/0.5u hv devices. 17.5 uA at tt
+  (amp_ol). Loop phase margin 83.7 / 81.0 / 83.5 degrees at tt / slow_cold / fast_hot (loop).
+- **latch.** StrongARM (hv NMOS pair 4u/1u), an inverter on each output, NOR SR latch; decides
+  +-1 mV at 1.3, 1.6 and 2.2 V common mode at every corner in under 2 ns (latch bench, not a CI
+  row); 0.26 uA at a strobe every 1 us.
+- **ls_up / ls_down.** ls_up: a thin-oxide inverter on VDDD, hv NMOS pull-downs 2u/0.45u, hv
+  cross-coupled PMOS 0.3u/2u, buffered true and complement outputs. ls_down: two hv inverters on
+  VDDD, the first weak on purpose (failure C3). Static current under 0.1 nA per pair at 27 C,
+  16 nA hot (levels bench).
+- **vref_cal.** Two-flop synchronisers on ok, good and cmp; rst_n and good form one
+  asynchronous clear whose release passes a reset synchroniser; 20-cycle settle, 6 bits of 5
+  cycles, 10-cycle settle after CAL: READY about 64 cycles after RST_N. 121 cells, 32 flops;
+  logic_ua = 1.48 uA from OpenSTA at the typical Liberty and 1 MHz (make rtl). The Icarus bench
+  tests/rtl/tb_vref_cal.sv checks 11 offsets of both signs, the ends 0 and 63, waits, a GOOD fall
+  during and after the search and with the clock stopped: failures 0, unknown outputs 0.
+
 ## Changes to the plan
 
 1. **vref_analog between the leaves and the top.** The top girder_vref is two hand-written
@@ -132,3 +179,33 @@ unless they say otherwise.
 - **T2. The review's 1 ms ramp started the clock and RST_N at the end of the VDD ramp**, so the
   calibration could never run on a low VDD: the case of F3 was not tested. Fix: VDDD, RST_N and
   CLK come up in 10 us; only VDD ramps slowly (ramp_us) or late (vdd_delay_us).
+
+- **T3. Two of ten mismatch samples of the whole IP stopped at slow_cold** ("timestep too small
+  ... trouble with xdut.xana.xcore.xq1_1", at 3.9 us, VDD near 1.3 V, in the first CI-style
+  signoff run). Cause: the kit's VBIC npn at near-zero current and -40 C with the core switching
+  on; the 20 ns step limit of A3 was not enough for every sample. Fix: `rshunt=1e12` in the
+  configuration's [spice] options (every simulation): the failing sample then runs through (a
+  12 us check of sample 9 at slow_cold: without the option it stops at 3.9 us; with cshunt
+  1e-17 or method=gear it runs too, but two to four times slower).
+
+## Open design items (seen, not yet mended)
+
+- **CAL release.** At the end of the search the amplifier is saturated (OUT near 0.05 V: the
+  kept code has OUT at or below VGR). When CAL falls the gate goes back to OUT and the amplifier
+  recovers through Cc: V_REF dips to about 0.56 V and is back within 0.5% some 2 us later (a
+  scratch transient at tt). The gate hold removes the slew from 0 V that F4 feared (about 24 us),
+  not this short dip; a hold capacitor on the gate did not help. Ways out: a finite-gain load on
+  OUT during CAL, or a release in two steps (Cc first, the gate later). startup_time carries it.
+- **supply_ok draws 4.7 uA** against its 3 uA budget; halving its reference and check copies
+  would bring it near 3.7 uA.
+- **VBP's load sets the core's settling**: every copy on VBP adds gate capacitance; with 12 more
+  unit pairs core_start at slow_cold, -40 C went from 11.2 to 16.7 us (scratch). New blocks
+  should take the smallest copy that serves.
+- **fast_hot at VDD 2.7 V**: the Q1-side cascode nears its edge; V_REF moves 1.5 mV (scratch).
+- **The DAC's positive reach is 31 steps** (15.7 mV at tt), one step under +16 mV by
+  construction; the raw offset sigma is 0.73 mV (10 samples, dac at tt), so the reach is over 20
+  sigma.
+- **ls_up with VDDD absent and VDD present** keeps whatever state it powered up in; the logic
+  is in reset then, and the benches bring VDDD first or together.
+- **The latch's mismatch** was not run (expected about 5 mV of input offset sigma, divided by the
+  amplifier's open-loop gain in CAL).

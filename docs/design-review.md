@@ -7,4 +7,18 @@ here are in signoff/girder_vref.limits.toml (locked) or signoff/parts/rows_revie
 project's own). "Met" means met in the run that the last column names, at the corners and
 temperatures that the row asks; what was not run is said.
 
-REVIEW_TABLE
+| # | Finding (short) | What answers it | Bench, row or test | Status (CI signoff run, schematic) |
+|---|---|---|---|---|
+| F1 | Parking the follower clamps the latch's input; shorting the amplifier's input pins loads Q3 | ctat_follower holds its gate at VGR through a transmission gate during CAL; ctat_amp moves its inverting input transistor's gate to INP inside the cell, the pins stay apart; the latch compares OUT with VGR | startup prints code, latch_ones and latch_zeros; rows offset_cal, cal_code | F1_STATUS |
+| F2 | The DAC step follows temperature and the SAR truncates | DAC units from IFLAT (CTAT + PTAT, flat), weak-inversion pair on a PTAT tail; a half unit moves sides during CAL (effective code - 0.5) so the SAR rounds | dac bench at every corner: rows dac_lsb, dac_range_neg, dac_range_pos; dac prints cal_shift_lsb; offset_cal | F2_STATUS |
+| F3 | Calibration can run while VDD is too low | supply_ok (GOOD above about 2.5 V, hysteresis, flat threshold); the logic waits for OK and GOOD, drops READY and starts again when GOOD falls; ls_down reads an absent VDD as 0 | startup with a 1 ms VDD ramp (rows ramp_1ms_vref, ramp_1ms_code), with VDD 50 us after VDDD and RST_N (late_vdd_vref, late_vdd_code), with a dip to 2.0 V (dip_ready_low, dip_recalibrates, dip_vref) | F3_STATUS |
+| F4 | Slewing the parked gate after CAL threatens 100 us | the gate is held at VGR during CAL, so the loop closes without the slew from 0 V; a short recovery of the saturated amplifier remains (about 2 us, design notes, open items) | startup_time at every corner and -40/27/125 C | F4_STATUS |
+| F5 | OK crosses from VDD to VDDD with no level shifter | ls_down on Q, OK and GOOD; two-flop synchronisers in vref_cal | startup prints vmax_logic_in_v; row logic_input_max (margin to VDDD + 0.1 V) at every corner and temperature | F5_STATUS |
+| F6 | The comparator's sign is tested only against a model | cmp = 1 means OUT above VGR and clears the trial bit, fixed at the pin; the Icarus bench's model uses the same meaning | sign bench: +5 mV and -5 mV put in at the amplifier's input, row cal_sign (correction 10 LSB opposite, within 1); logic_bench | F6_STATUS |
+| F7 | idd leaves out the logic | idd_ua = the supplies' current in the whole-IP run + logic_ua from OpenSTA's report_power on the Yosys netlist (typical Liberty, 1 MHz) | startup prints idd_analog_ua and idd_logic_ua; row idd | F7_STATUS |
+| F8 | The spread budget is too thin for a 30-sample sigma | 1x side at twice the current (dV_BE = V_T ln 16), Q1:Q2 = 12:96, forcing pair 7200 and 3600 um2, Q3 of 8 units | vref_spread, 30 samples at each corner | F8_STATUS |
+| F9 | CI time rests on an unmeasured whole-IP transient | selft=0 on all 130 npn13G2 instances with the reason beside them; the run times are measured | CI wall time in the README; one slow_cold startup run's time in the closing note | F9_STATUS |
+| F10 | startup_time skipped tt at 27 C | the locked rows run at -40, 27 and 125 C at every corner | startup_time, vref_corners | F10_STATUS |
+| R2.1 | A V_BE-derived supply threshold falls to about 1.7 V hot | supply_ok compares 21/50 of VDD with V_BE + I_U/2 x 360 kOhm (flat within 20 mV over corners and temperature), and checks the core's current | rows good_rise and good_fall at every corner and -40/27/125 C (supply_trip); ramp_1ms_vref | R21_STATUS |
+| R2.2 | With CLK stopped after READY, a VDD power cycle goes unnoticed | GOOD low clears READY and the calibration state asynchronously (its release passes a reset synchroniser); the new calibration runs when CLK returns | rows clkstop_ready_low, clkstop_recalibrates, clkstop_vref (startup with CLK stopped, VDD to 0 V and back); the Icarus bench's clock-stopped cases | R22_STATUS |
+
