@@ -53,7 +53,9 @@ def deck_text(root, header, netlist, body_control, trim=32, code=32, cal=1, ac=F
 * 1 TOhm from every node to ground (1 pA/V, far under the devices' own leakage): the latch's
 * dynamic nodes and the switched-off sides of the transmission gates have no DC path, and
 * without it the operating point fails to converge
-.option rshunt=1e12
+* gmin=1e-15: two of 30 mismatch samples at slow_cold stopped in the operating point at the
+* npn13G2 units with the default 1e-12 (design notes, failure T4)
+.option rshunt=1e12 gmin=1e-15
 .func bitv(c, n) {{floor(c/pow(2,n)) - 2*floor(c/pow(2,n+1))}}
 .param code={code} cal={cal} trim={trim}
 * supplies through 10 ohm of wiring, as in the start-up bench

@@ -1,14 +1,16 @@
 supply_trip: supply_ok's GOOD against a slow VDD triangle, with the core and its start-up
-* vref_core + startup + supply_ok. VDD through 100 ohm: 0 -> 3.6 V in 2 ms, then down to 2.0 V in
-* 0.9 ms, held 0.1 ms (the triangle stays inside 3.6 V, the top of the supply range, at every corner).
+* vref_core + startup + supply_ok. VDD through 100 ohm: 0 -> the corner's VDD ({vdd}) in 2 ms, then
+* down to 2.0 V in 0.9 ms, held 0.1 ms. GOOD must rise before VDD reaches the corner's supply (at
+* slow_cold that is 2.7 V, the bottom of the range).
 * GOOD is loaded by an ls_down input (a few fF). VREF carries the core's own R_OUT; the CTAT side is
 * absent (RCT rests at VSS through R_CTAT).
 * Prints good_rise_v and good_fall_v (VDD where GOOD crosses VDD/2 rising, then falling, counting
 * only VDD above 1 V), and good_low_max_v, the highest GOOD while VDD is still below 2.2 V on the
 * way up (GOOD must stay low there: it is the sign of a glitch while the core starts), and
-* i_supply_ok_ua, supply_ok's own supply current, its mean over 1.9-2.0 ms (VDD 3.4-3.6 V, GOOD high).
+* i_supply_ok_ua, supply_ok's own supply current, its mean over 1.9-2.0 ms (VDD near its top, GOOD high).
 
-vsup vsrc 0 pwl(0 0 2m 3.6 2.9m 2.0 3m 2.0)
+vsup vsrc 0 pwl(0 0 2m {vdd} 2.9m 2.0 3m 2.0)
+.csparam vtop = {vdd-0.01}
 rsup vsrc vdd 100
 
 xcore vdd 0 vbp vbpc su vbe3 rct vref vref_core
@@ -27,7 +29,7 @@ bdg dg 0 v=v(good)-0.5*v(vdd)
 .control
 run
 meas tran t_1v when v(vdd)=1.0 rise=1
-meas tran t_top when v(vdd)=3.59 rise=1
+meas tran t_top when v(vdd)=$&vtop rise=1
 meas tran t_22 when v(vdd)=2.2 rise=1
 meas tran good_rise_v find v(vdd) when v(dg)=0 rise=1 from=$&t_1v
 meas tran good_fall_v find v(vdd) when v(dg)=0 fall=1 from=$&t_top

@@ -44,9 +44,28 @@ Status: first cut (schematic). Every block is transistors; nothing is drawn yet.
    ls_up x14 (VDDD -> VDD) <---- OS[5:0], CAL, STROBE, TRIM[5:0]      |--> READY, CAL_SAT
 ```
 
-Pins: VDD, VSS (analog supply and ground), VDDD (logic supply 1.08 to 1.32 V), CLK (1 MHz
-calibration clock), RST_N (each release starts a calibration), TRIM[5:0] (PTAT trim, 32 =
-untrimmed), VREF (1.0 V, drives gates only), READY, CAL_SAT (VDDD level).
+## Signals
+
+| Signal | Direction | Domain | Description |
+|---|---|---|---|
+| VDD, VSS | supply | 2.7 to 3.6 V | analog supply and ground (VSS shared by the logic) |
+| VDDD | supply | 1.08 to 1.32 V | logic supply |
+| CLK | in | VDDD | 1 MHz calibration clock. It may be stopped after READY: GOOD low (VDD below about 2.4 V) clears READY without it, and the next calibration runs when CLK is back |
+| RST_N | in | VDDD | from the chip's power-on reset; each release starts a calibration |
+| TRIM[5:0] | in | VDDD | PTAT trim code, static; 32 = untrimmed; about 1.4 mV a step at 27 C |
+| VREF | out | analog | 1.0 V; source resistance about R_OUT (80 kOhm): drives gates only |
+| READY | out | VDDD | high once the offset code is held and the loop has settled |
+| CAL_SAT | out | VDDD | high if the calibration ended at code 0 or 63 (offset out of range) |
+
+## Status
+
+| Block | Schematic | Block bench | Whole-IP simulation | Layout | DRC | LVS | Extraction |
+|---|---|---|---|---|---|---|---|
+| vref_core, startup, supply_ok, ptat_trim | first cut | core_start, supply_trip, trim | yes | not yet | not yet | not yet | not yet |
+| ctat_amp, ctat_follower | first cut | loop, dac, amp_ol | yes | not yet | - | - | - |
+| latch, ls_up, ls_down | first cut | latch, levels | yes | not yet | - | - | - |
+| vref_cal (SystemVerilog) | RTL | tests/rtl (Icarus), cal_dig (d_cosim) | yes (d_cosim) | OpenROAD flow not yet | - | - | - |
+| Python model | not yet | - | - | - | - | - | - |
 
 ## Results
 
