@@ -188,6 +188,17 @@ figures are in the CI signoff run (README, Results).
   12 us check of sample 9 at slow_cold: without the option it stops at 3.9 us; with cshunt
   1e-17 or method=gear it runs too, but two to four times slower).
 
+- **T4. Two of 30 spread samples at slow_cold stopped in their operating point** ("timestep too
+  small ... xa.xcore.xq1_1", samples 21 and 29, in the CI run of commit 77f6347), so vref_spread
+  had no value there. Cause: the npn13G2 units near zero current during gmin stepping at the
+  default gmin of 1e-12. Fix: `gmin=1e-15` in benches/dcsearch.py's decks; both samples and a
+  sample each at tt and fast_hot then find the working point (single operating points, scratch).
+  Raising the gmin stepping's counts did not help.
+- **T5. supply_trip's triangle peaked at a fixed 3.6 V**, so the rows good_rise and good_fall
+  were refused (the deck did not use {vdd}) in that run. Fix: the triangle peaks at the corner's
+  VDD; at slow_cold GOOD then rises at 2.52 to 2.54 V before the 2.7 V top (signoff sim at
+  slow_cold, -40/27/125 C).
+
 ## Open design items (seen, not yet mended)
 
 - **CAL release.** At the end of the search the amplifier is saturated (OUT near 0.05 V: the
@@ -201,6 +212,10 @@ figures are in the CI signoff run (README, Results).
 - **VBP's load sets the core's settling**: every copy on VBP adds gate capacitance; with 12 more
   unit pairs core_start at slow_cold, -40 C went from 11.2 to 16.7 us (scratch). New blocks
   should take the smallest copy that serves.
+- **The flattest trim code is not 32.** The tc bench finds the least box TC at TRIM 36 to 43,
+  where V_REF is 1.015 to 1.018 V at 27 C, while TRIM 32 gives 1.005 V (CI run). The CTAT and
+  PTAT parts should be re-centred (R_CTAT, the always-on PTAT share) so that one code gives both
+  1.000 V and the flattest curve.
 - **fast_hot at VDD 2.7 V**: the Q1-side cascode nears its edge; V_REF moves 1.5 mV (scratch).
 - **The DAC's positive reach is 31 steps** (15.7 mV at tt), one step under +16 mV by
   construction; the raw offset sigma is 0.73 mV (10 samples, dac at tt), so the reach is over 20
