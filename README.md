@@ -71,13 +71,13 @@ Status: first cut (schematic). Every block is transistors; nothing is drawn yet.
 
 All figures are **schematic** (kit models, estimated wire loads; nothing is drawn yet), from
 the CI signoff run `signoff run signoff/girder_vref.toml` made by `.ci/run` on a clean clone:
-run **RUN_NAME**. A range gives the least and greatest value over the runs a row asks at that
+run **CI-146ee78**, `.ci/run` on a clean clone of commit 146ee78 (2026-12-25; the commits after it change only documents). A range gives the least and greatest value over the runs a row asks at that
 corner (temperatures, mismatch samples). Rows not met yet are in signoff/pending.
 
 | Row (locked) | Limit | tt | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|
 | offset_cal: amplifier offset after calibration, 10 mismatch samples | <= 1 mV | 0.030 to 0.298 | 0.050 to 0.615 | 0.014 to 0.388 | met (schematic) |
-| vref_spread: 3 sigma / mean at 27 C, 30 samples (sigma/mean) | <= 0.00667 | SPREAD_TT | SPREAD_SC | SPREAD_FH | SPREAD_STATUS |
+| vref_spread: 3 sigma / mean at 27 C, 30 samples (sigma/mean) | <= 0.00667 | 0.0046 (30 samples) | 0.0046 (30 samples) | 0.0046 (30 samples) | met (schematic) |
 | tc_box: box TC -40 to 125 C at the best trim code | <= 80 ppm/C | 7.17 (code 40) | 6.82 (code 36) | 7.43 (code 43) | met on the schematic; judged on the extracted core later (pending) |
 | tc_box_stretch | <= 40 ppm/C (stretch) | 7.17 | 6.82 | 7.43 | met (stretch, gates nothing) |
 | psrr_1k: PSRR at 1 kHz | >= 40 dB | 55.0 | 50.2 | 52.9 | met on the schematic; extracted later (pending) |
@@ -98,7 +98,7 @@ docs/design-review.md), same run:
 |---|---|---|---|---|
 | cal_code: offset code, -40/27/125 C | 1 to 62 | 32 | 32 | 32 |
 | logic_input_max: margin to VDDD + 0.1 V | >= 0 mV | 49.8 to 98.7 | 25.0 to 99.1 | 51.5 to 98.1 |
-| good_rise / good_fall: VDD at GOOD's trips, -40/27/125 C | 2.4-2.7 V / 2.2-2.6 V | GOOD_TT | GOOD_SC | GOOD_FH |
+| good_rise / good_fall: VDD at GOOD's trips, -40/27/125 C | 2.4-2.7 V / 2.2-2.6 V | 2.51-2.53 / 2.40-2.42 | 2.52-2.54 / 2.42-2.44 | 2.50-2.52 / 2.40-2.41 |
 | trim_span_lo / trim_span_hi at 27 C | -60..-40 / 40..60 mV | -45.5 / +44.3 | -45.3 / +44.1 | -45.6 / +44.3 |
 | trim_mid_step: TRIM 31 to 32 at 27 C | 0.5 to 2.5 mV | 1.24 | 1.22 | 1.26 |
 | dac_lsb / dac_range_neg / dac_range_pos | 0.45-0.55 / >= 15.5 / >= 15 mV | 0.506 / 16.2 / 15.7 | 0.512 / 16.4 / 15.9 | 0.514 / 16.4 / 15.9 |

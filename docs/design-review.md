@@ -2,7 +2,9 @@
 
 One line per finding of the design review of the plan (findings F1 to F10, in "GIRDER-VREF design
 review of the plan") and per case of the second review (cases R2.1 and R2.2), naming the bench,
-row or test that answers it and its status in the CI signoff run on the schematic. Rows named
+row or test that answers it and its status in the CI signoff run on the schematic (run CI-146ee78:
+`.ci/run` on a clean clone of commit 146ee78, see the README; the offset, spread and 1 ms ramp
+figures are from it). Rows named
 here are in signoff/girder_vref.limits.toml (locked) or signoff/parts/rows_review.toml (the
 project's own). "Met" means met in the run that the last column names, at the corners and
 temperatures that the row asks; what was not run is said.
@@ -17,7 +19,7 @@ temperatures that the row asks; what was not run is said.
 | F6 | The comparator's sign is tested only against a model | cmp = 1 means OUT above VGR and clears the trial bit, fixed at the pin; the Icarus bench's model uses the same meaning | sign bench: +5 mV and -5 mV put in at the amplifier's input, row cal_sign (correction 10 LSB opposite, within 1); logic_bench | met at tt: +5 mV ends at code 22, -5 mV at code 42 (10 LSB opposite each); logic_bench 0 failures |
 | F7 | idd leaves out the logic | idd_ua = the supplies' current in the whole-IP run + logic_ua from OpenSTA's report_power on the Yosys netlist (typical Liberty, 1 MHz) | startup prints idd_analog_ua and idd_logic_ua; row idd | met at tt: idd_ua 60.3 uA = 58.9 uA analog + 1.48 uA logic (limit 100) |
 | F8 | The spread budget is too thin for a 30-sample sigma | 1x side at twice the current (dV_BE = V_T ln 16), Q1:Q2 = 12:96, forcing pair 7200 and 3600 um2, Q3 of 8 units | vref_spread, 30 samples at each corner | met: sigma/mean 0.0046 (tt), 0.0047 (slow_cold), 0.0046 (fast_hot) against 0.00667, 30 samples each |
-| F9 | CI time rests on an unmeasured whole-IP transient | selft=0 on all 130 npn13G2 instances with the reason beside them; the run times are measured | CI wall time in the README; one slow_cold startup run's time in the closing note | measured: one slow_cold startup run took 300 s with eight runs sharing eight cores (it took about 1090 s before rshunt, design notes T3); CI wall time in the README (about 75 minutes, over the 30-minute aim) |
+| F9 | CI time rests on an unmeasured whole-IP transient | selft=0 on all 130 npn13G2 instances with the reason beside them; the run times are measured | CI wall time in the README; one slow_cold startup run's time in the closing note | measured: one slow_cold startup run took 300 s with eight runs sharing eight cores (it took about 1090 s before rshunt, design notes T3); CI wall time in the README (about an hour, over the 30-minute aim) |
 | F10 | startup_time skipped tt at 27 C | the locked rows run at -40, 27 and 125 C at every corner | startup_time, vref_corners | met: startup_time and vref_corners at -40, 27 and 125 C at every corner |
 | R2.1 | A V_BE-derived supply threshold falls to about 1.7 V hot | supply_ok compares 21/50 of VDD with V_BE + I_U/2 x 360 kOhm (flat within 20 mV over corners and temperature), and checks the core's current | rows good_rise and good_fall at every corner and -40/27/125 C (supply_trip); ramp_1ms_vref | met: GOOD rises at 2.50 to 2.55 V and falls at 2.40 to 2.43 V at every corner and temperature |
 | R2.2 | With CLK stopped after READY, a VDD power cycle goes unnoticed | GOOD low clears READY and the calibration state asynchronously (its release passes a reset synchroniser); the new calibration runs when CLK returns | rows clkstop_ready_low, clkstop_recalibrates, clkstop_vref (startup with CLK stopped, VDD to 0 V and back); the Icarus bench's clock-stopped cases | met at tt: READY high 0.56 us while VDD was under 2.3 V on its way to 0 V (row max 1 us), no flop clocked; READY again at 293 us, after CLK returned at 230 us; V_REF 1.0052 V |
