@@ -102,14 +102,14 @@ docs/design-review.md), same run:
 | trim_span_lo / trim_span_hi at 27 C | -60..-40 / 40..60 mV | -45.5 / +44.3 | -45.3 / +44.1 | -45.6 / +44.3 |
 | trim_mid_step: TRIM 31 to 32 at 27 C | 0.5 to 2.5 mV | 1.24 | 1.22 | 1.26 |
 | dac_lsb / dac_range_neg / dac_range_pos | 0.45-0.55 / >= 15.5 / >= 15 mV | 0.506 / 16.2 / 15.7 | 0.512 / 16.4 / 15.9 | 0.514 / 16.4 / 15.9 |
-| ramp_1ms_vref / ramp_1ms_code: VDD ramp of 1 ms | 0.99-1.01 V / 1-62 | RAMP_TT | - | - |
+| ramp_1ms_vref / ramp_1ms_code: VDD ramp of 1 ms | 0.99-1.01 V / 1-62 | 1.00506 / 32 | - | - |
 | late_vdd_vref / late_vdd_code: VDD 50 us after VDDD and RST_N | 0.99-1.01 V / 1-62 | 1.0052 / 32 | - | - |
 | dip_ready_low / dip_recalibrates / dip_vref: VDD dip to 2.0 V | <= 1 us / >= 172 us / 0.99-1.01 V | 0.78 / 238.3 / 1.0052 | - | - |
 | clkstop_ready_low / clkstop_recalibrates / clkstop_vref | <= 1 us / >= 230 us / 0.99-1.01 V | 0.56 / 293.3 / 1.0052 | - | - |
 | cal_sign: correction against +5 mV and -5 mV put in | 9 to 11 LSB | 10 and 10 (codes 22, 42) | - | - |
 
 Planted fault: tests/faults/trim_bit5_shunt.patch (bit 5's shunt of the trim divider drawn as
-one device) is caught by trim_mid_step. CI wall time: CI_TIME (over the 30-minute aim: about 46
+one device) is caught by trim_mid_step. CI wall time: 48 minutes (2912 s, run CI-146ee78) (over the 30-minute aim: about 46
 whole-IP transients of 5 minutes each on one thread, and a 1 ms ramp run of about 25 minutes).
 
 

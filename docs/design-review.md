@@ -13,7 +13,7 @@ temperatures that the row asks; what was not run is said.
 |---|---|---|---|---|
 | F1 | Parking the follower clamps the latch's input; shorting the amplifier's input pins loads Q3 | ctat_follower holds its gate at VGR through a transmission gate during CAL; ctat_amp moves its inverting input transistor's gate to INP inside the cell, the pins stay apart; the latch compares OUT with VGR | startup prints code, latch_ones and latch_zeros; rows offset_cal, cal_code | met: offset_cal worst 0.62 mV of 30 samples (tt, slow_cold, fast_hot); codes 28 to 34, never 0 or 63; latch decisions both ways in every run (e.g. 5 ones, 1 zero at tt); cal_code met at every corner and temperature |
 | F2 | The DAC step follows temperature and the SAR truncates | DAC units from IFLAT (CTAT + PTAT, flat), weak-inversion pair on a PTAT tail; a half unit moves sides during CAL (effective code - 0.5) so the SAR rounds | dac bench at every corner: rows dac_lsb, dac_range_neg, dac_range_pos; dac prints cal_shift_lsb; offset_cal | met at every corner: dac_lsb 0.506 to 0.514 mV, reach -16.2 to -16.4 mV and +15.7 to +15.9 mV, cal_shift_lsb -0.50; the drift bench is not built (pending key dac_drift_bench) |
-| F3 | Calibration can run while VDD is too low | supply_ok (GOOD above about 2.5 V, hysteresis, flat threshold); the logic waits for OK and GOOD, drops READY and starts again when GOOD falls; ls_down reads an absent VDD as 0 | startup with a 1 ms VDD ramp (rows ramp_1ms_vref, ramp_1ms_code), with VDD 50 us after VDDD and RST_N (late_vdd_vref, late_vdd_code), with a dip to 2.0 V (dip_ready_low, dip_recalibrates, dip_vref) | met at tt: late VDD READY at 126 us, V_REF 1.0052 V; dip: READY high 0.78 us while VDD was under 2.3 V (row max 1 us), READY again at 238 us, V_REF 1.0052 V; 1 ms ramp: RAMP_STATUS |
+| F3 | Calibration can run while VDD is too low | supply_ok (GOOD above about 2.5 V, hysteresis, flat threshold); the logic waits for OK and GOOD, drops READY and starts again when GOOD falls; ls_down reads an absent VDD as 0 | startup with a 1 ms VDD ramp (rows ramp_1ms_vref, ramp_1ms_code), with VDD 50 us after VDDD and RST_N (late_vdd_vref, late_vdd_code), with a dip to 2.0 V (dip_ready_low, dip_recalibrates, dip_vref) | met at tt: late VDD READY at 126 us, V_REF 1.0052 V; dip: READY high 0.78 us while VDD was under 2.3 V (row max 1 us), READY again at 238 us, V_REF 1.0052 V; 1 ms ramp: READY at 828.254 us (VDD about 2.7 V), code 32, V_REF 1.00506 V |
 | F4 | Slewing the parked gate after CAL threatens 100 us | the gate is held at VGR during CAL, so the loop closes without the slew from 0 V; a short recovery of the saturated amplifier remains (about 2 us, design notes, open items) | startup_time at every corner and -40/27/125 C | met: t_start_us 75.3 to 82.3 us at every corner and temperature, mismatch samples included (limit 100) |
 | F5 | OK crosses from VDD to VDDD with no level shifter | ls_down on Q, OK and GOOD; two-flop synchronisers in vref_cal | startup prints vmax_logic_in_v; row logic_input_max (margin to VDDD + 0.1 V) at every corner and temperature | met: least margin 25.0 mV (slow_cold, -40 C), highest logic input 1.25 V at tt |
 | F6 | The comparator's sign is tested only against a model | cmp = 1 means OUT above VGR and clears the trial bit, fixed at the pin; the Icarus bench's model uses the same meaning | sign bench: +5 mV and -5 mV put in at the amplifier's input, row cal_sign (correction 10 LSB opposite, within 1); logic_bench | met at tt: +5 mV ends at code 22, -5 mV at code 42 (10 LSB opposite each); logic_bench 0 failures |
