@@ -147,22 +147,21 @@ def vref_core():
     nodes = ["x"] + [f"rp{i}" for i in range(1, 7)] + ["e2"]
     for i in range(7):
         c.res(f"RP{i + 1}", nodes[i], nodes[i + 1], RU_W, RU_L, "R_PTAT unit 5k" if i == 0 else "")
-    c.row("R_CTAT = 16.5 units = 82.5 kOhm (16 in series + two in parallel), RCT to VSS: I_CTAT = V_BE3 / R_CTAT "
-          "(7.6 uA at 27 C); R_OUT / R_CTAT = 0.970: V_BE3 falls 1.46 mV/K (sim, tt) and the PTAT part rises "
-          "0.36%/K, so the TC is near zero with V_REF about 1.00 V")
+    c.row("R_CTAT = 16.75 units = 83.75 kOhm (16 in series, then two in parallel, then four in parallel), RCT to "
+          "VSS: I_CTAT = V_BE3 / R_CTAT (7.5 uA at 27 C); R_OUT / R_CTAT = 0.955 puts V_REF at the flattest trim "
+          "code near 1.000 V (V_BE3 falls 1.46 mV/K at tt)")
     nodes = ["RCT"] + [f"rc{i}" for i in range(1, 17)]
     for i in range(16):
         c.res(f"RC{i + 1}", nodes[i], nodes[i + 1], RU_W, RU_L, "R_CTAT unit 5k" if i == 0 else "")
-    c.res("RC17", "rc16", "VSS", RU_W, RU_L, "half unit: two\nunits in parallel")
-    c.res("RC18", "rc16", "VSS", RU_W, RU_L, "")
+    for i in range(2):
+        c.res(f"RC{17 + i}", "rc16", "rc17", RU_W, RU_L, "half unit: two\nunits in parallel" if i == 0 else "")
+    for i in range(4):
+        c.res(f"RC{19 + i}", "rc17", "VSS", RU_W, RU_L, "quarter unit: four\nunits in parallel" if i == 0 else "")
     c.row("R_OUT = 16 units = 80 kOhm, VREF to VSS: R_OUT * I_U = 164 mV, "
           "so a trim LSB of I_U/128 is 1.28 mV")
     nodes = ["VREF"] + [f"ro{i}" for i in range(1, 16)] + ["VSS"]
     for i in range(16):
         c.res(f"RO{i + 1}", nodes[i], nodes[i + 1], RU_W, RU_L, "R_OUT unit 5k" if i == 0 else "")
-    c.row("Estimated wire loads of the long nets (kit cap_cpara)")
-    for net, cap in [("VBP", "10f"), ("VBPC", "10f"), ("SU", "5f"), ("VBE3", "5f"), ("RCT", "5f"), ("VREF", "10f")]:
-        c.wire_cap(f"CW_{net}", net, cap, f"wire load {net}")
     return c
 
 
@@ -265,8 +264,9 @@ def ptat_trim():
              + [(f"T{i}", "in") for i in range(5, -1, -1)] + [(f"TB{i}", "in") for i in range(5, -1, -1)],
              "ptat_trim: always-on PTAT current plus six binary PTAT bits, each steered to VREF (T=1) "
              "or VSS (T=0)")
-    c.row(f"Always-on: {N_ON_UNITS} cascoded unit pairs + a 1/16-unit branch = 2.0625 I_U = 264 LSB, plus the "
-          "ladder's terminating LSB: I_PTAT,out = (265 + code) I_U/128; at code 32 about 0.39 V on R_OUT")
+    c.row(f"Always-on: {N_ON_UNITS} cascoded unit pairs + a 1/16-unit and a 1/32-unit branch = 2.09375 I_U = 268 LSB, "
+          "plus the ladder's terminating LSB: I_PTAT,out = (269 + code) I_U/128; at code 32 about 0.38 V on R_OUT, "
+          "and the flattest code near 32")
     for i in range(N_ON_UNITS):
         c.mos("pmos", f"MA{i + 1}", f"na{i + 1}", "VBP", "VDD", UNIT_W, UNIT_L, "always-on unit pair:\nI_U" if i == 0 else "")
         c.mos("pmos", f"MAC{i + 1}", "VREF", "VBPC", f"na{i + 1}", CASC_W, CASC_L, "unit cascode" if i == 0 else "")
@@ -275,6 +275,11 @@ def ptat_trim():
         c.mos("pmos", f"MS{i + 1}", sixteenth[i + 1], "VBP", sixteenth[i], "1u", UNIT_L,
               "1/16 unit: four 1u/20u\nin series = I_U/16 = 8 LSB" if i == 0 else "")
     c.mos("pmos", "MSC", "VREF", "VBPC", "ns4", "1u", CASC_L, "its cascode")
+    thirtysecond = ["VDD"] + [f"nt{i}" for i in range(1, 9)]
+    for i in range(8):
+        c.mos("pmos", f"MT{i + 1}", thirtysecond[i + 1], "VBP", thirtysecond[i], "1u", UNIT_L,
+              "1/32 unit: eight 1u/20u\nin series = I_U/32 = 4 LSB" if i == 0 else "")
+    c.mos("pmos", "MTC", "VREF", "VBPC", "nt8", "1u", CASC_L, "its cascode")
     c.row("Binary bits from a PMOS M-2M current divider (all gates at VBP, all bulks at VDD): series element "
           "M = one 1u/10u device (small, to keep VBP's load light), shunt 2M = two in series; the ladder from VDD carries I_U/2 and halves at "
           "each node: bit5 = I_U/4 = 32 LSB ... bit0 = I_U/128 = 1 LSB (1.25 mV at VREF); every branch end sits "
