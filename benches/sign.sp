@@ -73,7 +73,7 @@ alter @n.xamp.xm1.nsg13_hv_pmos[delvto] = $&offset_v
 save v(VDD) v(VDDD) v(VREF) v(READY) v(CAL_SAT) v(RST_N) i(Vvdd) i(Vvddd) v(vbe3) v(rct)
 + v(q) v(strobe) v(cal) v(os5) v(os4) v(os3) v(os2) v(os1) v(os0) v(cmp_d) v(ok_d) v(good_d)
 * max step 20 ns: on larger steps the kit's npn13G2 stops with "timestep too small" as the core switches on
-tran 10n 150u 0 20n
+tran 10n 105u 0 20n
 let vdd = v(VDD)
 let vddd = v(VDDD)
 let vref = v(VREF)

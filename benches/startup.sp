@@ -24,6 +24,8 @@
 .param tramp_d = 10u
 .param tvdd0 = {vdd_delay_us*1u}
 .csparam tstop = {tstop_us*1u}
+.param tstop_mm_us = 105
+.csparam tstop_mm = {tstop_mm_us*1u}
 * A VDD dip after READY (review F3 and the stopped-clock case): VDD falls to dip_v in 1 us at
 * dip_at_us, stays dip_us, and returns in 1 us. The default puts it far after the run's end.
 .param dip_at_us = 1e6
@@ -73,8 +75,15 @@ save v(VDD) v(VDDD) v(VREF) v(READY) v(CAL_SAT) v(RST_N) i(Vvdd) i(Vvddd)
 + v(xdut.xana.vbe3) v(xdut.xana.rct) v(xdut.xana.q) v(xdut.xana.strobe) v(xdut.xana.cal)
 + v(xdut.xana.os5) v(xdut.xana.os4) v(xdut.xana.os3) v(xdut.xana.os2) v(xdut.xana.os1)
 + v(xdut.xana.os0) v(xdut.cmp_d) v(xdut.ok_d) v(xdut.good_d)
+* a run with the kit's mismatch draw serves only offset_cal, which is read 10 to 15 us after
+* READY, so it stops at tstop_mm_us; the bench's load device shows the draw as a nonzero delvto
+let trun = tstop
+let mm_draw = @n.xmload.nsg13_hv_pmos[delvto]
+if mm_draw ne 0
+  let trun = tstop_mm
+end
 * max step 20 ns: on larger steps the kit's npn13G2 stops with "timestep too small" as the core switches on
-tran 10n $&tstop 0 20n
+tran 10n $&trun 0 20n
 let vdd = v(VDD)
 let vddd = v(VDDD)
 let vref = v(VREF)

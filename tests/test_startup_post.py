@@ -9,9 +9,9 @@ US = 1e-6
 
 
 def made_up_run(t_ready=70.0, t_vref=40.0, i_cal=50.0, i_after=40.0, offset_mv=-0.4,
-                code=0b011110, ones=3, zeros=3, logic_peak=None):
+                code=0b011110, ones=3, zeros=3, logic_peak=None, t_end=200.0):
     """A start-up run with known answers; times in us, currents in uA."""
-    t = np.linspace(0, 200, 20001)
+    t = np.linspace(0, t_end, int(round(t_end * 100)) + 1)
     w = {"time": t * US}
     ramp = np.clip(t / 10, 0, 1)
     w["vdd"] = 3.3 * ramp
@@ -126,3 +126,18 @@ def test_logic_power_report(tmp_path):
         startup.read_logic_ua(p)
     with pytest.raises(WaveError):
         startup.read_logic_ua(tmp_path / "missing.txt")
+
+
+def test_short_run_gives_offset_but_no_final_value():
+    f, notes = as_dict(made_up_run(t_end=105.0))
+    assert "vref" not in f and "t_start_us" not in f
+    assert any("before 200 us" in n for n in notes)
+    assert f["offset_mv"] == pytest.approx(0.4, abs=1e-6)
+    assert f["t_ready_us"] == pytest.approx(70.0, abs=0.02)
+    assert f["code"] == 30
+
+
+def test_run_of_200_us_gives_the_final_value():
+    f, _ = as_dict(made_up_run(t_end=200.0))
+    assert f["vref"] == pytest.approx(1.0, abs=1e-9)
+    assert "t_start_us" in f

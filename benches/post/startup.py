@@ -2,7 +2,7 @@
 
 Reads the run's waveforms (wrdata, see waves.py) and prints `name = number` lines:
 
-  vref            V_REF after READY: its mean over the last 5 us of the run (V)
+  vref            V_REF after READY: its mean over the last 5 us of a run of 200 us or more (V)
   t_ready_us      the last rising edge of READY through VDDD/2 (us from the start of the ramp)
   t_start_us      the later of t_ready_us and V_REF entering, for good, the band of 0.5 %
                   about its final value (vref)
@@ -41,6 +41,7 @@ NEEDED = ["time", "vdd", "vddd", "vref", "ready", "calsat", "rstn", "vinp", "vin
 
 US = 1e-6
 VDD_LOW = 2.3     # V: below the lowest falling trip that supply_ok may have
+MIN_FULL_RUN = 200 * US
 
 
 def read_logic_ua(path):
@@ -68,8 +69,14 @@ def figures(w, logic_ua=None, offset_delay=10 * US, offset_span=5 * US, idd_span
     vdd_end = float(w["vdd"][-1])
     t_end = float(t[-1])
 
+    # a shorter run (the deck stops a mismatch sample early, for offset_mv alone) has no final value
+    full = t_end >= MIN_FULL_RUN * (1 - 1e-6)
     vref = mean_window(t, w["vref"], t_end - final_span, t_end)
-    out.append(("vref", vref))
+    if full:
+        out.append(("vref", vref))
+    else:
+        notes.append(f"the run ends at {t_end / US:.1f} us, before {MIN_FULL_RUN / US:.0f} us: "
+                     "vref and t_start_us are left out")
 
     rises = crossings(t, w["ready"], vddd_end / 2, "rise")
     ready_end = w["ready"][-1] > vddd_end / 2
@@ -79,8 +86,9 @@ def figures(w, logic_ua=None, offset_delay=10 * US, offset_span=5 * US, idd_span
                      "are left out")
     else:
         out.append(("t_ready_us", t_ready / US))
-        t_vref = settle_time(t, w["vref"], vref, band)
-        out.append(("t_start_us", max(t_ready, t_vref) / US))
+        if full:
+            t_vref = settle_time(t, w["vref"], vref, band)
+            out.append(("t_start_us", max(t_ready, t_vref) / US))
         if t_ready + offset_delay + offset_span <= t_end:
             diff = w["vinp"] - w["vinm"]
             out.append(("offset_mv", abs(mean_window(t, diff, t_ready + offset_delay,
