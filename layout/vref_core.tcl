@@ -57,6 +57,17 @@ proc port {name layer x1 y1 x2 y2} {
 }
 
 
+# substrate or well tie ring on the centre line x1 y1 x2 y2: diffusion 0.8 wide, contacts
+# 0.5 wide inside it, metal1 over the contacts
+proc tie_ring {diffusion contact x1 y1 x2 y2} {
+    foreach {half layer} [list 0.4 $diffusion 0.25 $contact 0.31 metal1] {
+        rect $layer [expr {$x1 - $half}] [expr {$y1 - $half}] [expr {$x2 + $half}] [expr {$y1 + $half}]
+        rect $layer [expr {$x1 - $half}] [expr {$y2 - $half}] [expr {$x2 + $half}] [expr {$y2 + $half}]
+        rect $layer [expr {$x1 - $half}] [expr {$y1 - $half}] [expr {$x1 + $half}] [expr {$y2 + $half}]
+        rect $layer [expr {$x2 - $half}] [expr {$y1 - $half}] [expr {$x2 + $half}] [expr {$y2 + $half}]
+    }
+}
+
 # channel: one metal3 track per net between the NMOS row and the blocks below it
 set channel_top 110.0
 set tracks {VSS SU VBP VBPC e1 x es e2 VBE3}
@@ -83,8 +94,8 @@ proc riser {net x y} {
 }
 
 # npn array: 13 x 13 units, the outer ring dummies, Q1 and Q3 point-symmetric about the centre
-set px 7.0
-set py 7.4
+set px 6.7
+set py 7.11
 set npn_net [dict create]
 for {set r 0} {$r < 13} {incr r} {
     for {set c 0} {$c < 13} {incr c} {
@@ -112,15 +123,19 @@ set npn_track {e2 -1.6 e1 -0.5 VBE3 0.6 es 1.7}
 for {set r 0} {$r < 13} {incr r} {
     set y0 [expr {$r * $py}]
 
-    # substrate ties on the bottom and top edges of each unit's ring, joined along the row
-    rect metal1 -3.15 [expr {$y0 - 3.13}] [expr {12 * $px + 3.15}] [expr {$y0 - 2.63}]
-    rect metal1 -3.15 [expr {$y0 + 3.08}] [expr {12 * $px + 3.15}] [expr {$y0 + 3.58}]
+    # substrate tie row in the gap between this row's rings and the row's below (their pSD
+    # abut), its contacts kept 0.3 um off the emitter windows' TRANS
+    if {$r > 0} {
+        rect psd -3.15 [expr {$y0 - $py + 3.08}] [expr {12 * $px + 3.15}] [expr {$y0 - 2.63}]
+        rect psc -3.0 [expr {$y0 - $py + 3.18}] [expr {12 * $px + 3.0}] [expr {$y0 - 2.73}]
+        rect metal1 -3.15 [expr {$y0 - $py + 3.12}] [expr {12 * $px + 3.15}] [expr {$y0 - 2.67}]
+    } else {
+        rect metal1 -3.15 [expr {$y0 - 3.13}] [expr {12 * $px + 3.15}] [expr {$y0 - 2.67}]
+    }
 
     for {set c 0} {$c < 13} {incr c} {
         set x0 [expr {$c * $px}]
         place npn13G2 $x0 $y0
-        rect psc [expr {$x0 - 2.9}] [expr {$y0 - 3.13}] [expr {$x0 + 2.9}] [expr {$y0 - 2.63}]
-        rect psc [expr {$x0 - 2.9}] [expr {$y0 + 3.08}] [expr {$x0 + 2.9}] [expr {$y0 + 3.58}]
 
         # emitter down to the tie row
         rect metal2 [expr {$x0 - 0.3}] [expr {$y0 - 3.13}] [expr {$x0 + 0.3}] [expr {$y0 - 0.5}]
@@ -148,8 +163,8 @@ for {set r 0} {$r < 13} {incr r} {
         }
     }
 }
-rect metal1 -3.15 -3.13 -2.65 [expr {12 * $py + 3.58}]
-rect metal1 [expr {12 * $px + 2.65}] -3.13 [expr {12 * $px + 3.15}] [expr {12 * $py + 3.58}]
+rect metal1 -3.15 -3.13 -2.65 [expr {12 * $py - 2.67}]
+rect metal1 [expr {12 * $px + 2.65}] -3.13 [expr {12 * $px + 3.15}] [expr {12 * $py - 2.67}]
 
 # npn nets gathered by metal4 straps at the array's right side
 set strap_x {e1 89.5 e2 91.0 VBE3 92.5 es 94.0}
@@ -160,8 +175,8 @@ foreach {net x} $strap_x {
     }
     riser $net $x [expr {$py + $dy - 0.3}]
 }
-stack 42.0 [expr {12 * $py + 3.33}] 1 4
-riser VSS 42.0 [expr {12 * $py + 3.13}]
+stack 42.0 [expr {12 * $py - 3.33}] 1 4
+riser VSS 42.0 [expr {12 * $py - 3.63}]
 
 # resistor row: 45 units interleaved about the centre unit, two dummies at each end
 set order [split "OCPCOCOCCOPCOCOCCPOCOCPCOCOPCCOCOCPOCCOCOCPCO" ""]
@@ -295,10 +310,7 @@ foreach side {top bottom} sign {1 -1} {
 # substrate ring round the resistor row
 set rb $yring(bottom)
 set rt $yring(top)
-rect psc $ring_left [expr {$rb - 0.25}] $ring_right [expr {$rb + 0.25}]
-rect psc $ring_left [expr {$rt - 0.25}] $ring_right [expr {$rt + 0.25}]
-rect psc [expr {$ring_left - 0.25}] [expr {$rb - 0.25}] [expr {$ring_left + 0.25}] [expr {$rt + 0.25}]
-rect psc [expr {$ring_right - 0.25}] [expr {$rb - 0.25}] [expr {$ring_right + 0.25}] [expr {$rt + 0.25}]
+tie_ring psd psc $ring_left $rb $ring_right $rt
 stack [expr {$ring_left + 1.0}] $rt 1 4
 riser VSS [expr {$ring_left + 1.0}] $rt
 
@@ -346,10 +358,7 @@ rect metal2 [expr {$xsu - 0.2}] [expr {[track_y SU] - 0.2}] [expr {$xsu + 0.2}] 
 via via2 $xsu [track_y SU]
 
 # substrate ring round the NMOS row, tied to the VSS track
-rect hvpsc $nring_left [expr {$nring_bottom - 0.25}] $nring_right [expr {$nring_bottom + 0.25}]
-rect hvpsc $nring_left [expr {$nring_top - 0.25}] $nring_right [expr {$nring_top + 0.25}]
-rect hvpsc [expr {$nring_left - 0.25}] [expr {$nring_bottom - 0.25}] [expr {$nring_left + 0.25}] [expr {$nring_top + 0.25}]
-rect hvpsc [expr {$nring_right - 0.25}] [expr {$nring_bottom - 0.25}] [expr {$nring_right + 0.25}] [expr {$nring_top + 0.25}]
+tie_ring hvpsd hvpsc $nring_left $nring_bottom $nring_right $nring_top
 foreach x [list $npitch [expr {($nlast - 1) * $npitch}]] {
     via via1 $x $nring_bottom
     rect metal2 [expr {$x - 0.2}] [expr {[track_y VSS] - 0.2}] [expr {$x + 0.2}] $nring_bottom
@@ -421,10 +430,7 @@ foreach name {dummy MPB dummy} {
 }
 
 # n-well tie ring (VDD)
-rect hvnsc $pring_left [expr {$pring_bottom - 0.25}] $pring_right [expr {$pring_bottom + 0.25}]
-rect hvnsc $pring_left [expr {$pring_top - 0.25}] $pring_right [expr {$pring_top + 0.25}]
-rect hvnsc [expr {$pring_left - 0.25}] [expr {$pring_bottom - 0.25}] [expr {$pring_left + 0.25}] [expr {$pring_top + 0.25}]
-rect hvnsc [expr {$pring_right - 0.25}] [expr {$pring_bottom - 0.25}] [expr {$pring_right + 0.25}] [expr {$pring_top + 0.25}]
+tie_ring hvnsd hvnsc $pring_left $pring_bottom $pring_right $pring_top
 port VDD metal1 $pring_left [expr {$pring_top - 0.25}] [expr {$pring_left + 2.0}] [expr {$pring_top + 0.25}]
 
 select top cell
