@@ -13,8 +13,10 @@ NETLISTS := $(addprefix $(BUILD)/xschem/,$(addsuffix .spice,$(CELLS)))
 CONFIGS  := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 PYTHON   ?= python3
+MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all netlist rtl typ test unit rtl-test signoff clean
+.PHONY: all netlist rtl typ test unit rtl-test signoff clean layout extracted
 
 all: netlist rtl typ
 
@@ -27,6 +29,29 @@ $(BUILD)/xschem/%.spice: cells/%.sch
 	  --tcl 'set undo_type memory; set top_is_subckt 1' $< >$(BUILD)/xschem/$*.log 2>&1
 	@test -s $@ || { echo "xschem wrote no netlist for $*"; cat $(BUILD)/xschem/$*.log; exit 1; }
 	@grep -qi '^\.subckt $* ' $@ || { echo "$@ has no .subckt $*"; exit 1; }
+
+# ---- drawn core: Magic layout, EXTBlock added, extraction with selft=0 -------------------------
+layout: $(BUILD)/layout/vref_core.gds
+
+$(BUILD)/layout/vref_core.gds: layout/vref_core.tcl layout/extblock.py
+	@mkdir -p $(BUILD)/layout
+	rm -f $(BUILD)/layout/vref_core_magic.gds $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/vref_core.tcl \
+	  >$(BUILD)/layout/magic.log 2>&1 </dev/null || { tail -n 20 $(BUILD)/layout/magic.log; exit 1; }
+	@test -s $(BUILD)/layout/vref_core_magic.gds \
+	  || { echo "magic wrote no GDS"; tail -n 20 $(BUILD)/layout/magic.log; exit 1; }
+	$(KLAYOUT_PYTHON) layout/extblock.py $(BUILD)/layout/vref_core_magic.gds $@
+
+extracted: $(BUILD)/extracted/vref_core_selft0.spice
+
+$(BUILD)/extracted/vref_core_selft0.spice: $(BUILD)/layout/vref_core.gds $(BUILD)/xschem/vref_core.spice \
+    layout/selft0.py signoff/vref_core.toml
+	rm -f $(BUILD)/extracted/vref_core.spice $@
+	signoff extract -j 1 -D own_extraction= signoff/vref_core.toml vref_core
+	$(PYTHON) layout/selft0.py $(BUILD)/extracted/vref_core.spice $@
+
+doc/vref_core_layout.png: $(BUILD)/layout/vref_core.gds layout/plot_layout.py
+	$(KLAYOUT_PYTHON) layout/plot_layout.py $< $@
 
 # ---- calibration logic: Icarus image for d_cosim, Yosys netlist, OpenSTA power -------------
 rtl: $(BUILD)/rtl/vref_cal.vvp $(BUILD)/rtl/vref_cal_power.txt
@@ -65,7 +90,7 @@ rtl-test: rtl/vref_cal.sv tests/rtl/tb_vref_cal.sv
 	vvp -n $(BUILD)/rtl/tb_vref_cal.vvp | tee $(BUILD)/rtl/tb_vref_cal.log
 	@grep -q '^failures = 0$$' $(BUILD)/rtl/tb_vref_cal.log || { echo "RTL test failed"; exit 1; }
 
-signoff: netlist rtl
+signoff: netlist rtl layout extracted
 	@for c in $(SIGNOFF_CONFIGS); do \
 	  echo "== signoff run $$c"; \
 	  signoff run $$c | tee $(BUILD)/$$(basename $$c .toml).signoff.log; \
