@@ -30,7 +30,7 @@ $(BUILD)/xschem/%.spice: cells/%.sch
 	@test -s $@ || { echo "xschem wrote no netlist for $*"; cat $(BUILD)/xschem/$*.log; exit 1; }
 	@grep -qi '^\.subckt $* ' $@ || { echo "$@ has no .subckt $*"; exit 1; }
 
-# ---- drawn core: Magic layout, EXTBlock added, extraction with selft=0 -------------------------
+# drawn core: Magic layout with EXTBlock added, extraction with selft=0
 layout: $(BUILD)/layout/vref_core.gds
 
 $(BUILD)/layout/vref_core.gds: layout/vref_core.tcl layout/extblock.py

@@ -1,8 +1,3 @@
-# magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/vref_core.tcl
-# writes build/layout/vref_core_magic.gds (make layout adds EXTBlock to it)
-
-set gds_dir [expr {[info exists ::env(LAYOUT_DIR)] ? $::env(LAYOUT_DIR) : "build/layout"}]
-
 # device cells from the kit's generators
 set fet {nf 1 guard 0 viasrc 0 viadrn 0 viagate 0}
 set nunit [magic::gencell_makecell sg13g2::sg13_hv_nmos w 30 l 30 topc 1 botc 0 {*}$fet]
@@ -41,13 +36,9 @@ proc stack {x y a b} {
     }
 }
 
-proc place {cell x y {orient 0}} {
+proc place {cell x y} {
     box 0 0 0 0
-    if {$orient eq "0"} {
-        getcell $cell child 0 0 parent [um $x] [um $y]
-    } else {
-        getcell $cell $orient child 0 0 parent [um $x] [um $y]
-    }
+    getcell $cell child 0 0 parent [um $x] [um $y]
 }
 
 proc port {name layer x1 y1 x2 y2} {
@@ -55,7 +46,6 @@ proc port {name layer x1 y1 x2 y2} {
     box [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
     label $name c $layer
 }
-
 
 # substrate or well tie ring on the centre line x1 y1 x2 y2: diffusion 0.8 wide, contacts
 # 0.5 wide inside it, metal1 over the contacts
@@ -292,10 +282,10 @@ foreach side {top bottom} sign {1 -1} {
         set yterm [expr {$ry + $sign * 19.43}]
         if {$net in $external} {
             rect metal1 [expr {$x - 0.25}] $yterm [expr {$x + 0.25}] [expr {$yend + $sign * 0.2}]
-            set ypad [expr {$yend}]
+            set ypad $yend
             if {$net in {x e2}} {
                 stack $x $ypad 1 4
-                riser $net $x [expr {min($ypad, $ypad - 0.3)}]
+                riser $net $x [expr {$ypad - 0.3}]
             } else {
                 port $net metal1 [expr {$x - 0.25}] [expr {$ypad - 0.2}] [expr {$x + 0.25}] [expr {$ypad + 0.2}]
             }
@@ -436,6 +426,7 @@ port VDD metal1 $pring_left [expr {$pring_top - 0.25}] [expr {$pring_left + 2.0}
 select top cell
 units microns
 puts "vref_core bbox [box values]"
-file mkdir $gds_dir
-gds write $gds_dir/vref_core_magic.gds
+# make layout adds EXTBlock, which Magic leaves out of rppd
+file mkdir build/layout
+gds write build/layout/vref_core_magic.gds
 quit -noprompt
