@@ -20,7 +20,7 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
 all: netlist rtl typ
 
-# ---- xschem leaf cells -> SPICE subcircuits ------------------------------------------------
+# xschem leaf cells -> SPICE subcircuits
 netlist: $(NETLISTS)
 
 $(BUILD)/xschem/%.spice: cells/%.sch
@@ -53,7 +53,7 @@ $(BUILD)/extracted/vref_core_selft0.spice: $(BUILD)/layout/vref_core.gds $(BUILD
 doc/vref_core_layout.png: $(BUILD)/layout/vref_core.gds layout/plot_layout.py
 	$(KLAYOUT_PYTHON) layout/plot_layout.py $< $@
 
-# ---- calibration logic: Icarus image for d_cosim, Yosys netlist, OpenSTA power -------------
+# calibration logic: Icarus image for d_cosim, Yosys netlist, OpenSTA power
 rtl: $(BUILD)/rtl/vref_cal.vvp $(BUILD)/rtl/vref_cal_power.txt
 
 $(BUILD)/rtl/vref_cal.vvp: rtl/vref_cal.sv
@@ -72,13 +72,12 @@ $(BUILD)/rtl/vref_cal_power.txt: $(BUILD)/rtl/vref_cal_syn.v rtl/power.tcl
 	  || { echo "no 'logic_ua = number' in the OpenSTA report"; cat $(BUILD)/rtl/power.log; exit 1; }
 	@cat $@
 
-# ---- the whole IP at the typical corner --------------------------------------------------------
-typ: netlist rtl
-	signoff sim signoff/girder_vref.toml startup --corner tt --samples 0 \
-	  | tee $(BUILD)/typ.log
-	@grep -E '^startup tt' $(BUILD)/typ.log >/dev/null || { echo "no startup figures"; exit 1; }
+# the whole IP once at the typical corner
+typ: netlist rtl layout extracted
+	signoff sim benches/typical.toml startup --corner tt --samples 0 | tee $(BUILD)/typ.log
+	@grep -Eq '^startup tt: .*vref=' $(BUILD)/typ.log || { echo "no startup figures"; exit 1; }
 
-# ---- tests -------------------------------------------------------------------------------------
+# tests
 test: unit signoff
 
 unit: rtl-test
