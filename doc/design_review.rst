@@ -1,0 +1,173 @@
+GIRDER-VREF design review table
+===============================
+
+Each finding of the plan's reviews (F1 to F10, G1 to G5), each case of the second review (R2.1,
+R2.2) and each repair from the review of the first cut (R3.1 to R3.4) has one line here. The
+status names the run that shows it; CI-RUN is the clean-clone CI run named in the README, whose
+whole-IP benches simulate the drawn core as extracted (capacitance only, selft=0 on every
+npn13G2) and the other blocks as schematics. Rows are in signoff/girder_vref.limits.toml (locked)
+or signoff/parts/rows_review.toml (the project's own). Longer reasons are in the design notes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 7 25 20 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+     - Status
+   * - F1
+     - Parking the follower gate clamps the latch input, so every strobe reads one sign; tying
+       the amplifier pins loads Q3
+     - high
+     - CAL holds the follower gate at VGR through a transmission gate; the inverting input's
+       gate moves to VBE3 inside ctat_amp
+     - startup prints code and the latch's decisions each way; offset_cal, cal_code
+     - STATUS_F1
+   * - F2
+     - The offset-DAC step follows absolute temperature and the SAR truncates, so a code set at
+       power-up drifts
+     - high
+     - DAC units from IFLAT (flat), weak-inversion pair on a PTAT tail, half-LSB shift in CAL
+     - dac_lsb, dac_range_neg, dac_range_pos at every corner; offset_drift (drift bench);
+       offset_cal
+     - STATUS_F2
+   * - F3
+     - Calibration can run while VDD is still too low (1 ms ramp, late VDD); READY stays high
+       after a dip
+     - high
+     - supply_ok (GOOD, hysteresis); the logic waits for OK and GOOD, drops READY and
+       calibrates again when GOOD falls
+     - ramp_1ms_vref, ramp_1ms_code, late_vdd_vref, late_vdd_code, dip_ready_low,
+       dip_recalibrates, dip_vref
+     - STATUS_F3
+   * - F4
+     - Slewing the parked gate after CAL threatens 100 us at slow_cold
+     - medium
+     - the gate is held at VGR during CAL, so no slew from 0 V remains
+     - startup_time at every corner and -40/27/125 C
+     - STATUS_F4
+   * - F5
+     - OK crosses from VDD to VDDD with no level shifter and overstresses thin oxide
+     - high
+     - ls_down on OK, GOOD and the latch output; two-flop synchronisers in vref_cal
+     - logic_input_max at every corner and temperature
+     - STATUS_F5
+   * - F6
+     - The comparator's sign is tested only against the logic bench's model
+     - high
+     - cmp = 1 means OUT above VGR, fixed at the pin; the Icarus bench uses the same meaning
+     - cal_sign (+5 mV and -5 mV put in); logic_bench
+     - STATUS_F6
+   * - F7
+     - idd leaves out the logic
+     - medium
+     - idd_ua adds the logic core's current from OpenSTA's report_power
+     - idd (prints idd_analog_ua and idd_logic_ua)
+     - STATUS_F7
+   * - F8
+     - The spread budget is too thin for a 30-sample sigma
+     - medium
+     - 1x side at twice the current, Q1:Q2 = 12:96 units, forcing pair 7200 and 3600 um2, Q3 of
+       8 units
+     - vref_spread, 30 samples at each corner
+     - STATUS_F8
+   * - F9
+     - CI time rests on an unmeasured whole-IP transient
+     - medium
+     - selft=0 on every npn13G2; run times measured (see R3.3)
+     - CI wall and CPU time printed by .ci/run
+     - STATUS_F9
+   * - F10
+     - startup_time skipped tt at 27 C
+     - low
+     - the locked rows run at -40, 27 and 125 C at every corner
+     - startup_time, vref_corners
+     - STATUS_F10
+   * - R2.1
+     - A V_BE-derived supply threshold falls to about 1.7 V hot
+     - high
+     - GOOD compares 21/50 of VDD with V_BE plus a PTAT drop, and checks the core's current
+     - good_rise, good_fall at every corner and temperature
+     - STATUS_R21
+   * - R2.2
+     - With CLK stopped after READY, a VDD power cycle goes unnoticed
+     - high
+     - GOOD low clears READY and the calibration state asynchronously
+     - clkstop_ready_low, clkstop_recalibrates, clkstop_vref
+     - STATUS_R22
+   * - R3.1
+     - The flattest trim code was 36 to 43, where V_REF is 1.015 to 1.018 V
+     - medium
+     - R_CTAT 16.75 units (R_OUT / R_CTAT = 0.955) and a 1/32-unit always-on PTAT branch
+     - best_code and vref_best at tt, best_code_range at every corner (tc bench)
+     - STATUS_R31
+   * - R3.2
+     - V_REF dips to about 0.56 V for about 2 us when CAL falls
+     - medium
+     - STATUS_R32_FIX
+     - vref_min_after_cal_rel at every corner and -40/27/125 C
+     - STATUS_R32
+   * - R3.3
+     - CI took 49 minutes on 8 cores and about 450 core-minutes, over its aim and too long for a
+       2-core machine
+     - high
+     - mismatch samples of the start-up stop 105 us after the ramp (offset_cal alone); the
+       review's runs end sooner; STATUS_R33_FIX
+     - CI wall and CPU time printed by .ci/run
+     - STATUS_R33
+   * - R3.4
+     - ``make`` ran eight whole-IP runs, the 1 ms ramp among them
+     - low
+     - ``make typ`` runs benches/typical.toml: one whole-IP run at tt
+     - ``make``
+     - STATUS_R34
+   * - G1
+     - signoff's extraction puts the kit's default selft=1 on every npn13G2, which can stall at
+       slow_cold
+     - high
+     - the project signs off on its own extraction, signoff's with selft=0 added
+       (layout/selft0.py)
+     - tests/test_selft0.py; a slow_cold start-up on signoff's own extraction
+     - STATUS_G1
+   * - G2
+     - Shortening the whole-IP runs would break the 200 us definition, and CI time does not
+       close without it
+     - high
+     - runs that feed the 200 us rows keep their length (startup.py refuses shorter ones);
+       only mismatch samples, which serve offset_cal alone, stop early
+     - tests/test_startup_post.py; CI time
+     - STATUS_G2
+   * - G3
+     - The drawn core's own row can't run on the core alone
+     - medium
+     - the core_alone deck includes the start-up cell's netlist itself
+     - core_dvbe in signoff/vref_core.toml
+     - STATUS_G3
+   * - G4
+     - A fault planted in vref_core's schematic reaches no simulation once the core is drawn
+     - medium
+     - the model-moving circuit fault goes into a block still simulated from its schematic
+     - the second circuit fault (comes with the model)
+     - pending: the model is not built yet
+   * - G5
+     - A centroid swap keeps every connection, so no check can catch it
+     - low
+     - the layout fault changes a connection: an end dummy strapped into R_CTAT
+     - fault rctat_dummy_strapped, caught by lvs
+     - STATUS_G5
+   * - Drift
+     - The code set at 27 C must hold the offset at -40 and 125 C
+     - medium
+     - DAC step flat over temperature (F2)
+     - offset_drift, 10 samples at every corner
+     - STATUS_DRIFT
+   * - Crossings
+     - Blocks may fail at the crossings of the ranges (ss cold at 2.7 V, ff hot at 2.7 V,
+       passives against transistors, sf, fs)
+     - medium
+     - STATUS_CROSS_FIX
+     - ``make crossings`` (crossings/girder_vref_crossings.toml); doc/crossings.md
+     - STATUS_CROSS
