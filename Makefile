@@ -14,7 +14,7 @@ CONFIGS  := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 PYTHON   ?= python3
 
-.PHONY: all netlist rtl typ test unit rtl-test signoff clean
+.PHONY: all netlist rtl typ test unit rtl-test signoff crossings rules clean
 
 all: netlist rtl typ
 
@@ -74,6 +74,16 @@ signoff: netlist rtl
 	  tail -n 1 $(BUILD)/$$(basename $$c .toml).signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)' \
 	    || { echo "signoff run $$c did not end in PASS or OPEN"; exit 1; }; \
 	done
+
+# crossings outside CI: every block bench at every corner of the crossings configuration, two
+# simulations at a time; build/crossings holds table.md, values.csv and each run's deck and log
+CROSSINGS := crossings/girder_vref_crossings.toml
+CROSSING_BENCHES := core_start supply_trip trim loop amp_ol dac latch levels
+
+crossings: netlist
+	@mkdir -p $(BUILD)
+	signoff sim $(CROSSINGS) $(CROSSING_BENCHES) -j 2 --out $(BUILD)/crossings \
+	  2>&1 | tee $(BUILD)/crossings.log; exit $${PIPESTATUS[0]}
 
 clean:
 	rm -rf $(BUILD)
