@@ -122,6 +122,43 @@ def test_lu_b_tie_in_nwell_is_no_tie(tmp_path):
     assert figures["lu_b_violations"] == 1
 
 
+def kit_cells(tmp_path, places):
+    """The kit's own cells from sg13g2_pr.gds, placed at (x, y) um in a new top cell."""
+    kit = db.Layout()
+    kit.read(os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
+                          "ihp-sg13g2/libs.ref/sg13g2_pr/gds/sg13g2_pr.gds"))
+    layout = db.Layout()
+    layout.dbu = kit.dbu
+    top = layout.create_cell("top")
+    for name, x, y in places:
+        cell = layout.create_cell(name)
+        cell.copy_tree(kit.cell(name))
+        top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(db.DVector(x, y))))
+    path = str(tmp_path / "kit.gds")
+    layout.write(path)
+    return path
+
+
+def test_lu_b_with_the_kits_cells(tmp_path):
+    # nmosHV's Activ starts at x = 0 and ends at 1.13 um; ptap1 starts at its origin
+    code, figures = run(kit_cells(tmp_path, [("nmosHV", 0, 0), ("ptap1", 19.9, 0)]))
+    assert code == 0
+    assert figures["lu_b_violations"] == 0
+    assert figures["lu_b_worst_um"] == pytest.approx(19.9, abs=0.005)
+    code, figures = run(kit_cells(tmp_path, [("nmosHV", 0, 0), ("ptap1", 20.1, 0)]))
+    assert figures["lu_b_violations"] == 1
+
+
+def test_lu_b_npn_and_rppd_cells_are_neither_n_plus_nor_ties(tmp_path):
+    # npn13G2's substrate ring carries no contact of its own, and rppd's contacts sit on poly
+    places = [("nmosHV", 0, 0), ("npn13G2", 10, 0), ("rppd", 3, 0), ("ptap1", 60, 0)]
+    code, figures = run(kit_cells(tmp_path, places))
+    assert code == 0
+    assert figures["lu_b_nplus_areas"] == 1
+    assert figures["lu_b_ties"] == 1
+    assert figures["lu_b_violations"] == 1
+
+
 # wide metal: a wide strap and a narrow line beside it, away from the tie
 def pair(layer, wide_um, space_um, run_um, narrow_um=0.5):
     return [(layer, (0, 50, wide_um, 50 + run_um)),

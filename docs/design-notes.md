@@ -199,6 +199,20 @@ figures are in the CI signoff run (README, Results).
   VDD; at slow_cold GOOD then rises at 2.52 to 2.54 V before the 2.7 V top (signoff sim at
   slow_cold, -40/27/125 C).
 
+### The project's own rule check (layout/check_rules.py)
+
+- **R1. The first wide-metal check found no pair at all**, not even two 0.4 um Metal1 straps
+  0.21 um apart (tests/test_check_rules.py). Cause: the wide parts are cut from the metal itself,
+  and KLayout's separation check, shielded by default, takes a wide part's edge lying on its own
+  metal's edge as an obstacle between the two straps. Fix: the separation is measured
+  unshielded. A measurement across a third line is longer than the gaps on either side of it,
+  so it can only merge into a marker that is already a violation. The kit's deck
+  (libs.tech/klayout/tech/drc/run_drc.py, tables metal1, metaln and topmetal2, deep mode) showed
+  the same blindness on the test layouts: it flagged a 0.4 um strap 0.21 um from a 0.2 um line
+  (M1.e) and a 10.5 um strap 0.59 um from a 2.5 um line (M2.f), but neither two 0.5 um Metal3
+  straps 0.23 um apart (M3.e) nor two 5.5 um TopMetal2 straps 4.9 um apart (TM2.bR). The
+  project's check flags all four.
+
 ## Open design items (seen, not yet mended)
 
 - **CAL release.** At the end of the search the amplifier is saturated (OUT near 0.05 V: the
@@ -224,3 +238,14 @@ figures are in the CI signoff run (README, Results).
   is in reset then, and the benches bring VDDD first or together.
 - **The latch's mismatch** was not run (expected about 5 mV of input offset sigma, divided by the
   amplifier's open-loop gain in CAL).
+- **GOOD rises early with slow NMOS, hot** (crossings, docs/crossings.md): at VDD 2.09 V
+  (fs_hot) and 2.18 V (ss_hot, 2.7 V, 125 C), below the 2.4 V row, and GOOD is already high
+  while VDD is under 2.2 V on the way up. In a scratch run at ss_hot the threshold VTH was still
+  0.89 V at VDD 2.23 V (1.06 V once VDD reaches 2.63 V), so the divided VDD passes it early. The
+  core-current check (VCK against VTH) does not stop it, because both of its branches are copies
+  on VBP and sag together.
+- **levels stops at sf_cold** ("timestep too small" at 21.003 us, node vddd_l, just after a
+  rising edge of the ls_up input). A scratch copy of the same deck runs through with
+  method=gear, and also with cshunt=1e-17: tpd_up 2.81 ns, tpd_down 2.71 ns. The stop is
+  numerical, and the deck or the configuration needs one of these options.
+
