@@ -14,7 +14,7 @@ CONFIGS  := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 PYTHON   ?= python3
 
-.PHONY: all netlist rtl typ test unit rtl-test signoff crossings rules clean
+.PHONY: all netlist rtl typ test unit rtl-test signoff crossings clean
 
 all: netlist rtl typ
 

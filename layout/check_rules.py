@@ -23,7 +23,8 @@ TOPMETAL2 = (134, 0)
 NEEDED = {"Activ": ACTIV, "Cont": CONT, "Metal1": METAL1, "pSD": PSD}
 
 LU_B_UM = 20.0
-CIRCLE_POINTS = 256
+CIRCLE_SIDES = 128
+COARSE_SIDES = 24
 
 # name, layer, wider than (um), parallel run above (um), least space (um)
 WIDE_RULES = [
@@ -73,16 +74,47 @@ def to_dbu(layout, um):
     return int(round(um / layout.dbu))
 
 
-def grown(ties, radius):
-    """Every point within radius (dbu) of the ties, with a polygon of CIRCLE_POINTS sides."""
+def convex_corners(polygon):
+    """Corners where the polygon's inside turns away, on its hull and on its holes' edges."""
+    contours = [(list(polygon.each_point_hull()), 1)]
+    contours += [(list(polygon.each_point_hole(n)), -1) for n in range(polygon.holes())]
+    for points, sense in contours:
+        count = len(points)
+        twice_area = sum(points[i].x * points[(i + 1) % count].y - points[(i + 1) % count].x * points[i].y
+                         for i in range(count))
+        for i in range(count):
+            before, here, after = points[i - 1], points[i], points[(i + 1) % count]
+            turn = (here.x - before.x) * (after.y - here.y) - (here.y - before.y) * (after.x - here.x)
+            if turn * twice_area * sense > 0:
+                yield here
+
+
+def grown(ties, radius, sides=CIRCLE_SIDES):
+    """Every point within radius (dbu) of the ties: each edge swept sideways, a disc on each
+    convex corner. Discs are circumscribed, so they reach up to 1 / cos(pi / sides) too far."""
     if radius <= 0:
         return ties.dup()
-    step = 2 * math.pi / CIRCLE_POINTS
-    # circumscribed, so the polygon's sides lie on or outside the true circle
+    step = 2 * math.pi / sides
     reach = radius / math.cos(step / 2)
-    circle = db.Polygon([db.Point(reach * math.cos((k + 0.5) * step), reach * math.sin((k + 0.5) * step))
-                         for k in range(CIRCLE_POINTS)])
-    return ties.minkowski_sum(circle).merged()
+    disc = [(reach * math.cos((k + 0.5) * step), reach * math.sin((k + 0.5) * step))
+            for k in range(sides)]
+    # a Minkowski sum of a whole tie ring with a disc took minutes; the same area from its
+    # edges and corners takes seconds
+    pieces = db.Region()
+    for polygon in ties.each():
+        for edge in polygon.each_edge():
+            dx, dy = edge.dx(), edge.dy()
+            length = math.hypot(dx, dy)
+            if length == 0:
+                continue
+            nx, ny = -dy * radius / length, dx * radius / length
+            pieces.insert(db.Polygon([db.Point(edge.x1 + nx, edge.y1 + ny),
+                                      db.Point(edge.x2 + nx, edge.y2 + ny),
+                                      db.Point(edge.x2 - nx, edge.y2 - ny),
+                                      db.Point(edge.x1 - nx, edge.y1 - ny)]))
+        for corner in convex_corners(polygon):
+            pieces.insert(db.Polygon([db.Point(corner.x + x, corner.y + y) for x, y in disc]))
+    return (pieces + ties).merged()
 
 
 def lu_b(layout, top):
@@ -115,17 +147,25 @@ def lu_b(layout, top):
 
 
 def farthest(nplus, ties):
-    """Largest distance (dbu) from any N+ point to the nearest tie, by bisection on the grown ties."""
+    """Largest distance (dbu) from any N+ point to the nearest tie, by bisection on the grown
+    ties: coarse discs first, then fine ones inside the bracket that the coarse ones leave."""
+
+    def covered(radius, sides):
+        return (nplus - grown(ties, radius, sides)).is_empty()
+
+    def bisect(low, high, sides):
+        while high - low > 1:
+            middle = (low + high) // 2
+            if covered(middle, sides):
+                high = middle
+            else:
+                low = middle
+        return low, high
+
     extent = nplus.bbox() + ties.bbox()
-    low = 0
-    high = int(math.hypot(extent.width(), extent.height())) + 1
-    while high - low > 1:
-        middle = (low + high) // 2
-        if (nplus - grown(ties, middle)).is_empty():
-            high = middle
-        else:
-            low = middle
-    return high
+    low, high = bisect(0, int(math.hypot(extent.width(), extent.height())) + 1, COARSE_SIDES)
+    stretch = 1 / math.cos(math.pi / COARSE_SIDES)
+    return bisect(low, int(high * stretch) + 1, CIRCLE_SIDES)[1]
 
 
 def wide_spacing(layout, top, layer, wider_um, run_um, space_um, window):

@@ -89,6 +89,27 @@ def test_lu_b_worst_is_the_farthest_in_both_orders(tmp_path):
     assert measure(tmp_path, far_right + near_left)["lu_b_worst_um"] == pytest.approx(18, abs=0.005)
 
 
+def ring(half_outer):
+    """A contacted tie ring of 1 um about (100, 100): four Activ bars, each under its pSD."""
+    low, high = 100 - half_outer, 100 + half_outer
+    bars = [(low, low, high, low + 1), (low, high - 1, high, high),
+            (low, low, low + 1, high), (high - 1, low, high, high)]
+    shapes = [(ACTIV, bar) for bar in bars]
+    shapes += [(PSD, (left - 0.2, bottom - 0.2, right + 0.2, top + 0.2)) for left, bottom, right, top in bars]
+    return shapes + [(CONT, (low + 0.42, low + 0.42, low + 0.58, low + 0.58))]
+
+
+def test_lu_b_inside_a_tie_ring(tmp_path):
+    # an N+ square of 1 um in the middle: its centre lies 18 or 23 um from the inner edges
+    centre = nplus(99.5, 99.5, 100.5, 100.5)
+    inside = measure(tmp_path, ring(19) + centre)
+    assert inside["lu_b_violations"] == 0
+    assert inside["lu_b_worst_um"] == pytest.approx(18, abs=0.005)
+    outside = measure(tmp_path, ring(24) + centre)
+    assert outside["lu_b_violations"] == 1
+    assert outside["lu_b_worst_um"] == pytest.approx(23, abs=0.005)
+
+
 def test_lu_b_tie_without_contact_is_no_tie(tmp_path):
     shapes = [(ACTIV, (0, 0, 1, 1)), (PSD, (-0.2, -0.2, 1.2, 1.2)), (METAL1, (30, 30, 31, 31))]
     code, figures = run(gds(tmp_path, shapes + [(CONT, (30.4, 30.4, 30.56, 30.56))] +
