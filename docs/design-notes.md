@@ -212,6 +212,12 @@ figures are in the CI signoff run (README, Results).
   (M1.e) and a 10.5 um strap 0.59 um from a 2.5 um line (M2.f), but neither two 0.5 um Metal3
   straps 0.23 um apart (M3.e) nor two 5.5 um TopMetal2 straps 4.9 um apart (TM2.bR). The
   project's check flags all four.
+- **R2. LU.b took over ten minutes on the drawn core** (the GDS of the layout branch, three
+  tie rings with 1320 corners). Cause: KLayout's Minkowski sum of a whole ring with a 256-sided
+  disc took 130 s, and the worst distance is found by bisection on the grown ties. Fix: the
+  grown ties are built from each edge swept sideways and a disc on each convex corner, coarse
+  discs of 24 sides first and fine ones of 128 inside the bracket they leave: 5.8 s for the
+  whole check of that core.
 
 ## Open design items (seen, not yet mended)
 

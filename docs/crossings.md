@@ -1,0 +1,111 @@
+# Crossings of the specification's ranges
+
+The locked corners pair slow devices with the cold end and the lowest supply (slow_cold) and fast
+devices with the hot end and the highest supply (fast_hot), with the passives and the HBT on the
+same side as the MOS. The crossings below take the combinations that those corners leave out:
+slow MOS hot, fast MOS hot at the lowest supply, passives and HBT at the extreme opposite to the
+MOS, and the skewed MOS corners. Each block's shortest bench runs once at each crossing, outside
+CI. All figures are schematic.
+
+The configuration is crossings/girder_vref_crossings.toml. It includes the block benches of
+signoff/parts (bench_core, bench_amp, bench_logic) but not the locked limits, and holds the
+corners and rows below. The rows repeat the block rows of signoff/girder_vref.toml at each
+corner's own temperature (the trim rows at 27 C, where their limits are defined), and hold the
+latch and the level shifters to their function. The run is
+
+    make crossings
+
+which runs `signoff sim crossings/girder_vref_crossings.toml core_start supply_trip trim loop
+amp_ol dac latch levels -j 2 --out build/crossings` and leaves build/crossings.log and
+build/crossings/spec/table.md and values.csv. It fails (exit 1) while any row is missed or not
+measured. It took 12 minutes 19 seconds of wall time on 2 cores (24 minutes of CPU time).
+
+## Corners
+
+| Corner | MOS | VDD (V) | VDDD (V) | Temperature (C) | rppd, MIM, HBT |
+|---|---|---|---|---|---|
+| ss_hot | ss | 2.7 | 1.08 | 125 | bcs |
+| ss_cold | ss | 2.7 | 1.08 | -40 | bcs |
+| ff_hot_low | ff | 2.7 | 1.32 | 125 | wcs |
+| sf_cold | sf | 2.7 | 1.08 | -40 | typical |
+| fs_cold | fs | 2.7 | 1.08 | -40 | typical |
+| sf_hot | sf | 3.6 | 1.32 | 125 | typical |
+| fs_hot | fs | 3.6 | 1.32 | 125 | typical |
+
+## Results
+
+From `make crossings` at commit 62a755c (the configuration as committed; the later commits
+change only the rule check and documents). A dash is a run that gave no value.
+
+| Row (bench) | Limit | ss_hot | ss_cold | ff_hot_low | sf_cold | fs_cold | sf_hot | fs_hot | Status |
+|---|---|---|---|---|---|---|---|---|---|
+| core_start, 10 us ramp (core_start) | <= 20 us | 7.08 | 11.48 | 7.32 | 11.32 | 11.23 | 7.33 | 7.47 | met |
+| core_start, 1 ms ramp (core_start) | <= 20 us | 0 | 0 | 0 | 0 | 0 | 0 | 0 | met |
+| good_rise (supply_trip) | 2.4 to 2.7 V | **2.179** | 2.4995 | 2.529 | 2.506 | 2.506 | 2.521 | **2.089** | missed at ss_hot, fs_hot |
+| good_fall (supply_trip) | 2.2 to 2.6 V | **2.165** | 2.408 | 2.436 | 2.404 | 2.407 | 2.429 | **2.0675** | missed at ss_hot, fs_hot |
+| trim_span_lo at 27 C (trim) | -60 to -40 mV | -45.26 | -45.26 | -45.45 | -45.38 | -45.34 | -45.56 | -45.53 | met |
+| trim_span_hi at 27 C (trim) | 40 to 60 mV | 44.04 | 44.04 | 44.21 | 44.14 | 44.10 | 44.31 | 44.28 | met |
+| trim_mid_step at 27 C (trim) | 0.5 to 2.5 mV | 1.227 | 1.227 | 1.236 | 1.233 | 1.228 | 1.253 | 1.250 | met |
+| pm_ctat (loop) | >= 60 deg | 82.5 | 76.7 | 87.6 | 79.4 | 80.6 | 84.5 | 85.4 | met |
+| dac_lsb (dac) | 0.45 to 0.55 mV | 0.531 | 0.517 | 0.505 | 0.500 | 0.506 | 0.509 | 0.516 | met |
+| dac_range_neg (dac) | >= 15.5 mV | 16.99 | 16.54 | 16.17 | 16.00 | 16.21 | 16.30 | 16.50 | met |
+| dac_range_pos (dac) | >= 15 mV | 16.45 | 16.01 | 15.66 | 15.48 | 15.69 | 15.78 | 15.98 | met |
+| amp_gain (amp_ol) | >= 60 dB | 97.5 | 106.6 | 98.5 | 106.5 | 106.3 | 95.1 | 99.7 | met |
+| latch_pos, latch_neg (latch) | 1, 0 | 1, 0 | 1, 0 | 1, 0 | 1, 0 | 1, 0 | 1, 0 | 1, 0 | met |
+| latch_decision (latch) | <= 500 ns | 1.85 | 1.22 | 1.51 | 1.12 | 1.01 | 1.75 | 1.59 | met |
+| ls_up_delay (levels) | <= 500 ns | 4.51 | 3.06 | 3.38 | - | 2.64 | 3.03 | 2.89 | not measured at sf_cold |
+| ls_down_delay (levels) | <= 500 ns | 3.36 | 3.69 | 1.83 | - | 3.08 | 2.05 | 2.11 | not measured at sf_cold |
+
+Other figures of the same run, with no row here:
+
+| Figure (bench) | ss_hot | ss_cold | ff_hot_low | sf_cold | fs_cold | sf_hot | fs_hot |
+|---|---|---|---|---|---|---|---|
+| good_low_max_v, GOOD's highest level while VDD is below 2.2 V (supply_trip) | **2.200** | 0.129 | 0.037 | 0.122 | 0.109 | 0.066 | **2.200** |
+| i_supply_ok_ua (supply_trip) | 5.96 | 4.00 | 4.83 | 3.61 | 3.61 | 5.67 | 5.67 |
+| i_core_ua, the core's unit current (core_start) | 3.08 | 1.80 | 2.53 | 1.63 | 1.63 | 2.79 | 2.79 |
+| ugf_khz of the loop (loop) | 816 | 936 | 590 | 790 | 783 | 696 | 696 |
+| gbw_khz of the amplifier (amp_ol) | 1137 | 1215 | 809 | 1017 | 1001 | 963 | 957 |
+| idd_amp_ua, idd_fol_ua (amp_ol) | 17.1, 14.8 | 10.0, 21.7 | 14.1, 12.4 | 9.1, 19.6 | 9.1, 19.6 | 15.6, 13.5 | 15.6, 13.5 |
+| dac_step_mid_lsb (dac) | 0.995 | 0.985 | 0.995 | 0.985 | 0.985 | 0.995 | 0.995 |
+| cal_shift_lsb (dac) | -0.503 | -0.499 | -0.503 | -0.499 | -0.499 | -0.503 | -0.503 |
+| iavg_latch_ua (latch) | 0.170 | 0.160 | 0.212 | 0.181 | 0.182 | 0.297 | 0.298 |
+| vmax_logic_in_v, highest logic input, against VDDD + 0.1 V (levels) | 1.122 | 1.161 | 1.349 | - | 1.148 | 1.356 | 1.351 |
+| iq_ls_na, static current of a shifter pair (levels) | 0.54 | 0.09 | 16.0 | - | 0.10 | 7.0 | 2.07 |
+
+## Where a block misses
+
+**supply_ok raises GOOD early with slow NMOS, hot.** At ss_hot GOOD rises at VDD 2.18 V, at
+fs_hot at 2.09 V, both under the 2.4 V row, and it is already high (2.2 V) while VDD is still
+below 2.2 V on the way up. The two other hot crossings and every cold one hold the row. A
+scratch copy of that run's deck (build/crossings/spec/supply_trip/ss_hot/run.sp, with meas
+lines added for supply_ok's inner nodes at 1.40, 1.52, 1.65 and 1.95 ms, run by `ngspice -b`
+with a .spiceinit that loads the kit's OSDI models) showed the cause: the
+threshold VTH is still sagging with VDD when GOOD rises (0.80 V at VDD 2.05 V, 0.89 V at 2.23 V,
+1.06 V once VDD reaches 2.63 V), so the divided VDD passes it early. The core-current check
+(VCK against VTH) does not hold GOOD low, because its two branches are both copies on VBP and
+sag together (VCK 0.79 V against VTH 0.80 V at 2.05 V, 0.90 V against 0.89 V at 2.23 V). A
+calibration could then run on too low a supply. This is not mended yet; once it is, the case can
+stay as a CI row at a corner of ss, 2.7 V and 125 C.
+
+**levels stops at sf_cold.** ngspice stops with "timestep too small" at 21.003 us (node
+vddd_l), just after a rising edge of the ls_up input, so no delay is measured at that corner.
+The stop is numerical: scratch copies of that run's deck (build/crossings/spec/levels/sf_cold/
+run.sp, run by `ngspice -b` with a .spiceinit that loads the kit's OSDI models) run through with
+method=gear added to its .option line, and also with cshunt=1e-17 added instead, and give tpd_up_ns = 2.81,
+tpd_down_ns = 2.71 (gear) and 2.81, 2.72 (cshunt), with y_high_v = 2.7 V and yd_high_v = 1.08 V.
+The levels deck or the configuration's options need one of these before the case can be a row.
+
+## The trim span at the corners' own temperatures
+
+A first run of `make crossings` at commit cad7f83 held the trim rows at each corner's own
+temperature. In PTAT units the span follows absolute temperature, so it is outside the 27 C
+limits at both ends without any fault (the same shrinking cold is in the design notes for
+slow_cold). Its figures:
+
+| Figure | ss_hot | ss_cold | ff_hot_low | sf_cold | fs_cold | sf_hot | fs_hot |
+|---|---|---|---|---|---|---|---|
+| trim_span_lo_mv | -60.77 | -35.42 | -60.19 | -35.57 | -35.53 | -60.32 | -60.29 |
+| trim_span_hi_mv | 59.16 | 34.46 | 58.58 | 34.60 | 34.56 | 58.69 | 58.66 |
+| trim_step_mid_mv | 1.611 | 0.963 | 1.606 | 0.970 | 0.967 | 1.632 | 1.628 |
+
+Every other figure of that run equals the one above.
