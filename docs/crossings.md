@@ -79,8 +79,8 @@ fs_hot at 2.09 V, both under the 2.4 V row, and it is already high (2.2 V) while
 below 2.2 V on the way up. The two other hot crossings and every cold one hold the row. A
 scratch copy of that run's deck (build/crossings/spec/supply_trip/ss_hot/run.sp, with meas
 lines added for supply_ok's inner nodes at 1.40, 1.52, 1.65 and 1.95 ms, run by `ngspice -b`
-with a .spiceinit that loads the kit's OSDI models) showed the cause: the
-threshold VTH is still sagging with VDD when GOOD rises (0.80 V at VDD 2.05 V, 0.89 V at 2.23 V,
+with a .spiceinit that loads the kit's OSDI models) showed the cause: the threshold VTH is
+still sagging with VDD when GOOD rises (0.80 V at VDD 2.05 V, 0.89 V at 2.23 V,
 1.06 V once VDD reaches 2.63 V), so the divided VDD passes it early. The core-current check
 (VCK against VTH) does not hold GOOD low, because its two branches are both copies on VBP and
 sag together (VCK 0.79 V against VTH 0.80 V at 2.05 V, 0.90 V against 0.89 V at 2.23 V). A
@@ -90,9 +90,10 @@ stay as a CI row at a corner of ss, 2.7 V and 125 C.
 **levels stops at sf_cold.** ngspice stops with "timestep too small" at 21.003 us (node
 vddd_l), just after a rising edge of the ls_up input, so no delay is measured at that corner.
 The stop is numerical: scratch copies of that run's deck (build/crossings/spec/levels/sf_cold/
-run.sp, run by `ngspice -b` with a .spiceinit that loads the kit's OSDI models) run through with
-method=gear added to its .option line, and also with cshunt=1e-17 added instead, and give tpd_up_ns = 2.81,
-tpd_down_ns = 2.71 (gear) and 2.81, 2.72 (cshunt), with y_high_v = 2.7 V and yd_high_v = 1.08 V.
+run.sp, run by `ngspice -b` with a .spiceinit that loads the kit's OSDI models) run through
+with method=gear added to its .option line, and also with cshunt=1e-17 added instead. They give
+tpd_up_ns = 2.81 and tpd_down_ns = 2.71 (gear), 2.81 and 2.72 (cshunt), with y_high_v = 2.7 V
+and yd_high_v = 1.08 V.
 The levels deck or the configuration's options need one of these before the case can be a row.
 
 ## The trim span at the corners' own temperatures
