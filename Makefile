@@ -16,7 +16,7 @@ PYTHON   ?= python3
 MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all netlist rtl typ test unit rtl-test signoff clean layout extracted
+.PHONY: all netlist rtl typ test unit rtl-test signoff crossings clean layout extracted
 
 all: netlist rtl typ
 
@@ -98,6 +98,16 @@ signoff: netlist rtl layout extracted
 	  tail -n 1 $(BUILD)/$$(basename $$c .toml).signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)' \
 	    || { echo "signoff run $$c did not end in PASS or OPEN"; exit 1; }; \
 	done
+
+# crossings outside CI: every block bench at every corner of the crossings configuration, two
+# simulations at a time; build/crossings holds table.md, values.csv and each run's deck and log
+CROSSINGS := crossings/girder_vref_crossings.toml
+CROSSING_BENCHES := core_start supply_trip trim loop amp_ol dac latch levels
+
+crossings: netlist
+	@mkdir -p $(BUILD)
+	signoff sim $(CROSSINGS) $(CROSSING_BENCHES) -j 2 --out $(BUILD)/crossings \
+	  2>&1 | tee $(BUILD)/crossings.log; exit $${PIPESTATUS[0]}
 
 clean:
 	rm -rf $(BUILD)
