@@ -1,8 +1,9 @@
 """Writes the project's extraction of vref_core from signoff's: every npn13G2 instance gets
 selft=0, as in the schematic, and nothing else changes.
 
-signoff's extraction writes each npn13G2 with nx alone, so the kit's default selft=1 (a thermal
-node on every unit and dummy) comes back, and that node stalls the transient at -40 C."""
+signoff's extraction writes each npn13G2 with nx alone, so the kit's default selft=1 comes back:
+a thermal node on every unit and dummy, which the schematic leaves out (self-heating stays under
+20 mK at these currents) and which has stalled cold transients of the npn13G2 here."""
 import re
 import sys
 from pathlib import Path
