@@ -13,7 +13,7 @@ figures are in the CI signoff run (README, Results).
 - **vref_core.** Q1:Q2 = 12:96 npn13G2 units, the 1x side at 2 I_U (dV_BE = V_T ln 16 = 72 mV),
   NMOS forcing pair of 7200 and 3600 um2, cascoded PMOS mirror of unit pairs (4u/20u on VBP,
   4u/2u on VBPC), R_PTAT 35 kOhm (7 units), cascode bias from a separate low-current branch.
-  Q3 = 8 units on one unit copy (V_BE3 0.630 V at tt, 27 C), R_CTAT 82.5 kOhm, R_OUT 80 kOhm.
+  Q3 = 8 units on one unit copy (V_BE3 0.630 V at tt, 27 C), R_CTAT 83.75 kOhm, R_OUT 80 kOhm.
   I_U 2.11 uA at tt 27 C (1.48 to 3.10 uA over the corners and -40 to 125 C; core_start).
 - **startup.** A quarter-unit copy against a 0.3u/200u pull-down makes a detect node held low by
   0.2 pF while VDD ramps; it turns on a 1u/4u injector into SU; two inverters make OK. 0.006 to
@@ -22,7 +22,7 @@ figures are in the CI signoff run (README, Results).
   and temperature, against 21/50 of VDD rising (21/48 with GOOD high); a second comparator checks
   the core's current. GOOD rises at 2.50 to 2.55 V and falls at 2.40 to 2.43 V (supply_trip at
   each corner, -40/27/125 C). 4.7 uA at tt, over its 3 uA budget.
-- **ptat_trim.** Always-on 2 unit pairs + a 1/16 unit, and six bits from a PMOS M-2M divider,
+- **ptat_trim.** Always-on 2 unit pairs + a 1/16 and a 1/32 unit, and six bits from a PMOS M-2M divider,
   each steered to VREF or VSS by a PMOS pair. LSB 1.42 mV at 27 C (span -45.5/+44.3 mV at tt,
   27 C; trim). In PTAT units the span shrinks cold (-35.5/+34.6 mV at slow_cold, -40 C).
 - **ctat_amp.** PMOS pair 100u/1u in weak inversion (gm1 about 44 uS), bulk on its 4 uA tail;
@@ -76,9 +76,11 @@ figures are in the CI signoff run (README, Results).
 7. **The 1x side of the core runs at twice the current (p = 2), Q1:Q2 = 12:96 units**, so
    dV_BE = V_T ln 16 = 72 mV (Budgets, "V_REF spread": the plan's own alternative). The diode side
    (R_PTAT + Q2) is one whole unit pair at I_U = 2.1 uA, which sets VBP's settling (failure A1).
-8. **R_OUT / R_CTAT = 0.970, not 0.83** (R_OUT 80 kOhm, R_CTAT 82.5 kOhm, one rppd unit of
+8. **R_OUT / R_CTAT = 0.955, not 0.83** (R_OUT 80 kOhm, R_CTAT 83.75 kOhm, one rppd unit of
    5.0 kOhm): V_BE3 of 8 units at about 0.25 uA falls only 1.46 mV/K, so less PTAT is needed.
-   The PTAT part at mid code is about 0.39 V.
+   The PTAT part at mid code is about 0.38 V. The first cut had 0.970 (R_CTAT 16.5 units) and
+   2.0625 I_U always on, which put the flattest code at 36 to 43 and V_REF there at 1.015 to
+   1.018 V (failure A7).
 9. **The amplifier's tail and second-stage load mirror a local low-overdrive PMOS diode** (1 uA,
    W/L 2), not the core's unit: a unit has about 0.9 V of overdrive, and V_BE3 + V_SG of the
    input pair would not fit under a cascoded unit at ss, 2.7 V, -40 C (failure B1). The unit
@@ -119,7 +121,14 @@ figures are in the CI signoff run (README, Results).
   temperature (supply_trip).
 - **A6. V_REF 1.019 V with +0.12 mV/K at tt** (against an ideal 1:1 CTAT copy, R_OUT/R_CTAT =
   16/17). Cause: V_BE3 falls 1.46 mV/K, less than planned. Fix: R_CTAT 16.5 units and 2.0625 I_U
-  always on (change 8).
+  always on (since changed again, A7).
+- **A7. The flattest trim code was 36 to 43, where V_REF is 1.015 to 1.018 V** (tc in CI run
+  CI-146ee78), while TRIM 32 gave 1.005 V: the trim range was spent on a systematic error. Cause:
+  at the zero-TC balance V_REF is R_OUT / R_CTAT times about 1.047 V (V_BE3 plus the PTAT share
+  that cancels its slope), and 0.970 x 1.047 = 1.016 V. Fix: R_OUT / R_CTAT = 0.955 (R_CTAT 16
+  units, then two and then four in parallel) and 4 LSB more always on (a 1/32-unit branch): the
+  tc bench at tt then gave best code 32 and V_REF 1.0017 V there (`signoff sim
+  signoff/girder_vref.toml tc --corner tt --samples 0`, schematic).
 
 ### ctat_amp, ctat_follower
 
@@ -219,6 +228,37 @@ figures are in the CI signoff run (README, Results).
   discs of 24 sides first and fine ones of 128 inside the bracket they leave: 5.8 s for the
   whole check of that core.
 
+### vref_core layout
+
+**Generated devices lost their contacts.** Symptom: LVS found every resistor head and every MOS
+source and drain unconnected, and the GDS of the rppd cell had no Metal1 and a shortened poly
+head. Cause: the kit's GDS was read first, and reading it changes Magic's internal grid, after
+which the kit's generators draw on the wrong scale. Fix: the device cells are generated before
+`gds read`.
+
+**Coordinates in the wrong unit.** Symptom: the extent that the script printed was wrong by orders
+of magnitude. Cause: `snap internal` makes plain numbers internal units. Fix: every coordinate is
+written with an um suffix.
+
+**Contacts on the npn rings.** Symptom: DRC found Cnt.c (Activ enclosure of Cont), npnG2.e
+(Cont 0.27 um from TRANS) and pSD.b (pSD space 0.31 um) on the first array. Cause: contacts were
+painted over the npn cell's 0.5 um ring. Magic places contact cuts on a fixed 0.34 um grid with no
+border inside the painted contact area, so cuts landed on the Activ edge and next to TRANS, and
+units 7.0 um apart left 0.3 um between their pSD. Fix: the pitch became 6.7 um x 7.11 um, so the
+units' pSD abut. Substrate diffusion now fills the whole gap between each two rows of rings, and
+its contact area keeps 0.07 um inside the diffusion and 0.3 um off TRANS. Every tie ring draws
+its contacts 0.15 um inside a 0.8 um diffusion.
+
+**Tie rows at the array's edge.** Symptom: npnG2.c (pSD enclosure of Activ 0.2 um) and pSD.b at
+the array's right and bottom edges. Cause: the tie rows ran past the units' rings, where only
+Magic's own 0.03 um of pSD covered them. Fix: tie rows only between rows of units, ending at the
+rings' outer edge, where the units' own pSD encloses them by 0.2 um.
+
+**Extraction with the project's netlist named.** Symptom: `signoff extract` failed with "there
+is no file build/extracted/vref_core_selft0.spice". Cause: signoff checks the configuration's
+own extraction before it extracts. Fix: the path is the [vars] entry own_extraction, which
+`make extracted` empties with -D.
+
 ## Open design items (seen, not yet mended)
 
 - **CAL release.** At the end of the search the amplifier is saturated (OUT near 0.05 V: the
@@ -232,10 +272,6 @@ figures are in the CI signoff run (README, Results).
 - **VBP's load sets the core's settling**: every copy on VBP adds gate capacitance; with 12 more
   unit pairs core_start at slow_cold, -40 C went from 11.2 to 16.7 us (scratch). New blocks
   should take the smallest copy that serves.
-- **The flattest trim code is not 32.** The tc bench finds the least box TC at TRIM 36 to 43,
-  where V_REF is 1.015 to 1.018 V at 27 C, while TRIM 32 gives 1.005 V (CI run). The CTAT and
-  PTAT parts should be re-centred (R_CTAT, the always-on PTAT share) so that one code gives both
-  1.000 V and the flattest curve.
 - **fast_hot at VDD 2.7 V**: the Q1-side cascode nears its edge; V_REF moves 1.5 mV (scratch).
 - **The DAC's positive reach is 31 steps** (15.7 mV at tt), one step under +16 mV by
   construction; the raw offset sigma is 0.73 mV (10 samples, dac at tt), so the reach is over 20

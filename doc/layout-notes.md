@@ -52,15 +52,12 @@ bulk net.
 
 ## Rules measured on the drawn core
 
-The kit's DRC deck finds no violation (`signoff run signoff/vref_core.toml`, drc). The
-specification's two own rules were measured once on build/layout/vref_core.gds with a KLayout
-Python measurement that is not committed (the project's scripts for them are still open items):
-
-| Rule | Result |
-|---|---|
-| LU.b: N+ outside NWell within 20 um of a substrate tie | 13,900 um2 of such N+, none of it beyond 20 um |
-| Wide metal: 0.22 um on Metal1, 0.24 um on Metal2 to Metal5 for runs above 1 um | no spacing under these values on any run above 1 um |
-| Wide metal: 0.6 um where width and run pass 10 um | no metal is wider than 10 um |
+The kit's DRC deck finds no violation (`signoff run signoff/vref_core.toml`, drc). The project's
+own measure of LU.b and of the wide-metal spaces (layout/check_rules.py, bench rules, rows lu_b
+and metal_wide in signoff/girder_vref.toml) finds no violation: every N+ area outside a well lies
+within 16.75 um of a substrate tie, the least space beside wide Metal1 is 0.27 um and beside wide
+Metal2 0.42 um, and no metal is wider than 10 um (`signoff sim signoff/girder_vref.toml rules
+--corner tt`).
 
 ## Extraction and selft
 
@@ -110,34 +107,3 @@ group of four in parallel. R_CTAT then ends in five units in parallel and I_CTAT
 a shift too small for any bench row to see. LVS catches it (`XRC19 is rppd W=8 L=38.3 in the
 schematic and W=10 L=38.3 in the layout`), as the [[fault]] entry in signoff/vref_core.toml
 expects.
-
-## Failures met while drawing
-
-**Generated devices lost their contacts.** Symptom: LVS found every resistor head and every MOS
-source and drain unconnected, and the GDS of the rppd cell had no Metal1 and a shortened poly
-head. Cause: the kit's GDS was read first, and reading it changes Magic's internal grid, after
-which the kit's generators draw on the wrong scale. Fix: the device cells are generated before
-`gds read`.
-
-**Coordinates in the wrong unit.** Symptom: the extent that the script printed was wrong by orders
-of magnitude. Cause: `snap internal` makes plain numbers internal units. Fix: every coordinate is
-written with an um suffix.
-
-**Contacts on the npn rings.** Symptom: DRC found Cnt.c (Activ enclosure of Cont), npnG2.e
-(Cont 0.27 um from TRANS) and pSD.b (pSD space 0.31 um) on the first array. Cause: contacts were
-painted over the npn cell's 0.5 um ring. Magic places contact cuts on a fixed 0.34 um grid with no
-border inside the painted contact area, so cuts landed on the Activ edge and next to TRANS, and
-units 7.0 um apart left 0.3 um between their pSD. Fix: the pitch became 6.7 um x 7.11 um, so the
-units' pSD abut. Substrate diffusion now fills the whole gap between each two rows of rings, and
-its contact area keeps 0.07 um inside the diffusion and 0.3 um off TRANS. Every tie ring draws
-its contacts 0.15 um inside a 0.8 um diffusion.
-
-**Tie rows at the array's edge.** Symptom: npnG2.c (pSD enclosure of Activ 0.2 um) and pSD.b at
-the array's right and bottom edges. Cause: the tie rows ran past the units' rings, where only
-Magic's own 0.03 um of pSD covered them. Fix: tie rows only between rows of units, ending at the
-rings' outer edge, where the units' own pSD encloses them by 0.2 um.
-
-**Extraction with the project's netlist named.** Symptom: `signoff extract` failed with "there
-is no file build/extracted/vref_core_selft0.spice". Cause: signoff checks the configuration's
-own extraction before it extracts. Fix: the path is the [vars] entry own_extraction, which
-`make extracted` empties with -D.
