@@ -24,6 +24,9 @@ cok ok 0 5f
 bdg dg 0 v=v(good)-0.5*v(vdd)
 
 * max step 0.4 us: at 1 us the kit's VBIC npn stalled ("timestep too small") as GOOD switched
+* gmin 1e-15: at 125 C the core's npn13G2 stalled ("timestep too small") as GOOD fell with the
+* default 1e-12 (the kit's VBIC npn near zero current)
+.option gmin=1e-15
 .tran 100n 3m 0 0.4u
 
 .control

@@ -9,7 +9,8 @@ writes the sizing reason as a text beside each device. The .sch files are this s
 output: edit the lists here and run `python3 cells/gen_core_cells.py` from the project root.
 
 Conventions: every PMOS bulk is VDD, every NMOS bulk and npn substrate is VSS, every rppd body
-is VSS. Every npn13G2 is diode-connected (base tied to collector) and passes selft=0.
+is VSS. Every npn13G2 passes selft=0, and all but supply_ok's comparator pair are
+diode-connected (base tied to collector).
 """
 import sys
 from pathlib import Path
@@ -53,6 +54,11 @@ class Cell:
         attrs = (f"name={name}\nmodel=npn13G2\nspiceprefix=X\nNx=1\nselft=0\n"
                  'format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"\n')
         self.rows[-1][1].append(("npn", {"C": node, "B": node, "E": "VSS", "S": "VSS"}, attrs, note))
+
+    def bjt(self, name, collector, base, emitter, note=""):
+        attrs = (f"name={name}\nmodel=npn13G2\nspiceprefix=X\nNx=1\nselft=0\n"
+                 'format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"\n')
+        self.rows[-1][1].append(("npn", {"C": collector, "B": base, "E": emitter, "S": "VSS"}, attrs, note))
 
     def res(self, name, p, m, w, l, note=""):
         attrs = f"name={name}\nw={w}\nl={l}\nmodel=rppd\nbody=VSS\nspiceprefix=X\nb=0\nm=1\n"
@@ -192,29 +198,9 @@ def startup():
 def supply_ok():
     c = Cell("supply_ok", [("VDD", "io"), ("VSS", "io"), ("VBP", "in"), ("GOOD", "out")],
              "supply_ok: GOOD = VDD above 2.5 V (falls below 2.4 V) with the core's current near its nominal; "
-             "threshold V_BE + PTAT drop (flat) against a divided VDD")
-    c.row("Flat threshold VTH = V_BE(QR) + I_U/2 * R_REF, about 1.05 V: the PTAT drop (0.37 V, rising 1.3 mV/K "
-          "with rppd's own TC) cancels V_BE's -1.3 mV/K (sim, tt)")
-    c.mos("pmos", "MR", "VTH", "VBP", "VDD", "2u", UNIT_L, "reference copy: half a unit's\nW/L = I_U/2 = 1 uA")
-    nodes = ["VTH"] + [f"rr{i}" for i in range(1, 7)] + ["eqr"]
-    for i in range(7):
-        c.res(f"RR{i + 1}", nodes[i], nodes[i + 1], RH_W, RH_L,
-              "R_REF = 7 x 51.5k = 360k:\n0.37 V PTAT at 27 C" if i == 0 else "")
-    c.npn("QR", "eqr", "QR: one unit, V_BE about 0.66 V;\nselft=0: self-heating under 20 mK at\n"
-          "these currents, and the kit's\nthermal node stalls cold")
-    c.row("Core-current check VCK = V_BE(QK, 8 units) + I_U/2 * (R_REF + 1.5 units): VCK > VTH once "
-          "I_U/2 * 77k > V_T ln 8, i.e. once the core carries 2/3 of its nominal current (a ratio, flat "
-          "over temperature); below that (core off or starved at low VDD) VTH is low and must not count; " + SELFT)
-    c.mos("pmos", "MK", "VCK", "VBP", "VDD", "2u", UNIT_L, "check copy: I_U/2, as MR")
-    nodes = ["VCK"] + [f"rk{i}" for i in range(1, 9)]
-    for i in range(8):
-        c.res(f"RK{i + 1}", nodes[i], nodes[i + 1], RH_W, RH_L, "R_REF + 1 unit (8 units)" if i == 0 else "")
-    c.res("RK9", "rk8", "eqk", RH_W, RH_L, "+ half a unit:\ntwo in parallel")
-    c.res("RK10", "rk8", "eqk", RH_W, RH_L, "")
-    for i in range(8):
-        c.npn(f"QK{i + 1}", "eqk", "QK: 8 units (V_T ln 8 = 54 mV\nbelow QR at equal current)" if i == 0 else "")
+             "a bandgap comparator of its own reads the divided VDD, so the trip does not follow the core")
     c.row("Divider VDD -> 2.58 MOhm -> VSS (0.97 uA at 2.5 V): DIV = VDD * 21/50 rising, 21/48 once GOOD "
-          "(RT2 shorted): trips 2.51 V up, 2.41 V down with VTH = 1.054 V")
+          "(RT2 shorted): trips 2.51 V up, 2.41 V down with a threshold of 1.054 V")
     top = ["VDD", "dt1", "dh"]
     for i in range(2):
         c.res(f"RT2_{i + 1}", top[i], top[i + 1], RH_W, RH_L, "RT2: hysteresis,\nshorted by MH" if i == 0 else "")
@@ -225,15 +211,45 @@ def supply_ok():
     for i in range(21):
         c.res(f"RB{i + 1}", nodes[i], nodes[i + 1], RH_W, RH_L, "RB = 21 units" if i == 0 else "")
     c.mos("pmos", "MH", "dh", "GOODB", "VDD", "1u", "1u", "hysteresis switch:\non when GOOD is high")
-    c.row("Two comparators, NMOS pairs on 0.25 uA PTAT tails, PMOS mirror loads with the diode on the measured "
-          "side: OUT1 high when DIV > VTH, OUTK high when VCK > VTH; with too little VDD for the loads, both read low (bad)")
+    c.row("Bandgap comparator (Brokaw): both bases on DIV, QA one unit, QB eight units over R1; the equal-current "
+          "point is DIV = V_BE(QA) + 2 (R2/R1) V_T ln 8 = 1.05 V, flat, whatever the core carries; OUT1 high above it. "
+          "The core's copies sag at low VDD (ss, 125 C: V_SG of a unit near 1.9 V), so a threshold made from them "
+          "sagged with it; " + SELFT)
+    c.bjt("QA", "ca", "DIV", "ee", "QA: one unit, 0.26 uA at the trip")
+    for i in range(8):
+        c.bjt(f"QB{i + 1}", "OUT1", "DIV", "eb",
+              "QB: 8 units; at equal currents\nV_BE(QA) - V_BE(QB) = V_T ln 8" if i == 0 else "")
+    nodes = ["eb", "ra1", "ra2", "ra3", "ee"]
+    for i in range(4):
+        c.res(f"R1_{i + 1}", nodes[i], nodes[i + 1], RH_W, RH_L,
+              "R1 = 4 units = 206k:\nV_T ln 8 / R1 = 0.26 uA\nin each side at the trip" if i == 0 else "")
+    nodes = ["ee"] + [f"rb{i}" for i in range(1, 16)]
+    for i in range(15):
+        c.res(f"R2_{i + 1}", nodes[i], nodes[i + 1], RH_W, RH_L,
+              "R2 = 15.5 units: 2 R2/R1 = 7.75\ngives +1.39 mV/K against V_BE's\n-1.46 mV/K at 0.26 uA" if i == 0 else "")
+    for i in range(2):
+        c.res(f"R2_{16 + i}", "rb15", "VSS", RH_W, RH_L, "half unit: two\nin parallel" if i == 0 else "")
+    c.mos("pmos", "MLD", "ca", "ca", "VDD", "4u", "4u", "mirror load, diode on\nQA's side (low V_SG)")
+    c.mos("pmos", "MLO", "OUT1", "ca", "VDD", "4u", "4u", "mirror load, output on QB:\nOUT1 low while QB wins")
+    c.row("Core-current check: VCK = V_BE(QK, 8 units) + I_U/4 * (R_REF + 3 units) against "
+          "VTH = V_BE(QR) + I_U/4 * R_REF: VCK > VTH once I_U/4 * 154k > V_T ln 8, i.e. once the core carries 2/3 "
+          "of its nominal current (a ratio, flat over temperature); " + SELFT)
+    c.mos("pmos", "MR", "VTH", "VBP", "VDD", "1u", UNIT_L, "reference copy: a quarter of\na unit's W/L = I_U/4 = 0.5 uA")
+    nodes = ["VTH"] + [f"rr{i}" for i in range(1, 14)] + ["eqr"]
+    for i in range(14):
+        c.res(f"RR{i + 1}", nodes[i], nodes[i + 1], RH_W, RH_L,
+              "R_REF = 14 x 51.5k = 720k:\n0.37 V PTAT at 27 C" if i == 0 else "")
+    c.npn("QR", "eqr", "QR: one unit")
+    c.mos("pmos", "MK", "VCK", "VBP", "VDD", "1u", UNIT_L, "check copy: I_U/4, as MR")
+    nodes = ["VCK"] + [f"rk{i}" for i in range(1, 17)] + ["eqk"]
+    for i in range(17):
+        c.res(f"RK{i + 1}", nodes[i], nodes[i + 1], RH_W, RH_L, "R_REF + 3 units (17 units)" if i == 0 else "")
+    for i in range(8):
+        c.npn(f"QK{i + 1}", "eqk", "QK: 8 units (V_T ln 8 = 54 mV\nbelow QR at equal current)" if i == 0 else "")
+    c.row("Check comparator, an NMOS pair on a 0.25 uA PTAT tail, PMOS mirror load with the diode on the VCK side: "
+          "OUTK high when VCK > VTH; with too little VDD for the load it reads low (bad)")
     c.mos("pmos", "MB", "NB", "VBP", "VDD", "1u", UNIT_L, "bias copy: a quarter of a\nunit's W/L = I_U/4 = 0.5 uA")
     c.mos("nmos", "MNB", "NB", "NB", "VSS", "2u", "10u", "NMOS bias diode")
-    c.mos("nmos", "MNT", "tail", "NB", "VSS", "1u", "10u", "tail: half of MNB, 0.25 uA")
-    c.mos("nmos", "MNA", "ld", "DIV", "tail", "8u", "4u", "input pair, weak inversion\n(32 um2: about 1 mV offset)")
-    c.mos("nmos", "MNR", "OUT1", "VTH", "tail", "8u", "4u", "input pair (reference side)")
-    c.mos("pmos", "MLD", "ld", "ld", "VDD", "2u", "10u", "mirror load, diode on\nthe DIV side")
-    c.mos("pmos", "MLO", "OUT1", "ld", "VDD", "2u", "10u", "mirror load, output side")
     c.mos("nmos", "MNTK", "tailk", "NB", "VSS", "1u", "10u", "tail of the check: 0.25 uA")
     c.mos("nmos", "MNAK", "ldk", "VCK", "tailk", "8u", "4u", "check pair")
     c.mos("nmos", "MNRK", "OUTK", "VTH", "tailk", "8u", "4u", "check pair (reference side)")
