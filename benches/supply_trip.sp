@@ -23,10 +23,10 @@ cok ok 0 5f
 * measurement helper: GOOD against half of VDD (no circuit attached)
 bdg dg 0 v=v(good)-0.5*v(vdd)
 
-* max step 0.4 us: at 1 us the kit's VBIC npn stalled ("timestep too small") as GOOD switched
-* gmin 1e-15: at 125 C the core's npn13G2 stalled ("timestep too small") as GOOD fell with the
-* default 1e-12 (the kit's VBIC npn near zero current)
-.option gmin=1e-15
+* max step 0.4 us: at 1 us the kit's VBIC npn stalled ("timestep too small") as GOOD switched.
+* trtol 1 (default 7): with trapezoidal steps of 0.2 to 0.4 us taken into GOOD's switching, the npn
+* units stalled there at some corners whatever gmin, cshunt or gear
+.option trtol=1
 .tran 100n 3m 0 0.4u
 
 .control

@@ -211,13 +211,15 @@ def supply_ok():
     for i in range(21):
         c.res(f"RB{i + 1}", nodes[i], nodes[i + 1], RH_W, RH_L, "RB = 21 units" if i == 0 else "")
     c.mos("pmos", "MH", "dh", "GOODB", "VDD", "1u", "1u", "hysteresis switch:\non when GOOD is high")
+    c.mim("CF", "DIV", "VSS", "12u", "12u", "DIV filter, about 0.2 pF: 0.1 us\nwith the divider; smooths the\n"
+          "hysteresis step at the npn bases")
     c.row("Bandgap comparator (Brokaw): both bases on DIV, QA one unit, QB eight units over R1; the equal-current "
           "point is DIV = V_BE(QA) + 2 (R2/R1) V_T ln 8 = 1.05 V, flat, whatever the core carries; OUT1 high above it. "
           "The core's copies sag at low VDD (ss, 125 C: V_SG of a unit near 1.9 V), so a threshold made from them "
           "sagged with it; " + SELFT)
-    c.bjt("QA", "ca", "DIV", "ee", "QA: one unit, 0.26 uA at the trip")
+    c.bjt("QA", "qa", "DIV", "ee", "QA: one unit, 0.26 uA at the trip")
     for i in range(8):
-        c.bjt(f"QB{i + 1}", "OUT1", "DIV", "eb",
+        c.bjt(f"QB{i + 1}", "qb", "DIV", "eb",
               "QB: 8 units; at equal currents\nV_BE(QA) - V_BE(QB) = V_T ln 8" if i == 0 else "")
     nodes = ["eb", "ra1", "ra2", "ra3", "ee"]
     for i in range(4):
@@ -229,6 +231,9 @@ def supply_ok():
               "R2 = 15.5 units: 2 R2/R1 = 7.75\ngives +1.39 mV/K against V_BE's\n-1.46 mV/K at 0.26 uA" if i == 0 else "")
     for i in range(2):
         c.res(f"R2_{16 + i}", "rb15", "VSS", RH_W, RH_L, "half unit: two\nin parallel" if i == 0 else "")
+    c.mos("nmos", "MCA", "ca", "dt11", "qa", "4u", "1u",
+          "collector cascode, gate on the\ndivider at 0.76 VDD: holds V_CE\nunder 1.3 V (the npn's limit 1.6 V)")
+    c.mos("nmos", "MCB", "OUT1", "dt11", "qb", "4u", "1u", "collector cascode of QB")
     c.mos("pmos", "MLD", "ca", "ca", "VDD", "4u", "4u", "mirror load, diode on\nQA's side (low V_SG)")
     c.mos("pmos", "MLO", "OUT1", "ca", "VDD", "4u", "4u", "mirror load, output on QB:\nOUT1 low while QB wins")
     c.row("Core-current check: VCK = V_BE(QK, 8 units) + I_U/4 * (R_REF + 3 units) against "
