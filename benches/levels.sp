@@ -1,6 +1,7 @@
 levels: ls_up and ls_down across the supplies, with a VDD ramp under a present VDDD
 * ls_up  : A from a VDDD-level source through 1k; Y loads one latch CLK (the STROBE case, its
-*          heaviest next stage); YB loads 30 fF, standing in for the steering-switch gates.
+*          heaviest next stage, inputs 2% of VDD apart); YB loads 30 fF, standing in for the
+*          steering-switch gates.
 * ls_down: A from a VDD-level source through 1k that follows VDD while it ramps (a latch Q at 1);
 *          Y loads one sg13g2_buf_1 input on VDDD, as in vref_cal_dig.
 * Each shifter has supply sources of its own (through 10 ohm) so iq_ls_na is theirs alone.
@@ -21,7 +22,12 @@ vau1 au1 0 pulse(0 {vddd} 20u 2n 2n 498n 1u 10)
 vau2 au2 au1 pwl(0 0 30u 0 30.002u {vddd} 40u {vddd} 40.002u 0)
 rau au2 a_up 1k
 xup vdd_up vddd_up 0 a_up y_up yb_up ls_up
-xload_y vdd_l 0 y_up a_up a_up q_load latch
+xload_y vdd_l 0 y_up lp lm q_load latch
+* the load latch decides 2% of VDD as in use: equal inputs left it to resolve a perfect balance at
+* every strobe, and ngspice stopped there ("timestep too small") at sf_cold
+rl1 vdd_l lp 490k
+rl2 lp lm 20k
+rl3 lm 0 490k
 cyb yb_up 0 30f
 
 * ---- ls_down input: follows VDD while high; pulses 20-30 us, high 30-40 us ----
