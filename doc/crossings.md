@@ -84,8 +84,10 @@ still sagging with VDD when GOOD rises (0.80 V at VDD 2.05 V, 0.89 V at 2.23 V,
 1.06 V once VDD reaches 2.63 V), so the divided VDD passes it early. The core-current check
 (VCK against VTH) does not hold GOOD low, because its two branches are both copies on VBP and
 sag together (VCK 0.79 V against VTH 0.80 V at 2.05 V, 0.90 V against 0.89 V at 2.23 V). A
-calibration could then run on too low a supply. This is not mended yet; once it is, the case can
-stay as a CI row at a corner of ss, 2.7 V and 125 C.
+calibration could then run on too low a supply. Mended (design notes, failure A7): the threshold
+now comes from a bandgap comparator inside supply_ok and no longer follows the core's current;
+figures below, under "After the mends". The case can stay as a CI row at a corner of ss, 2.7 V
+and 125 C.
 
 **levels stops at sf_cold.** ngspice stops with "timestep too small" at 21.003 us (node
 vddd_l), just after a rising edge of the ls_up input, so no delay is measured at that corner.
@@ -94,7 +96,49 @@ run.sp, run by `ngspice -b` with a .spiceinit that loads the kit's OSDI models) 
 with method=gear added to its .option line, and also with cshunt=1e-17 added instead. They give
 tpd_up_ns = 2.81 and tpd_down_ns = 2.71 (gear), 2.81 and 2.72 (cshunt), with y_high_v = 2.7 V
 and yd_high_v = 1.08 V.
-The levels deck or the configuration's options need one of these before the case can be a row.
+Mended (design notes, T6): the stop was a bench fault, not a numerical one. The latch loading Y
+had both inputs on ls_up's input, so each strobe asked it to resolve a perfect balance. Its inputs
+now sit 2 % of VDD apart, and the deck runs through at sf_cold with its options unchanged.
+
+## After the mends
+
+supply_ok has a bandgap comparator of its own (commits on branch supply, design notes A7 and A8),
+and the levels deck's load latch decides a real difference (T6). supply_trip and levels were run
+again at each crossing, one run a bench and corner:
+
+    signoff sim crossings/girder_vref_crossings.toml supply_trip --corner C --samples 0
+    signoff sim crossings/girder_vref_crossings.toml levels --corner C --samples 0
+
+for C in ss_hot, ss_cold, ff_hot_low, sf_cold, fs_cold, sf_hot and fs_hot. The other benches do
+not hold supply_ok or the levels deck, and were not run again. All figures are schematic.
+
+| Row or figure (bench) | Limit | ss_hot | ss_cold | ff_hot_low | sf_cold | fs_cold | sf_hot | fs_hot | Status |
+|---|---|---|---|---|---|---|---|---|---|
+| good_rise (supply_trip) | 2.4 to 2.7 V | 2.529 | 2.518 | 2.564 | 2.526 | 2.527 | 2.546 | 2.546 | met |
+| good_fall (supply_trip) | 2.2 to 2.6 V | 2.431 | 2.408 | 2.455 | 2.411 | 2.412 | 2.435 | 2.436 | met |
+| good_low_max_v, GOOD's highest level while VDD is below 2.2 V (supply_trip) | - | 0.042 | 0.129 | 0.037 | 0.122 | 0.109 | 0.066 | 0.024 | |
+| i_supply_ok_ua (supply_trip) | - | 4.92 | 3.48 | 4.12 | 3.14 | 3.14 | 5.19 | 5.19 | |
+| ls_up_delay (levels) | <= 500 ns | 4.49 | 3.04 | 3.39 | 2.78 | 2.63 | 3.03 | 2.89 | met |
+| ls_down_delay (levels) | <= 500 ns | 3.37 | 3.69 | 1.82 | 2.73 | 3.08 | 2.06 | 2.10 | met |
+| vmax_logic_in_v, against VDDD + 0.1 V (levels) | - | 1.124 | 1.161 | 1.348 | 1.158 | 1.148 | 1.356 | 1.350 | |
+| iq_ls_na (levels) | - | 0.54 | 0.09 | 16.0 | 0.09 | 0.10 | 7.0 | 2.07 | |
+
+supply_ok draws less than before at every crossing (5.96 uA at ss_hot before, 4.92 now).
+The same supply_trip deck at the locked corners, `signoff sim signoff/girder_vref.toml
+supply_trip --corner X --samples 0` for X = tt, slow_cold and fast_hot (-40/27/125 C each, on the
+drawn core's extraction, as that configuration simulates it):
+
+| Figure | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| good_rise_v (2.4 to 2.7 V) | 2.530 / 2.538 / 2.545 | 2.539 / 2.551 / 2.564 | 2.522 / 2.528 / 2.532 |
+| good_fall_v (2.2 to 2.6 V) | 2.408 / 2.422 / 2.437 | 2.421 / 2.438 / 2.457 | 2.402 / 2.414 / 2.425 |
+| i_supply_ok_ua | 3.70 / 4.20 / 4.92 | 2.85 / 3.32 / 4.08 | 4.42 / 4.98 / 5.78 |
+
+`signoff sim signoff/girder_vref.toml core_start --corner tt --samples 0` gives 0 to 10.57 us
+(10 us and 1 ms ramps, -40/27/125 C). That bench does not hold supply_ok. A scratch copy of its
+slowest run (10 us ramp, -40 C) with supply_ok added on VBP settles in 11.33 us with the cells
+from before and 11.06 us with the new ones: supply_ok's load on VBP shrank (two 2u/20u copies
+became 1u/20u).
 
 ## The trim span at the corners' own temperatures
 

@@ -18,10 +18,14 @@ figures are in the CI signoff run (README, Results).
 - **startup.** A quarter-unit copy against a 0.3u/200u pull-down makes a detect node held low by
   0.2 pF while VDD ramps; it turns on a 1u/4u injector into SU; two inverters make OK. 0.006 to
   0.24 uA after start-up (core_start).
-- **supply_ok.** Threshold V_BE(1 npn) + I_U/2 x 360 kOhm = 1.047 to 1.067 V over every corner
-  and temperature, against 21/50 of VDD rising (21/48 with GOOD high); a second comparator checks
-  the core's current. GOOD rises at 2.50 to 2.55 V and falls at 2.40 to 2.43 V (supply_trip at
-  each corner, -40/27/125 C). 4.7 uA at tt, over its 3 uA budget.
+- **supply_ok.** A bandgap (Brokaw) comparator of its own against 21/50 of VDD rising (21/48
+  with GOOD high): QA (one npn13G2) and QB (eight, over R1 = 4 units of 51.5 kOhm) with both bases
+  on the divider, R2 = 15.5 units under both, collector cascodes gated from the divider at
+  0.76 VDD, a PMOS mirror load. It trips at V_BE(QA) + 2 (R2/R1) V_T ln 8, about 1.06 V, whatever
+  the core carries (failure A7). A second comparator checks that the core carries about 2/3 of its
+  nominal current (copies of I_U/4). GOOD rises at 2.52 to 2.56 V and falls at 2.40 to 2.46 V
+  (supply_trip at each corner, -40/27/125 C, and at the seven crossings). 3.7 / 4.2 / 4.9 uA at
+  tt, -40 / 27 / 125 C, VDD 3.3 V, still over its 3 uA budget.
 - **ptat_trim.** Always-on 2 unit pairs + a 1/16 unit, and six bits from a PMOS M-2M divider,
   each steered to VREF or VSS by a PMOS pair. LSB 1.42 mV at 27 C (span -45.5/+44.3 mV at tt,
   27 C; trim). In PTAT units the span shrinks cold (-35.5/+34.6 mV at slow_cold, -40 C).
@@ -67,7 +71,8 @@ figures are in the CI signoff run (README, Results).
    CTAT copy: both need the core's bias lines, which the plan's port lists left out.
 4. **supply_ok refers its threshold to V_BE plus a PTAT drop** (a bandgap-like level), not to a
    multiple of V_BE, so GOOD's trip is flat over temperature (second review, case 1; row
-   good_trip in the project's rows).
+   good_trip in the project's rows). Since failure A7 both come from a bandgap comparator inside
+   supply_ok (npn13G2 with their bases on the divider), not from copies of the core's current.
 5. **GOOD low clears READY and the calibration state asynchronously** in vref_cal, so a VDD
    power cycle with CLK stopped cannot leave READY high (second review, case 2; rows clkstop_*).
 6. **The half-LSB shift lowers the DAC during CAL** (effective code = code - 0.5): the SAR keeps
@@ -88,7 +93,7 @@ figures are in the CI signoff run (README, Results).
    while the gate is held at VGR in CAL (failure B4).
 11. **supply_ok also checks the core's current**: below about 2.3 V the core is starved and any
    V_BE-derived threshold sags with VDD, so GOOD needs a second condition, that the core carries
-   about 2/3 of its nominal current (failure A4).
+   about 2/3 of its nominal current (failure A4). Its copies are I_U/4 since failure A7.
 12. **The trim bits come from a PMOS M-2M divider** (1u/10u elements on VBP) rather than scaled
    mirrors: an LSB of I_U/128 from a mirror would need a device 128 times weaker than a unit.
 
@@ -120,6 +125,33 @@ figures are in the CI signoff run (README, Results).
 - **A6. V_REF 1.019 V with +0.12 mV/K at tt** (against an ideal 1:1 CTAT copy, R_OUT/R_CTAT =
   16/17). Cause: V_BE3 falls 1.46 mV/K, less than planned. Fix: R_CTAT 16.5 units and 2.0625 I_U
   always on (change 8).
+- **A7. GOOD rose at VDD 2.18 V at ss_hot and at 2.09 V at fs_hot** (make crossings; rows
+  good_rise 2.4 to 2.7 V and good_fall 2.2 to 2.6 V), and was already high below 2.2 V on the way
+  up. Cause: the core's diode side runs out of headroom at low VDD with slow PMOS, hot. A unit's
+  V_SG is 1.93 V at ss, 125 C (VBP 0.76 V at VDD 2.69 V), so the drain of MN2 (VBP) stands only
+  0.27 V above its source at VDD 2.69 V, 0.11 V at 2.43 V and 0.07 V at 2.23 V. MN2 leaves
+  saturation, and the core's current (the drop over R_PTAT) falls to 86 % of its 2.69 V value at
+  2.43 V and to 68 % at 2.23 V. The threshold VTH = V_BE + I_U/2 x R_REF, a copy of that current,
+  fell with it (1.05 V at 2.69 V, 0.89 V at 2.23 V), so the divided VDD passed it early. The
+  current check allows down to 2/3 of the nominal current, which the core still carried at
+  2.16 V. (Scratch copy of the crossings run's deck at ss_hot, with wrdata of the inner nodes.)
+  Fix: the main comparator is a Brokaw bandgap comparator of its own, whose trip rests on
+  V_BE(QA) and V_T ln 8 x R2/R1 and on no current copy. Collector cascodes gated from the divider
+  at 0.76 VDD hold the npn's V_CE under 1.3 V (the kit's vce_max is 1.6 V). A 0.2 pF cmim on DIV
+  smooths the hysteresis step. The check's copies are now I_U/4 (R_REF 14 units, check branch
+  17 units), which pays for the new comparator. GOOD now rises at 2.52 to 2.56 V and falls at
+  2.40 to 2.46 V at tt, slow_cold and fast_hot (-40/27/125 C) and at the seven crossings
+  (doc/crossings.md). supply_ok draws 4.2 uA at tt, 27 C against 4.7 uA before. The core itself
+  still carries only 86 % of its current at 2.43 V at ss_hot (open items).
+- **A8. supply_trip stopped with "timestep too small" as GOOD switched** (the core's npn13G2
+  units named, or node vdd), at one to four of its 16 runs (tt, slow_cold, fast_hot at
+  -40/27/125 C and the seven crossings). Which runs stopped changed with every option tried:
+  gmin=1e-15, cshunt=1e-17, method=gear, alone or together, or a 0.2 us maximum step. The
+  cells from before A7 stop too at fs_hot with gmin=1e-15. Cause: the trapezoidal step
+  control took steps of 0.2 to 0.4 us into GOOD's switching (the GOOD inverter crosses over
+  while BAD moves at 0.6 V/us). The npn units could not converge from the point it had
+  accepted. Fix: `.option trtol=1` in benches/supply_trip.sp (a tighter truncation-error
+  estimate), with the 0.4 us maximum step kept: all 16 runs go through, in 25 to 40 s each.
 
 ### ctat_amp, ctat_follower
 
@@ -198,6 +230,14 @@ figures are in the CI signoff run (README, Results).
   were refused (the deck did not use {vdd}) in that run. Fix: the triangle peaks at the corner's
   VDD; at slow_cold GOOD then rises at 2.52 to 2.54 V before the 2.7 V top (signoff sim at
   slow_cold, -40/27/125 C).
+- **T6. levels stopped with "timestep too small" at sf_cold** (21.003 us, node vddd_l; make
+  crossings), so no delay was measured there. Cause: a bench fault. The latch that loads ls_up's Y
+  had both inputs on ls_up's input A, so at each strobe the StrongARM resolved a perfect balance
+  (its two sides equal to the last digit until ngspice stopped). In use its inputs are never
+  equal. The level shifters were not at fault: the run with gear gave 2.81 ns. Fix: the load
+  latch's inputs sit on a divider of VDD, 2 % apart (490k, 20k, 490k). levels runs through at
+  sf_cold: tpd_up 2.78 ns, tpd_down 2.73 ns, iq_ls_na 0.094 (`signoff sim
+  crossings/girder_vref_crossings.toml levels --corner sf_cold --samples 0`).
 
 ### The project's own rule check (layout/check_rules.py)
 
@@ -227,8 +267,13 @@ figures are in the CI signoff run (README, Results).
   scratch transient at tt). The gate hold removes the slew from 0 V that F4 feared (about 24 us),
   not this short dip; a hold capacitor on the gate did not help. Ways out: a finite-gain load on
   OUT during CAL, or a release in two steps (Cc first, the gate later). startup_time carries it.
-- **supply_ok draws 4.7 uA** against its 3 uA budget; halving its reference and check copies
-  would bring it near 3.7 uA.
+- **supply_ok draws 4.2 uA** at tt, 27 C (2.8 to 5.8 uA over the corners, supply_trip) against
+  its 3 uA budget: the divider takes 1.3 uA at 3.3 V and the bandgap comparator 0.6 to 1.1 uA;
+  doubling R1 and R2 would save about 0.4 uA for 20 more units of rppd.
+- **vref_core at ss, 125 C has little headroom at the bottom of the supply range**: a unit's V_SG
+  is 1.93 V, and MN2 keeps only 0.27 V of V_DS at VDD 2.69 V. The core's current is 86 % of its
+  full value at 2.43 V (failure A7, scratch). supply_ok no longer follows it. At 2.7 V the core
+  runs, but with little margin.
 - **VBP's load sets the core's settling**: every copy on VBP adds gate capacitance; with 12 more
   unit pairs core_start at slow_cold, -40 C went from 11.2 to 16.7 us (scratch). New blocks
   should take the smallest copy that serves.
@@ -244,14 +289,3 @@ figures are in the CI signoff run (README, Results).
   is in reset then, and the benches bring VDDD first or together.
 - **The latch's mismatch** was not run (expected about 5 mV of input offset sigma, divided by the
   amplifier's open-loop gain in CAL).
-- **GOOD rises early with slow NMOS, hot** (crossings, doc/crossings.md): at VDD 2.09 V
-  (fs_hot) and 2.18 V (ss_hot, 2.7 V, 125 C), below the 2.4 V row, and GOOD is already high
-  while VDD is under 2.2 V on the way up. In a scratch run at ss_hot the threshold VTH was still
-  0.89 V at VDD 2.23 V (1.06 V once VDD reaches 2.63 V), so the divided VDD passes it early. The
-  core-current check (VCK against VTH) does not stop it, because both of its branches are copies
-  on VBP and sag together.
-- **levels stops at sf_cold** ("timestep too small" at 21.003 us, node vddd_l, just after a
-  rising edge of the ls_up input). A scratch copy of the same deck runs through with
-  method=gear, and also with cshunt=1e-17: tpd_up 2.81 ns, tpd_down 2.71 ns. The stop is
-  numerical, and the deck or the configuration needs one of these options.
-
