@@ -12,7 +12,10 @@ stood in for by the search. Logic-side inputs come from sources through 1 kOhm.
   spread  V_REF at the corner's temperature (the row asks 27 C) after the search; TRIM = 32.
   tc      the search once at 27 C, the code held; V_REF from -40 to 125 C at TRIM codes 16 and 48;
           V_REF is linear in the trim code, so the best code for box TC follows from the two
-          sweeps; a check sweep at that code gives tc_ppm.
+          sweeps; a check sweep at that code gives tc_ppm, best_code and vref_best (V_REF at
+          that code at 27 C).
+  drift   the search once at 27 C, the code held, the loop closed; the amplifier's input offset
+          V(VBE3) - V(RCT) at -40 and 125 C: offset_drift_mv is the larger magnitude.
   psrr    the search at the corner's temperature, loop closed (CAL = 0), then AC from VDD:
           psrr_db = -20 log10 |v(VREF) / v(VDD)| at 1 kHz.
 
@@ -63,15 +66,17 @@ Vvdd vdd_src 0 DC {{vdd}}{ac_part}
 Rvdd vdd_src VDD 10
 Vvddd vddd_src 0 DC {{vddd}}
 Rvddd vddd_src VDDD 10
-* logic side: the code, CAL and STROBE (low: the latch idles) through 1 kOhm
+* logic side: the code, CAL, PRE (low) and STROBE (low: the latch idles) through 1 kOhm
 {bits}
 Vcal cal_src 0 {{vddd*cal}}
 Rcal cal_src CAL_D 1k
+Vpre pre_src 0 0
+Rpre pre_src PRE_D 1k
 Vstb stb_src 0 0
 Rstb stb_src STROBE_D 1k
 {trims}
 xa VDD VDDD 0 VREF TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 OS_D5 OS_D4 OS_D3 OS_D2 OS_D1 OS_D0
-+ CAL_D STROBE_D CMP_D OK_D GOOD_D vref_analog
++ CAL_D PRE_D STROBE_D CMP_D OK_D GOOD_D vref_analog
 * the logic's inputs: a gate each
 Ccmp CMP_D 0 5f
 Cok OK_D 0 5f
@@ -89,7 +94,47 @@ set num_threads=1
 """
 
 
-def sar_control(analysis):
+def loop_deck_text(header, netlist, body_control, code=32, cal=1, trim=32):
+    """The CTAT loop alone for the drift bench: core, start-up, trim, amplifier and follower,
+    with the switch gates driven at VDD level through 1 kOhm."""
+    def rail(net, expr):
+        return f"V{net} {net}_src 0 {{vdd*({expr})}}\nR{net} {net}_src {net} 1k"
+    drives = [rail(f"os{b}", f"bitv(code,{b})") + "\n" + rail(f"osb{b}", f"1-bitv(code,{b})")
+              for b in range(5, -1, -1)]
+    drives += [rail(f"t{b}", f"bitv(trim,{b})") + "\n" + rail(f"tb{b}", f"1-bitv(trim,{b})")
+               for b in range(5, -1, -1)]
+    drives += [rail("cal", "cal"), rail("calb", "1-cal"), rail("pre", "0"), rail("preb", "1")]
+    drives = "\n".join(drives)
+    return f"""* GIRDER-VREF CTAT loop DC bench, written by benches/dcsearch.py
+.include {header}
+.include {netlist}
+* the level shifters, the latch and supply_ok are left out: in DC they only put rails on switch
+* gates or load gates, and without their latches an operating point costs a third of the time
+.option rshunt=1e12 gmin=1e-15
+.func bitv(c, n) {{floor(c/pow(2,n)) - 2*floor(c/pow(2,n+1))}}
+.param code={code} cal={cal} trim={trim}
+Vvdd vdd_src 0 DC {{vdd}}
+Rvdd vdd_src vdd 10
+xcore vdd 0 vbp vbpc su vbe3 rct vref vref_core
+xsu vdd 0 vbp su ok startup
+xtrim vdd 0 vbp vbpc vref t5 t4 t3 t2 t1 t0 tb5 tb4 tb3 tb2 tb1 tb0 ptat_trim
+xamp vdd 0 vbp vbpc vbe3 rct amp_out iflat cal calb os5 os4 os3 os2 os1 os0
++ osb5 osb4 osb3 osb2 osb1 osb0 vgr pre preb ctat_amp
+xfol vdd 0 vbp vbpc amp_out rct vref vgr iflat cal calb ctat_follower
+{drives}
+* VREF's next stage: a buffer's input gate
+XMload nl_d vref nl_s vdd sg13_hv_pmos w=20u l=1u ng=1 m=1
+Rload_s vdd nl_s 100k
+Rload_d nl_d 0 100k
+.control
+set num_threads=1
+{body_control}
+.endc
+.end
+"""
+
+
+def sar_control(analysis, out="xa.amp_out", vgr="xa.vgr"):
     """nutmeg lines of the SAR search; `analysis` makes one operating point (op or dc temp)."""
     return f"""let code = 0
 let bit = 32
@@ -98,7 +143,7 @@ while bit > 0.5
   alterparam code = $&trial
   reset
   {analysis}
-  if mean(v(xa.amp_out)) le mean(v(xa.vgr))
+  if mean(v({out})) le mean(v({vgr}))
     let code = trial
   end
   let bit = bit / 2
@@ -163,9 +208,14 @@ def parse_figures(text, names):
 
 
 def read_sweep(path):
-    """A wrdata file of a temperature sweep: (temperatures, V_REF)."""
+    """A wrdata file of a temperature sweep: (temperatures, V_REF). A line of vector names at
+    the top is skipped; wrdata writes none unless wr_vecnames is set."""
     try:
-        data = np.loadtxt(path, skiprows=1, ndmin=2)
+        with open(path) as f:
+            lines = [ln for ln in f.read().splitlines() if ln.strip()]
+        if lines and not re.match(r"\s*[-+0-9.]", lines[0]):
+            lines = lines[1:]
+        data = np.loadtxt(lines, ndmin=2)
     except (OSError, ValueError) as e:
         raise BenchError(f"cannot read sweep {path}: {e}") from e
     if data.shape[0] < 5 or data.shape[1] < 2 or not np.all(np.isfinite(data)):
@@ -247,8 +297,31 @@ def mode_tc(root, header, netlist, work):
     v27 = parse_figures(out, ["vref27"])["vref27"]
     tc, vc = read_sweep(os.path.join(work, "tc_check.dat"))
     return [("tc_ppm", box_tc_ppm(tc, vc, v27)), ("tc_predicted_ppm", predicted),
-            ("best_trim", code), ("vref27", v27), ("code", f["sar_code"]),
+            ("best_code", code), ("vref_best", v27), ("code", f["sar_code"]),
             ("vref_min", float(np.min(vc))), ("vref_max", float(np.max(vc)))]
+
+
+def offsets(values):
+    """Input offsets in mV at the cold and hot ends, signed, and the larger magnitude."""
+    cold, hot = values["offset_cold_mv"], values["offset_hot_mv"]
+    return [("offset_drift_mv", max(abs(cold), abs(hot))), ("offset_cold_mv", cold),
+            ("offset_hot_mv", hot)]
+
+
+def mode_drift(root, header, netlist, work):
+    ctl = (sar_control("dc temp 27 27 1", out="amp_out", vgr="vgr") +
+           f"\ndc temp {TEMPS[0]} {TEMPS[1]} {TEMPS[1] - TEMPS[0]}\n"
+           "let offset = (v(vbe3) - v(rct)) * 1000\n"
+           "let vbe = v(vbe3)\n"
+           "let oc = offset[0]\nlet oh = offset[1]\nlet vc = vbe[0]\nlet vh = vbe[1]\n"
+           'echo "offset_cold_mv = $&oc"\necho "offset_hot_mv = $&oh"\n'
+           'echo "vbe3_cold_v = $&vc"\necho "vbe3_hot_v = $&vh"')
+    out = run_ngspice(loop_deck_text(header, netlist, ctl), work, "drift")
+    f = parse_figures(out, ["sar_code", "offset_cold_mv", "offset_hot_mv", "vbe3_cold_v",
+                            "vbe3_hot_v"])
+    check_core({"vbe3_v": f["vbe3_cold_v"]})
+    check_core({"vbe3_v": f["vbe3_hot_v"]})
+    return offsets(f) + [("code", f["sar_code"])]
 
 
 def check_core(f):
@@ -257,7 +330,7 @@ def check_core(f):
         raise BenchError(f"V_BE3 = {f['vbe3_v']:.3f} V: the core is not running")
 
 
-MODES = {"spread": mode_spread, "tc": mode_tc, "psrr": mode_psrr}
+MODES = {"spread": mode_spread, "tc": mode_tc, "psrr": mode_psrr, "drift": mode_drift}
 
 
 def main(argv=None):

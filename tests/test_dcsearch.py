@@ -69,3 +69,83 @@ def test_main_without_signoff_fails(monkeypatch):
     for k in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
         monkeypatch.delenv(k, raising=False)
     assert dcsearch.main(["spread"]) != 0
+
+
+def test_read_sweep_keeps_the_first_point_without_a_header(tmp_path):
+    p = tmp_path / "s.dat"
+    p.write_text("".join(f"{t} {1 + t * 1e-5}\n" for t in range(-40, 130, 5)))
+    t, v = dcsearch.read_sweep(p)
+    assert t[0] == -40 and len(t) == 34
+    p.write_text("temp v\n" + p.read_text())
+    t, v = dcsearch.read_sweep(p)
+    assert t[0] == -40 and len(t) == 34
+
+
+def fake_tc_runs(monkeypatch, flat_code, v27):
+    """ngspice stood in for by sweeps whose slope is (code - flat_code) * 10 uV/C."""
+    decks = {}
+
+    def sweep(code):
+        return 1.0 + (code - flat_code) * 10e-6 * (T - 27)
+
+    def run(deck, work, name):
+        decks[name] = deck
+        if name == "tc_sweeps":
+            for tag, code in (("a", dcsearch.TRIM_A), ("b", dcsearch.TRIM_B)):
+                np.savetxt(os.path.join(work, f"tc_{tag}.dat"), np.column_stack([T, sweep(code)]))
+            return "sar_code = 30\nvbe3_v = 0.63\nvref = 1.0\n"
+        np.savetxt(os.path.join(work, "tc_check.dat"), np.column_stack([T, sweep(flat_code)]))
+        return f"vref27 = {v27}\n"
+    monkeypatch.setattr(dcsearch, "run_ngspice", run)
+    return decks
+
+
+def test_tc_prints_the_best_code_and_vref_at_it(monkeypatch, tmp_path):
+    decks = fake_tc_runs(monkeypatch, 29, 1.0021)
+    f = dict(dcsearch.mode_tc("/r", "h.spice", "n.spice", str(tmp_path)))
+    assert f["best_code"] == 29 and f["vref_best"] == pytest.approx(1.0021)
+    assert ".param code=30 cal=0 trim=29" in decks["tc_check"]
+    decks = fake_tc_runs(monkeypatch, 44, 0.9987)
+    f = dict(dcsearch.mode_tc("/r", "h.spice", "n.spice", str(tmp_path)))
+    assert f["best_code"] == 44 and f["vref_best"] == pytest.approx(0.9987)
+
+
+def test_offsets_pick_the_larger_magnitude_in_both_orders():
+    f = dict(dcsearch.offsets({"offset_cold_mv": -0.62, "offset_hot_mv": 0.31}))
+    assert f["offset_drift_mv"] == pytest.approx(0.62)
+    assert f["offset_cold_mv"] == -0.62 and f["offset_hot_mv"] == 0.31
+    f = dict(dcsearch.offsets({"offset_cold_mv": 0.31, "offset_hot_mv": -0.62}))
+    assert f["offset_drift_mv"] == pytest.approx(0.62)
+
+
+def fake_drift_run(monkeypatch, text):
+    decks = []
+
+    def run(deck, work, name):
+        decks.append(deck)
+        return text
+    monkeypatch.setattr(dcsearch, "run_ngspice", run)
+    return decks
+
+
+def test_drift_known_answer(monkeypatch):
+    decks = fake_drift_run(monkeypatch, "sar_code = 35\noffset_cold_mv = 0.21\n"
+                           "offset_hot_mv = -0.47\nvbe3_cold_v = 0.73\nvbe3_hot_v = 0.44\n")
+    f = dict(dcsearch.mode_drift("/r", "h.spice", "n.spice", "/w"))
+    assert f["offset_drift_mv"] == pytest.approx(0.47) and f["code"] == 35
+    deck = decks[0]
+    assert "dc temp 27 27 1" in deck and "dc temp -40.0 125.0 165.0" in deck
+    for net in [f"os{b}" for b in range(6)] + [f"osb{b}" for b in range(6)] + ["cal", "calb", "pre",
+                                                                                "preb"]:
+        assert deck.count(f"\nR{net} {net}_src {net} 1k") == 1
+
+
+def test_drift_refuses_missing_figures_and_a_stopped_core(monkeypatch):
+    fake_drift_run(monkeypatch, "sar_code = 35\noffset_cold_mv = 0.21\n"
+                   "vbe3_cold_v = 0.73\nvbe3_hot_v = 0.44\n")
+    with pytest.raises(BenchError):
+        dcsearch.mode_drift("/r", "h.spice", "n.spice", "/w")
+    fake_drift_run(monkeypatch, "sar_code = 35\noffset_cold_mv = 0.21\n"
+                   "offset_hot_mv = -0.47\nvbe3_cold_v = 0.73\nvbe3_hot_v = 0.01\n")
+    with pytest.raises(BenchError):
+        dcsearch.mode_drift("/r", "h.spice", "n.spice", "/w")

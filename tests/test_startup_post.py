@@ -126,3 +126,52 @@ def test_logic_power_report(tmp_path):
         startup.read_logic_ua(p)
     with pytest.raises(WaveError):
         startup.read_logic_ua(tmp_path / "missing.txt")
+
+
+def test_vref_dip_after_cal_known_answer():
+    w = made_up_run()
+    t = w["time"] / US
+    w["vref"][(t > 50) & (t < 52)] = 0.3           # before CAL falls (60 us): not counted
+    w["vref"][(t > 61) & (t < 63)] = 0.7
+    f, notes = as_dict(w)
+    assert not notes
+    assert f["vref_min_after_cal"] == pytest.approx(0.7, abs=1e-9)
+    assert f["vref_min_after_cal_rel"] == pytest.approx(0.7, abs=1e-9)
+    w["vref"] *= 1.25
+    f, _ = as_dict(w)
+    assert f["vref_min_after_cal"] == pytest.approx(0.875, abs=1e-9)
+    assert f["vref_min_after_cal_rel"] == pytest.approx(0.7, abs=1e-9)
+
+
+def test_vref_dip_picks_the_least_in_both_orders():
+    for first, second in ((0.8, 0.9), (0.9, 0.8)):
+        w = made_up_run()
+        t = w["time"] / US
+        w["vref"][(t > 70) & (t < 71)] = first
+        w["vref"][(t > 90) & (t < 91)] = second
+        f, _ = as_dict(w)
+        assert f["vref_min_after_cal"] == pytest.approx(0.8, abs=1e-9)
+
+
+def test_vref_dip_counts_from_the_last_fall_of_cal():
+    w = made_up_run()
+    t = w["time"] / US
+    w["cal"][(t > 100) & (t < 120)] = 3.3          # a second calibration
+    w["vref"][(t > 80) & (t < 81)] = 0.5           # between the two: a supply dip
+    w["vref"][(t > 125) & (t < 126)] = 0.95
+    f, _ = as_dict(w)
+    assert f["vref_min_after_cal"] == pytest.approx(0.95, abs=1e-9)
+
+
+def test_vref_dip_missing_without_a_fall_of_cal(tmp_path):
+    w = made_up_run()
+    w["cal"][:] = 3.3
+    f, notes = as_dict(w)
+    assert "vref_min_after_cal" not in f and "vref_min_after_cal_rel" not in f
+    assert any("CAL never falls" in n for n in notes)
+    w = made_up_run()
+    names = [n for n in startup.NEEDED if n != "cal"]
+    p = tmp_path / "nocal.dat"
+    p.write_text(" ".join(names) + "\n" + "\n".join(
+        " ".join(f"{w[n][k]:.9e}" for n in names) for k in range(0, len(w["time"]), 50)) + "\n")
+    assert startup.main([str(p)]) != 0

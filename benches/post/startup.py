@@ -20,6 +20,8 @@ Reads the run's waveforms (wrdata, see waves.py) and prints `name = number` line
   logic_in_margin_mv   100 mV minus the largest excess of a logic input over VDDD (F5)
   ready_vdd_low_us     how long READY is high while VDD is below 2.3 V, under the lowest
                   falling trip of GOOD that the supply monitor allows (F3, the stopped-clock case)
+  vref_min_after_cal   the least V_REF from the last fall of CAL to the end of the run (V)
+  vref_min_after_cal_rel   vref_min_after_cal over vref
 
 A figure that needs READY is left out (and the reason is written to stderr) when READY never
 rose, so its row fails as "no value". Missing or garbled waveforms exit non-zero.
@@ -135,7 +137,21 @@ def figures(w, logic_ua=None, offset_delay=10 * US, offset_span=5 * US, idd_span
     out.append(("vmax_logic_in_v", float(inputs.max())))
     excess = float((inputs.max(axis=0) - w["vddd"]).max())
     out.append(("logic_in_margin_mv", 100.0 - excess * 1e3))
-    return out, notes
+
+    more, more_notes = close_figures(w, vref)
+    return out + more, notes + more_notes
+
+
+def close_figures(w, vref):
+    """V_REF's least value from the last fall of CAL (at VDD/2) to the end of the run, and that
+    over the final V_REF; left out, with a note, when CAL never falls."""
+    t = w["time"]
+    falls = crossings(t, w["cal"], float(w["vdd"][-1]) / 2, "fall")
+    if not falls:
+        return [], ["CAL never falls: vref_min_after_cal is left out"]
+    after = t >= falls[-1]
+    least = min(float(np.min(w["vref"][after])), value_at(t, w["vref"], falls[-1]))
+    return [("vref_min_after_cal", least), ("vref_min_after_cal_rel", least / vref)], []
 
 
 def main(argv=None):
