@@ -39,6 +39,15 @@ NGSPICE_TIMEOUT_S = 900
 class BenchError(Exception):
     """A simulation failed or its output is not what the bench needs."""
 
+# Near the trip the open-loop amplifier (105 dB) left some operating points of the search
+# unsolvable (code 33 at fast_hot stopped in gmin and source stepping). While CAL is high, OUT
+# sits on 10 kOhm to a copy of VGR, a bench instrument: OUT - VGR keeps the sign of the latch's
+# decision (the second stage's current at OUT = VGR) and stays within about 50 mV.
+MEASURE = """* search load: OUT on 10 kOhm to a copy of VGR while CAL is high, about 1 POhm after
+.param rmeas = {{1e4 + (1 - cal) * 1e15}}
+Emeas meas_ref 0 {vgr} 0 1
+Rmeas {out} meas_ref {{rmeas}}"""
+
 
 def deck_text(root, header, netlist, body_control, trim=32, code=32, cal=1, ac=False):
     """The ngspice deck: the analog part, its world, and a .control block."""
@@ -81,6 +90,7 @@ xa VDD VDDD 0 VREF TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 OS_D5 OS_D4 OS_D3 OS_D2 O
 Ccmp CMP_D 0 5f
 Cok OK_D 0 5f
 Cgood GOOD_D 0 5f
+{MEASURE.format(out="xa.amp_out", vgr="xa.vgr")}
 * VREF's next stage: a buffer's input gate (hv PMOS 20/1 um) and 1 pF
 XMload nl_d VREF nl_s VDD sg13_hv_pmos w=20u l=1u ng=1 m=1
 Rload_s VDD nl_s 100k
@@ -109,7 +119,7 @@ def loop_deck_text(header, netlist, body_control, code=32, cal=1, trim=32):
 .include {header}
 .include {netlist}
 * the level shifters, the latch and supply_ok are left out: in DC they only put rails on switch
-* gates or load gates, and without their latches an operating point costs a third of the time
+* gates or load gates, and without them an operating point costs about a third of the time
 .option rshunt=1e12 gmin=1e-15
 .func bitv(c, n) {{floor(c/pow(2,n)) - 2*floor(c/pow(2,n+1))}}
 .param code={code} cal={cal} trim={trim}
@@ -122,6 +132,7 @@ xamp vdd 0 vbp vbpc vbe3 rct amp_out iflat cal calb os5 os4 os3 os2 os1 os0
 + osb5 osb4 osb3 osb2 osb1 osb0 vgr pre preb ctat_amp
 xfol vdd 0 vbp vbpc amp_out rct vref vgr iflat cal calb ctat_follower
 {drives}
+{MEASURE.format(out="amp_out", vgr="vgr")}
 * VREF's next stage: a buffer's input gate
 XMload nl_d vref nl_s vdd sg13_hv_pmos w=20u l=1u ng=1 m=1
 Rload_s vdd nl_s 100k

@@ -135,6 +135,7 @@ def test_drift_known_answer(monkeypatch):
     assert f["offset_drift_mv"] == pytest.approx(0.47) and f["code"] == 35
     deck = decks[0]
     assert "dc temp 27 27 1" in deck and "dc temp -40.0 125.0 165.0" in deck
+    assert "Rmeas amp_out meas_ref {rmeas}" in deck and "Emeas meas_ref 0 vgr 0 1" in deck
     for net in [f"os{b}" for b in range(6)] + [f"osb{b}" for b in range(6)] + ["cal", "calb", "pre",
                                                                                 "preb"]:
         assert deck.count(f"\nR{net} {net}_src {net} 1k") == 1
@@ -149,3 +150,11 @@ def test_drift_refuses_missing_figures_and_a_stopped_core(monkeypatch):
                    "offset_hot_mv = -0.47\nvbe3_cold_v = 0.73\nvbe3_hot_v = 0.01\n")
     with pytest.raises(BenchError):
         dcsearch.mode_drift("/r", "h.spice", "n.spice", "/w")
+
+
+def test_search_load_only_while_cal_is_high():
+    deck = dcsearch.deck_text("/r", "h.spice", "n.spice", "op")
+    assert ".param rmeas = {1e4 + (1 - cal) * 1e15}" in deck
+    assert "Rmeas xa.amp_out meas_ref {rmeas}" in deck and "Emeas meas_ref 0 xa.vgr 0 1" in deck
+    for cal, ohms in ((1, 1e4), (0, 1e15 + 1e4)):
+        assert 1e4 + (1 - cal) * 1e15 == ohms

@@ -28,7 +28,8 @@ figures are in the CI signoff run (README, Results).
 - **ctat_amp.** PMOS pair 100u/1u in weak inversion (gm1 about 44 uS), bulk on its 4 uA tail;
   NMOS mirror 8u/4u; second stage 16u/4u at 4 uA; Cc 7.4 pF cmim with Rz 21 kOhm rppd. DC gain
   105 dB, GBW 1.0 MHz, 11.8 uA at tt (amp_ol). CAL moves the inverting input transistor's gate to
-  INP inside the cell and opens Cc. Offset DAC: 1u/32u NMOS units of IFLAT/90 (about 11 nA),
+  INP inside the cell and opens Cc; PRE (change 13) switches on an auxiliary pair that brings
+  OUT to VGR before the loop closes. Offset DAC: 1u/32u NMOS units of IFLAT/90 (about 11 nA),
   binary 32..1 units steered to either side of the first stage; code 32 is zero; a half unit
   moves sides in CAL (effective code - 0.5). Step 0.506 / 0.512 / 0.514 mV, reach -16.2 / +15.7 mV
   at tt (dac at tt, slow_cold, fast_hot).
@@ -46,10 +47,11 @@ figures are in the CI signoff run (README, Results).
   16 nA hot (levels bench).
 - **vref_cal.** Two-flop synchronisers on ok, good and cmp; rst_n and good form one
   asynchronous clear whose release passes a reset synchroniser; 20-cycle settle, 6 bits of 5
-  cycles, 10-cycle settle after CAL: READY about 64 cycles after RST_N. 121 cells, 32 flops;
-  logic_ua = 1.48 uA from OpenSTA at the typical Liberty and 1 MHz (make rtl). The Icarus bench
-  tests/rtl/tb_vref_cal.sv checks 11 offsets of both signs, the ends 0 and 63, waits, a GOOD fall
-  during and after the search and with the clock stopped: failures 0, unknown outputs 0.
+  cycles, an 8-cycle preset (PRE, change 13), a 10-cycle settle after CAL: READY about 72
+  cycles after RST_N. logic_ua = 1.57 uA from OpenSTA at the typical Liberty and 1 MHz (make
+  rtl). The Icarus bench tests/rtl/tb_vref_cal.sv checks 11 offsets of both signs, the ends 0 and
+  63, waits, a GOOD fall during and after the search and with the clock stopped, and 8 cycles of
+  PRE with CAL high before each close of the loop: failures 0, unknown outputs 0.
 
 ## Changes to the plan
 
@@ -91,6 +93,22 @@ figures are in the CI signoff run (README, Results).
    about 2/3 of its nominal current (failure A4).
 12. **The trim bits come from a PMOS M-2M divider** (1u/10u elements on VBP) rather than scaled
    mirrors: an LSB of I_U/128 from a mirror would need a device 128 times weaker than a unit.
+
+13. **A preset step before the loop closes.** The logic has one more output, PRE, shifted up
+   like CAL. For 8 cycles after the last bit (CAL still high) the amplifier's M2 gate goes back
+   to INM, Cc is closed, and an auxiliary PMOS pair (40u/1u, 4 uA tail switched on only then)
+   compares OUT with VGR on the first stage's nodes, while the follower's gate stays held at
+   VGR. The auxiliary pair has about the main pair's gm, so it moves OUT off VGR by about the
+   replica's error, and when CAL falls the gate lands within about 1 mV of its closed-loop value
+   (DC check at slow_cold and fast_hot, scratch). READY comes 8 cycles later (about 72 cycles
+   after RST_N). Failure B8.
+14. **The offset drift bench simulates the CTAT loop alone** (core, start-up, trim, amplifier
+   and follower; benches/dcsearch.py, mode drift). In DC the level shifters only put rails on
+   switch gates, so the deck drives those gates at VDD level through 1 kOhm, and the latch and
+   supply_ok only load gates. An operating point then costs about 1.4 s instead of 4.5 s at tt (both go through gmin
+   stepping, about 1300 iterations). A sweep of the code from one solution to the next was tried
+   and was slower (230 s for 64 codes), since every flip of a level shifter restarts the
+   stepping.
 
 ## Design failures met (symptom, cause, fix)
 
@@ -150,6 +168,25 @@ figures are in the CI signoff run (README, Results).
   with the resistor corner; with the real core I_U = dV_BE / R_PTAT scales as 1/R as gm1's tail
   does, and the step is flat over the corners.
 
+- **B8. V_REF fell to 0.56 V for about 2 us when CAL fell** (startup at tt, 27 C: 0.562 V at
+  66.9 us, `signoff sim signoff/girder_vref.toml startup --corner tt --samples 0 --at temp=27`,
+  schematic). Cause: at the end of the search the open-loop amplifier's OUT sits at a rail
+  (0.05 V at tt). Handing the follower's gate back to OUT pulled the gate down, so I_CTAT
+  stopped until OUT slewed back through Cc. Waiting does not help, since OUT stays saturated
+  until the loop is closed. First fix: a preset with the amplifier as a unity-gain buffer of
+  VGR (M1's gate switched to VGR, M2's to OUT). The dip shrank to 2.3 % (0.978 V,
+  vref_min_after_cal_rel 0.9765 at tt), now from charge sharing: at CAL's fall both input gates
+  (about 0.3 pF each) swing 0.8 V back onto VBE3 and RCT and kicked them by 34 and 68 mV. Fix:
+  change 13, where the input gates stay near V_BE3 through the preset:
+  vref_min_after_cal_rel 0.998 at tt (27 C), 0.994 at slow_cold (-40 C), 1.000 at fast_hot
+  (125 C), startup bench, schematic. The rest is the replica's own error (up to 6 mV at
+  slow_cold), which the closed loop takes out.
+- **B9. The dac bench's operating point failed** ("timestep too small" at xcore.xq1_1, tt) once
+  the auxiliary pair was in with its tail switched off and its gates on VGR and OUT. Cause: the
+  idle pair's tail and well floated. Fix: with PRE low, PMOS switches put the pair's gates, tail
+  and well at VDD (the pair is then off with no floating node); transmission gates connect the
+  gates to VGR and OUT in PRE, alike on both, so the latch's inputs stay loaded alike (C4).
+
 ### latch, ls_up, ls_down, vref_cal
 
 - **C1. d_cosim clocked the logic twice per edge** (strobes 3 to 7 cycles apart, READY after 41
@@ -199,23 +236,36 @@ figures are in the CI signoff run (README, Results).
   VDD; at slow_cold GOOD then rises at 2.52 to 2.54 V before the 2.7 V top (signoff sim at
   slow_cold, -40/27/125 C).
 
+- **T6. The tc bench's sweeps lost their -40 C point.** read_sweep skipped the first line as
+  a header, but wrdata writes none without wr_vecnames, so tc_ppm and the best code were taken
+  from -35 to 125 C. Fix: a first line is skipped only when it is not numeric. tc_ppm at tt went
+  from 7.09 to 7.89 ppm/C on the same check sweep (`signoff sim signoff/girder_vref.toml tc
+  --corner tt --samples 0`, schematic).
+- **T7. The tc bench stopped at fast_hot in its search** ("timestep too small ... xa.xcore.xq1_1"
+  after gmin and source stepping, trial code 33 at 27 C; the same operating point alone fails
+  too). Cause: at that code the open-loop amplifier sits near its trip, where 105 dB of gain
+  leaves the operating point ill-conditioned; any mismatch sample can put a trial code there.
+  noopiter and gmin 1e-14 did not help. Fix: while CAL is high, the DC benches put OUT on
+  10 kOhm to a copy of VGR (an instrument, as in the dac bench). OUT - VGR keeps the sign of the
+  latch's decision, since it is the sign of the second stage's current at OUT = VGR, and stays
+  within about 50 mV (codes 32, 33 and 34 at fast_hot: -51, +36 and +48 mV, all solved).
+- **T8. Six of ten fast_hot samples of the drift bench stopped in the search** ("timestep too
+  small ... xcore.xq1_1" at 27 C, trial codes 48 or 36, far from the trip); the same samples
+  stop in the deck with every block (vref_analog). gmin 1e-12, a nodeset on VBP and VBPC, an
+  operating point at 27 C by `option temp`, a temperature continuation from 125 C and
+  ngspice's transient operating point all failed on sample 1, and the amplifier of the
+  previous commit (no preset) runs it through. Cause: with the auxiliary tail switched off,
+  the drain of its four current sources (ats) had no DC path but leakage. Fix: a keeper of
+  about 50 nA on ats (MK, 1u/40u on nbn): sample 1 then runs through with the same code and
+  offsets (0.108 and 0.101 mV).
+
 ## Open design items (seen, not yet mended)
 
-- **CAL release.** At the end of the search the amplifier is saturated (OUT near 0.05 V: the
-  kept code has OUT at or below VGR). When CAL falls the gate goes back to OUT and the amplifier
-  recovers through Cc: V_REF dips to about 0.56 V and is back within 0.5% some 2 us later (a
-  scratch transient at tt). The gate hold removes the slew from 0 V that F4 feared (about 24 us),
-  not this short dip; a hold capacitor on the gate did not help. Ways out: a finite-gain load on
-  OUT during CAL, or a release in two steps (Cc first, the gate later). startup_time carries it.
 - **supply_ok draws 4.7 uA** against its 3 uA budget; halving its reference and check copies
   would bring it near 3.7 uA.
 - **VBP's load sets the core's settling**: every copy on VBP adds gate capacitance; with 12 more
   unit pairs core_start at slow_cold, -40 C went from 11.2 to 16.7 us (scratch). New blocks
   should take the smallest copy that serves.
-- **The flattest trim code is not 32.** The tc bench finds the least box TC at TRIM 36 to 43,
-  where V_REF is 1.015 to 1.018 V at 27 C, while TRIM 32 gives 1.005 V (CI run). The CTAT and
-  PTAT parts should be re-centred (R_CTAT, the always-on PTAT share) so that one code gives both
-  1.000 V and the flattest curve.
 - **fast_hot at VDD 2.7 V**: the Q1-side cascode nears its edge; V_REF moves 1.5 mV (scratch).
 - **The DAC's positive reach is 31 steps** (15.7 mV at tt), one step under +16 mV by
   construction; the raw offset sigma is 0.73 mV (10 samples, dac at tt), so the reach is over 20
