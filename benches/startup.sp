@@ -24,7 +24,7 @@
 .param tramp_d = 10u
 .param tvdd0 = {vdd_delay_us*1u}
 .csparam tstop = {tstop_us*1u}
-.param tstop_mm_us = 105
+.param tstop_mm_us = 112
 .csparam tstop_mm = {tstop_mm_us*1u}
 * A VDD dip after READY (review F3 and the stopped-clock case): VDD falls to dip_v in 1 us at
 * dip_at_us, stays dip_us, and returns in 1 us. The default puts it far after the run's end.

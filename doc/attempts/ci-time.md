@@ -29,7 +29,7 @@ remain.
 ## Attempts
 
 1. **Shorter runs for the same cases (kept).** A mismatch sample serves offset_cal alone, which
-   is read 10 to 15 us after READY, so the deck stops it at 105 us; the bench's load device shows
+   is read 10 to 15 us after READY, so the deck stops it at 112 us; the bench's load device shows
    the kit's mismatch draw as a nonzero delvto. startup.py gives vref and t_start_us only from a
    run of 200 us or more, so every row of the locked start-up definition keeps its full run. The
    review's dip, stopped-clock and late-supply runs start their events soon after READY and end at
