@@ -183,9 +183,29 @@ def write_spiceinit(workdir):
         f.write("\n".join(lines) + "\n")
 
 
+# gmin of the DC decks' operating points, tried in this order: some operating points of
+# fast_hot mismatch samples stop in gmin and source stepping at one gmin and pass at another
+# (failure T8); the sample and its mismatch stay the same
+GMINS = ("1e-15", "1e-12", "1e-13")
+
+
 def run_ngspice(deck, workdir, name):
-    """Run one deck in batch mode; returns its stdout; raises BenchError on any failure."""
+    """Run one deck in batch mode, again at the next gmin of GMINS while it fails; returns its
+    stdout; raises BenchError when every gmin fails."""
     write_spiceinit(workdir)
+    for gmin in GMINS:
+        text = deck.replace("gmin=1e-15", f"gmin={gmin}")
+        out = run_once(text, workdir, name)
+        if out is not None:
+            return out
+        os.replace(os.path.join(workdir, f"{name}.log"),
+                   os.path.join(workdir, f"{name}.gmin{gmin}.log"))
+    raise BenchError(f"ngspice failed on {name} at every gmin of {', '.join(GMINS)}; "
+                     f"see {os.path.join(workdir, name)}.gmin*.log")
+
+
+def run_once(deck, workdir, name):
+    """One batch run; its stdout, or None when ngspice reports an error."""
     path = os.path.join(workdir, f"{name}.sp")
     with open(path, "w") as f:
         f.write(deck)
@@ -200,7 +220,7 @@ def run_ngspice(deck, workdir, name):
     text = res.stdout + res.stderr
     if res.returncode != 0 or re.search(r"(?im)^\s*error|simulation interrupted|"
                                         r"no convergence|timestep too small", text):
-        raise BenchError(f"ngspice failed on {name}; see {log}")
+        return None
     return res.stdout
 
 

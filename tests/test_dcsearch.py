@@ -1,5 +1,6 @@
 """Known answers for the DC command benches' own arithmetic (benches/dcsearch.py)."""
 import os
+import re
 import sys
 
 import numpy as np
@@ -158,3 +159,22 @@ def test_search_load_only_while_cal_is_high():
     assert "Rmeas xa.amp_out meas_ref {rmeas}" in deck and "Emeas meas_ref 0 xa.vgr 0 1" in deck
     for cal, ohms in ((1, 1e4), (0, 1e15 + 1e4)):
         assert 1e4 + (1 - cal) * 1e15 == ohms
+
+
+def test_a_failed_run_is_tried_again_at_another_gmin(monkeypatch, tmp_path):
+    seen = []
+
+    def once(deck, work, name):
+        seen.append(re.search(r"gmin=(\S+)", deck).group(1))
+        (tmp_path / f"{name}.log").write_text("log")
+        return "vref = 1.0\n" if len(seen) == 2 else None
+    monkeypatch.setattr(dcsearch, "run_once", once)
+    monkeypatch.setattr(dcsearch, "write_spiceinit", lambda work: None)
+    assert dcsearch.run_ngspice("x\n.option rshunt=1e12 gmin=1e-15\n", str(tmp_path), "r") == "vref = 1.0\n"
+    assert seen == ["1e-15", "1e-12"]
+    seen.clear()
+    monkeypatch.setattr(dcsearch, "run_once", lambda deck, work, name: (
+        seen.append(1), (tmp_path / f"{name}.log").write_text("log"), None)[-1])
+    with pytest.raises(BenchError):
+        dcsearch.run_ngspice(".option gmin=1e-15\n", str(tmp_path), "r")
+    assert len(seen) == len(dcsearch.GMINS)

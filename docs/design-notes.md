@@ -249,15 +249,17 @@ figures are in the CI signoff run (README, Results).
   10 kOhm to a copy of VGR (an instrument, as in the dac bench). OUT - VGR keeps the sign of the
   latch's decision, since it is the sign of the second stage's current at OUT = VGR, and stays
   within about 50 mV (codes 32, 33 and 34 at fast_hot: -51, +36 and +48 mV, all solved).
-- **T8. Six of ten fast_hot samples of the drift bench stopped in the search** ("timestep too
-  small ... xcore.xq1_1" at 27 C, trial codes 48 or 36, far from the trip); the same samples
-  stop in the deck with every block (vref_analog). gmin 1e-12, a nodeset on VBP and VBPC, an
-  operating point at 27 C by `option temp`, a temperature continuation from 125 C and
-  ngspice's transient operating point all failed on sample 1, and the amplifier of the
-  previous commit (no preset) runs it through. Cause: with the auxiliary tail switched off,
-  the drain of its four current sources (ats) had no DC path but leakage. Fix: a keeper of
-  about 50 nA on ats (MK, 1u/40u on nbn): sample 1 then runs through with the same code and
-  offsets (0.108 and 0.101 mV).
+- **T8. Operating points of fast_hot mismatch samples stopped in the search** ("timestep too
+  small ... xcore.xq1_1" at 27 C after gmin, source and transient stepping; 6 of 10 drift
+  samples, trial codes 48 or 36, far from the trip; once the tc bench at fast_hot without
+  mismatch). The same samples stop in the deck with every block (vref_analog). On sample 1,
+  gmin 1e-12 alone, a nodeset on VBP and VBPC, an operating point at 27 C by `option temp`, a
+  temperature continuation from 125 C and ngspice's transient operating point all failed at
+  some trial; which trial fails moves with small changes of the netlist. A keeper of about
+  50 nA on the auxiliary tail's sources (ats, with no DC path but leakage while the tail is
+  off; MK, 1u/40u on nbn) ran sample 1 through but not samples 2 and 3. Fix: the keeper stays,
+  and the DC benches run a failed deck again at gmin 1e-12, then 1e-13 (same sample, same
+  draws), and fail only when every gmin fails.
 
 ## Open design items (seen, not yet mended)
 
