@@ -104,47 +104,6 @@ set num_threads=1
 """
 
 
-def loop_deck_text(header, netlist, body_control, code=32, cal=1, trim=32):
-    """The CTAT loop alone for the drift bench: core, start-up, trim, amplifier and follower,
-    with the switch gates driven at VDD level through 1 kOhm."""
-    def rail(net, expr):
-        return f"V{net} {net}_src 0 {{vdd*({expr})}}\nR{net} {net}_src {net} 1k"
-    drives = [rail(f"os{b}", f"bitv(code,{b})") + "\n" + rail(f"osb{b}", f"1-bitv(code,{b})")
-              for b in range(5, -1, -1)]
-    drives += [rail(f"t{b}", f"bitv(trim,{b})") + "\n" + rail(f"tb{b}", f"1-bitv(trim,{b})")
-               for b in range(5, -1, -1)]
-    drives += [rail("cal", "cal"), rail("calb", "1-cal"), rail("pre", "0"), rail("preb", "1")]
-    drives = "\n".join(drives)
-    return f"""* GIRDER-VREF CTAT loop DC bench, written by benches/dcsearch.py
-.include {header}
-.include {netlist}
-* the level shifters, the latch and supply_ok are left out: in DC they only put rails on switch
-* gates or load gates, and without them an operating point costs about a third of the time
-.option rshunt=1e12 gmin=1e-15
-.func bitv(c, n) {{floor(c/pow(2,n)) - 2*floor(c/pow(2,n+1))}}
-.param code={code} cal={cal} trim={trim}
-Vvdd vdd_src 0 DC {{vdd}}
-Rvdd vdd_src vdd 10
-xcore vdd 0 vbp vbpc su vbe3 rct vref vref_core
-xsu vdd 0 vbp su ok startup
-xtrim vdd 0 vbp vbpc vref t5 t4 t3 t2 t1 t0 tb5 tb4 tb3 tb2 tb1 tb0 ptat_trim
-xamp vdd 0 vbp vbpc vbe3 rct amp_out iflat cal calb os5 os4 os3 os2 os1 os0
-+ osb5 osb4 osb3 osb2 osb1 osb0 vgr pre preb ctat_amp
-xfol vdd 0 vbp vbpc amp_out rct vref vgr iflat cal calb ctat_follower
-{drives}
-{MEASURE.format(out="amp_out", vgr="vgr")}
-* VREF's next stage: a buffer's input gate
-XMload nl_d vref nl_s vdd sg13_hv_pmos w=20u l=1u ng=1 m=1
-Rload_s vdd nl_s 100k
-Rload_d nl_d 0 100k
-.control
-set num_threads=1
-{body_control}
-.endc
-.end
-"""
-
-
 def sar_control(analysis, out="xa.amp_out", vgr="xa.vgr"):
     """nutmeg lines of the SAR search; `analysis` makes one operating point (op or dc temp)."""
     return f"""let code = 0
@@ -340,14 +299,14 @@ def offsets(values):
 
 
 def mode_drift(root, header, netlist, work):
-    ctl = (sar_control("dc temp 27 27 1", out="amp_out", vgr="vgr") +
+    ctl = (sar_control("dc temp 27 27 1") +
            f"\ndc temp {TEMPS[0]} {TEMPS[1]} {TEMPS[1] - TEMPS[0]}\n"
-           "let offset = (v(vbe3) - v(rct)) * 1000\n"
-           "let vbe = v(vbe3)\n"
+           "let offset = (v(xa.vbe3) - v(xa.rct)) * 1000\n"
+           "let vbe = v(xa.vbe3)\n"
            "let oc = offset[0]\nlet oh = offset[1]\nlet vc = vbe[0]\nlet vh = vbe[1]\n"
            'echo "offset_cold_mv = $&oc"\necho "offset_hot_mv = $&oh"\n'
            'echo "vbe3_cold_v = $&vc"\necho "vbe3_hot_v = $&vh"')
-    out = run_ngspice(loop_deck_text(header, netlist, ctl), work, "drift")
+    out = run_ngspice(deck_text(root, header, netlist, ctl), work, "drift")
     f = parse_figures(out, ["sar_code", "offset_cold_mv", "offset_hot_mv", "vbe3_cold_v",
                             "vbe3_hot_v"])
     check_core({"vbe3_v": f["vbe3_cold_v"]})

@@ -136,10 +136,10 @@ def test_drift_known_answer(monkeypatch):
     assert f["offset_drift_mv"] == pytest.approx(0.47) and f["code"] == 35
     deck = decks[0]
     assert "dc temp 27 27 1" in deck and "dc temp -40.0 125.0 165.0" in deck
-    assert "Rmeas amp_out meas_ref {rmeas}" in deck and "Emeas meas_ref 0 vgr 0 1" in deck
-    for net in [f"os{b}" for b in range(6)] + [f"osb{b}" for b in range(6)] + ["cal", "calb", "pre",
-                                                                                "preb"]:
-        assert deck.count(f"\nR{net} {net}_src {net} 1k") == 1
+    assert "Rmeas xa.amp_out meas_ref {rmeas}" in deck and "Emeas meas_ref 0 xa.vgr 0 1" in deck
+    assert "v(xa.vbe3) - v(xa.rct)" in deck and "vref_analog" in deck
+    for b in range(6):
+        assert deck.count(f"\nRos{b} os{b}_src OS_D{b} 1k") == 1
 
 
 def test_drift_refuses_missing_figures_and_a_stopped_core(monkeypatch):
