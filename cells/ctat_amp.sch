@@ -469,11 +469,5 @@ C {lab_pin.sym} 2420 1400 0 0 {name=l428 sig_type=std_logic lab=VDD}
 T {PRE=0: gates, tail and well of the pair at VDD:
 off, and no floating well (a floating tail
 stalled the dac bench's operating point)} 2040 1440 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2000 1100 0 0 {name=MK l=40u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2020 1070 0 0 {name=l501 sig_type=std_logic lab=ats}
-C {lab_pin.sym} 1980 1100 0 0 {name=l502 sig_type=std_logic lab=nbn}
-C {lab_pin.sym} 2020 1130 0 0 {name=l503 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 2020 1100 0 0 {name=l504 sig_type=std_logic lab=VSS}
-T {keeper: MB1/20, about 50 nA: with SA off the
 tail sources' drain had no DC path, and
 operating points of fast_hot samples failed} 2040 1140 0 0 0.15 0.15 {}

@@ -249,20 +249,29 @@ figures are in the CI signoff run (README, Results).
   10 kOhm to a copy of VGR (an instrument, as in the dac bench). OUT - VGR keeps the sign of the
   latch's decision, since it is the sign of the second stage's current at OUT = VGR, and stays
   within about 50 mV (codes 32, 33 and 34 at fast_hot: -51, +36 and +48 mV, all solved).
-- **T8. Operating points of fast_hot mismatch samples stopped in the search** ("timestep too
+- **T8. Operating points of fast_hot mismatch samples stop in the search** ("timestep too
   small ... xcore.xq1_1" at 27 C after gmin, source and transient stepping; 6 of 10 drift
-  samples, trial codes 48 or 36, far from the trip; once the tc bench at fast_hot without
-  mismatch). The same samples stop in the deck with every block (vref_analog). On sample 1,
-  gmin 1e-12 alone, a nodeset on VBP and VBPC, an operating point at 27 C by `option temp`, a
-  temperature continuation from 125 C and ngspice's transient operating point all failed at
-  some trial; which trial fails moves with small changes of the netlist. A keeper of about
-  50 nA on the auxiliary tail's sources (ats, with no DC path but leakage while the tail is
-  off; MK, 1u/40u on nbn) ran sample 1 through but not samples 2 and 3. Fix: the keeper stays,
-  and the DC benches run a failed deck again at gmin 1e-12, then 1e-13 (same sample, same
-  draws), and fail only when every gmin fails.
+  samples in a first run). The same samples stop in the deck with every block (vref_analog).
+  On sample 2 the failing trial is code 30, next to the trip (29 and 32 fall either side):
+  near the trip the first stage's node o1 is at full gain, which the search load on OUT (T7)
+  does not reduce. On sample 1, gmin 1e-12 alone, a nodeset on VBP and VBPC, an operating
+  point at 27 C by `option temp`, a temperature continuation from 125 C and ngspice's
+  transient operating point each failed at some trial, and which trial fails moves with small
+  changes of the netlist. A keeper of about 50 nA on the auxiliary tail's sources ran sample 1
+  through but not samples 2 and 3, and made the tc bench at fast_hot (no mismatch) stop, so it
+  was taken out again. Mitigation: the DC benches run a failed deck again at gmin 1e-12, then
+  1e-13 (same sample, same draws), and fail only when every gmin fails. Not mended: some
+  fast_hot samples of the drift bench still fail at every gmin (signoff/pending). A search
+  whose trial operating point near the trip is well conditioned (for instance a finite load on
+  o1 while CAL is high, in the bench only) is the next step.
 
 ## Open design items (seen, not yet mended)
 
+- **The drift bench at fast_hot**: some mismatch samples have no value, since an operating
+  point of the search next to the trip does not converge at any gmin (failure T8).
+- **The preset's start kicks VGR**: when PRE rises, the auxiliary pair's gates come down from
+  VDD onto VGR and OUT, and V_REF moves by about 3 mV for 1 us during the calibration (startup
+  at tt), before READY.
 - **supply_ok draws 4.7 uA** against its 3 uA budget; halving its reference and check copies
   would bring it near 3.7 uA.
 - **VBP's load sets the core's settling**: every copy on VBP adds gate capacitance; with 12 more
