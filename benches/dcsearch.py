@@ -39,11 +39,12 @@ NGSPICE_TIMEOUT_S = 900
 class BenchError(Exception):
     """A simulation failed or its output is not what the bench needs."""
 
+
 # Near the trip the open-loop amplifier (105 dB) left some operating points of the search
 # unsolvable (code 33 at fast_hot stopped in gmin and source stepping). While CAL is high, OUT
 # sits on 10 kOhm to a copy of VGR, a bench instrument: OUT - VGR keeps the sign of the latch's
 # decision (the second stage's current at OUT = VGR) and stays within about 50 mV.
-MEASURE = """* search load: OUT on 10 kOhm to a copy of VGR while CAL is high, about 1 POhm after
+MEASURE = """* search load: OUT on 10 kOhm to a copy of VGR while CAL is high, 1 POhm once CAL falls
 .param rmeas = {{1e4 + (1 - cal) * 1e15}}
 Emeas meas_ref 0 {vgr} 0 1
 Rmeas {out} meas_ref {{rmeas}}"""
