@@ -200,7 +200,7 @@ def supply_ok():
              "supply_ok: GOOD = VDD above 2.5 V (falls below 2.4 V) with the core's current near its nominal; "
              "a bandgap comparator of its own reads the divided VDD, so the trip does not follow the core")
     c.row("Divider VDD -> 2.58 MOhm -> VSS (0.97 uA at 2.5 V): DIV = VDD * 21/50 rising, 21/48 once GOOD "
-          "(RT2 shorted): trips 2.51 V up, 2.41 V down with a threshold of 1.054 V")
+          "(RT2 shorted): trips about 2.53 V up, 2.42 V down with a threshold of 1.06 V")
     top = ["VDD", "dt1", "dh"]
     for i in range(2):
         c.res(f"RT2_{i + 1}", top[i], top[i + 1], RH_W, RH_L, "RT2: hysteresis,\nshorted by MH" if i == 0 else "")
@@ -214,7 +214,7 @@ def supply_ok():
     c.mim("CF", "DIV", "VSS", "12u", "12u", "DIV filter, about 0.2 pF: 0.1 us\nwith the divider; smooths the\n"
           "hysteresis step at the npn bases")
     c.row("Bandgap comparator (Brokaw): both bases on DIV, QA one unit, QB eight units over R1; the equal-current "
-          "point is DIV = V_BE(QA) + 2 (R2/R1) V_T ln 8 = 1.05 V, flat, whatever the core carries; OUT1 high above it. "
+          "point is DIV = V_BE(QA) + 2 (R2/R1) V_T ln 8, about 1.06 V, flat, whatever the core carries; OUT1 high above it. "
           "The core's copies sag at low VDD (ss, 125 C: V_SG of a unit near 1.9 V), so a threshold made from them "
           "sagged with it; " + SELFT)
     c.bjt("QA", "qa", "DIV", "ee", "QA: one unit, 0.26 uA at the trip")
@@ -232,7 +232,7 @@ def supply_ok():
     for i in range(2):
         c.res(f"R2_{16 + i}", "rb15", "VSS", RH_W, RH_L, "half unit: two\nin parallel" if i == 0 else "")
     c.mos("nmos", "MCA", "ca", "dt11", "qa", "4u", "1u",
-          "collector cascode, gate on the\ndivider at 0.76 VDD: holds V_CE\nunder 1.3 V (the npn's limit 1.6 V)")
+          "collector cascode, gate on the\ndivider at 0.76 VDD: V_CE 1.0 V\nat 3.6 V (the npn's limit 1.6 V)")
     c.mos("nmos", "MCB", "OUT1", "dt11", "qb", "4u", "1u", "collector cascode of QB")
     c.mos("pmos", "MLD", "ca", "ca", "VDD", "4u", "4u", "mirror load, diode on\nQA's side (low V_SG)")
     c.mos("pmos", "MLO", "OUT1", "ca", "VDD", "4u", "4u", "mirror load, output on QB:\nOUT1 low while QB wins")

@@ -10,7 +10,7 @@ C {ipin.sym} -400 60 0 0 {name=p3 lab=VBP}
 C {opin.sym} -400 90 0 0 {name=p4 lab=GOOD}
 T {supply_ok: GOOD = VDD above 2.5 V (falls below 2.4 V) with the core's current near its nominal; a bandgap comparator of its own reads the divided VDD, so the trip does not follow the core} -400 -120 0 0 0.4 0.4 {}
 T {Typed out by cells/gen_core_cells.py from its device list: edit there.} -400 -70 0 0 0.25 0.25 {}
-T {Divider VDD -> 2.58 MOhm -> VSS (0.97 uA at 2.5 V): DIV = VDD * 21/50 rising, 21/48 once GOOD (RT2 shorted): trips 2.51 V up, 2.41 V down with a threshold of 1.054 V} 0 -90 0 0 0.3 0.3 {}
+T {Divider VDD -> 2.58 MOhm -> VSS (0.97 uA at 2.5 V): DIV = VDD * 21/50 rising, 21/48 once GOOD (RT2 shorted): trips about 2.53 V up, 2.42 V down with a threshold of 1.06 V} 0 -90 0 0 0.3 0.3 {}
 C {sg13g2_pr/rppd.sym} 0 0 0 0 {name=RT2_1
 w=0.5u
 l=100u
@@ -591,7 +591,7 @@ C {lab_pin.sym} 780 910 0 0 {name=l106 sig_type=std_logic lab=VSS}
 T {DIV filter, about 0.2 pF: 0.1 us} 750 925 0 0 0.15 0.15 {}
 T {with the divider; smooths the} 750 941 0 0 0.15 0.15 {}
 T {hysteresis step at the npn bases} 750 957 0 0 0.15 0.15 {}
-T {Bandgap comparator (Brokaw): both bases on DIV, QA one unit, QB eight units over R1; the equal-current point is DIV = V_BE(QA) + 2 (R2/R1) V_T ln 8 = 1.05 V, flat, whatever the core carries; OUT1 high above it. The core's copies sag at low VDD (ss, 125 C: V_SG of a unit near 1.9 V), so a threshold made from them sagged with it; selft=0: self-heating under 20 mK at these currents, and the kit's thermal node stalls cold} 0 1170 0 0 0.3 0.3 {}
+T {Bandgap comparator (Brokaw): both bases on DIV, QA one unit, QB eight units over R1; the equal-current point is DIV = V_BE(QA) + 2 (R2/R1) V_T ln 8, about 1.06 V, flat, whatever the core carries; OUT1 high above it. The core's copies sag at low VDD (ss, 125 C: V_SG of a unit near 1.9 V), so a threshold made from them sagged with it; selft=0: self-heating under 20 mK at these currents, and the kit's thermal node stalls cold} 0 1170 0 0 0.3 0.3 {}
 C {sg13g2_pr/npn13G2.sym} 0 1260 0 0 {name=QA
 model=npn13G2
 spiceprefix=X
@@ -946,8 +946,8 @@ C {lab_pin.sym} 1540 1700 0 0 {name=l186 sig_type=std_logic lab=dt11}
 C {lab_pin.sym} 1580 1730 0 1 {name=l187 sig_type=std_logic lab=qa}
 C {lab_pin.sym} 1580 1700 0 1 {name=l188 sig_type=std_logic lab=VSS}
 T {collector cascode, gate on the} 1530 1745 0 0 0.15 0.15 {}
-T {divider at 0.76 VDD: holds V_CE} 1530 1761 0 0 0.15 0.15 {}
-T {under 1.3 V (the npn's limit 1.6 V)} 1530 1777 0 0 0.15 0.15 {}
+T {divider at 0.76 VDD: V_CE 1.0 V} 1530 1761 0 0 0.15 0.15 {}
+T {at 3.6 V (the npn's limit 1.6 V)} 1530 1777 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1820 1700 0 0 {name=MCB
 l=1u
 w=4u

@@ -109,8 +109,10 @@ again at each crossing, one run a bench and corner:
     signoff sim crossings/girder_vref_crossings.toml supply_trip --corner C --samples 0
     signoff sim crossings/girder_vref_crossings.toml levels --corner C --samples 0
 
-for C in ss_hot, ss_cold, ff_hot_low, sf_cold, fs_cold, sf_hot and fs_hot. The other benches do
-not hold supply_ok or the levels deck, and were not run again. All figures are schematic.
+for C in ss_hot, ss_cold, ff_hot_low, sf_cold, fs_cold, sf_hot and fs_hot. A whole `make
+crossings` at commit 5f1786a gave the same figures, and met every row of the configuration (every
+other row as in the first table, within the last digit). It took 11 minutes 49 seconds of wall
+time on 2 cores (23.5 minutes of CPU time). All figures are schematic.
 
 | Row or figure (bench) | Limit | ss_hot | ss_cold | ff_hot_low | sf_cold | fs_cold | sf_hot | fs_hot | Status |
 |---|---|---|---|---|---|---|---|---|---|

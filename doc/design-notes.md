@@ -137,7 +137,8 @@ figures are in the CI signoff run (README, Results).
   2.16 V. (Scratch copy of the crossings run's deck at ss_hot, with wrdata of the inner nodes.)
   Fix: the main comparator is a Brokaw bandgap comparator of its own, whose trip rests on
   V_BE(QA) and V_T ln 8 x R2/R1 and on no current copy. Collector cascodes gated from the divider
-  at 0.76 VDD hold the npn's V_CE under 1.3 V (the kit's vce_max is 1.6 V). A 0.2 pF cmim on DIV
+  at 0.76 VDD hold the npn's V_CE at 1.01 V or less (fast_hot, 3.6 V, -40 C, scratch; the kit's
+  vce_max is 1.6 V). A 0.2 pF cmim on DIV
   smooths the hysteresis step. The check's copies are now I_U/4 (R_REF 14 units, check branch
   17 units), which pays for the new comparator. GOOD now rises at 2.52 to 2.56 V and falls at
   2.40 to 2.46 V at tt, slow_cold and fast_hot (-40/27/125 C) and at the seven crossings
