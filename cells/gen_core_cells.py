@@ -213,29 +213,32 @@ def supply_ok():
     c.mos("pmos", "MH", "dh", "GOODB", "VDD", "1u", "1u", "hysteresis switch:\non when GOOD is high")
     c.mim("CF", "DIV", "VSS", "12u", "12u", "DIV filter, about 0.2 pF: 0.1 us\nwith the divider; smooths the\n"
           "hysteresis step at the npn bases")
-    c.row("Bandgap comparator (Brokaw): both bases on DIV, QA one unit, QB eight units over R1; the equal-current "
+    c.row("Bandgap comparator (Brokaw): both bases on DIV, QA 4 units, QB 32 units over R1; the equal-current "
           "point is DIV = V_BE(QA) + 2 (R2/R1) V_T ln 8, about 1.06 V, flat, whatever the core carries; OUT1 high above it. "
           "The core's copies sag at low VDD (ss, 125 C: V_SG of a unit near 1.9 V), so a threshold made from them "
-          "sagged with it; " + SELFT)
-    c.bjt("QA", "qa", "DIV", "ee", "QA: one unit, 0.26 uA at the trip")
-    for i in range(8):
+          "sagged with it. The V_BE draws (2.6 mV a unit) reach the threshold times 2 R2/R1 = 8.25, so both sides "
+          "average several units: 1.4 mV of dV_BE, about 12 mV of threshold (sigma); " + SELFT)
+    for i in range(4):
+        c.bjt(f"QA{i + 1}", "qa", "DIV", "ee", "QA: 4 units, 0.26 uA\nin all at the trip" if i == 0 else "")
+    for i in range(32):
         c.bjt(f"QB{i + 1}", "qb", "DIV", "eb",
-              "QB: 8 units; at equal currents\nV_BE(QA) - V_BE(QB) = V_T ln 8" if i == 0 else "")
+              "QB: 32 units; at equal currents\nV_BE(QA) - V_BE(QB) = V_T ln 8" if i == 0 else "")
     nodes = ["eb", "ra1", "ra2", "ra3", "ee"]
     for i in range(4):
         c.res(f"R1_{i + 1}", nodes[i], nodes[i + 1], RH_W, RH_L,
               "R1 = 4 units = 206k:\nV_T ln 8 / R1 = 0.26 uA\nin each side at the trip" if i == 0 else "")
-    nodes = ["ee"] + [f"rb{i}" for i in range(1, 16)]
-    for i in range(15):
+    nodes = ["ee"] + [f"rb{i}" for i in range(1, 17)]
+    for i in range(16):
         c.res(f"R2_{i + 1}", nodes[i], nodes[i + 1], RH_W, RH_L,
-              "R2 = 15.5 units: 2 R2/R1 = 7.75\ngives +1.39 mV/K against V_BE's\n-1.46 mV/K at 0.26 uA" if i == 0 else "")
+              "R2 = 16.5 units: 2 R2/R1 = 8.25\ngives +1.48 mV/K against V_BE's\n-1.5 mV/K at 65 nA a unit" if i == 0 else "")
     for i in range(2):
-        c.res(f"R2_{16 + i}", "rb15", "VSS", RH_W, RH_L, "half unit: two\nin parallel" if i == 0 else "")
+        c.res(f"R2_{17 + i}", "rb16", "VSS", RH_W, RH_L, "half unit: two\nin parallel" if i == 0 else "")
     c.mos("nmos", "MCA", "ca", "dt11", "qa", "4u", "1u",
           "collector cascode, gate on the\ndivider at 0.76 VDD: V_CE 1.0 V\nat 3.6 V (the npn's limit 1.6 V)")
     c.mos("nmos", "MCB", "OUT1", "dt11", "qb", "4u", "1u", "collector cascode of QB")
-    c.mos("pmos", "MLD", "ca", "ca", "VDD", "4u", "4u", "mirror load, diode on\nQA's side (low V_SG)")
-    c.mos("pmos", "MLO", "OUT1", "ca", "VDD", "4u", "4u", "mirror load, output on QB:\nOUT1 low while QB wins")
+    c.mos("pmos", "MLD", "ca", "ca", "VDD", "8u", "8u", "mirror load, diode on QA's side;\n"
+          "64 um2: 1.7 % of current (sigma),\n4 mV of threshold")
+    c.mos("pmos", "MLO", "OUT1", "ca", "VDD", "8u", "8u", "mirror load, output on QB:\nOUT1 low while QB wins")
     c.row("Core-current check: VCK = V_BE(QK, 8 units) + I_U/4 * (R_REF + 3 units) against "
           "VTH = V_BE(QR) + I_U/4 * R_REF: VCK > VTH once I_U/4 * 154k > V_T ln 8, i.e. once the core carries 2/3 "
           "of its nominal current (a ratio, flat over temperature); " + SELFT)
