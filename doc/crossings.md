@@ -109,32 +109,39 @@ again at each crossing, one run a bench and corner:
     signoff sim crossings/girder_vref_crossings.toml supply_trip --corner C --samples 0
     signoff sim crossings/girder_vref_crossings.toml levels --corner C --samples 0
 
-for C in ss_hot, ss_cold, ff_hot_low, sf_cold, fs_cold, sf_hot and fs_hot. A whole `make
-crossings` at commit 5f1786a gave the same figures, and met every row of the configuration (every
-other row as in the first table, within the last digit). It took 11 minutes 49 seconds of wall
-time on 2 cores (23.5 minutes of CPU time). All figures are schematic.
+for C in ss_hot, ss_cold, ff_hot_low, sf_cold, fs_cold, sf_hot and fs_hot. The supply_trip
+figures are from the cells of commit b75adec. A whole `make crossings` at commit 5f1786a met every
+row of the configuration. That commit had the comparator's npn as one and eight units, and GOOD
+rose at 2.518 to 2.564 V and fell at 2.408 to 2.455 V. The levels figures below are from that
+run, and every other row was as in the first table, within the last digit. The run took 11
+minutes 49 seconds of wall time on 2 cores (23.5 minutes of CPU time). The later commits change
+supply_ok alone, and no bench of that run but supply_trip holds it. All figures are schematic.
 
 | Row or figure (bench) | Limit | ss_hot | ss_cold | ff_hot_low | sf_cold | fs_cold | sf_hot | fs_hot | Status |
 |---|---|---|---|---|---|---|---|---|---|
-| good_rise (supply_trip) | 2.4 to 2.7 V | 2.529 | 2.518 | 2.564 | 2.526 | 2.527 | 2.546 | 2.546 | met |
-| good_fall (supply_trip) | 2.2 to 2.6 V | 2.431 | 2.408 | 2.455 | 2.411 | 2.412 | 2.435 | 2.436 | met |
+| good_rise (supply_trip) | 2.4 to 2.7 V | 2.511 | 2.509 | 2.551 | 2.518 | 2.519 | 2.530 | 2.532 | met |
+| good_fall (supply_trip) | 2.2 to 2.6 V | 2.408 | 2.391 | 2.434 | 2.393 | 2.394 | 2.413 | 2.414 | met |
 | good_low_max_v, GOOD's highest level while VDD is below 2.2 V (supply_trip) | - | 0.042 | 0.129 | 0.037 | 0.122 | 0.109 | 0.066 | 0.024 | |
-| i_supply_ok_ua (supply_trip) | - | 4.92 | 3.48 | 4.12 | 3.14 | 3.14 | 5.19 | 5.19 | |
+| i_supply_ok_ua (supply_trip) | - | 4.93 | 3.48 | 3.99 | 3.14 | 3.14 | 5.18 | 5.18 | |
 | ls_up_delay (levels) | <= 500 ns | 4.49 | 3.04 | 3.39 | 2.78 | 2.63 | 3.03 | 2.89 | met |
 | ls_down_delay (levels) | <= 500 ns | 3.37 | 3.69 | 1.82 | 2.73 | 3.08 | 2.06 | 2.10 | met |
 | vmax_logic_in_v, against VDDD + 0.1 V (levels) | - | 1.124 | 1.161 | 1.348 | 1.158 | 1.148 | 1.356 | 1.350 | |
 | iq_ls_na (levels) | - | 0.54 | 0.09 | 16.0 | 0.09 | 0.10 | 7.0 | 2.07 | |
 
-supply_ok draws less than before at every crossing (5.96 uA at ss_hot before, 4.92 now).
+supply_ok draws less than before at every crossing (5.96 uA at ss_hot before, 4.93 now).
 The same supply_trip deck at the locked corners, `signoff sim signoff/girder_vref.toml
 supply_trip --corner X --samples 0` for X = tt, slow_cold and fast_hot (-40/27/125 C each, on the
 drawn core's extraction, as that configuration simulates it):
 
 | Figure | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| good_rise_v (2.4 to 2.7 V) | 2.530 / 2.538 / 2.545 | 2.539 / 2.551 / 2.564 | 2.522 / 2.528 / 2.532 |
-| good_fall_v (2.2 to 2.6 V) | 2.408 / 2.422 / 2.437 | 2.421 / 2.438 / 2.457 | 2.402 / 2.414 / 2.425 |
-| i_supply_ok_ua | 3.70 / 4.20 / 4.92 | 2.85 / 3.32 / 4.08 | 4.42 / 4.98 / 5.78 |
+| good_rise_v (2.4 to 2.7 V) | 2.523 / 2.525 / 2.530 | 2.532 / 2.537 / 2.549 | 2.515 / 2.515 / 2.516 |
+| good_fall_v (2.2 to 2.6 V) | 2.390 / 2.399 / 2.414 | 2.403 / 2.415 / 2.436 | 2.384 / 2.391 / 2.402 |
+| i_supply_ok_ua | 3.68 / 4.19 / 4.92 | 2.85 / 3.32 / 4.00 | 4.39 / 4.96 / 5.76 |
+
+With mismatch, `signoff sim crossings/girder_vref_crossings.toml supply_trip --corner ss_hot
+--samples 10 -j 2` gives good_rise 2.497 to 2.607 V (sigma 31 mV) and good_fall 2.395 to 2.501 V
+(sigma 30 mV) over 10 samples.
 
 `signoff sim signoff/girder_vref.toml core_start --corner tt --samples 0` gives 0 to 10.57 us
 (10 us and 1 ms ramps, -40/27/125 C). That bench does not hold supply_ok. A scratch copy of its

@@ -19,13 +19,14 @@ figures are in the CI signoff run (README, Results).
   0.2 pF while VDD ramps; it turns on a 1u/4u injector into SU; two inverters make OK. 0.006 to
   0.24 uA after start-up (core_start).
 - **supply_ok.** A bandgap (Brokaw) comparator of its own against 21/50 of VDD rising (21/48
-  with GOOD high): QA (one npn13G2) and QB (eight, over R1 = 4 units of 51.5 kOhm) with both bases
-  on the divider, R2 = 15.5 units under both, collector cascodes gated from the divider at
-  0.76 VDD, a PMOS mirror load. It trips at V_BE(QA) + 2 (R2/R1) V_T ln 8, about 1.06 V, whatever
-  the core carries (failure A7). A second comparator checks that the core carries about 2/3 of its
-  nominal current (copies of I_U/4). GOOD rises at 2.52 to 2.56 V and falls at 2.40 to 2.46 V
-  (supply_trip at each corner, -40/27/125 C, and at the seven crossings). 3.7 / 4.2 / 4.9 uA at
-  tt, -40 / 27 / 125 C, VDD 3.3 V, still over its 3 uA budget.
+  with GOOD high): QA (4 npn13G2 units) and QB (32 units, over R1 = 4 units of 51.5 kOhm) with
+  both bases on the divider, R2 = 16.5 units under both, collector cascodes gated from the divider
+  at 0.76 VDD, a PMOS mirror load. It trips at V_BE(QA) + 2 (R2/R1) V_T ln 8, about 1.06 V,
+  whatever the core carries (failure A7). A second comparator checks that the core carries about
+  2/3 of its nominal current (copies of I_U/4). GOOD rises at 2.51 to 2.55 V and falls at 2.38 to
+  2.44 V (supply_trip at each corner, -40/27/125 C, and at the seven crossings). With 10 mismatch
+  samples at ss_hot, sigma is 31 mV on the rising trip. 3.7 / 4.2 / 4.9 uA at tt, -40 / 27 /
+  125 C, VDD 3.3 V, still over its 3 uA budget.
 - **ptat_trim.** Always-on 2 unit pairs + a 1/16 unit, and six bits from a PMOS M-2M divider,
   each steered to VREF or VSS by a PMOS pair. LSB 1.42 mV at 27 C (span -45.5/+44.3 mV at tt,
   27 C; trim). In PTAT units the span shrinks cold (-35.5/+34.6 mV at slow_cold, -40 C).
@@ -136,14 +137,16 @@ figures are in the CI signoff run (README, Results).
   current check allows down to 2/3 of the nominal current, which the core still carried at
   2.16 V. (Scratch copy of the crossings run's deck at ss_hot, with wrdata of the inner nodes.)
   Fix: the main comparator is a Brokaw bandgap comparator of its own, whose trip rests on
-  V_BE(QA) and V_T ln 8 x R2/R1 and on no current copy. Collector cascodes gated from the divider
-  at 0.76 VDD hold the npn's V_CE at 1.01 V or less (fast_hot, 3.6 V, -40 C, scratch; the kit's
-  vce_max is 1.6 V). A 0.2 pF cmim on DIV
-  smooths the hysteresis step. The check's copies are now I_U/4 (R_REF 14 units, check branch
-  17 units), which pays for the new comparator. GOOD now rises at 2.52 to 2.56 V and falls at
-  2.40 to 2.46 V at tt, slow_cold and fast_hot (-40/27/125 C) and at the seven crossings
-  (doc/crossings.md). supply_ok draws 4.2 uA at tt, 27 C against 4.7 uA before. The core itself
-  still carries only 86 % of its current at 2.43 V at ss_hot (open items).
+  V_BE(QA) and V_T ln 8 x R2/R1 and on no current copy. QA and QB average 4 and 32 units: the
+  draws of V_BE reach the threshold times 2 R2/R1 = 8.25, and a first cut with 1 and 8 units
+  would have had about twice the spread. Collector cascodes gated from the divider at 0.76 VDD
+  hold the npn's V_CE at 0.98 V or less (fast_hot, 3.6 V, -40 C, scratch; the kit's vce_max is
+  1.6 V). A 0.2 pF cmim on DIV smooths the hysteresis step. The check's copies are now I_U/4
+  (R_REF 14 units, check branch 17 units), which pays for the new comparator. GOOD now rises at
+  2.51 to 2.55 V and falls at 2.38 to 2.44 V at tt, slow_cold and fast_hot (-40/27/125 C) and at
+  the seven crossings (doc/crossings.md). With mismatch, good_rise spans 2.497 to 2.607 V at
+  ss_hot (10 samples, sigma 31 mV). supply_ok draws 4.2 uA at tt, 27 C against 4.7 uA before.
+  The core itself still carries only 86 % of its current at 2.43 V at ss_hot (open items).
 - **A8. supply_trip stopped with "timestep too small" as GOOD switched** (the core's npn13G2
   units named, or node vdd), at one to four of its 16 runs (tt, slow_cold, fast_hot at
   -40/27/125 C and the seven crossings). Which runs stopped changed with every option tried:
@@ -268,7 +271,7 @@ figures are in the CI signoff run (README, Results).
   scratch transient at tt). The gate hold removes the slew from 0 V that F4 feared (about 24 us),
   not this short dip; a hold capacitor on the gate did not help. Ways out: a finite-gain load on
   OUT during CAL, or a release in two steps (Cc first, the gate later). startup_time carries it.
-- **supply_ok draws 4.2 uA** at tt, 27 C (2.8 to 5.8 uA over the corners, supply_trip) against
+- **supply_ok draws 4.2 uA** at tt, 27 C (2.9 to 5.8 uA over the corners, supply_trip) against
   its 3 uA budget: the divider takes 1.3 uA at 3.3 V and the bandgap comparator 0.6 to 1.1 uA;
   doubling R1 and R2 would save about 0.4 uA for 20 more units of rppd.
 - **vref_core at ss, 125 C has little headroom at the bottom of the supply range**: a unit's V_SG
