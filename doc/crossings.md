@@ -149,6 +149,14 @@ slowest run (10 us ramp, -40 C) with supply_ok added on VBP settles in 11.33 us 
 from before and 11.06 us with the new ones: supply_ok's load on VBP shrank (two 2u/20u copies
 became 1u/20u).
 
+The whole IP holds supply_ok too. With the cells of commit b75adec, `signoff sim
+benches/typical.toml startup --corner tt --samples 0 --at dip_at_us=90` (a VDD dip to 2.0 V
+after READY) drops READY 0.76 us into the dip and raises it again at 179.25 us, with V_REF
+1.0017 V and code 32. That configuration's start_up row reads the second READY and so reads
+over 100 us there. `signoff sim signoff/girder_vref.toml psrr --corner tt --samples 0` gives
+54.34 dB, the same as the cells from before (54.33 dB). `signoff sim signoff/girder_vref.toml
+spread --corner slow_cold --samples 0` gives V_REF 1.003 V at code 32.
+
 ## The trim span at the corners' own temperatures
 
 A first run of `make crossings` at commit cad7f83 held the trim rows at each corner's own
