@@ -252,18 +252,19 @@ figures are in the CI signoff run (README, Results).
 - **T8. Operating points of fast_hot mismatch samples stop in the search** ("timestep too
   small ... xcore.xq1_1" at 27 C after gmin, source and transient stepping; 6 of 10 drift
   samples in a first run). The same samples stop in the deck with every block (vref_analog).
-  On sample 2 the failing trial is code 30, next to the trip (29 and 32 fall either side):
-  near the trip the first stage's node o1 is at full gain, which the search load on OUT (T7)
-  does not reduce. On sample 1, gmin 1e-12 alone, a nodeset on VBP and VBPC, an operating
-  point at 27 C by `option temp`, a temperature continuation from 125 C and ngspice's
-  transient operating point each failed at some trial, and which trial fails moves with small
+  On sample 2 the failing trial is code 30, next to the trip (29 and 32 fall either side). On
+  sample 1, gmin 1e-12 alone, a nodeset on VBP and VBPC, an operating point at 27 C by `option
+  temp`, a temperature continuation from 125 C and ngspice's transient operating point each
+  failed at some trial, and which trial fails moves with small
   changes of the netlist. A keeper of about 50 nA on the auxiliary tail's sources ran sample 1
   through but not samples 2 and 3, and made the tc bench at fast_hot (no mismatch) stop, so it
   was taken out again. Mitigation: the DC benches run a failed deck again at gmin 1e-12, then
-  1e-13 (same sample, same draws), and fail only when every gmin fails. Not mended: some
-  fast_hot samples of the drift bench still fail at every gmin (signoff/pending). A search
-  whose trial operating point near the trip is well conditioned (for instance a finite load on
-  o1 while CAL is high, in the bench only) is the next step.
+  1e-13 (same sample, same draws), and fail only when every gmin fails. Not mended: 5 of 10
+  fast_hot samples of the drift bench still fail at every gmin (the other 5 give 0.10 to
+  0.32 mV; `signoff sim signoff/girder_vref.toml drift --corner fast_hot --samples 10`, 19.6
+  CPU minutes with the retries), so offset_drift stays in signoff/pending. A bench-only load
+  of 1 MOhm on o1 made the outputs of the trials well conditioned but sample 2 still stopped
+  at code 30, so the trouble is not the gain alone.
 
 ## Open design items (seen, not yet mended)
 
