@@ -1,6 +1,6 @@
 cal_dig: the calibration logic in d_cosim, with latch, level shifters and a stand-in amplifier
 * vref_cal_dig (rtl/vref_cal.sv in Icarus behind kit sg13g2 buffers) drives the real chain:
-*   OS[5:0], CAL, PRE, STROBE -> ls_up -> (OS at VDD level to the amplifier stand-in; STROBE to the
+*   OS[5:0], CAL, STROBE -> ls_up -> (OS at VDD level to the amplifier stand-in; STROBE to the
 *   latch CLK); latch Q -> ls_down -> CMP.
 * Only the amplifier is a stand-in (bench only): in CAL its output is
 *   VGR + 3000 * (vos + (code - 32) * lsb - lsb/2), clipped to about +-1 V (tanh),
@@ -42,8 +42,7 @@ rgood goodsrc good 1k
 vok oksrc 0 pwl(0 0 12u 0 12.002u {vddd})
 rok oksrc ok 1k
 
-xdig vddd_l 0 clk rst_n ok good cmp os5 os4 os3 os2 os1 os0 cal pre strobe ready cal_sat
-+ vref_cal_dig
+xdig vddd_l 0 clk rst_n ok good cmp os5 os4 os3 os2 os1 os0 cal strobe ready cal_sat vref_cal_dig
 cready ready 0 10f
 ccalsat cal_sat 0 10f
 
@@ -55,7 +54,6 @@ xu2 vdd_l vddd_l 0 os2 h2 hb2 ls_up
 xu1 vdd_l vddd_l 0 os1 h1 hb1 ls_up
 xu0 vdd_l vddd_l 0 os0 h0 hb0 ls_up
 xuc vdd_l vddd_l 0 cal hcal hbcal ls_up
-xup vdd_l vddd_l 0 pre hpre hbpre ls_up
 xus vdd_l vddd_l 0 strobe hstr hbstr ls_up
 c5 h5 0 30f
 c4 h4 0 30f
@@ -71,8 +69,6 @@ cb1 hb1 0 30f
 cb0 hb0 0 30f
 ccal hcal 0 30f
 cbcal hbcal 0 30f
-cpre hpre 0 30f
-cbpre hbpre 0 30f
 cbstr hbstr 0 30f
 
 * ---- amplifier stand-in (bench only), read from the VDD-level OS lines ----

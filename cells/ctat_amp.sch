@@ -26,9 +26,6 @@ C {ipin.sym} -1400 -680 0 0 {name=p19 lab=OSB3}
 C {ipin.sym} -1400 -640 0 0 {name=p20 lab=OSB2}
 C {ipin.sym} -1400 -600 0 0 {name=p21 lab=OSB1}
 C {ipin.sym} -1400 -560 0 0 {name=p22 lab=OSB0}
-C {ipin.sym} -1400 -520 0 0 {name=p23 lab=VGR}
-C {ipin.sym} -1400 -480 0 0 {name=p24 lab=PRE}
-C {ipin.sym} -1400 -440 0 0 {name=p25 lab=PREB}
 T {ctat_amp: two-stage Miller amplifier of the CTAT loop (Harrison, Connelly, Stair, sec. II.B).
 PMOS input pair in weak inversion on a PTAT tail, NMOS mirror load, NMOS common-source second stage,
 Miller Cc (cmim) with nulling Rz (rppd). INP = non-inverting (VBE3), INM = inverting (RCT).
@@ -37,10 +34,6 @@ OUT is free and fast for the latch, and the offset DAC is lowered by half an LSB
 Offset DAC: 6 binary bits of I_b = IFLAT/90 (about 11 nA) steered to o1 (bit=1: OUT rises) or d1;
 the fixed 1.5 I_b on d1 and the half cell make code 32 = zero; step 2 I_b / gm1 = 0.5 mV.
 gm1 = I_D/(n V_T) with I_D PTAT is flat over T, and IFLAT is flat: the step is flat (F2).
-PRE=1 (with CAL=1, for 8 cycles after the search): M2's gate back on INM, Cc closed, and an auxiliary
-pair (VGR against OUT, 4 uA tail) on o1 and d1 drives OUT to VGR. The follower's gate is still held at
-VGR, so the main pair sees the replica's error; the auxiliary pair, of about the same gm, moves OUT by
-as much, and when CAL falls the gate lands where the loop needs it: V_REF does not dip.
 Supply: 2 uA (bias) + 1 uA + 4 uA (tail) + 4 uA (second stage) = 11 uA (11.8 uA at tt, 27 C in the
 amp_ol bench, schematic: the copies run a little above I_U); the DAC runs on IFLAT from the follower.} -1400 -1900 0 0 0.3 0.3 {}
 T {---- bias: one unit copy -> NMOS diode -> 1 uA into a low-Vov PMOS diode ----} -60 -1150 0 0 0.2 0.2 {}
@@ -136,7 +129,7 @@ with 1.8 V of Vgs at 2.7 V)} 1540 -860 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1500 -600 0 0 {name=SI2 l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 -630 0 0 {name=l55 sig_type=std_logic lab=gm}
 C {lab_pin.sym} 1480 -600 0 0 {name=l56 sig_type=std_logic lab=CAL}
-C {lab_pin.sym} 1520 -570 0 0 {name=l57 sig_type=std_logic lab=gs}
+C {lab_pin.sym} 1520 -570 0 0 {name=l57 sig_type=std_logic lab=INP}
 C {lab_pin.sym} 1520 -600 0 0 {name=l58 sig_type=std_logic lab=VSS}
 T {CAL=1: M2 gate on INP,
 pins INP/INM stay apart} 1540 -590 0 0 0.15 0.15 {}
@@ -359,115 +352,3 @@ C {lab_pin.sym} 3420 470 0 0 {name=l199 sig_type=std_logic lab=sfm}
 C {lab_pin.sym} 3380 500 0 0 {name=l200 sig_type=std_logic lab=IFLAT}
 C {lab_pin.sym} 3420 530 0 0 {name=l201 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 3420 500 0 0 {name=l202 sig_type=std_logic lab=VSS}
-T {---- preset: CAL and PRE both 1 for 8 cycles before the loop closes ----} -60 650 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 800 0 0 {name=SI3 l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 770 0 0 {name=l301 sig_type=std_logic lab=gs}
-C {lab_pin.sym} -20 800 0 0 {name=l302 sig_type=std_logic lab=PREB}
-C {lab_pin.sym} 20 830 0 0 {name=l303 sig_type=std_logic lab=INP}
-C {lab_pin.sym} 20 800 0 0 {name=l304 sig_type=std_logic lab=VSS}
-T {in series with SI2:
-M2's gate leaves INP
-during PRE} 40 840 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 400 800 0 0 {name=SI4 l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 420 770 0 0 {name=l305 sig_type=std_logic lab=gm}
-C {lab_pin.sym} 380 800 0 0 {name=l306 sig_type=std_logic lab=PRE}
-C {lab_pin.sym} 420 830 0 0 {name=l307 sig_type=std_logic lab=INM}
-C {lab_pin.sym} 420 800 0 0 {name=l308 sig_type=std_logic lab=VSS}
-T {PRE=1: M2's gate on INM
-(moves only by the
-replica's error)} 440 840 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 800 800 0 0 {name=SC2 l=0.5u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 820 770 0 0 {name=l309 sig_type=std_logic lab=nc}
-C {lab_pin.sym} 780 800 0 0 {name=l310 sig_type=std_logic lab=PRE}
-C {lab_pin.sym} 820 830 0 0 {name=l311 sig_type=std_logic lab=o1}
-C {lab_pin.sym} 820 800 0 0 {name=l312 sig_type=std_logic lab=VSS}
-T {Cc closed during PRE:
-the auxiliary loop is
-compensated as the main one} 840 840 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1200 800 0 0 {name=MAT1 l=4u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1220 770 0 0 {name=l313 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1180 800 0 0 {name=l314 sig_type=std_logic lab=nbp}
-C {lab_pin.sym} 1220 830 0 0 {name=l315 sig_type=std_logic lab=ats}
-C {lab_pin.sym} 1220 800 0 0 {name=l316 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1400 800 0 0 {name=MAT2 l=4u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1420 770 0 0 {name=l317 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1380 800 0 0 {name=l318 sig_type=std_logic lab=nbp}
-C {lab_pin.sym} 1420 830 0 0 {name=l319 sig_type=std_logic lab=ats}
-C {lab_pin.sym} 1420 800 0 0 {name=l320 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1600 800 0 0 {name=MAT3 l=4u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1620 770 0 0 {name=l321 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1580 800 0 0 {name=l322 sig_type=std_logic lab=nbp}
-C {lab_pin.sym} 1620 830 0 0 {name=l323 sig_type=std_logic lab=ats}
-C {lab_pin.sym} 1620 800 0 0 {name=l324 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1800 800 0 0 {name=MAT4 l=4u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1820 770 0 0 {name=l325 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1780 800 0 0 {name=l326 sig_type=std_logic lab=nbp}
-C {lab_pin.sym} 1820 830 0 0 {name=l327 sig_type=std_logic lab=ats}
-C {lab_pin.sym} 1820 800 0 0 {name=l328 sig_type=std_logic lab=VDD}
-T {auxiliary tail: 4 x MP0
-= 4 uA, as the main tail} 1240 840 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2000 800 0 0 {name=SA l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2020 770 0 0 {name=l329 sig_type=std_logic lab=ats}
-C {lab_pin.sym} 1980 800 0 0 {name=l330 sig_type=std_logic lab=PREB}
-C {lab_pin.sym} 2020 830 0 0 {name=l331 sig_type=std_logic lab=atail}
-C {lab_pin.sym} 2020 800 0 0 {name=l332 sig_type=std_logic lab=VDD}
-T {tail switch: on in PRE only
-(in series, so nbp is not
-disturbed)} 2040 840 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1200 1100 0 0 {name=MA1 l=1u w=40u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1220 1070 0 0 {name=l333 sig_type=std_logic lab=atail}
-C {lab_pin.sym} 1180 1100 0 0 {name=l334 sig_type=std_logic lab=ga1}
-C {lab_pin.sym} 1220 1130 0 0 {name=l335 sig_type=std_logic lab=o1}
-C {lab_pin.sym} 1220 1100 0 0 {name=l336 sig_type=std_logic lab=atail}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1600 1100 0 0 {name=MA2 l=1u w=40u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1620 1070 0 0 {name=l337 sig_type=std_logic lab=atail}
-C {lab_pin.sym} 1580 1100 0 0 {name=l338 sig_type=std_logic lab=ga2}
-C {lab_pin.sym} 1620 1130 0 0 {name=l339 sig_type=std_logic lab=d1}
-C {lab_pin.sym} 1620 1100 0 0 {name=l340 sig_type=std_logic lab=atail}
-T {MA1=MA2 40u/1u at 2 uA: gm about 0.85 x gm1;
-VGR non-inverting, OUT inverting} 1240 1140 0 0 0.15 0.15 {}
-the idle tail's well near
-VDD, no forward bias} 2040 1140 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1200 1400 0 0 {name=SG1N l=0.5u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1220 1370 0 0 {name=l401 sig_type=std_logic lab=ga1}
-C {lab_pin.sym} 1180 1400 0 0 {name=l402 sig_type=std_logic lab=PRE}
-C {lab_pin.sym} 1220 1430 0 0 {name=l403 sig_type=std_logic lab=VGR}
-C {lab_pin.sym} 1220 1400 0 0 {name=l404 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1200 1600 0 0 {name=SG1P l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1220 1570 0 0 {name=l405 sig_type=std_logic lab=VGR}
-C {lab_pin.sym} 1180 1600 0 0 {name=l406 sig_type=std_logic lab=PREB}
-C {lab_pin.sym} 1220 1630 0 0 {name=l407 sig_type=std_logic lab=ga1}
-C {lab_pin.sym} 1220 1600 0 0 {name=l408 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1600 1400 0 0 {name=SG2N l=0.5u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1620 1370 0 0 {name=l409 sig_type=std_logic lab=ga2}
-C {lab_pin.sym} 1580 1400 0 0 {name=l410 sig_type=std_logic lab=PRE}
-C {lab_pin.sym} 1620 1430 0 0 {name=l411 sig_type=std_logic lab=OUT}
-C {lab_pin.sym} 1620 1400 0 0 {name=l412 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1600 1600 0 0 {name=SG2P l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1620 1570 0 0 {name=l413 sig_type=std_logic lab=OUT}
-C {lab_pin.sym} 1580 1600 0 0 {name=l414 sig_type=std_logic lab=PREB}
-C {lab_pin.sym} 1620 1630 0 0 {name=l415 sig_type=std_logic lab=ga2}
-C {lab_pin.sym} 1620 1600 0 0 {name=l416 sig_type=std_logic lab=VDD}
-T {gates on VGR and OUT in PRE only:
-alike transmission gates keep the
-latch's two inputs loaded alike} 1240 1440 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2000 1400 0 0 {name=SU1 l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2020 1370 0 0 {name=l417 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1980 1400 0 0 {name=l418 sig_type=std_logic lab=PRE}
-C {lab_pin.sym} 2020 1430 0 0 {name=l419 sig_type=std_logic lab=ga1}
-C {lab_pin.sym} 2020 1400 0 0 {name=l420 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2200 1400 0 0 {name=SU2 l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2220 1370 0 0 {name=l421 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 2180 1400 0 0 {name=l422 sig_type=std_logic lab=PRE}
-C {lab_pin.sym} 2220 1430 0 0 {name=l423 sig_type=std_logic lab=ga2}
-C {lab_pin.sym} 2220 1400 0 0 {name=l424 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2400 1400 0 0 {name=SU3 l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2420 1370 0 0 {name=l425 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 2380 1400 0 0 {name=l426 sig_type=std_logic lab=PRE}
-C {lab_pin.sym} 2420 1430 0 0 {name=l427 sig_type=std_logic lab=atail}
-C {lab_pin.sym} 2420 1400 0 0 {name=l428 sig_type=std_logic lab=VDD}
-T {PRE=0: gates, tail and well of the pair at VDD:
-off, and no floating well (a floating tail
-stalled the dac bench's operating point)} 2040 1440 0 0 0.15 0.15 {}
-tail sources' drain had no DC path, and
-operating points of fast_hot samples failed} 2040 1140 0 0 0.15 0.15 {}

@@ -107,7 +107,7 @@ or signoff/parts/rows_review.toml (the project's own). Longer reasons are in the
    * - R3.2
      - V_REF dips to about 0.56 V for about 2 us when CAL falls
      - medium
-     - STATUS_R32_FIX
+     - a preset step (OUT brought to VGR before the gate moves) mended it, and was taken out again: it broke the DC searches at fast_hot (design notes T9)
      - vref_min_after_cal_rel at every corner and -40/27/125 C
      - STATUS_R32
    * - R3.3

@@ -13,10 +13,8 @@
 //  20 cycles  SETTLE_START: ok and good must stay high while the core settles (os = 32 already)
 //  30 cycles  6 bits x 5 cycles: trial bit set, AMP_SETTLE cycles, one-cycle strobe, two
 //             cycles through the cmp synchroniser, keep or clear
-//   8 cycles  PRESET with pre = 1 (cal still 1): the amplifier, its inputs on VGR and OUT, drives
-//             OUT to VGR while the follower's gate is still held there
-//  10 cycles  SETTLE_CLOSE after cal and pre fall (loop closed), then ready rises; the code is held
-//  = about 72 cycles to ready.
+//  10 cycles  SETTLE_CLOSE after cal falls (loop closed), then ready rises; the code is held
+//  = about 64 cycles to ready.
 //
 // Resets. rst_n (the chip's power-on reset) and good (VDD above its threshold, through ls_down)
 // are combined into one asynchronous clear, arst_n = rst_n & good. Its ASSERTION is
@@ -36,7 +34,6 @@
 module vref_cal #(
     parameter int SETTLE_START = 20,  // cycles with ok & good before the search (core settling)
     parameter int AMP_SETTLE   = 2,   // cycles between a new trial code and the strobe
-    parameter int PRESET       = 8,   // cycles of pre before cal falls (OUT brought to VGR)
     parameter int SETTLE_CLOSE = 10   // cycles after cal falls before ready rises
 ) (
     input  logic       clk,
@@ -46,7 +43,6 @@ module vref_cal #(
     input  logic       cmp,      // latch decision (via ls_down): 1 = amplifier output above VGR
     output logic [5:0] os,       // offset-trim code to the amplifier (via ls_up)
     output logic       cal,      // 1 = calibration: amplifier open loop, follower gate at VGR
-    output logic       pre,      // 1 = preset at the end of cal: amplifier a buffer of VGR
     output logic       strobe,   // latch clock: one-cycle pulse, the latch decides on its rise
     output logic       ready,    // code held and loop settled
     output logic       cal_sat   // final code at 0 or 63: offset out of range
@@ -57,11 +53,10 @@ module vref_cal #(
     localparam logic [5:0] MID = 6'd32;
 
     // State encoding (plain localparams: synthesises and simulates the same everywhere).
-    localparam logic [2:0] S_WAIT  = 3'd0,  // waiting for ok & good, then SETTLE_START cycles
-                           S_BIT   = 3'd1,  // one SAR bit: settle, strobe, synchronise, decide
-                           S_PRE   = 3'd2,  // code final, OUT driven to VGR, gate still held
-                           S_CLOSE = 3'd3,  // loop closed, waiting SETTLE_CLOSE cycles
-                           S_READY = 3'd4;  // code held, ready high
+    localparam logic [1:0] S_WAIT  = 2'd0,  // waiting for ok & good, then SETTLE_START cycles
+                           S_BIT   = 2'd1,  // one SAR bit: settle, strobe, synchronise, decide
+                           S_CLOSE = 2'd2,  // loop closed, waiting SETTLE_CLOSE cycles
+                           S_READY = 2'd3;  // code held, ready high
 
     // ---- Reset: asynchronous assertion, synchronous release ------------------------------
     logic arst_n;
@@ -94,7 +89,7 @@ module vref_cal #(
     assign {cmp_s, good_s, ok_s} = sync2;
 
     // ---- Sequencer and SAR ---------------------------------------------------------------
-    logic [2:0]    state;
+    logic [1:0]    state;
     logic [CW-1:0] cnt;
     logic [5:0]    mask;   // one-hot: the bit under trial
 
@@ -105,7 +100,6 @@ module vref_cal #(
             mask    <= 6'b100000;
             os      <= MID;          // MSB trial value, so the amplifier settles on it early
             cal     <= 1'b1;
-            pre     <= 1'b0;
             strobe  <= 1'b0;
             ready   <= 1'b0;
             cal_sat <= 1'b0;
@@ -136,28 +130,15 @@ module vref_cal #(
                     if (cnt == CW'(AMP_SETTLE + SYNC_STAGES)) begin
                         cnt <= '0;
                         if (mask[0]) begin
-                            // last bit: preset OUT before the loop closes
+                            // last bit: close the loop
                             os    <= cmp_s ? (os & ~mask) : os;
-                            pre   <= 1'b1;
-                            state <= S_PRE;
+                            cal   <= 1'b0;
+                            state <= S_CLOSE;
                         end else begin
                             // keep or clear this bit, set the next trial bit
                             os   <= (cmp_s ? (os & ~mask) : os) | (mask >> 1);
                             mask <= mask >> 1;
                         end
-                    end else begin
-                        cnt <= cnt + 1'b1;
-                    end
-                end
-
-                // OUT saturates at the end of the search, and the gate would follow it down
-                // when cal falls: the amplifier first drives OUT to VGR as a buffer.
-                S_PRE: begin
-                    if (cnt == CW'(PRESET - 1)) begin
-                        cnt   <= '0;
-                        pre   <= 1'b0;
-                        cal   <= 1'b0;
-                        state <= S_CLOSE;
                     end else begin
                         cnt <= cnt + 1'b1;
                     end

@@ -13,7 +13,7 @@
 * spice/vref_analog.spice and spice/vref_cal_dig.spice.
 .subckt girder_vref VDD VSS VDDD CLK RST_N TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VREF READY CAL_SAT
 xana VDD VDDD VSS VREF TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0
-+    os_d5 os_d4 os_d3 os_d2 os_d1 os_d0 cal_d pre_d strobe_d cmp_d ok_d good_d vref_analog
-xdig VDDD VSS CLK RST_N ok_d good_d cmp_d os_d5 os_d4 os_d3 os_d2 os_d1 os_d0 cal_d pre_d strobe_d
++    os_d5 os_d4 os_d3 os_d2 os_d1 os_d0 cal_d strobe_d cmp_d ok_d good_d vref_analog
+xdig VDDD VSS CLK RST_N ok_d good_d cmp_d os_d5 os_d4 os_d3 os_d2 os_d1 os_d0 cal_d strobe_d
 +    READY CAL_SAT vref_cal_dig
 .ends girder_vref

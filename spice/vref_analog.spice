@@ -7,13 +7,13 @@
 *   VDD VDDD VSS        analog supply, logic supply, common ground
 *   VREF                1.0 V output (R_OUT to VSS inside vref_core)
 *   TRIM5..TRIM0        PTAT trim code at VDDD level (pins of the IP)
-*   OS_D5..OS_D0 CAL_D PRE_D STROBE_D   from the logic, VDDD level, shifted up here (ls_up)
+*   OS_D5..OS_D0 CAL_D STROBE_D   from the logic, VDDD level, shifted up here (ls_up)
 *   CMP_D OK_D GOOD_D   to the logic, VDDD level, shifted down here (ls_down)
 *
 * Block diagram and signal meaning: architecture (plan of record), "Blocks" and "Calibration
 * sequence". CMP_D = 1 means the amplifier output is above VGR: the correction goes down (F6).
 .subckt vref_analog VDD VDDD VSS VREF TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0
-+ OS_D5 OS_D4 OS_D3 OS_D2 OS_D1 OS_D0 CAL_D PRE_D STROBE_D CMP_D OK_D GOOD_D
++ OS_D5 OS_D4 OS_D3 OS_D2 OS_D1 OS_D0 CAL_D STROBE_D CMP_D OK_D GOOD_D
 
 * ---- bias, PTAT core, start-up, supply monitor ---------------------------------------------
 xcore  VDD VSS vbp vbpc su vbe3 rct VREF vref_core
@@ -25,10 +25,8 @@ xtrim  VDD VSS vbp vbpc VREF t5 t4 t3 t2 t1 t0 tb5 tb4 tb3 tb2 tb1 tb0 ptat_trim
 
 * ---- CTAT loop: amplifier (offset DAC, CAL switches) and follower (VGR replica, gate hold) --
 * INP = VBE3 (non-inverting), INM = RCT (inverting); OUT drives the follower gate G.
-* PRE (with CAL, before CAL falls): an auxiliary pair in the amplifier brings OUT to VGR, where
-* the follower's gate is held, so the gate does not fall when CAL hands it back to OUT.
 xamp   VDD VSS vbp vbpc vbe3 rct amp_out iflat cal calb os5 os4 os3 os2 os1 os0
-+      osb5 osb4 osb3 osb2 osb1 osb0 vgr pre preb ctat_amp
++      osb5 osb4 osb3 osb2 osb1 osb0 ctat_amp
 xfol   VDD VSS vbp vbpc amp_out rct VREF vgr iflat cal calb ctat_follower
 
 * ---- comparator: StrongARM latch, amplifier OUT against VGR, strobed by the logic ---------
@@ -47,7 +45,6 @@ xup_os2 VDD VDDD VSS OS_D2 os2 osb2 ls_up
 xup_os1 VDD VDDD VSS OS_D1 os1 osb1 ls_up
 xup_os0 VDD VDDD VSS OS_D0 os0 osb0 ls_up
 xup_cal VDD VDDD VSS CAL_D cal calb ls_up
-xup_pre VDD VDDD VSS PRE_D pre preb ls_up
 xup_stb VDD VDDD VSS STROBE_D strobe strobe_b ls_up
 xup_t5  VDD VDDD VSS TRIM5 t5 tb5 ls_up
 xup_t4  VDD VDDD VSS TRIM4 t4 tb4 ls_up

@@ -15,11 +15,11 @@
 * d_cosim port order with Icarus: the module's inputs in declaration order, then its outputs
 * in declaration order, vectors MSB first:
 *   inputs  clk rst_n ok good cmp
-*   outputs os[5] .. os[0] cal pre strobe ready cal_sat
+*   outputs os[5] .. os[0] cal strobe ready cal_sat
 *
-* Kit standard cells used: sg13g2_buf_1 (5 input buffers), sg13g2_buf_2 (11 output drivers).
+* Kit standard cells used: sg13g2_buf_1 (5 input buffers), sg13g2_buf_2 (10 output drivers).
 
-.subckt vref_cal_dig VDDD VSS CLK RST_N OK GOOD CMP OS5 OS4 OS3 OS2 OS1 OS0 CAL PRE STROBE READY
+.subckt vref_cal_dig VDDD VSS CLK RST_N OK GOOD CMP OS5 OS4 OS3 OS2 OS1 OS0 CAL STROBE READY
 + CAL_SAT
 
 * ---- input buffers (X A VDD VSS): the pins' load is one buf_1 input each ----
@@ -37,11 +37,11 @@ aadc_in [clk_b rst_n_b ok_b good_b cmp_b] [d_clk d_rst_n d_ok d_good d_cmp] vref
 
 * ---- the RTL ----
 acal [d_clk d_rst_n d_ok d_good d_cmp]
-+ [d_os5 d_os4 d_os3 d_os2 d_os1 d_os0 d_cal d_pre d_strobe d_ready d_cal_sat] vref_cal_cosim
++ [d_os5 d_os4 d_os3 d_os2 d_os1 d_os0 d_cal d_strobe d_ready d_cal_sat] vref_cal_cosim
 
 * ---- output drivers: 0 / VDDD into a buf_2 each (X A VDD VSS) ----
-adac_out [d_os5 d_os4 d_os3 d_os2 d_os1 d_os0 d_cal d_pre d_strobe d_ready d_cal_sat]
-+ [os5_a os4_a os3_a os2_a os1_a os0_a cal_a pre_a strobe_a ready_a cal_sat_a] vref_cal_dac
+adac_out [d_os5 d_os4 d_os3 d_os2 d_os1 d_os0 d_cal d_strobe d_ready d_cal_sat]
++ [os5_a os4_a os3_a os2_a os1_a os0_a cal_a strobe_a ready_a cal_sat_a] vref_cal_dac
 .model vref_cal_dac dac_bridge out_low=0 out_high={vddd} out_undef={vddd/2}
 + t_rise=1n t_fall=1n
 
@@ -52,7 +52,6 @@ xbo_os2    OS2     os2_a     VDDD VSS sg13g2_buf_2
 xbo_os1    OS1     os1_a     VDDD VSS sg13g2_buf_2
 xbo_os0    OS0     os0_a     VDDD VSS sg13g2_buf_2
 xbo_cal    CAL     cal_a     VDDD VSS sg13g2_buf_2
-xbo_pre    PRE     pre_a     VDDD VSS sg13g2_buf_2
 xbo_strobe STROBE  strobe_a  VDDD VSS sg13g2_buf_2
 xbo_ready  READY   ready_a   VDDD VSS sg13g2_buf_2
 xbo_calsat CAL_SAT cal_sat_a VDDD VSS sg13g2_buf_2

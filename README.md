@@ -10,9 +10,8 @@ on resistor and mirror ratios:
 with p = 2 (the 1x side of the core runs at twice the current), R_OUT / R_CTAT = 0.955 and
 R_OUT / R_PTAT = 16/7. The CTAT amplifier's offset V_os is calibrated at every power-up: a
 StrongARM latch reads the amplifier, run open loop with both input gates on V_BE3, and a
-SystemVerilog SAR sets a 6-bit offset DAC (0.5 mV steps, +-16 mV). Before the loop closes, a
-preset step drives the amplifier's output to the follower's held gate voltage, so V_REF does not
-dip; then the code is held and READY rises.
+SystemVerilog SAR sets a 6-bit offset DAC (0.5 mV steps, +-16 mV), closes the loop, holds the
+code and raises READY.
 
 The PTAT core and its resistor array (vref_core) are drawn as one common-centroid layout in Magic
 Tcl; every other block is an xschem schematic. Only `SIGNOFF PASS` from `signoff run` is signed
@@ -33,7 +32,7 @@ off; the items still open are in signoff/pending.
       |     |                     VBE3 |       RCT |      VREF |           |
       |     |      +-------------------v-----------v--+        |           |
       |     |      | ctat_amp: PMOS pair, Miller Rz+Cc, |       |           |
-      |     |      | offset DAC, CAL switches, preset   |       |           |
+      |     |      | offset DAC (IFLAT units), CAL sw.  |       |           |
       |     |      +----------------+-------------------+       |           |
       |     |                   OUT |                           |           |
       |     |      +----------------v-------------------+ ICTAT |           |
@@ -46,7 +45,7 @@ off; the items still open are in signoff/pending.
       |     |      | (StrongARM) |<-STROBE----------------+
       v     v      +-------------+       v                |
    ls_down x3 (VDD -> VDDD) ---- OK_D GOOD_D CMP_D ---> vref_cal (SystemVerilog SAR) <-- CLK, RST_N
-   ls_up x15 (VDDD -> VDD) <---- OS[5:0], CAL, PRE, STROBE, TRIM[5:0]  |--> READY, CAL_SAT
+   ls_up x14 (VDDD -> VDD) <---- OS[5:0], CAL, STROBE, TRIM[5:0]      |--> READY, CAL_SAT
 ```
 
 ## Signals

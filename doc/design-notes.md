@@ -33,8 +33,7 @@ figures are in the CI signoff run (README, Results).
 - **ctat_amp.** PMOS pair 100u/1u in weak inversion (gm1 about 44 uS), bulk on its 4 uA tail;
   NMOS mirror 8u/4u; second stage 16u/4u at 4 uA; Cc 7.4 pF cmim with Rz 21 kOhm rppd. DC gain
   105 dB, GBW 1.0 MHz, 11.8 uA at tt (amp_ol). CAL moves the inverting input transistor's gate to
-  INP inside the cell and opens Cc; PRE (change 13) switches on an auxiliary pair that brings
-  OUT to VGR before the loop closes. Offset DAC: 1u/32u NMOS units of IFLAT/90 (about 11 nA),
+  INP inside the cell and opens Cc. Offset DAC: 1u/32u NMOS units of IFLAT/90 (about 11 nA),
   binary 32..1 units steered to either side of the first stage; code 32 is zero; a half unit
   moves sides in CAL (effective code - 0.5). Step 0.506 / 0.512 / 0.514 mV, reach -16.2 / +15.7 mV
   at tt (dac at tt, slow_cold, fast_hot).
@@ -52,11 +51,10 @@ figures are in the CI signoff run (README, Results).
   16 nA hot (levels bench).
 - **vref_cal.** Two-flop synchronisers on ok, good and cmp; rst_n and good form one
   asynchronous clear whose release passes a reset synchroniser; 20-cycle settle, 6 bits of 5
-  cycles, an 8-cycle preset (PRE, change 13), a 10-cycle settle after CAL: READY about 72
-  cycles after RST_N. logic_ua = 1.57 uA from OpenSTA at the typical Liberty and 1 MHz (make
-  rtl). The Icarus bench tests/rtl/tb_vref_cal.sv checks 11 offsets of both signs, the ends 0 and
-  63, waits, a GOOD fall during and after the search and with the clock stopped, and 8 cycles of
-  PRE with CAL high before each close of the loop: failures 0, unknown outputs 0.
+  cycles, a 10-cycle settle after CAL: READY about 64 cycles after RST_N. logic_ua = 1.48 uA
+  from OpenSTA at the typical Liberty and 1 MHz (make rtl). The Icarus bench
+  tests/rtl/tb_vref_cal.sv checks 11 offsets of both signs, the ends 0 and 63, waits, a GOOD fall
+  during and after the search and with the clock stopped: failures 0, unknown outputs 0.
 
 ## Changes to the plan
 
@@ -102,7 +100,8 @@ figures are in the CI signoff run (README, Results).
 12. **The trim bits come from a PMOS M-2M divider** (1u/10u elements on VBP) rather than scaled
    mirrors: an LSB of I_U/128 from a mirror would need a device 128 times weaker than a unit.
 
-13. **A preset step before the loop closes.** The logic has one more output, PRE, shifted up
+13. **A preset step before the loop closes (built, then taken out again, failure T9).** The
+   logic had one more output, PRE, shifted up
    like CAL. For 8 cycles after the last bit (CAL still high) the amplifier's M2 gate goes back
    to INM, Cc is closed, and an auxiliary PMOS pair (40u/1u, 4 uA tail switched on only then)
    compares OUT with VGR on the first stage's nodes, while the follower's gate stays held at
@@ -110,13 +109,10 @@ figures are in the CI signoff run (README, Results).
    replica's error, and when CAL falls the gate lands within about 1 mV of its closed-loop value
    (DC check at slow_cold and fast_hot, scratch). READY comes 8 cycles later (about 72 cycles
    after RST_N). Failure B8.
-14. **The offset drift bench simulates the CTAT loop alone** (core, start-up, trim, amplifier
-   and follower; benches/dcsearch.py, mode drift). In DC the level shifters only put rails on
-   switch gates, so the deck drives those gates at VDD level through 1 kOhm, and the latch and
-   supply_ok only load gates. An operating point then costs about 1.4 s instead of 4.5 s at tt (both go through gmin
-   stepping, about 1300 iterations). A sweep of the code from one solution to the next was tried
-   and was slower (230 s for 64 codes), since every flip of a level shifter restarts the
-   stepping.
+14. **The offset drift bench simulates the whole analog part** (vref_analog, as the spread, tc
+   and psrr benches do; benches/dcsearch.py, mode drift). A deck of the CTAT loop alone, with the
+   level shifters' outputs driven as rails, solved its operating points in a third of the time,
+   but rails would then stand in for an analog block of the IP.
 
 ## Design failures met (symptom, cause, fix)
 
@@ -225,8 +221,9 @@ figures are in the CI signoff run (README, Results).
   change 13, where the input gates stay near V_BE3 through the preset:
   vref_min_after_cal_rel 0.998 at tt (27 C), 0.994 at slow_cold (-40 C), 1.000 at fast_hot
   (125 C), startup bench, schematic. The rest is the replica's own error (up to 6 mV at
-  slow_cold), which the closed loop takes out.
-- **B9. The dac bench's operating point failed** ("timestep too small" at xcore.xq1_1, tt) once
+  slow_cold), which the closed loop takes out. The preset was taken out again (failure T9), so
+  the dip is back and R3.2 is open.
+- **B9. (with the preset amplifier, since taken out) The dac bench's operating point failed** ("timestep too small" at xcore.xq1_1, tt) once
   the auxiliary pair was in with its tail switched off and its gates on VGR and OUT. Cause: the
   idle pair's tail and well floated. Fix: with PRE low, PMOS switches put the pair's gates, tail
   and well at VDD (the pair is then off with no floating node); transmission gates connect the
@@ -370,13 +367,25 @@ own extraction before it extracts. Fix: the path is the [vars] entry own_extract
   of 1 MOhm on o1 made the outputs of the trials well conditioned but sample 2 still stopped
   at code 30, so the trouble is not the gain alone.
 
+- **T9. The DC searches failed at fast_hot with the preset amplifier** (spread, 30 mismatch
+  samples: 13 gave no value on the drawn core's extraction, and samples 8 and 11 on the
+  schematic core, at every gmin; `signoff sim signoff/girder_vref.toml spread --corner
+  fast_hot`, with and without --schematic, scratch). The CI run before the preset had all 90
+  spread samples. Cause, as far as found: the idle auxiliary pair hangs on the first stage's
+  high-impedance nodes o1 and d1, and its tail sources' drain had no DC path; a switch to VDD on
+  that drain (scratch) mended one sample and not the others. Fix: the preset (change 13) is
+  taken out again, so vref_spread, tc_box and psrr_1k keep their operating points; R3.2 (the
+  dip of V_REF when the loop closes) stays open, with its row vref_close in signoff/pending.
+
 ## Open design items (seen, not yet mended)
 
 - **The drift bench at fast_hot**: some mismatch samples have no value, since an operating
   point of the search next to the trip does not converge at any gmin (failure T8).
-- **The preset's start kicks VGR**: when PRE rises, the auxiliary pair's gates come down from
-  VDD onto VGR and OUT, and V_REF moves by about 3 mV for 1 us during the calibration (startup
-  at tt), before READY.
+- **CAL release (R3.2).** At the end of the search the amplifier's OUT is at a rail, and when
+  CAL hands the follower's gate back to OUT, V_REF dips to about 0.56 V for about 2 us (row
+  vref_close). The preset of change 13 mended it but broke the DC searches at fast_hot (T9); a
+  preset whose idle devices leave o1 and d1 alone (switched off at their sources, not only at
+  their gates) is the next try.
 - **supply_ok draws 4.2 uA** at tt, 27 C (2.9 to 5.8 uA over the corners, supply_trip) against
   its 3 uA budget: the divider takes 1.3 uA at 3.3 V and the bandgap comparator 0.6 to 1.1 uA;
   doubling R1 and R2 would save about 0.4 uA for 20 more units of rppd.
