@@ -1,5 +1,6 @@
 """Writes the project's extraction of vref_core from signoff's: every npn13G2 instance gets
-selft=0, as in the schematic, and nothing else changes.
+selft=0, as in the schematic, the dummy units with all four terminals on one net are left out,
+and nothing else changes.
 
 signoff's extraction writes each npn13G2 with nx alone, so the kit's default selft=1 comes back:
 a thermal node on every unit and dummy, which the schematic leaves out (self-heating stays under
@@ -38,6 +39,14 @@ def missing_selft0(text):
     return missing
 
 
+def is_dummy(line):
+    """An npn13G2 whose collector, base, emitter and substrate are one net: it carries no current
+    and holds no charge between nets, but at -40 C its near-zero conductances stopped operating
+    points of the DC benches (design notes, failure T10)."""
+    nets = line.split()[1:5]
+    return len(nets) == 4 and len(set(nets)) == 1
+
+
 def add_selft0(text):
     if not re.search(r"^\.subckt\s", text, re.IGNORECASE | re.MULTILINE):
         raise ValueError("no .subckt in the extracted netlist")
@@ -46,6 +55,8 @@ def add_selft0(text):
     out = []
     count = 0
     for line in logical_lines(text):
+        if is_npn(line) and is_dummy(line):
+            continue
         if is_npn(line):
             count += 1
             if SELFT.search(line):
@@ -54,7 +65,7 @@ def add_selft0(text):
                 line = line.rstrip() + " selft=0"
         out.append(line)
     if count == 0:
-        raise ValueError("no npn13G2 instance in the extracted netlist")
+        raise ValueError("no npn13G2 instance other than dummies in the extracted netlist")
     return "\n".join(out) + "\n", count
 
 

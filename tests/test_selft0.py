@@ -15,10 +15,10 @@ SCRIPT = ROOT / "layout" / "selft0.py"
 
 def test_every_npn_gets_selft0():
     text, count = selft0.add_selft0(CASE.read_text())
-    assert count == 4
+    assert count == 3
     assert selft0.missing_selft0(text) == []
     npn = [line for line in text.splitlines() if "npn13g2" in line.lower()]
-    assert len(npn) == 4
+    assert len(npn) == 3
     assert all(line.count("selft=") == 1 and line.endswith("selft=0") for line in npn)
     assert "X82 VBE3 VBE3 VSS VSS npn13g2 nx=1 selft=0" in npn
 
@@ -37,6 +37,15 @@ def test_check_finds_npn_without_selft0():
     one_left = selft0.add_selft0(text)[0].replace("X80 e1 e1 VSS VSS npn13g2 nx=1 selft=0",
                                                   "X80 e1 e1 VSS VSS npn13g2 nx=1")
     assert selft0.missing_selft0(one_left) == ["X80"]
+
+
+def test_dummy_units_are_left_out():
+    text, _ = selft0.add_selft0(CASE.read_text())
+    assert "X79" not in text
+    assert "X80 e1 e1 VSS VSS npn13g2 nx=1 selft=0" in text
+    only_dummy = ".subckt vref_core VSS\nX1 VSS VSS VSS VSS npn13g2 nx=1\n.ends\n"
+    with pytest.raises(ValueError):
+        selft0.add_selft0(only_dummy)
 
 
 def test_garbled_input_fails():

@@ -377,6 +377,14 @@ own extraction before it extracts. Fix: the path is the [vars] entry own_extract
   taken out again, so vref_spread, tc_box and psrr_1k keep their operating points; R3.2 (the
   dip of V_REF when the loop closes) stays open, with its row vref_close in signoff/pending.
 
+- **T10. A spread sample at slow_cold stopped on the drawn core** (sample 7 of 30, "timestep too
+  small ... xa.xcore.x79" at every gmin; `signoff sim signoff/girder_vref.toml spread --corner
+  slow_cold`, scratch, before the CI run). x79 is a dummy npn13G2 of the array, all four
+  terminals on VSS. Cause: at -40 C a dummy's internal nodes hang on conductances near zero. Fix:
+  layout/selft0.py leaves out the npn13G2 whose four terminals are one net (52 dummies). They
+  carry no current and hold no charge between nets, and LVS drops them anyway; sample 7 then
+  gives code 29 at the first gmin in 29 s.
+
 ## Open design items (seen, not yet mended)
 
 - **The drift bench at fast_hot**: some mismatch samples have no value, since an operating

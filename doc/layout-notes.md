@@ -63,8 +63,9 @@ Metal2 0.42 um, and no metal is wider than 10 um (`signoff sim signoff/girder_vr
 
 signoff's extraction writes each npn13G2 with nx alone, so the kit's default selft=1 returns on
 all 169 units and dummies. layout/selft0.py writes build/extracted/vref_core_selft0.spice from
-build/extracted/vref_core.spice, adding selft=0 to every npn13G2 instance and changing no other
-line. It refuses an input with no .subckt, no .ends or no npn13G2, and it refuses to write an
+build/extracted/vref_core.spice, adding selft=0 to every npn13G2 instance, leaving out the 52
+dummy units whose four terminals are all on VSS (design notes, failure T10), and changing no
+other line. It refuses an input with no .subckt, no .ends or no npn13G2, and it refuses to write an
 output in which any npn lacks selft=0 (tests/test_selft0.py). Both signoff/vref_core.toml and
 the vref_core entry of signoff/girder_vref.toml simulate this file. `make extracted` runs
 `signoff extract` with the own_extraction entry emptied, since signoff refuses to extract while
