@@ -63,26 +63,77 @@ off; the items still open are in signoff/pending.
 
 ## Results
 
-RESULTS_INTRO
+Figures are from **run CI-a8d37fb**: `.ci/run` on a clean clone of commit a8d37fb
+(2026-12-25), which ran `signoff run` on both configurations. Every whole-IP bench simulated the
+drawn core as extracted (capacitance only, selft=0, dummies left out) and the other blocks as
+schematics. The run took 60 minutes on 8 cores and 359 core-minutes of CPU, and its girder_vref
+verdict was SIGNOFF FAIL on one item only: the planted fault trim_bit5_shunt, whose patch no
+longer applied after the trim re-centring. The patch was mended after the run and checked with
+`signoff run signoff/girder_vref.toml --only faults`. A range gives the least and greatest value
+over the runs that a row asks at that corner (temperatures, mismatch samples). Rows not met are
+in signoff/pending.
 
 | Row (locked) | Limit | tt | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|
-RESULTS_LOCKED
+| offset_cal: amplifier offset after calibration, 10 mismatch samples | <= 1 mV | 0.049 to 0.453 | 0.016 to 0.430 | 0.014 to 0.324 | met (extracted core) |
+| vref_spread: sigma/mean at 27 C, 30 samples | <= 0.00667 | 0.0060 | 0.0059 | 0.0060 | met (extracted core) |
+| tc_box: box TC -40 to 125 C at the best trim code | <= 80 ppm/C | 7.90 (code 32) | 7.88 (code 28) | 7.24 (code 34) | met (extracted core) |
+| tc_box_stretch | <= 40 ppm/C (stretch) | 7.90 | 7.88 | 7.24 | met (stretch, gates nothing) |
+| psrr_1k: PSRR at 1 kHz | >= 40 dB | 54.3 | 49.8 | 52.5 | met (extracted core) |
+| startup_time: V_REF within 0.5 % and READY, 10 us ramp, -40/27/125 C | <= 100 us | 76.3 to 77.3 | 79.3 to 80.3 | 75.3 to 76.3 | met (extracted core) |
+| pm_ctat: phase margin of the CTAT loop | >= 60 deg | 83.6 | 81.2 | 83.6 | met (extracted core) |
+| idd: supply current incl. latch and logic | <= 100 uA | 59.9 (58.4 analog + 1.48 logic) | - | - | met (extracted core + OpenSTA) |
+| vref_typ: V_REF, TRIM = 32 | 0.99 to 1.01 V | 1.0017 | - | - | met (extracted core) |
+| vref_corners: V_REF at -40/27/125 C | 0.96 to 1.04 V | 1.0004 to 1.0017 | 1.0031 to 1.0066 | 0.9972 to 0.9991 | met (extracted core) |
+| core_start: core settling after 10 us and 1 ms ramps, -40/27/125 C | <= 20 us | 0 to 10.57 | 0 to 12.87 | 0 to 9.39 | met (extracted core) |
+| model_track: model against transistors | <= 3 mV | - | - | - | pending: no model |
+| logic_bench / logic_reset: Icarus bench failures / unknown outputs | 0 / 0 | 0 / 0 | - | - | met |
+| flow_setup / flow_hold / flow_route | >= 0 ns / >= 0 ns / 0 | - | - | - | pending: no flow script |
 
 The project's own rows (signoff/parts/rows_review.toml and bench_rules.toml, the answers to the
 design reviews in doc/design_review.rst), same run:
 
 | Row | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
-RESULTS_OWN
+| cal_code: offset code, -40/27/125 C | 1 to 62 | 32 | 32 | 32 |
+| logic_input_max: margin to VDDD + 0.1 V | >= 0 mV | 49.6 to 98.7 | 24.3 to 99.1 | 52.3 to 98.1 |
+| good_rise / good_fall: VDD at GOOD's trips, -40/27/125 C | 2.4-2.7 V / 2.2-2.6 V | 2.523-2.530 / 2.390-2.414 | 2.532-2.549 / 2.403-2.436 | 2.515-2.516 / 2.384-2.402 |
+| trim_span_lo / trim_span_hi at 27 C | -60..-40 / 40..60 mV | -45.5 / +44.3 | -45.3 / +44.1 | -45.6 / +44.3 |
+| trim_mid_step: TRIM 31 to 32 at 27 C | 0.5 to 2.5 mV | 1.25 | 1.23 | 1.26 |
+| dac_lsb / dac_range_neg / dac_range_pos | 0.45-0.55 / >= 15.5 / >= 15 mV | 0.502 / 16.1 / 15.5 | 0.506 / 16.2 / 15.7 | 0.510 / 16.3 / 15.8 |
+| tc_code_typ / tc_vref_typ: best trim code and V_REF at it, tt | 28 to 36 / 0.995 to 1.005 V | 32 / 1.0017 | - | - |
+| tc_code: best trim code | 8 to 55 | 32 | 28 | 34 |
+| offset_drift: offset at -40 and 125 C, code held from 27 C, 10 samples | <= 1 mV | 0.034 to 0.326 | 0.039 to 0.291 (a) | 0.103 to 0.331 (a) |
+| vref_close: least V_REF after CAL falls over final V_REF | >= 0.98 | 0.404 to 0.798 | 0.388 to 0.771 | 0.422 to 0.821 |
+| ramp_1ms_vref / ramp_1ms_code: VDD ramp of 1 ms | 0.99-1.01 V / 1-62 | 1.0017 / 32 (READY at 834 us) | - | - |
+| late_vdd_vref / late_vdd_code: VDD 50 us after VDDD and RST_N | 0.99-1.01 V / 1-62 | 1.0017 / 32 (READY at 126 us) | - | - |
+| dip_ready_low / dip_recalibrates / dip_vref: VDD dip to 2.0 V | <= 1 us / >= 177 us / 0.99-1.01 V | 0.76 / 184.3 / 1.0017 | - | - |
+| clkstop_ready_low / clkstop_recalibrates / clkstop_vref | <= 1 us / >= 195 us / 0.99-1.01 V | 0.56 / 198.3 / 1.0017 | - | - |
+| cal_sign: correction against +5 mV and -5 mV put in | 9 to 11 LSB | 10 and 10 (codes 22, 42) | - | - |
+| lu_b / metal_wide: own rule check of the drawn core | 0 / 0 violations | 0 / 0 (worst LU.b distance 16.75 um) | - | - |
 
-The drawn core alone (signoff/vref_core.toml, kind analog, RUN_CORE):
+(a) CI-a8d37fb ran offset_drift at tt only (a sampled row without `corners` runs at the typical
+corner); the row now names all three corners, and these two columns are from
+`signoff sim signoff/girder_vref.toml drift --corner slow_cold` and `--corner fast_hot` on the
+same netlists and seeds. vref_close is missed and listed in signoff/pending: the preset that
+closed the loop without a dip broke the DC searches at fast_hot and was taken out (design notes,
+T9).
+
+The drawn core alone (signoff/vref_core.toml, kind analog, run CI-a8d37fb):
 
 | Item | Result |
 |---|---|
-RESULTS_CORE
+| DRC (kit's KLayout deck) | 0 errors |
+| LVS (Magic and Netgen) | match, 174 devices, 8 ports |
+| Area | 71,047 um2 (473 x 150 um) |
+| core_dvbe: dV_BE / V_T of Q1:Q2 (tt / slow_cold / fast_hot) | 2.838 / 2.806 / 2.887, limit 2.70 to 2.95 |
+| Planted layout fault rctat_dummy_strapped | caught by lvs |
+| Verdict | SIGNOFF PASS |
 
-RESULTS_TAIL
+Planted faults: trim_bit5_shunt (bit 5's shunt of the trim divider drawn as one device, caught
+by trim_mid_step) and rctat_dummy_strapped (an end dummy resistor strapped into R_CTAT, caught by
+LVS). The extracted core raised the spread's sigma/mean from 0.0045 (schematic core, tt, same
+seeds) to 0.0060; the cause is not found yet (design notes, open items).
 
 ## Status
 

@@ -394,6 +394,10 @@ own extraction before it extracts. Fix: the path is the [vars] entry own_extract
   vref_close). The preset of change 13 mended it but broke the DC searches at fast_hot (T9); a
   preset whose idle devices leave o1 and d1 alone (switched off at their sources, not only at
   their gates) is the next try.
+- **The drawn core widens the spread**: vref_spread's sigma/mean is 0.0060 at tt with the
+  extracted core (run CI-a8d37fb) against 0.0045 with the schematic core on the same seeds
+  (`signoff sim --schematic signoff/girder_vref.toml spread --corner tt`, scratch); still under
+  0.00667, and the cause is not found yet.
 - **supply_ok draws 4.2 uA** at tt, 27 C (2.9 to 5.8 uA over the corners, supply_trip) against
   its 3 uA budget: the divider takes 1.3 uA at 3.3 V and the bandgap comparator 0.6 to 1.1 uA;
   doubling R1 and R2 would save about 0.4 uA for 20 more units of rppd.

@@ -52,8 +52,10 @@ remain.
 
 ## What stays open
 
-With attempt 1, the extracted core and the new benches, the whole CI run is still over 180
-core-minutes (the README names the measured figures). What is left to try: fewer devices
+With attempt 1, the extracted core and the new benches, run CI-a8d37fb (`.ci/run` on a clean
+clone of commit a8d37fb) took 3649 s on 8 cores and 21,572 s of CPU (359 core-minutes). Its last
+run was the 1 ms ramp (about 24 CPU-minutes), which started late and ran alone for its last
+quarter of an hour. What is left to try: fewer devices
 evaluated per iteration (the MOS dominate, and every block is needed as transistors), fewer cycles
 of the logic before READY (its settle counts), and a stall-proof start of the npn13G2 units that
 would allow a 100 ns step and the default reltol.
