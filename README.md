@@ -68,8 +68,9 @@ Figures are from **run CI-a8d37fb**: `.ci/run` on a clean clone of commit a8d37f
 drawn core as extracted (capacitance only, selft=0, dummies left out) and the other blocks as
 schematics. The run took 60 minutes on 8 cores and 359 core-minutes of CPU, and its girder_vref
 verdict was SIGNOFF FAIL on one item only: the planted fault trim_bit5_shunt, whose patch no
-longer applied after the trim re-centring. The patch was mended after the run and checked with
-`signoff run signoff/girder_vref.toml --only faults`. A range gives the least and greatest value
+longer applied after the trim re-centring. The patch was mended after the run; on a patched
+copy, `signoff sim signoff/girder_vref.toml trim --corner tt` misses trim_mid_step (46.1 mV against
+0.5 to 2.5 mV), where the run had 1.25 mV. A range gives the least and greatest value
 over the runs that a row asks at that corner (temperatures, mismatch samples). Rows not met are
 in signoff/pending.
 
