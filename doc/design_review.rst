@@ -33,7 +33,7 @@ or signoff/parts/rows_review.toml (the project's own). Longer reasons are in the
      - DAC units from IFLAT (flat), weak-inversion pair on a PTAT tail, half-LSB shift in CAL
      - dac_lsb, dac_range_neg, dac_range_pos at every corner; offset_drift (drift bench);
        offset_cal
-     - met (CI-a8d37fb): dac_lsb 0.502 to 0.510 mV, reach -16.1 / +15.5 mV or more; offset_drift 0.034 to 0.331 mV (tt in CI-a8d37fb, slow_cold and fast_hot by signoff sim)
+     - met (CI-a8d37fb): dac_lsb 0.502 to 0.510 mV, reach -16.1 / +15.5 mV or more; offset_drift 0.030 to 0.367 mV (tt in CI-a8d37fb, slow_cold and fast_hot by signoff sim)
    * - F3
      - Calibration can run while VDD is still too low (1 ms ramp, late VDD); READY stays high
        after a dip
@@ -163,7 +163,7 @@ or signoff/parts/rows_review.toml (the project's own). Longer reasons are in the
      - medium
      - DAC step flat over temperature (F2)
      - offset_drift, 10 samples at every corner
-     - met: 0.034 to 0.331 mV (tt in CI-a8d37fb; slow_cold and fast_hot by signoff sim, same seeds)
+     - met: 0.030 to 0.367 mV (tt in CI-a8d37fb; slow_cold and fast_hot by signoff sim, same seeds)
    * - Crossings
      - Blocks may fail at the crossings of the ranges (ss cold at 2.7 V, ff hot at 2.7 V,
        passives against transistors, sf, fs)

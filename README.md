@@ -104,7 +104,7 @@ design reviews in doc/design_review.rst), same run:
 | dac_lsb / dac_range_neg / dac_range_pos | 0.45-0.55 / >= 15.5 / >= 15 mV | 0.502 / 16.1 / 15.5 | 0.506 / 16.2 / 15.7 | 0.510 / 16.3 / 15.8 |
 | tc_code_typ / tc_vref_typ: best trim code and V_REF at it, tt | 28 to 36 / 0.995 to 1.005 V | 32 / 1.0017 | - | - |
 | tc_code: best trim code | 8 to 55 | 32 | 28 | 34 |
-| offset_drift: offset at -40 and 125 C, code held from 27 C, 10 samples | <= 1 mV | 0.034 to 0.326 | 0.039 to 0.291 (a) | 0.103 to 0.331 (a) |
+| offset_drift: offset at -40 and 125 C, code held from 27 C, 10 samples | <= 1 mV | 0.034 to 0.326 | 0.039 to 0.291 (a) | 0.030 to 0.367 (a) |
 | vref_close: least V_REF after CAL falls over final V_REF | >= 0.98 | 0.404 to 0.798 | 0.388 to 0.771 | 0.422 to 0.821 |
 | ramp_1ms_vref / ramp_1ms_code: VDD ramp of 1 ms | 0.99-1.01 V / 1-62 | 1.0017 / 32 (READY at 834 us) | - | - |
 | late_vdd_vref / late_vdd_code: VDD 50 us after VDDD and RST_N | 0.99-1.01 V / 1-62 | 1.0017 / 32 (READY at 126 us) | - | - |
