@@ -385,6 +385,16 @@ own extraction before it extracts. Fix: the path is the [vars] entry own_extract
   carry no current and hold no charge between nets, and LVS drops them anyway; sample 7 then
   gives code 29 at the first gmin in 29 s.
 
+- **T11. CI-a8d37fb ended SIGNOFF FAIL on the faults check**: the patch of trim_bit5_shunt
+  no longer applied ("1 out of 1 hunk FAILED"). Cause: the 1/32-unit branch added to ptat_trim
+  (A7) moved the lines of its schematic. Fix: the patch was made again against the new schematic;
+  a patched copy misses trim_mid_step (46.1 mV, `signoff sim signoff/girder_vref.toml trim
+  --corner tt`).
+- **T12. offset_drift ran at tt only in CI-a8d37fb.** Cause: a row with samples and no corners
+  runs at the typical corner alone. Fix: the row names tt, slow_cold and fast_hot; their 10
+  samples each were run with `signoff sim signoff/girder_vref.toml drift --corner X` on the same
+  netlists (0.039 to 0.291 mV and 0.030 to 0.367 mV).
+
 ## Open design items (seen, not yet mended)
 
 - **The drift bench at fast_hot**: some mismatch samples have no value, since an operating
