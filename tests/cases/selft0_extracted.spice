@@ -1,4 +1,4 @@
-* vref_core, extracted by Magic
+* test input: a few lines in the form of signoff's extraction of vref_core
 .subckt vref_core VDD VSS VBP VBPC SU VBE3 RCT VREF
 X0 net_176_69_15 net_191_30_42 VSS rppd l=38.3u w=2u
 X2 SU VBPC net_313_8_095 VDD sg13_hv_pmos ad=1.36p pd=8.68u as=1.36p ps=8.68u w=4u l=2u pre_layout=0
