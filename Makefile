@@ -1,7 +1,4 @@
 SHELL := /bin/bash
-# GIRDER-VREF build.  `make` builds everything from source and runs the whole IP at the
-# typical corner; `make test` runs the project's own tests, then `signoff run` on each
-# configuration in signoff/.
 
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT

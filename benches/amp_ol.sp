@@ -1,20 +1,10 @@
-amp_ol: the CTAT amplifier's own open-loop gain, unity-gain frequency and supply current
-* The amplifier sits at its real operating point: inside the closed CTAT loop of benches/loop.sp
-* (vref_core + startup, ptat_trim at code 32, ctat_follower, latch), CAL = 0, offset code 32.
-* A series AC source between OUT and the follower's G excites the loop; the amplifier's own gain
-* is the ratio of its output to its differential input, A = v(OUT) / (v(INP) - v(INM)),
-* whatever the loop around it. Loads as in the loop bench: the follower's gate (through its
-* transmission gate), the latch's INP, a reference buffer's gate and 1 pF on VREF.
-* VDD through 10 ohm; the amplifier's and the follower's VDD pins through 0 V ammeters.
-* Prints dc_gain_db (|A| at 1 Hz), gbw_khz (where |A| = 1), ph_gbw_deg (phase of A there,
-* 0 deg at DC), idd_amp_ua and idd_fol_ua (each cell's VDD current, mean of a 10 us transient
-* after the operating point; the offset DAC runs on IFLAT, which is in the follower's current).
-* Also ictat_ua (the follower's copy into VREF) and copy_err_pct (that copy against the
-* follower's own current, measured by 0 V ammeters at its S and ICTAT pins).
+amp_ol: ctat amplifier open loop in the closed ctat loop
 
+* supply
 vsup vsrc 0 {vdd}
 rsup vsrc vdd 10
 
+* blocks
 xcore vdd 0 vbp vbpc su vbe3 rct vref vref_core
 xsu   vdd 0 vbp su ok startup
 xtrim vdd 0 vbp vbpc vref t5 t4 t3 t2 t1 t0 tb5 tb4 tb3 tb2 tb1 tb0 ptat_trim
@@ -28,11 +18,11 @@ vfs   rct_f rct 0
 vfi   ictat_f vref 0
 xlat  vdd 0 strobe amp_out vgr q latch
 
-* next stage of VREF: a buffer's input gate and 1 pF of routing and decoupling
+* vref load, a buffer gate and 1 pF
 xmload 0 vref vdd vdd sg13_hv_pmos w=20u l=1u ng=1 m=1
 xcload vref 0 cap_cmim w=25.8e-6 l=25.8e-6 m=1
 
-* bench controls: CAL = 0, offset code 32 (100000), TRIM 32, strobe low
+* controls: cal low, offset and trim at code 32, strobe low
 rcal  cal 0 1k
 rcalb calb vdd 1k
 rstb  strobe 0 1k
@@ -61,8 +51,8 @@ rtb2 tb2 vdd 1k
 rtb1 tb1 vdd 1k
 rtb0 tb0 vdd 1k
 
-* 1 Tohm from every node to ground: without it the operating point of the whole loop with the
-* kit's rppd and npn models failed to converge at tt, -40 C (gmin and source stepping both).
+* 1 TOhm from every node to ground: without it the whole loop's operating point fails to
+* converge at tt, -40 C, in gmin and source stepping alike.
 .option rshunt=1e12
 
 .control

@@ -1,22 +1,4 @@
-cal_dig: the calibration logic in d_cosim, with latch, level shifters and a stand-in amplifier
-* vref_cal_dig (rtl/vref_cal.sv in Icarus behind kit sg13g2 buffers) drives the real chain:
-*   OS[5:0], CAL, STROBE -> ls_up -> (OS at VDD level to the amplifier stand-in; STROBE to the
-*   latch CLK); latch Q -> ls_down -> CMP.
-* Only the amplifier is a stand-in (bench only): in CAL its output is
-*   VGR + 3000 * (vos + (code - 32) * lsb - lsb/2), clipped to about +-1 V (tanh),
-* through 1k into 100 fF, with lsb = 0.5 mV and the half-LSB shift that makes the keep-or-clear
-* search round. A gain of 3000 (70 dB) stands below a two-stage amplifier's open-loop gain; the
-* latch's own offset (a few mV, plus about 7 mV from kickback into unequal source capacitances,
-* 100 fF against none) divides by it. With a gain of 100 the kickback offset alone (0.07 mV at
-* the amplifier input) moved the code by one.
-* cmp = 1 means the output is above VGR: the search clears the bit. With vos = -5.3 mV the
-* search must end at code 43 (residual vos + 11 lsb = +0.2 mV, inside +-0.25 mV).
-* Time line: supplies ramp 0-10 us; GOOD at 11 us, OK and RST_N at 12 us; CLK 1 MHz from the
-* start. After READY, CLK stops at 90 us and GOOD falls at 95 us: READY must fall with no clock.
-* GOOD returns at 100 us, CLK at 105 us: the logic calibrates again.
-* Figures: code (final, as held), ready_t_us (RST_N rise to READY rise), cal_sat,
-* ready_drop_ns (GOOD fall to READY fall, clock stopped), code_again (after the restart),
-* ready_again_t_us (CLK restart to READY rise).
+cal_dig: calibration logic with latch, level shifters and a stand-in amplifier
 
 .include "$ROOT/spice/vref_cal_dig.spice"
 .model vref_cal_cosim d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/vref_cal.vvp"]
@@ -24,13 +6,13 @@ cal_dig: the calibration logic in d_cosim, with latch, level shifters and a stan
 .param lsb = 0.5m
 .param vgr = 1.6
 
-* ---- supplies, 10 us ramps, 10 ohm ----
+* supplies
 vvdd vddsrc 0 pwl(0 0 10u {vdd})
 rvdd vddsrc vdd_l 10
 vvddd vdddsrc 0 pwl(0 0 10u {vddd})
 rvddd vdddsrc vddd_l 10
 
-* ---- logic inputs at VDDD level through 1k, 2 ns edges ----
+* logic inputs
 vclkr clkr 0 pulse(0 1 0.5u 2n 2n 498n 1u)
 vclke clke 0 pwl(0 1 90u 1 90.002u 0 105u 0 105.002u 1)
 bclk clksrc 0 v = {vddd} * v(clkr) * v(clke)
@@ -46,7 +28,7 @@ xdig vddd_l 0 clk rst_n ok good cmp os5 os4 os3 os2 os1 os0 cal strobe ready cal
 cready ready 0 10f
 ccalsat cal_sat 0 10f
 
-* ---- level shifters up (YB loaded as by the steering switches, 30 fF) ----
+* level shifters up
 xu5 vdd_l vddd_l 0 os5 h5 hb5 ls_up
 xu4 vdd_l vddd_l 0 os4 h4 hb4 ls_up
 xu3 vdd_l vddd_l 0 os3 h3 hb3 ls_up
@@ -71,7 +53,7 @@ ccal hcal 0 30f
 cbcal hbcal 0 30f
 cbstr hbstr 0 30f
 
-* ---- amplifier stand-in (bench only), read from the VDD-level OS lines ----
+* amplifier stand-in, bench only
 bcode codehv 0 v = (v(h5) > {vdd/2}) * 32 + (v(h4) > {vdd/2}) * 16 + (v(h3) > {vdd/2}) * 8
 + + (v(h2) > {vdd/2}) * 4 + (v(h1) > {vdd/2}) * 2 + (v(h0) > {vdd/2})
 bamp ampsrc 0 v = {vgr} + tanh(3000 * ({vos} + (v(codehv) - 32) * {lsb} - {lsb} / 2))
@@ -80,7 +62,7 @@ camp amp 0 100f
 vvgr vgrsrc 0 {vgr}
 rvgr vgrsrc vgr_n 1k
 
-* ---- latch and ls_down ----
+* latch and ls_down
 xlat vdd_l 0 hstr amp vgr_n q latch
 xdn vddd_l 0 q cmp ls_down
 

@@ -1,15 +1,12 @@
-core_alone: the PTAT core with its start-up cell, from a 10 us VDD ramp
-* vref_core with the start-up cell netlisted by xschem (build/xschem/startup.spice); the core alone
-* rests in its zero-current state. One unit copy of the bias contract (4u/20u at VBP, 4u/2u
-* cascode at VBPC) into a 0 V ammeter gives I_U. RCT and VREF rest at VSS through R_CTAT and R_OUT.
-* Prints dvbe_vt = (V(e1) - V(e2)) / V_T, which the 1:8 pair at 2:1 current sets to ln 16 = 2.773,
-* dvbe_mv, vbe3_mv and i_u_ua, all as means over the last 10 us of a 60 us run.
+core_alone: ptat core with its start-up cell
 
 .include $ROOT/build/xschem/startup.spice
 
+* supply
 vsup vsrc 0 pwl(0 0 10u {vdd})
 rsup vsrc vdd 100
 
+* blocks
 xcore vdd 0 vbp vbpc su vbe3 rct vref vref_core
 xsu vdd 0 vbp su ok startup
 cok ok 0 5f
@@ -18,7 +15,7 @@ xmu nu vbp vdd vdd sg13_hv_pmos w=4u l=20u ng=1 m=1
 xmuc iu vbpc nu vdd sg13_hv_pmos w=4u l=2u ng=1 m=1
 viu iu 0 0
 
-* the temperature as a node, for V_T below
+* temperature as a node, for v_t
 btemp celsius 0 v=temper
 
 .tran 20n 60u 0 0.2u

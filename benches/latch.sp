@@ -1,13 +1,6 @@
-latch: StrongARM latch at 1 MHz, +1 mV and -1 mV inputs at three common modes
-* CLK: VDD-level 1 MHz square (as from ls_up) through 1k with 2 ns edges.
-* Per common mode (1.3, 1.6, 2.2 V: the amplifier output range over corners) two latches:
-*   xa sees INP - INM = +1 mV before 10.5 us and -1 mV after; xb sees the opposite.
-* Inputs through 1k each (the amplifier output and VGR stand-ins). Each Q loads one ls_down
-* on VDDD, its next stage. Every latch has its own VDD source for its current.
-* Figures: q_pos = 1 if every +1 mV decision read Q = 1; q_neg = 1 if any -1 mV decision read
-* Q = 1; t_dec_ns = worst CLK rise to Q change at the flip; iavg_latch_ua = worst mean current
-* of one latch over 8 strobes.
+latch: strongarm latch at 1 MHz, +-1 mV at three common modes
 
+* supply
 vvdd vddsrc 0 pwl(0 0 1u {vdd})
 rvdd vddsrc vdd_l 10
 vvddd vdddsrc 0 pwl(0 0 1u {vddd})

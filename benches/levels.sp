@@ -1,14 +1,6 @@
-levels: ls_up and ls_down across the supplies, with a VDD ramp under a present VDDD
-* ls_up  : A from a VDDD-level source through 1k; Y loads one latch CLK (the STROBE case, its
-*          heaviest next stage, inputs 2% of VDD apart); YB loads 30 fF, standing in for the
-*          steering-switch gates.
-* ls_down: A from a VDD-level source through 1k that follows VDD while it ramps (a latch Q at 1);
-*          Y loads one sg13g2_buf_1 input on VDDD, as in vref_cal_dig.
-* Each shifter has supply sources of its own (through 10 ohm) so iq_ls_na is theirs alone.
-* Time line: VDDD ramps 0-1 us; VDD ramps 2-12 us (A_down high, following VDD); 20-30 us both
-* inputs toggle at 1 MHz; 30-40 us both held high; 40-50 us both held low.
+levels: ls_up and ls_down across the supplies
 
-* ---- supplies ----
+* supplies
 vvddd vdddsrc 0 pwl(0 0 1u {vddd})
 rvddd vdddsrc vddd_l 10
 vvdd  vddsrc 0 pwl(0 0 2u 0 12u {vdd})
@@ -17,7 +9,7 @@ vup_a  vdd_l   vdd_up  0
 vup_d  vddd_l  vddd_up 0
 vdn_d  vddd_l  vddd_dn 0
 
-* ---- ls_up input: 10 pulses from 20 us, high 30-40 us ----
+* ls_up input
 vau1 au1 0 pulse(0 {vddd} 20u 2n 2n 498n 1u 10)
 vau2 au2 au1 pwl(0 0 30u 0 30.002u {vddd} 40u {vddd} 40.002u 0)
 rau au2 a_up 1k
@@ -30,7 +22,7 @@ rl2 lp lm 20k
 rl3 lm 0 490k
 cyb yb_up 0 30f
 
-* ---- ls_down input: follows VDD while high; pulses 20-30 us, high 30-40 us ----
+* ls_down input, following vdd while high
 vpd1 pd1 0 pwl(0 1 20u 1 20.002u 0 30u 0 30.002u 1 40u 1 40.002u 0)
 vpd2 pd2 pd1 pulse(0 1 20.5u 2n 2n 498n 1u 10)
 bad ad_src 0 v = v(vdd_l) * v(pd2)

@@ -1,20 +1,10 @@
-loop: the closed CTAT loop, broken at the amplifier output for its loop gain
-* vref_core + startup give the bias (VBP, VBPC), Q3 (VBE3) and R_CTAT (RCT); ptat_trim at its
-* mid code 32 feeds VREF; ctat_amp drives ctat_follower, whose source is RCT. CAL = 0, offset
-* code 32. The loop is broken between the amplifier's OUT and the follower's G by a series AC
-* voltage source (Middlebrook; DC-closed, so the operating point is the closed loop's). The
-* follower's gate is a high impedance, the amplifier's output a low one above the loop's
-* unity-gain frequency, so T = -v(amp side) / v(follower side).
-* Loads: amp OUT also drives the latch's INP (its real next stage, strobe held low); VGR the
-* latch's INM; VREF a reference buffer's input gate (hv PMOS 20u/1u) and 1 pF of routing and
-* decoupling (cap_cmim), as in the whole-IP bench.
-* VDD through 10 ohm. CAL, CALB, OS and TRIM from bench sources through 1 kOhm.
-* Prints pm_deg (180 + phase of T where |T| = 1), ugf_khz (that frequency) and dc_gain_db
-* (|T| at 1 Hz).
+loop: closed ctat loop broken at the amplifier output
 
+* supply
 vsup vsrc 0 {vdd}
 rsup vsrc vdd 10
 
+* blocks
 xcore vdd 0 vbp vbpc su vbe3 rct vref vref_core
 xsu   vdd 0 vbp su ok startup
 xtrim vdd 0 vbp vbpc vref t5 t4 t3 t2 t1 t0 tb5 tb4 tb3 tb2 tb1 tb0 ptat_trim
@@ -24,11 +14,11 @@ vinj  g amp_out dc 0 ac 1
 xfol  vdd 0 vbp vbpc g rct vref vgr iflat cal calb ctat_follower
 xlat  vdd 0 strobe amp_out vgr q latch
 
-* next stage of VREF: a buffer's input gate and 1 pF of routing and decoupling
+* vref load, a buffer gate and 1 pF
 xmload 0 vref vdd vdd sg13_hv_pmos w=20u l=1u ng=1 m=1
 xcload vref 0 cap_cmim w=25.8e-6 l=25.8e-6 m=1
 
-* bench controls: CAL = 0, offset code 32 (100000), TRIM 32, strobe low
+* controls: cal low, offset and trim at code 32, strobe low
 rcal  cal 0 1k
 rcalb calb vdd 1k
 rstb  strobe 0 1k
@@ -57,8 +47,8 @@ rtb2 tb2 vdd 1k
 rtb1 tb1 vdd 1k
 rtb0 tb0 vdd 1k
 
-* 1 Tohm from every node to ground: without it the operating point of the whole loop with the
-* kit's rppd and npn models failed to converge at tt, -40 C (gmin and source stepping both).
+* 1 TOhm from every node to ground: without it the whole loop's operating point fails to
+* converge at tt, -40 C, in gmin and source stepping alike.
 .option rshunt=1e12
 
 .control

@@ -1,14 +1,5 @@
-* sign: the sign of the calibration through the transistors (design review F6). The chain of
-* amplifier, offset DAC, latch, ls_down and the logic (d_cosim) calibrates against an offset put
-* in on purpose inside the amplifier's input pair: the threshold of the non-inverting input
-* transistor (xamp.XM1, a PMOS) is shifted by offset_mv (the PSP model's delvto), which acts as
-* its gate sitting offset_mv higher, an input offset of +offset_mv. (A source in series with the
-* INP pin would not do: during CAL both input gates sit on INP inside the cell, so a source
-* outside the cell is common to both.) The correction must end opposite to the offset, 2 LSB per
-* mV (0.5 mV steps): code = 32 - 2 * offset_mv, within 1 LSB. Figures: benches/post/sign.py.
-* The blocks are those of spice/vref_analog.spice, wired here so that the shift can reach the
-* amplifier; the world around them is that of the start-up bench (10 us ramps, 10 ohm supplies,
-* 1 kOhm logic drivers, VREF loaded by a gate and 1 pF).
+sign: sign of the calibration through the transistors
+
 .include $ROOT/spice/vref_cal_dig.spice
 .model vref_cal_cosim d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/vref_cal.vvp"]
 
@@ -16,6 +7,7 @@
 .csparam offset_v = {offset_mv*1m}
 .param tramp = 10u
 
+* supplies and logic inputs
 Vvdd   vdd_src  0 PWL(0 0 {tramp} {vdd})
 Rvdd   vdd_src  VDD 10
 Vvddd  vddd_src 0 PWL(0 0 {tramp} {vddd})
@@ -57,8 +49,12 @@ xup_t3  VDD VDDD 0 TRIM3 t3 tb3 ls_up
 xup_t2  VDD VDDD 0 TRIM2 t2 tb2 ls_up
 xup_t1  VDD VDDD 0 TRIM1 t1 tb1 ls_up
 xup_t0  VDD VDDD 0 TRIM0 t0 tb0 ls_up
+
+* logic
 xdig VDDD 0 CLK RST_N ok_d good_d cmp_d os_d5 os_d4 os_d3 os_d2 os_d1 os_d0 cal_d strobe_d
 +    READY CAL_SAT vref_cal_dig
+
+* loads
 XMload nl_d VREF nl_s VDD sg13_hv_pmos w=20u l=1u ng=1 m=1
 Rload_s VDD nl_s 100k
 Rload_d nl_d 0 100k
@@ -68,11 +64,13 @@ Ccsat  CAL_SAT 0 5f
 
 .control
 set num_threads=1
-* the offset put in on purpose: the threshold shift of the non-inverting input transistor
+* The offset is put in as a threshold shift of the non-inverting input transistor: during CAL
+* both input gates sit on INP inside the cell, so a source at the pin would be common to both.
 alter @n.xamp.xm1.nsg13_hv_pmos[delvto] = $&offset_v
 save v(VDD) v(VDDD) v(VREF) v(READY) v(CAL_SAT) v(RST_N) i(Vvdd) i(Vvddd) v(vbe3) v(rct)
 + v(q) v(strobe) v(cal) v(os5) v(os4) v(os3) v(os2) v(os1) v(os0) v(cmp_d) v(ok_d) v(good_d)
-* max step 20 ns: on larger steps the kit's npn13G2 stops with "timestep too small" as the core switches on
+* Keep the 20 ns step limit: on larger steps the npn13G2 units stop with "timestep too small"
+* as the core switches on.
 tran 10n 105u 0 20n
 let vdd = v(VDD)
 let vddd = v(VDDD)

@@ -1,18 +1,11 @@
-supply_trip: supply_ok's GOOD against a slow VDD triangle, with the core and its start-up
-* vref_core + startup + supply_ok. VDD through 100 ohm: 0 -> the corner's VDD ({vdd}) in 2 ms, then
-* down to 2.0 V in 0.9 ms, held 0.1 ms. GOOD must rise before VDD reaches the corner's supply (at
-* slow_cold that is 2.7 V, the bottom of the range).
-* GOOD is loaded by an ls_down input (a few fF). VREF carries the core's own R_OUT; the CTAT side is
-* absent (RCT rests at VSS through R_CTAT).
-* Prints good_rise_v and good_fall_v (VDD where GOOD crosses VDD/2 rising, then falling, counting
-* only VDD above 1 V), and good_low_max_v, the highest GOOD while VDD is still below 2.2 V on the
-* way up (GOOD must stay low there: it is the sign of a glitch while the core starts), and
-* i_supply_ok_ua, supply_ok's own supply current, its mean over 1.9-2.0 ms (VDD near its top, GOOD high).
+supply_trip: supply_ok against a slow vdd triangle
 
+* supply
 vsup vsrc 0 pwl(0 0 2m {vdd} 2.9m 2.0 3m 2.0)
 .csparam vtop = {vdd-0.01}
 rsup vsrc vdd 100
 
+* blocks
 xcore vdd 0 vbp vbpc su vbe3 rct vref vref_core
 xsu vdd 0 vbp su ok startup
 vgd vdd vdd_gd 0
@@ -20,7 +13,7 @@ xgood vdd_gd 0 vbp good supply_ok
 cgood good 0 5f
 cok ok 0 5f
 
-* measurement helper: GOOD against half of VDD (no circuit attached)
+* good against half of vdd
 bdg dg 0 v=v(good)-0.5*v(vdd)
 
 * max step 0.4 us: at 1 us the kit's VBIC npn stalled ("timestep too small") as GOOD switched.

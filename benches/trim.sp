@@ -1,14 +1,10 @@
-trim: the PTAT part of V_REF against the trim code (vref_core + startup + ptat_trim, no CTAT current)
-* ptat_trim drives the core's own R_OUT at VREF (0.2 pF of gate load); RCT rests at VSS through R_CTAT,
-* so VREF is the PTAT part alone. VDD ramps 0 -> {vdd} in 10 us through 100 ohm; the trim pins step
-* through codes 32, 0, 63, 31 (20 us each from 40 us on, 10 ns edges through 1 kOhm) in one run, so
-* every code sees the same mismatch sample. Each code's VREF is its mean over the last 5 us of its slot.
-* Prints vptat_mid (V, code 32), trim_lsb_mv (mean step, (V63 - V0)/63), trim_span_lo_mv (V0 - V32),
-* trim_span_hi_mv (V63 - V32) and trim_step_mid_mv (V32 - V31, the MSB transition).
+trim: ptat part of vref against the trim code
 
+* supply
 vsup vsrc 0 pwl(0 0 10u {vdd})
 rsup vsrc vdd 100
 
+* blocks
 xcore vdd 0 vbp vbpc su vbe3 rct vref vref_core
 xsu vdd 0 vbp su ok startup
 xtrim vdd 0 vbp vbpc vref t5 t4 t3 t2 t1 t0 tb5 tb4 tb3 tb2 tb1 tb0 ptat_trim

@@ -1,16 +1,9 @@
 #!/usr/bin/env python3
-"""Types out the xschem schematics of the PTAT-side leaf cells of GIRDER-VREF:
-vref_core, startup, supply_ok and ptat_trim (cells/<cell>.sch).
+"""Types out the xschem schematics of vref_core, startup, supply_ok and ptat_trim.
 
-These cells are regular (arrays of unit npn13G2, unit rppd and unit PMOS), so each one is
-described below as a list of kit devices, each with its nets, its sizes and the reason for
-them; this script places the devices on a grid, puts a net label on every device pin and
-writes the sizing reason as a text beside each device. The .sch files are this script's
-output: edit the lists here and run `python3 cells/gen_core_cells.py` from the project root.
-
-Conventions: every PMOS bulk is VDD, every NMOS bulk and npn substrate is VSS, every rppd body
-is VSS. Every npn13G2 passes selft=0, and all but supply_ok's comparator pair are
-diode-connected (base tied to collector).
+The .sch files are this script's output: edit the device lists here and run
+`python3 cells/gen_core_cells.py` from the project's root. PMOS bulks are VDD; NMOS bulks, npn
+substrates and rppd bodies are VSS.
 """
 import sys
 from pathlib import Path
@@ -102,8 +95,7 @@ class Cell:
         return "".join(out)
 
 
-# ------------------------------------------------------------------------------------------------
-# Unit sizes shared by the cells (the bias contract and the resistor array)
+# unit sizes shared by the cells
 UNIT_W, UNIT_L = "4u", "20u"       # PTAT mirror unit: I_U about 2 uA at tt 27 C (contract)
 CASC_W, CASC_L = "4u", "2u"        # its cascode (contract)
 RU_W, RU_L = "2u", "38.3u"         # rppd unit of the ratioed array: 35 + 260*38.3/2.006 = 5.0 kOhm

@@ -1,9 +1,5 @@
-# Power of the calibration logic (design review F7): OpenSTA on the synthesised netlist at the
-# kit's typical Liberty (1.2 V, 25 C), CLK at 1 MHz. d_cosim draws no supply current, so this is
-# the logic core's part of idd.
-# Run from the project root, after the synthesis:  sta -no_init -exit rtl/power.tcl
-# $TYP_LIB and $NETLIST override the Liberty and the netlist. Prints one line:
-# logic_ua = <total power / 1.2 V, in uA>.
+# logic power at the typical liberty, clk 1 MHz
+# d_cosim draws no supply current, so this is the logic core's share of idd
 
 if {[info exists ::env(TYP_LIB)]} {
     set lib_file $::env(TYP_LIB)

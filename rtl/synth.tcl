@@ -1,8 +1,4 @@
-# Synthesis of rtl/vref_cal.sv to the kit's sg13g2 standard cells (typical Liberty, 1.2 V, 25 C),
-# for the logic's power estimate (rtl/power.tcl) -- design review F7.
-# Run from the project root:  yosys -c rtl/synth.tcl  (or yosys -s rtl/synth.ys, which calls it)
-# Writes build/rtl/vref_cal_syn.v. The Liberty is $TYP_LIB when set, else the kit's typical one
-# under $PDK_ROOT (default /opt/pdk).
+# synthesis to the kit's sg13g2 cells, typical liberty
 
 if {[info exists ::env(TYP_LIB)]} {
     set lib $::env(TYP_LIB)

@@ -1,43 +1,33 @@
-* vref_analog: every analog block of GIRDER-VREF with its level shifters; hand-written SPICE
-* above the xschem leaf cells (cells/*.sch, netlisted by `make netlist`). The calibration logic
-* (vref_cal_dig) is left out: its VDDD-level side is on the ports, so a DC bench can stand in for
-* the SAR search and a transient bench can put the logic in (see girder_vref.spice).
-*
-* Ports
-*   VDD VDDD VSS        analog supply, logic supply, common ground
-*   VREF                1.0 V output (R_OUT to VSS inside vref_core)
-*   TRIM5..TRIM0        PTAT trim code at VDDD level (pins of the IP)
-*   OS_D5..OS_D0 CAL_D STROBE_D   from the logic, VDDD level, shifted up here (ls_up)
-*   CMP_D OK_D GOOD_D   to the logic, VDDD level, shifted down here (ls_down)
-*
-* Block diagram and signal meaning: architecture (plan of record), "Blocks" and "Calibration
-* sequence". CMP_D = 1 means the amplifier output is above VGR: the correction goes down (F6).
+* vref_analog
+* the calibration logic stays outside, so a dc bench can run the sar search in its place
+* cmp_d = 1: amplifier output above vgr, the correction must go down
+
 .subckt vref_analog VDD VDDD VSS VREF TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0
 + OS_D5 OS_D4 OS_D3 OS_D2 OS_D1 OS_D0 CAL_D STROBE_D CMP_D OK_D GOOD_D
 
-* ---- bias, PTAT core, start-up, supply monitor ---------------------------------------------
+* bias, ptat core, start-up, supply monitor
 xcore  VDD VSS vbp vbpc su vbe3 rct VREF vref_core
 xsu    VDD VSS vbp su ok startup
 xsok   VDD VSS vbp good supply_ok
 
-* ---- output: always-on PTAT plus six steered trim bits into VREF -------------------------
+* always-on ptat and trim bits into vref
 xtrim  VDD VSS vbp vbpc VREF t5 t4 t3 t2 t1 t0 tb5 tb4 tb3 tb2 tb1 tb0 ptat_trim
 
-* ---- CTAT loop: amplifier (offset DAC, CAL switches) and follower (VGR replica, gate hold) --
-* INP = VBE3 (non-inverting), INM = RCT (inverting); OUT drives the follower gate G.
+* ctat loop, inp = vbe3 and inm = rct
 xamp   VDD VSS vbp vbpc vbe3 rct amp_out iflat cal calb os5 os4 os3 os2 os1 os0
 +      osb5 osb4 osb3 osb2 osb1 osb0 ctat_amp
 xfol   VDD VSS vbp vbpc amp_out rct VREF vgr iflat cal calb ctat_follower
 
-* ---- comparator: StrongARM latch, amplifier OUT against VGR, strobed by the logic ---------
+* comparator, amplifier out against vgr
 xlat   VDD VSS strobe amp_out vgr q latch
 
-* ---- level shifters down (VDD -> VDDD, non-inverting: VDD absent reads 0, F3 and F5) -------
+* level shifters down
+* Non-inverting, so a missing VDD reads 0 (not ready) on the logic side.
 xdn_q    VDDD VSS q    CMP_D  ls_down
 xdn_ok   VDDD VSS ok   OK_D   ls_down
 xdn_good VDDD VSS good GOOD_D ls_down
 
-* ---- level shifters up (VDDD -> VDD, true and complement) ----------------------------------
+* level shifters up
 xup_os5 VDD VDDD VSS OS_D5 os5 osb5 ls_up
 xup_os4 VDD VDDD VSS OS_D4 os4 osb4 ls_up
 xup_os3 VDD VDDD VSS OS_D3 os3 osb3 ls_up
@@ -53,7 +43,7 @@ xup_t2  VDD VDDD VSS TRIM2 t2 tb2 ls_up
 xup_t1  VDD VDDD VSS TRIM1 t1 tb1 ls_up
 xup_t0  VDD VDDD VSS TRIM0 t0 tb0 ls_up
 
-* ---- estimated wire loads between blocks (kit cap_cpara; removed once the blocks are drawn) ---
+* estimated wire loads
 * VREF runs from the core's R_OUT past the trim array and the follower's copy: about 200 um of
 * Metal2 at about 0.1 fF/um. The loop nets run across the amplifier and the follower: about 100 um.
 xcw_vref    VREF    VSS cparasitic c=20f

@@ -1,14 +1,4 @@
-"""Figures of the sign bench (benches/sign.sp, design review F6).
-
-  code       the offset code held after READY
-  boff_mv    the offset put in on purpose (the deck writes it into the run as a vector)
-  corr_lsb   the correction against that offset, in LSB: (32 - code) * sign(boff). With a
-             +5 mV or a -5 mV offset and 0.5 mV steps it must be 10, within 1 LSB; a swapped
-             sign anywhere in the chain gives -10 or a saturated code (-31 or 32).
-  residual_mv  |V(amp +input) - V(amp -input)| at the amplifier's pins in closed loop after
-             READY: the offset that the calibration left (without it, about offset_mv).
-Missing or garbled waveforms exit non-zero; without READY the figures are left out.
-"""
+"""Figures of the sign bench, from its wrdata waveforms."""
 import os
 import sys
 

@@ -1,31 +1,4 @@
-"""Figures of a whole-IP start-up run (benches startup, startup_ramp, vdd_cycle).
-
-Reads the run's waveforms (wrdata, see waves.py) and prints `name = number` lines:
-
-  vref            V_REF after READY: its mean over the last 5 us of a run of 200 us or more (V)
-  t_ready_us      the last rising edge of READY through VDDD/2 (us from the start of the ramp)
-  t_start_us      the later of t_ready_us and V_REF entering, for good, the band of 0.5 %
-                  about its final value (vref)
-  offset_mv       |mean of V(INP) - V(INM)| of the amplifier over 5 us taken 10 us after READY
-  code            the offset code held after READY (OS5..OS0 at VDD level, read at the end)
-  cal_sat         CAL_SAT at the end of the run (1 or 0)
-  latch_ones, latch_zeros   latch decisions during calibration: Q sampled at each falling edge
-                  of the strobe while CAL is high (F1: a stuck input reads one sign only)
-  idd_analog_ua   mean supply current of VDD plus VDDD: the larger of its mean from RST_N's
-                  release to READY and its mean over 20 us after READY
-  idd_logic_ua    the logic core's own current (d_cosim draws none), from the OpenSTA power
-                  report given with --logic-power (a line `logic_ua = number`)
-  idd_ua          idd_analog_ua + idd_logic_ua
-  vmax_logic_in_v the highest voltage at a logic input (the ls_down outputs) over the run
-  logic_in_margin_mv   100 mV minus the largest excess of a logic input over VDDD (F5)
-  ready_vdd_low_us     how long READY is high while VDD is below 2.3 V, under the lowest
-                  falling trip of GOOD that the supply monitor allows (F3, the stopped-clock case)
-  vref_min_after_cal   the least V_REF from the last fall of CAL to the end of the run (V)
-  vref_min_after_cal_rel   vref_min_after_cal over vref
-
-A figure that needs READY is left out (and the reason is written to stderr) when READY never
-rose, so its row fails as "no value". Missing or garbled waveforms exit non-zero.
-"""
+"""Figures of a whole-IP start-up run, from its wrdata waveforms."""
 import argparse
 import os
 import re

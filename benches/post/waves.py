@@ -1,9 +1,8 @@
-"""Waveform helpers shared by the benches' post scripts.
+"""Waveform helpers of the post scripts.
 
-A run writes its waveforms with ngspice's `wrdata` under `set wr_vecnames` and
-`set wr_singlescale`: one header line of vector names (the first is time), then one row of
-numbers per time point. Everything here raises WaveError on input it cannot read in full,
-so a post script never turns a broken run into a figure.
+Runs write wrdata under wr_vecnames and wr_singlescale: a header of vector names, then a row a
+time point. Input that can't be read in full raises WaveError, so a broken run never becomes a
+figure.
 """
 import math
 import os

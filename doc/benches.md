@@ -1,0 +1,92 @@
+# Testbenches
+
+Every bench is a plain ngspice deck in benches/ or a command bench in benches/*.py, run by
+`signoff` at the corners of signoff/girder_vref.toml. Each deck prints `name = number` lines, and
+the rows that judge them are in signoff/girder_vref.limits.toml and signoff/parts/.
+
+## Common environment
+
+The benches place the IP as it sits on a chip. VDD and VDDD come through 10 Ohm of wiring
+(100 Ohm in the block benches of the core), logic inputs through 1 kOhm with 2 ns edges, and
+VREF drives its next stage: the input gate of a reference buffer (an hv PMOS of 20/1 um) and
+1 pF of routing and decoupling (cap_cmim). The level shifters' complement outputs are loaded
+as by the steering switches (30 fF) and the logic's inputs by one gate (5 fF).
+
+Most decks carry `rshunt=1e12` (1 TOhm from every node to ground, far below the devices' own
+leakage), because the operating point of the whole loop with the kit's rppd and npn13G2 models
+fails to converge without it (design notes, failures A3, B4, T3).
+
+## Whole IP
+
+| Bench | Circuit and stimulus | Figures |
+|---|---|---|
+| startup | girder_vref with the logic in d_cosim. VDDD ramps in 10 us, RST_N is released and CLK (1 MHz) starts at the end of that ramp, and VDD ramps in ramp_us from vdd_delay_us. TRIM = 32. Deck parameters dip_at_us, dip_v, dip_us put a VDD dip in (1 us edges), clk_stop_us and clk_resume_us stop the clock, and tstop_us sets the run's length. A mismatch sample stops at 112 us. | benches/post/startup.py: vref (mean of the last 5 us of a run of 200 us or more), t_start_us, offset_mv (mean of 5 us taken 10 us after READY), idd_ua, code, t_ready_us, ready_vdd_low_us, logic_in_margin_mv, vref_min_after_cal_rel |
+| sign | The analog blocks of vref_analog wired so that the threshold of the amplifier's non-inverting input transistor can be shifted by offset_mv (delvto), with the logic in d_cosim and the start-up bench's world. | benches/post/sign.py: corr_lsb, the code's move from 32, which must be -2 LSB a mV |
+| spread, tc, drift, psrr | benches/dcsearch.py: vref_analog with the SAR search done by operating points. | spread: vref at 27 C, TRIM = 32. tc: tc_ppm, best_code, vref_best. drift: offset_drift_mv at -40 and 125 C with the 27 C code held. psrr: psrr_db at 1 kHz |
+
+The start-up figures (benches/post/startup.py) are:
+
+| Figure | Definition |
+|---|---|
+| vref | mean V_REF over the last 5 us of a run of 200 us or more (V) |
+| t_ready_us | the last rising edge of READY through VDDD / 2, from the start of the ramp |
+| t_start_us | the later of t_ready_us and V_REF entering, for good, the band of 0.5% about vref |
+| offset_mv | magnitude of the mean of V(INP) - V(INM) over 5 us taken 10 us after READY |
+| code, cal_sat | the offset code and CAL_SAT at the end of the run |
+| latch_ones, latch_zeros | latch decisions during calibration (Q at each falling strobe edge while CAL is high); a stuck input reads one sign only |
+| idd_analog_ua | the larger of the mean VDD plus VDDD current from RST_N's release to READY and its mean over 20 us after READY |
+| idd_logic_ua | the logic core's own current from the OpenSTA power report (d_cosim draws none) |
+| idd_ua | idd_analog_ua + idd_logic_ua |
+| vmax_logic_in_v, logic_in_margin_mv | the highest voltage at a logic input, and 100 mV less its excess over VDDD |
+| ready_vdd_low_us | time with READY high while VDD is below 2.3 V, the lowest falling trip of GOOD allowed |
+| vref_min_after_cal, vref_min_after_cal_rel | the least V_REF from the last fall of CAL to the end, absolute and over vref |
+
+A figure that needs READY is left out, with its reason on stderr, when READY never rose, so its
+row fails with no value. The sign bench's post script (benches/post/sign.py) prints code,
+boff_mv (the offset put in), corr_lsb = (32 - code) sign(boff), which must be 10 within 1 LSB for
++-5 mV (a swapped sign gives -10 or a saturated code), and residual_mv, the offset left at the
+amplifier's pins after READY.
+
+A source in series with the amplifier's input pin cannot serve the sign bench: during CAL both
+input gates sit on INP inside the cell, so such a source is common to both.
+
+## Blocks
+
+| Bench | Circuit and stimulus | Figures |
+|---|---|---|
+| core_alone | vref_core and startup, 10 us VDD ramp, one unit copy of the bias (4/20 um at VBP, 4/2 um cascode at VBPC) into an ammeter, 60 us | dvbe_vt ((V_E1 - V_E2) / V_T, ln 16 = 2.773 for the 1:8 pair at 2:1 current), dvbe_mv, vbe3_mv, i_u_ua, means of the last 10 us |
+| core_start | vref_core, startup and ptat_trim at code 32, VDD from 0 in ramp_us through 100 Ohm, the unit copy into an ammeter, no CTAT side | t_settle_us (end of the ramp until I_U stays within 1% of its mean over the last 20 us, 0 if already there), i_core_ua, i_startup_ua, i_vdd_ua |
+| supply_trip | vref_core, startup and supply_ok; VDD rises to the corner's supply in 2 ms, falls to 2.0 V in 0.9 ms and holds 0.1 ms | good_rise_v, good_fall_v (VDD where GOOD crosses VDD / 2, counted above 1 V), good_low_max_v (highest GOOD below 2.2 V on the way up), i_supply_ok_ua (mean over 1.9 to 2.0 ms) |
+| trim | vref_core, startup and ptat_trim into R_OUT, no CTAT current; the code steps 32, 0, 63, 31 in one run (20 us each from 40 us), so every code sees one mismatch sample | vptat_mid, trim_lsb_mv ((V63 - V0) / 63), trim_span_lo_mv (V0 - V32), trim_span_hi_mv (V63 - V32), trim_step_mid_mv (V32 - V31) |
+| loop | the closed CTAT loop (core, trim at 32, amplifier, follower, latch as load), CAL = 0, broken at the amplifier's output by a series AC source (Middlebrook; DC closed) | pm_deg (180 + phase of T at unity), ugf_khz, dc_gain_db |
+| amp_ol | the loop bench's circuit, with A = v(OUT) / (v(INP) - v(INM)) whatever the loop around it | dc_gain_db, gbw_khz, ph_gbw_deg, idd_amp_ua, idd_fol_ua (10 us transient after the operating point), ictat_ua, copy_err_pct |
+| dac | the amplifier open loop at the loop's common mode, INP = V_BE3, INM = V_BE3 - vd from the bench; the follower held in CAL gives the real IFLAT and VGR | dac_lsb_mv, dac_range_neg_mv, dac_range_pos_mv, dac_zero_mv, dac_step_mid_lsb, dac_step_33_lsb, cal_shift_lsb, cal_code, iflat_ua |
+| latch | two latches at each of 1.3, 1.6 and 2.2 V common mode, +1 mV then -1 mV (and the reverse), CLK 1 MHz at VDD level, Q into an ls_down | q_pos (every +1 mV decision read 1), q_neg (any -1 mV decision read 1), t_dec_ns, iavg_latch_ua (mean over 8 strobes) |
+| levels | ls_up and ls_down; VDDD ramps in 1 us, VDD from 2 to 12 us with ls_down's input following it, 10 toggles from 20 us, inputs high 30 to 40 us and low 40 to 50 us | tpd_up_ns, tpd_down_ns (worst edge of Y and YB at the 4th toggle), y/yb/yd high and low levels, vmax_logic_in_v (the highest voltage at the logic's input, ramp included), iq_ls_na (static current of one ls_up and one ls_down, inputs high or low, the larger) |
+| cal_dig | the logic in d_cosim, the level shifters, the latch and a stand-in amplifier (bench only) | code, ready_t_us, cal_sat, ready_drop_ns, code_again, ready_again_t_us |
+
+The dac bench finds, for codes 0, 31, 32, 33 and 63, the null vd_n(code) at which OUT crosses
+VGR (a 20 uV sweep over +-20 mV, then 0.2 uV about the crossing). Raising the code raises OUT, so
+vd_n falls by one LSB a code:
+
+| Figure | Definition |
+|---|---|
+| dac_lsb_mv | (vd_n(0) - vd_n(63)) / 63 |
+| dac_range_neg_mv | vd_n(0) - vd_n(32), the correction below code 32 (32 LSB) |
+| dac_range_pos_mv | vd_n(32) - vd_n(63), the correction above code 32 (31 LSB) |
+| dac_zero_mv | vd_n(32), the systematic input offset at code 32 |
+| dac_step_mid_lsb | (vd_n(31) - vd_n(32)) / LSB, the MSB transition |
+| dac_step_33_lsb | (vd_n(32) - vd_n(33)) / LSB |
+| cal_shift_lsb | the half-LSB shift of CAL referred to the input, -0.5 by design |
+
+The half-LSB shift is taken at the code nearest the null, with OUT on 10 kOhm to VGR so that
+the amplifier's gain is finite. OUT is read with CAL = 1, and the vd that gives the same OUT with
+CAL = 0 is the shift, since the two states differ only by the half cell.
+
+The cal_dig bench's stand-in amplifier gives, in CAL, VGR + 3000 (vos + (code - 32) LSB - LSB/2),
+clipped near +-1 V, through 1 kOhm into 100 fF. A gain of 3000 stays below the real amplifier's,
+and the latch's own offset (a few mV, with about 7 mV from kickback into unequal source
+capacitances) divides by it; with a gain of 100 the kickback alone moved the code by one. With
+vos = -5.3 mV the search must end at code 43. CLK stops at 90 us and GOOD falls at 95 us, so
+READY must fall with no clock; GOOD returns at 100 us and CLK at 105 us, and the logic
+calibrates again.
