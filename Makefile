@@ -16,7 +16,7 @@ PYTHON   ?= python3
 MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all netlist rtl typ test unit rtl-test signoff crossings clean layout extracted
+.PHONY: all netlist rtl typ test unit rtl-test signoff crossings clean layout extracted model-sweeps
 
 all: netlist rtl typ
 
@@ -108,6 +108,19 @@ crossings: netlist
 	@mkdir -p $(BUILD)
 	signoff sim $(CROSSINGS) $(CROSSING_BENCHES) -j 2 --out $(BUILD)/crossings \
 	  2>&1 | tee $(BUILD)/crossings.log; exit $${PIPESTATUS[0]}
+
+# the model's long records: the model bench at each corner, then CSV in build/model/sweeps/
+MODEL_CORNERS := tt slow_cold fast_hot
+
+model-sweeps: netlist layout extracted
+	@mkdir -p $(BUILD)/model
+	@for c in $(MODEL_CORNERS); do \
+	  signoff sim signoff/girder_vref.toml model --corner $$c --samples 0 --out $(BUILD)/model/$$c \
+	    2>&1 | tee $(BUILD)/model/$$c.log; \
+	  rc=$${PIPESTATUS[0]}; \
+	  if [ $$rc -ne 0 ]; then echo "model bench at $$c: exit $$rc"; exit $$rc; fi; \
+	done
+	$(PYTHON) model/sweeps.py $(BUILD)/model $(MODEL_CORNERS)
 
 clean:
 	rm -rf $(BUILD)

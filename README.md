@@ -87,7 +87,7 @@ in signoff/pending.
 | vref_typ: V_REF, TRIM = 32 | 0.99 to 1.01 V | 1.0017 | - | - | met (extracted core) |
 | vref_corners: V_REF at -40/27/125 C | 0.96 to 1.04 V | 1.0004 to 1.0017 | 1.0031 to 1.0066 | 0.9972 to 0.9991 | met (extracted core) |
 | core_start: core settling after 10 us and 1 ms ramps, -40/27/125 C | <= 20 us | 0 to 10.57 | 0 to 12.87 | 0 to 9.39 | met (extracted core) |
-| model_track: model against transistors | <= 3 mV | - | - | - | pending: no model |
+| model_track: model against transistors, -40 to 125 C at the model's best trim code | <= 3 mV | 0.119 | 0.116 | 0.122 | met (model vs extracted core) (b) |
 | logic_bench / logic_reset: Icarus bench failures / unknown outputs | 0 / 0 | 0 / 0 | - | - | met |
 | flow_setup / flow_hold / flow_route | >= 0 ns / >= 0 ns / 0 | - | - | - | pending: no flow script |
 
@@ -112,6 +112,7 @@ design reviews in doc/design_review.rst), same run:
 | clkstop_ready_low / clkstop_recalibrates / clkstop_vref | <= 1 us / >= 195 us / 0.99-1.01 V | 0.56 / 198.3 / 1.0017 | - | - |
 | cal_sign: correction against +5 mV and -5 mV put in | 9 to 11 LSB | 10 and 10 (codes 22, 42) | - | - |
 | lu_b / metal_wide: own rule check of the drawn core | 0 / 0 violations | 0 / 0 (worst LU.b distance 16.75 um) | - | - |
+| model_vref_27: the model's V_REF at 27 C at its best trim code (b) | 0.99 to 1.01 V | 1.0005 (code 31) | 0.9986 (code 27) | 1.0019 (code 34) |
 
 (a) CI-a8d37fb ran offset_drift at tt only (a sampled row without `corners` runs at the typical
 corner); the row now names all three corners, and these two columns are from
@@ -119,6 +120,10 @@ corner); the row now names all three corners, and these two columns are from
 same netlists and seeds. vref_close is missed and listed in signoff/pending: the preset that
 closed the loop without a dip broke the DC searches at fast_hot and was taken out (design notes,
 T9).
+
+(b) Not in run CI-a8d37fb: the model bench came later. These figures are from `signoff sim
+signoff/girder_vref.toml model --corner X --samples 0` at each corner (run by `make
+model-sweeps`), with the core extracted and the other blocks as schematics; doc/model.md.
 
 The drawn core alone (signoff/vref_core.toml, kind analog, run CI-a8d37fb):
 
@@ -132,7 +137,9 @@ The drawn core alone (signoff/vref_core.toml, kind analog, run CI-a8d37fb):
 | Verdict | SIGNOFF PASS |
 
 Planted faults: trim_bit5_shunt (bit 5's shunt of the trim divider drawn as one device, caught
-by trim_mid_step) and rctat_dummy_strapped (an end dummy resistor strapped into R_CTAT, caught by
+by trim_mid_step), ictat_copy_finger (the follower's copy into VREF one finger short, caught by
+the model's model_vref_27: 0.915 V at tt on a patched copy, `signoff sim
+signoff/girder_vref.toml model --corner tt`) and rctat_dummy_strapped (an end dummy resistor strapped into R_CTAT, caught by
 LVS). The extracted core raised the spread's sigma/mean from 0.0045 (schematic core, tt, same
 seeds) to 0.0060; the cause is not found yet (design notes, open items).
 
@@ -145,7 +152,7 @@ seeds) to 0.0060; the cause is not found yet (design notes, open items).
 | ctat_amp, ctat_follower | yes | loop, dac, amp_ol, drift | yes | not yet | - | - | - |
 | latch, ls_up, ls_down | yes | latch, levels | yes | not yet | - | - | - |
 | vref_cal (SystemVerilog) | RTL | tests/rtl (Icarus), cal_dig (d_cosim) | yes (d_cosim) | OpenROAD flow not yet | - | - | - |
-| Python model | not yet | - | - | - | - | - | - |
+| Python model | model/girder_vref.py | model (DC block decks) | its check sweep (extracted core) | - | - | - | - |
 
 ## Build and test
 
@@ -155,6 +162,8 @@ seeds) to 0.0060; the cause is not found yet (design notes, open items).
     make layout       # build/layout/vref_core.gds from layout/vref_core.tcl
     make extracted    # signoff's extraction of the drawn core, with selft=0 on every npn13G2
     make crossings    # the block benches at the crossings of the ranges (doc/crossings.md)
+    make model-sweeps # the model bench at each corner, then the model's long records as CSV
+                      # in build/model/sweeps/ (doc/model.md)
 
 The project needs the sign-off command `signoff` (on this machine's EDA image), with ngspice 45,
 xschem, Magic, KLayout's Python module, Icarus Verilog, Yosys and OpenSTA, and the IHP SG13G2 kit
@@ -169,9 +178,10 @@ prints. `.ci/run` installs what the build uses, runs `make test` and prints its 
 | cells/ | leaf cells, xschem schematics with the reasons for their sizes beside the devices; gen_core_cells.py types out the four regular ones |
 | layout/ | vref_core.tcl (Magic), the EXTBlock and selft=0 steps, the rule check (LU.b, wide metal), the layout plot |
 | spice/ | hand-written SPICE above the leaves: vref_analog, girder_vref, vref_cal_dig (d_cosim) |
+| model/ | the Python model of V_REF (girder_vref.py) and its long records (sweeps.py) |
 | rtl/ | vref_cal.sv (SAR logic), synth.ys (Yosys), power.tcl (OpenSTA power) |
 | benches/ | ngspice decks and command benches; benches/post turns runs into figures; typical.toml for `make` |
 | signoff/ | girder_vref.toml (kind models) with the locked limits' copy and its parts, vref_core.toml (kind analog), pending |
 | crossings/ | the crossings configuration, outside CI |
 | tests/ | tests of the measurement scripts, the rule check, the selft=0 step and the RTL; tests/faults: planted faults |
-| doc/ | design notes, layout notes, review table, crossings, attempts |
+| doc/ | design notes, layout notes, the model, review table, crossings, attempts |

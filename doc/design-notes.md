@@ -113,6 +113,11 @@ figures are in the CI signoff run (README, Results).
    and psrr benches do; benches/dcsearch.py, mode drift). A deck of the CTAT loop alone, with the
    level shifters' outputs driven as rails, solved its operating points in a third of the time,
    but rails would then stand in for an analog block of the IP.
+15. **The model bench compares at the model's own best trim code** (benches/model.py). The tc
+   bench's two sweeps of the whole analog part at codes 16 and 48 are left out; the model finds
+   its best code itself, and the transistors are swept once at that code after the SAR search,
+   so both curves are taken at the same trim and offset codes. Its block decks are DC sweeps and
+   single-frequency AC analyses (no transients): about 70 s of CPU a corner (doc/model.md).
 
 ## Design failures met (symptom, cause, fix)
 
@@ -395,7 +400,27 @@ own extraction before it extracts. Fix: the path is the [vars] entry own_extract
   samples each were run with `signoff sim signoff/girder_vref.toml drift --corner X` on the same
   netlists (0.039 to 0.291 mV and 0.030 to 0.367 mV).
 
+### The Python model and its bench
+
+- **M1. The first composition of the block tables missed the transistors by 0.62 to 1.08 V**
+  (a scratch script on the model bench's first sweeps at tt). Cause: the trim output's current
+  was read with the wrong sign; the hold sources at 1.0 V take the PMOS copies' current in at
+  their positive node. Fix: each current is read with the sign its source gives, and the bench
+  stops when a resistor, copy current, trim weight or DAC step comes out not positive; then
+  0.12 mV at tt.
+- **M2. The core-and-trim deck wrote one file named `trim`** instead of one a code, when its
+  sweeps ran in a nutmeg `foreach` with the code in the wrdata file name. Fix: benches/model.py
+  writes each sweep's lines out itself.
+
 ## Open design items (seen, not yet mended)
+
+- **The tc bench's best trim code is one code off at tt and slow_cold.** It assumes V_REF linear
+  in the code between its sweeps at 16 and 48, while the M-2M bits are not exactly binary (the
+  model's weights at tt: 1.097, 2.187, 4.363, 8.706, 17.375 and 34.677 I_U/128). The model
+  bench's check sweep at the model's code is flatter on the transistors: 7.74 ppm/C at code 31
+  against 7.90 at 32 (tt), 7.69 at 27 against 7.88 at 28 (slow_cold); fast_hot agrees at 34
+  (`signoff sim signoff/girder_vref.toml model --corner X --samples 0`, extracted core). Both
+  meet tc_box.
 
 - **The drift bench at fast_hot**: some mismatch samples have no value, since an operating
   point of the search next to the trip does not converge at any gmin (failure T8).

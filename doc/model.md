@@ -1,0 +1,128 @@
+# GIRDER-VREF Python model
+
+The model (model/girder_vref.py) gives V_REF against temperature, supply, trim code and the
+amplifier's residual offset. Its parameters are fitted at each corner to DC block benches by the
+model bench (benches/model.py, bench `model`), which also compares the model's V_REF(T) with the
+transistors' own DC sweep. Records too long for CI (trim transfer, 1000 mismatch draws, TC at
+every trim code) are made by `make model-sweeps`.
+
+## Equations
+
+A CTAT current and a PTAT current are summed into R_OUT:
+
+    V_REF  = R_OUT(T) (I_CTAT + I_PTAT) + s_VDD (VDD - VDD_corner)
+    I_CTAT = c(T) (V_BE3(T) + V_os) / R_CTAT(T) * G / (1 + G)
+    I_PTAT = m(code, T) I_U(T),   I_U = g(T) V_T ln(8 p) / R_PTAT(T)
+    m      = (w_on(T) + sum of b_i w_i(T)) / 128
+    V_BE3  = V_G0 - (V_G0 - V_BE3(27 C)) T / T27 - XTI V_T ln(T / T27)
+    R(T)   = R(27 C) (1 + tc1 dT + tc2 dT^2)
+
+c is the follower's copy ratio into VREF, G the CTAT loop's DC gain, p = 2 the current ratio of
+the core's two sides, and s_VDD the supply's share at DC. The resistors share one rppd unit, so
+their temperature coefficient cancels in R_OUT / R_CTAT and R_OUT / R_PTAT.
+
+V_os is V(RCT) - V(VBE3) after calibration. The amplifier's input offset at DAC code k is
+V_in(k) = Z(T) - (k - 32) L(T), with Z the offset at the zero code and L the DAC step. During CAL
+the DAC is lowered by half a step, so the SAR keeps k = floor(32.5 + Z/L) at 27 C (0 to 63), and
+the residual V_in(k) lies within half a step. The code is held, so Z(T) and L(T) carry the
+residual's drift to -40 and 125 C.
+
+The noise term is a density of white plus 1/f, S(f) = S_w + K / f, fitted by least squares on
+relative error to the densities at 10 Hz, 1 kHz and 100 kHz that the noise bench prints
+(`noise_from_bench` takes its figures). A term that would come out negative is dropped.
+Integrated noise is sqrt(S_w (f2 - f1) + K ln(f2 / f1)).
+
+## Parameters and their benches
+
+Every parameter is fitted at the corner from the block decks below, which the model bench writes
+and runs itself. The transistors' V_REF(T) sweep is never used for a fit.
+
+| Parameter | Bench deck | Measured | Fit |
+|---|---|---|---|
+| V_G0, V_BE3(27 C), XTI | core (vref_core and startup), -40 to 125 C in 5 C steps | V(VBE3) | least squares, linear in all three |
+| R_OUT, R_CTAT, tc1, tc2 | core, VREF held at 1.0 V and RCT at 0.6 V | held voltage over current | quadratic, one tc pair for both |
+| R_PTAT | none (no port) | 7/16 of R_OUT, the unit counts | |
+| g(T) | core, a unit copy (4u/20u, cascode 4u/2u) into 1.0 V | I_U R_PTAT / (V_T ln 16) | cubic |
+| w_on(T), w_i(T) | core and ptat_trim into 1.0 V, codes 0, 1, 2, 4, 8, 16, 32 | output over the unit copy, times 128 | quadratic |
+| c(T) | the closed CTAT loop as in use (trim at 32, VREF loaded) | ICTAT over the follower's source current | quadratic |
+| Z(T) | closed loop at DAC code 32 | V(VBE3) - V(RCT) | cubic |
+| L(T) | closed loop at DAC codes 0 and 63 | (V_in(0) - V_in(63)) / 63 | quadratic |
+| G | closed loop, AC at 1 Hz, broken at the amplifier output | loop gain | |
+| s_VDD | closed loop, AC at 1 Hz from VDD | real part of v(VREF) / v(VDD) | |
+
+The half-step shift of CAL is taken at its design value (0.5 step); the dac bench measures it
+(cal_shift_lsb). The model leaves out the latch's offset, switch injection and the amplifier's
+finite gain in CAL, which the whole-IP start-up bench includes.
+
+## The model bench
+
+The bench runs three decks: the core with ptat_trim (seven DC temperature sweeps), the closed
+CTAT loop (an operating point, two single-frequency AC analyses and three DC temperature sweeps)
+and the whole analog part (vref_analog), as the tc bench does. In the last deck the SAR search
+runs in DC at 27 C, the code is held and V_REF is swept from -40 to 125 C at the model's best trim
+code. It prints:
+
+| Figure | Meaning |
+|---|---|
+| vref_err_mv | largest \|model - transistors\| over -40 to 125 C (row model_track, 3 mV) |
+| vref_27 | model's V_REF at 27 C at its best trim code (row model_vref_27, 0.99 to 1.01 V) |
+| tc_ppm | model's box TC at its best trim code |
+| trim_span_lo_mv, trim_span_hi_mv | model's V_REF at TRIM 0 and 63 less TRIM 32, 27 C |
+| best_code, cal_code | model's best trim code and its predicted offset code |
+| sar_code, tc_transistors_ppm | the transistors' offset code and box TC at the same trim code |
+| loop_gain_db, psrr_dc_db | G and -20 log10 \|s_VDD\| |
+
+It writes the fitted parameters to model_params.json in its run folder. The figures below are
+from `signoff sim signoff/girder_vref.toml model --corner X --samples 0` (run by `make
+model-sweeps`), with the drawn core extracted and the other blocks as schematics; each run took
+about 70 s of CPU.
+
+| Figure | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| vref_err_mv | 0.119 | 0.116 | 0.122 |
+| vref_27 (V) | 1.0005 | 0.9986 | 1.0019 |
+| tc_ppm | 8.14 | 8.04 | 7.80 |
+| trim_span_lo_mv / trim_span_hi_mv | -45.5 / +44.3 | -45.3 / +44.1 | -45.6 / +44.3 |
+| best_code / cal_code / sar_code | 31 / 32 / 32 | 27 / 32 / 32 | 34 / 32 / 32 |
+| tc_transistors_ppm | 7.74 | 7.69 | 7.24 |
+| loop_gain_db / psrr_dc_db | 102.5 / 56.3 | 104.4 / 50.6 | 94.3 / 53.6 |
+
+The remaining error is mostly the fit of V_BE3 (within 0.07 mV of the core's sweep) and a small
+step near 70 C in the core's sweeps (in V_BE3 and I_U alike), which the polynomials smooth over. The planted fault
+ictat_copy_finger (one finger fewer in the follower's copy into VREF) moves vref_27 to 0.915 V at
+tt, at best code 6, while vref_err_mv stays 0.122 mV (same command on a patched copy).
+
+## Long records
+
+`make model-sweeps` runs the model bench at tt, slow_cold and fast_hot into build/model/CORNER/,
+then model/sweeps.py writes build/model/sweeps/ (CSV, one header line):
+
+| File | Columns |
+|---|---|
+| trim_transfer_CORNER.csv | code, vref_m40, vref_27, vref_125 (V, all 64 codes, offset calibrated at 27 C) |
+| spread_CORNER.csv | draw, vref (V at 27 C, TRIM 32), offset_mv (input offset after calibration) |
+| tc_by_code_CORNER.csv | code, tc_ppm |
+| vref_temp_CORNER.csv | temp (1 C steps), vref at the best code |
+
+## Mismatch terms
+
+Each of the 1000 draws (seed 1) takes one standard normal number for each term below and
+applies it to the corner's fitted parameters. The sigmas come from the kit's mismatch figures
+applied to the device sizes of the schematics; the sensitivities are the model's own.
+
+| Term | Sigma | Taken from |
+|---|---|---|
+| Q3's saturation current | 10 % / sqrt(8) = 3.5 % | npn13G2 draws qarea = agauss(1, 0.1) per instance; 8 units. V_BE3 moves by V_T ln(1 + draw), 0.91 mV at 27 C |
+| Core's Q1 and Q2 arrays | 10 % sqrt(1/12 + 1/96) = 3.1 % | 12 and 96 units; dV_BE moves by V_T ln(1 + draw), 0.79 mV |
+| Forcing pair | 0.143 mV on dV_BE | 7 mV um / sqrt(WL) of sg13_hv_nmos: MN1 7200 um2 (0.082 mV) and MN2 3600 um2 (0.117 mV) |
+| R_OUT / R_CTAT | 0.17 % sqrt(1/16 + 1/16.75) = 0.059 % | rppd 1.5 % um / sqrt(WL), unit 2 x 38.3 um: 0.17 % a unit |
+| R_OUT / R_PTAT | 0.17 % sqrt(1/16 + 1/7) = 0.077 % | as above, 7 units |
+| Follower's copy into VREF | 0.14 % | 4.5 mV um / sqrt(WL) of sg13_hv_pmos: MT1 and MT2 960 um2 each, 0.10 % each at 0.3 V overdrive |
+| PTAT copies into VREF | 0.14 % on every trim weight | unit 4u/20u (0.50 mV, 0.11 % at 0.9 V overdrive), the diode and the copies |
+| Amplifier's raw offset | 0.73 mV | the dac bench's zero over 10 mismatch samples at tt (design notes, ctat_amp) |
+
+With these terms the model's sigma/mean of V_REF at 27 C is 0.00465 at tt (0.00463 slow_cold,
+0.00466 fast_hot), against 0.0045 from the spread bench on the schematic core and 0.0060 on the
+extracted core (30 samples each, README). The model has no term for the extracted core's extra
+spread, whose cause is still open (design notes). The offset after calibration spans -0.25 to
++0.25 mV in the draws: the SAR's rounding alone, since the model has no latch offset or injection.
