@@ -89,8 +89,9 @@ about 70 s of CPU.
 
 The remaining error is mostly the fit of V_BE3 (within 0.07 mV of the core's sweep) and a small
 step near 70 C in the core's sweeps (in V_BE3 and I_U alike), which the polynomials smooth over. The planted fault
-ictat_copy_finger (one finger fewer in the follower's copy into VREF) moves vref_27 to 0.915 V at
-tt, at best code 6, while vref_err_mv stays 0.122 mV (same command on a patched copy).
+ictat_copy_finger (one finger fewer in the follower's copy into VREF) moves vref_27 to 0.915,
+0.914 and 0.916 V (best codes 6, 3 and 9 at tt, slow_cold and fast_hot), while vref_err_mv stays
+0.12 to 0.14 mV (same command on a patched copy of the project).
 
 ## Long records
 
