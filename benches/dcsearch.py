@@ -17,7 +17,12 @@ stood in for by the search. Logic-side inputs come from sources through 1 kOhm.
   drift   the search once at 27 C, the code held, the loop closed; the amplifier's input offset
           V(VBE3) - V(RCT) at -40 and 125 C: offset_drift_mv is the larger magnitude.
   psrr    the search at the corner's temperature, loop closed (CAL = 0), then AC from VDD:
-          psrr_db = -20 log10 |v(VREF) / v(VDD)| at 1 kHz.
+          psrr_db = -20 log10 |v(VREF) / v(VDD)| at 1 kHz; the whole sweep goes to psrr_ac.dat.
+  noise   the search at the corner's temperature, loop closed (CAL = 0), then .noise of V(VREF)
+          from 0.01 Hz to 1 MHz: densities at 10 Hz, 1 kHz and 100 kHz (nV/sqrt(Hz)), rms noise
+          from 0.1 to 10 Hz and from 10 Hz to 100 kHz (uV), the rppd, npn and MOS shares; the
+          density curve goes to noise_density.dat. An estimate: the clock and the latch are idle
+          at this operating point, and ngspice has no periodic noise analysis.
 
 Runs in $SIGNOFF_DIR with $SIGNOFF_HEADER (models, corner, seed) and $SIGNOFF_NETLIST (the leaf
 cells). Prints only `name = number` lines on stdout; exits non-zero when a simulation fails or
@@ -50,9 +55,10 @@ Emeas meas_ref 0 {vgr} 0 1
 Rmeas {out} meas_ref {{rmeas}}"""
 
 
-def deck_text(root, header, netlist, body_control, trim=32, code=32, cal=1, ac=False):
+def deck_text(root, header, netlist, body_control, trim=32, code=32, cal=1, ac=False, options=""):
     """The ngspice deck: the analog part, its world, and a .control block."""
     ac_part = " AC 1" if ac else ""
+    more_options = f"\n.option {options}" if options else ""
     bits = "\n".join(
         f"Vos{b} os{b}_src 0 {{vddd*bitv(code,{b})}}\nRos{b} os{b}_src OS_D{b} 1k"
         for b in range(5, -1, -1))
@@ -68,7 +74,7 @@ def deck_text(root, header, netlist, body_control, trim=32, code=32, cal=1, ac=F
 * without it the operating point fails to converge
 * gmin=1e-15: two of 30 mismatch samples at slow_cold stopped in the operating point at the
 * npn13G2 units with the default 1e-12 (design notes, failure T4)
-.option rshunt=1e12 gmin=1e-15
+.option rshunt=1e12 gmin=1e-15{more_options}
 .func bitv(c, n) {{floor(c/pow(2,n)) - 2*floor(c/pow(2,n+1))}}
 .param code={code} cal={cal} trim={trim}
 * supplies through 10 ohm of wiring, as in the start-up bench
@@ -254,7 +260,10 @@ def mode_psrr(root, header, netlist, work):
            "meas ac vref_ac find vm(VREF) at=1e3\n"
            "meas ac vdd_ac find vm(VDD) at=1e3\n"
            "let psrr = -20*log10(vref_ac/vdd_ac)\n"
-           'echo "psrr_db = $&psrr"')
+           'echo "psrr_db = $&psrr"\n'
+           "let psrr_curve = -20*log10(vm(VREF)/vm(VDD))\n"
+           "set wr_vecnames\nset wr_singlescale\n"
+           "wrdata psrr_ac.dat psrr_curve")
     out = run_ngspice(deck_text(root, header, netlist, ctl, ac=True), work, "psrr")
     f = parse_figures(out, ["sar_code", "vbe3_v", "vref", "psrr_db"])
     check_core(f)
@@ -313,13 +322,169 @@ def mode_drift(root, header, netlist, work):
     return offsets(f) + [("code", f["sar_code"])]
 
 
+NOISE_START_HZ = 0.01
+NOISE_STOP_HZ = 1e6
+NOISE_POINTS = 20
+DENSITY_FILE = "noise_density.dat"
+PARTS_FILE = "noise_parts.txt"
+SPOTS = (("noise_10hz_nv", 10.0), ("noise_1khz_nv", 1e3), ("noise_100khz_nv", 1e5))
+BANDS = (("noise_0p1_10hz_uv", 0.1, 10.0), ("noise_10hz_100khz_uv", 10.0, 1e5))
+KINDS = (("rppd", re.compile(r"\.nr1_")), ("npn", re.compile(r"\.qnpn13g2_")),
+         ("mos", re.compile(r"\.nsg13_(?:hv|lv)_[np]mos_")))
+
+
+def read_density(path):
+    """A wrdata file of the noise analysis: (frequency in Hz, output density in V/sqrt(Hz)),
+    under a header line that names frequency first."""
+    try:
+        with open(path) as f:
+            lines = [ln for ln in f.read().splitlines() if ln.strip() and not ln.startswith("#")]
+    except OSError as e:
+        raise BenchError(f"cannot read the noise density {path}: {e}") from e
+    if not lines or lines[0].split()[0].lower() != "frequency":
+        raise BenchError(f"{path}: the first line does not name frequency")
+    try:
+        data = np.loadtxt(lines[1:], ndmin=2)
+    except ValueError as e:
+        raise BenchError(f"{path}: not a table of numbers: {e}") from e
+    if data.shape[0] < 10 or data.shape[1] < 2:
+        raise BenchError(f"{path}: {data.shape[0]} points, too few for a spectrum")
+    freq, density = data[:, 0], data[:, 1]
+    if not np.all(np.isfinite(data[:, :2])) or np.any(freq <= 0) or np.any(np.diff(freq) <= 0):
+        raise BenchError(f"{path}: frequencies are not positive and rising, or a value is not finite")
+    if np.any(density <= 0):
+        raise BenchError(f"{path}: the density is zero or negative at {np.sum(density <= 0)} points")
+    return freq, density
+
+
+def spot_density(freq, density, hz):
+    """The density at hz, interpolated on log scales."""
+    if not freq[0] <= hz <= freq[-1]:
+        raise BenchError(f"{hz:g} Hz is outside the analysis ({freq[0]:g} to {freq[-1]:g} Hz)")
+    return float(np.exp(np.interp(np.log(hz), np.log(freq), np.log(density))))
+
+
+def band_rms(freq, density, low, high):
+    """rms noise from low to high. Between two points the power density is taken as a power of
+    frequency, which holds a flat floor and a 1/f corner exactly."""
+    if not low < high:
+        raise BenchError(f"empty band {low:g} to {high:g} Hz")
+    inside = (freq > low) & (freq < high)
+    f = np.concatenate([[low], freq[inside], [high]])
+    power = np.concatenate([[spot_density(freq, density, low)], density[inside],
+                            [spot_density(freq, density, high)]]) ** 2
+    ratio = f[1:] / f[:-1]
+    exponent = np.log(power[1:] / power[:-1]) / np.log(ratio) + 1
+    log_case = np.abs(exponent) < 1e-9
+    safe = np.where(log_case, 1.0, exponent)
+    segments = np.where(log_case, power[:-1] * f[:-1] * np.log(ratio),
+                        power[:-1] * f[:-1] / safe * (ratio ** safe - 1))
+    return float(np.sqrt(np.sum(segments)))
+
+
+def read_noise_parts(path):
+    try:
+        with open(path) as f:
+            return noise_parts(f.read())
+    except OSError as e:
+        raise BenchError(f"cannot read the noise summary {path}: {e}") from e
+
+
+def noise_parts(text):
+    """Output noise in V rms from ngspice's summary (the integrated plot, printed whole), summed in
+    quadrature over the generators of each kind of device. The totals per device are skipped:
+    ngspice 45 prints totals for the OSDI devices (PSP 103, R3_CMC) that are not the sum of their
+    generators, while the generators themselves add up to onoise_total."""
+    total = None
+    values = {}
+    for line in text.splitlines():
+        m = re.match(r"\s*onoise_total(?:_(.+?))?\s*=\s*(\S+)\s*$", line)
+        if not m:
+            continue
+        try:
+            value = float(m.group(2))
+        except ValueError as e:
+            raise BenchError(f"noise summary: not a number in {line.strip()!r}") from e
+        if m.group(1) is None:
+            total = value
+        else:
+            values.setdefault(m.group(1), []).append(value)
+    if total is None or not values:
+        raise BenchError("noise summary: no onoise_total, or no generator under it")
+    devices = {name[:i] for name in values for i, c in enumerate(name) if c == "_"}
+    shares = {kind: 0.0 for kind, _ in KINDS}
+    shares["other"] = 0.0
+    bad = []
+    for name, found in values.items():
+        if name in devices:
+            continue
+        kind = next((k for k, pattern in KINDS if pattern.search(name)), "other")
+        for value in found:
+            if not value >= 0:
+                bad.append(name)
+            else:
+                shares[kind] += value * value
+    out = {kind: float(np.sqrt(power)) for kind, power in shares.items()}
+    out["total"] = total
+    out["bad"] = bad
+    return out
+
+
+def check_noise_parts(parts):
+    """Every generator non-negative, rppd and npn audible, and the kinds adding up to the total."""
+    if parts["bad"]:
+        raise BenchError(f"{len(parts['bad'])} noise generators are negative or undefined "
+                         f"(first: {parts['bad'][0]}); a device's thermal noise went negative")
+    for kind in ("rppd", "npn"):
+        if not parts[kind] > 0:
+            raise BenchError(f"the {kind} devices make no noise in .noise")
+    summed = float(np.sqrt(sum(parts[k] ** 2 for k in ("rppd", "npn", "mos", "other"))))
+    if not parts["total"] > 0 or abs(summed - parts["total"]) > 0.01 * parts["total"]:
+        raise BenchError(f"the generators add up to {summed:.4g} V rms, onoise_total is "
+                         f"{parts['total']:.4g} V")
+
+
+def noise_figures(work):
+    """Densities in nV/sqrt(Hz) and band noise in uV rms from the run's density curve, with the
+    kinds' shares over the whole analysis from its summary."""
+    freq, density = read_density(os.path.join(work, DENSITY_FILE))
+    parts = read_noise_parts(os.path.join(work, PARTS_FILE))
+    check_noise_parts(parts)
+    whole = band_rms(freq, density, freq[0], freq[-1])
+    if abs(whole - parts["total"]) > 0.02 * parts["total"]:
+        raise BenchError(f"the density curve integrates to {whole:.4g} V rms, the summary says "
+                         f"{parts['total']:.4g} V")
+    out = [(name, spot_density(freq, density, hz) * 1e9) for name, hz in SPOTS]
+    out += [(name, band_rms(freq, density, low, high) * 1e6) for name, low, high in BANDS]
+    out.append(("noise_total_uv", parts["total"] * 1e6))
+    out += [(f"noise_{kind}_uv", parts[kind] * 1e6) for kind in ("rppd", "npn", "mos")]
+    return out
+
+
+def mode_noise(root, header, netlist, work):
+    ctl = (sar_control("op") + "\nop\n" + op_check() +
+           f"\nnoise v(VREF) Vvdd dec {NOISE_POINTS} {NOISE_START_HZ:g} {NOISE_STOP_HZ:g} 1\n"
+           f"print all > {PARTS_FILE}\n"
+           "setplot previous\nset wr_vecnames\nset wr_singlescale\n"
+           f"wrdata {DENSITY_FILE} onoise_spectrum")
+    # the noise analysis leaves its summary as the current plot and its densities as the one
+    # before; plots are numbered across the search's operating points, so none is named here.
+    # ngspice 45 refuses .noise under KLU, so Sparse 1.3 is asked for by name.
+    deck = deck_text(root, header, netlist, ctl, ac=True, options="sparse")
+    out = run_ngspice(deck, work, "noise")
+    f = parse_figures(out, ["sar_code", "vbe3_v", "vref"])
+    check_core(f)
+    return noise_figures(work) + [("vref", f["vref"]), ("code", f["sar_code"])]
+
+
 def check_core(f):
     """The operating point must be the working one, not the zero-current one of the core."""
     if not 0.3 < f["vbe3_v"] < 1.1:
         raise BenchError(f"V_BE3 = {f['vbe3_v']:.3f} V: the core is not running")
 
 
-MODES = {"spread": mode_spread, "tc": mode_tc, "psrr": mode_psrr, "drift": mode_drift}
+MODES = {"spread": mode_spread, "tc": mode_tc, "psrr": mode_psrr, "drift": mode_drift,
+         "noise": mode_noise}
 
 
 def main(argv=None):

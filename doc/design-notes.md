@@ -395,6 +395,27 @@ own extraction before it extracts. Fix: the path is the [vars] entry own_extract
   samples each were run with `signoff sim signoff/girder_vref.toml drift --corner X` on the same
   netlists (0.039 to 0.291 mV and 0.030 to 0.367 mV).
 
+### The noise bench (benches/dcsearch.py noise)
+
+The bench runs .noise at the operating point after the DC search, so its figures are an
+estimate: the clock and the latch are idle there. A lone rppd unit of 5.0 kOhm reads
+9.09 nV/sqrt(Hz), sqrt(4 k T R) at 27 C, so the kit's R3_CMC resistors make noise as OSDI
+devices. Under `.option klu` ngspice 45 stops with "Noise simulation is not (yet) supported",
+so the deck names Sparse. No generator of the 5744 MOS ones is negative at tt, slow_cold or
+fast_hot, and the fully-on switches' thermal generators give 1e-25 V or more; the bench fails
+on any negative or undefined generator.
+
+- **N1. The first noise run failed at every gmin** ("Error: no such plot named noise2", tt).
+  Cause: ngspice numbers its plots across every analysis of the run, and the search's eight
+  operating points made the noise plots noise7 and noise8. Fix: the summary is printed from
+  the current plot and the densities are reached with `setplot previous`.
+- **N2. The noise summary's device totals did not add up.** One R_OUT unit's total read
+  1.47 mV while V_REF's whole noise was 143 uV (tt, a scratch run with the summary printed).
+  Cause: ngspice 45 prints totals for OSDI devices (PSP 103 MOS, R3_CMC rppd) that are not the
+  sum of their generators; a lone rppd unit's total read 12.8 uV where its generators gave
+  9.09 uV. The generators themselves add up to onoise_total (143.416 uV both ways). Fix: the
+  bench sums the generators by kind and fails when they miss onoise_total by over 1 %.
+
 ## Open design items (seen, not yet mended)
 
 - **The drift bench at fast_hot**: some mismatch samples have no value, since an operating
@@ -426,3 +447,12 @@ own extraction before it extracts. Fix: the path is the [vars] entry own_extract
   is in reset then, and the benches bring VDDD first or together.
 - **The latch's mismatch** was not run (expected about 5 mV of input offset sigma, divided by the
   amplifier's open-loop gain in CAL).
+- **V_REF noise is over both targets** (rows noise_wideband and noise_lowfreq, extracted core,
+  `signoff sim signoff/girder_vref.toml noise --corner X --samples 0`): 67.5 / 71.9 / 78.0 uV
+  rms from 10 Hz to 100 kHz against 50, and 29.8 / 34.4 / 42.8 uV rms from 0.1 to 10 Hz against
+  20, at slow_cold / tt / fast_hot. The PTAT loop's noise reaches V_REF about 5.4 times larger
+  (R_OUT / R_PTAT times 2.35 I_U). At tt (a scratch copy of the bench's deck with the summary
+  taken over each band) the core's diode-side mirror device MP2 (4u/20u) gives 35 of the 72 uV, the follower's pair MT1/MT2 25 uV each, R_PTAT 30 uV and the forcing device
+  MN2 22 uV; under 10 Hz MP2's flicker noise gives 27 of the 34 uV. A capacitor on VREF would
+  filter the wide band (100 pF with R_OUT puts a pole at 20 kHz), and larger mirror devices on
+  VBP would lower the flicker noise. Neither is built.
