@@ -16,7 +16,8 @@ PYTHON   ?= python3
 MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all netlist rtl typ test unit rtl-test signoff crossings clean layout extracted
+.PHONY: all netlist rtl typ test unit rtl-test signoff crossings clean layout extracted \
+        datasheet-plots python-packages
 
 all: netlist rtl typ
 
@@ -77,10 +78,23 @@ typ: netlist rtl layout extracted
 	signoff sim benches/typical.toml startup --corner tt --samples 0 | tee $(BUILD)/typ.log
 	@grep -Eq '^startup tt: .*vref=' $(BUILD)/typ.log || { echo "no startup figures"; exit 1; }
 
+# the datasheet's curves (doc/img/*.png) from a finished signoff run and the model's sweeps;
+# PLOTS picks some of them (doc/plots.py --help)
+RUN    ?= $(BUILD)/signoff/girder_vref
+SWEEPS ?= $(BUILD)/model/sweeps
+PLOTS  ?=
+
+datasheet-plots: python-packages
+	$(PYTHON) doc/plots.py $(RUN) --sweeps $(SWEEPS) --out doc/img $(if $(PLOTS),--only $(PLOTS))
+
+python-packages:
+	$(PYTHON) -c 'import numpy, pytest, matplotlib' 2>/dev/null \
+	  || $(PYTHON) -m pip install -q --disable-pip-version-check numpy pytest matplotlib
+
 # tests
 test: unit signoff
 
-unit: rtl-test
+unit: rtl-test python-packages
 	$(PYTHON) -m pytest -q tests
 
 rtl-test: rtl/vref_cal.sv tests/rtl/tb_vref_cal.sv

@@ -155,6 +155,8 @@ seeds) to 0.0060; the cause is not found yet (design notes, open items).
     make layout       # build/layout/vref_core.gds from layout/vref_core.tcl
     make extracted    # signoff's extraction of the drawn core, with selft=0 on every npn13G2
     make crossings    # the block benches at the crossings of the ranges (doc/crossings.md)
+    make datasheet-plots RUN=build/signoff/girder_vref   # doc/img/*.png from a finished run
+                      # and the model's sweeps in build/model/sweeps (PLOTS=psrr,noise picks some)
 
 The project needs the sign-off command `signoff` (on this machine's EDA image), with ngspice 45,
 xschem, Magic, KLayout's Python module, Icarus Verilog, Yosys and OpenSTA, and the IHP SG13G2 kit
@@ -174,4 +176,4 @@ prints. `.ci/run` installs what the build uses, runs `make test` and prints its 
 | signoff/ | girder_vref.toml (kind models) with the locked limits' copy and its parts, vref_core.toml (kind analog), pending |
 | crossings/ | the crossings configuration, outside CI |
 | tests/ | tests of the measurement scripts, the rule check, the selft=0 step and the RTL; tests/faults: planted faults |
-| doc/ | design notes, layout notes, review table, crossings, attempts |
+| doc/ | design notes, layout notes, review table, crossings, attempts; plots.py and img/, the datasheet's curves |
