@@ -221,14 +221,20 @@ def run(root, header, netlist, work, vdd):
     error_mv = model.worst_error(modelled, transistors) * 1e3
     tc_transistors = model.box_tc(temps, transistors, float(np.interp(model.T_REF, temps, transistors)))
 
+    noise = model.noise_from_bench(dcsearch.mode_noise(root, header, netlist, work))
+
     figures = [("vref_err_mv", error_mv), ("tc_ppm", model.tc_of_code(best, p)),
                ("trim_span_lo_mv", span_lo), ("trim_span_hi_mv", span_hi), ("vref_27", v27),
                ("best_code", best), ("cal_code", code), ("sar_code", sar),
                ("tc_transistors_ppm", tc_transistors),
                ("loop_gain_db", 20 * math.log10(p.loop_gain)),
-               ("psrr_dc_db", -20 * math.log10(abs(p.supply_share)))]
+               ("psrr_dc_db", -20 * math.log10(abs(p.supply_share))),
+               ("noise_0p1_10hz_uv", noise.rms_uv(0.1, 10.0)),
+               ("noise_10hz_100khz_uv", noise.rms_uv(10.0, 1e5)),
+               ("noise_corner_hz", noise.corner_hz())]
     model.write_params(os.path.join(work, "model_params.json"), p,
-                       corner=os.environ.get("SIGNOFF_CORNER", ""), figures=dict(figures))
+                       corner=os.environ.get("SIGNOFF_CORNER", ""), figures=dict(figures),
+                       noise={"white": noise.white, "flicker": noise.flicker})
     return figures
 
 

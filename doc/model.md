@@ -71,6 +71,7 @@ code. It prints:
 | best_code, cal_code | model's best trim code and its predicted offset code |
 | sar_code, tc_transistors_ppm | the transistors' offset code and box TC at the same trim code |
 | loop_gain_db, psrr_dc_db | G and -20 log10 \|s_VDD\| |
+| noise_0p1_10hz_uv, noise_10hz_100khz_uv, noise_corner_hz | the model's noise term, fitted to the noise bench's three densities, which the model bench runs itself (benches/dcsearch.py, mode noise) |
 
 It writes the fitted parameters to model_params.json in its run folder. The figures below are
 from `signoff sim signoff/girder_vref.toml model --corner X --samples 0` (run by `make
@@ -92,6 +93,13 @@ step near 70 C in the core's sweeps (in V_BE3 and I_U alike), which the polynomi
 ictat_copy_finger (one finger fewer in the follower's copy into VREF) moves vref_27 to 0.915,
 0.914 and 0.916 V (best codes 6, 3 and 9 at tt, slow_cold and fast_hot), while vref_err_mv stays
 0.12 to 0.14 mV (same command on a patched copy of the project).
+
+The model's noise term gives 27.1 uV rms from 0.1 to 10 Hz and 61.0 uV rms from 10 Hz to
+100 kHz at tt, with its 1/f corner at 7.1 kHz, where the noise bench integrates its own curve to
+34.4 and 71.9 uV (`signoff sim signoff/girder_vref.toml model --corner tt --samples 0`, after the
+noise term was connected; extracted core). The density has more shape than white plus 1/f, so
+the two-term fit through three points reads 15 to 20% low; the noise rows judge the bench's own
+integrals, and the model's term serves sweeps only.
 
 ## Long records
 
