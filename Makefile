@@ -16,7 +16,7 @@ PYTHON   ?= python3
 MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all netlist rtl typ test unit rtl-test signoff crossings clean layout extracted
+.PHONY: all netlist rtl typ test unit rtl-test signoff crossings clean layout extracted flow
 
 all: netlist rtl typ
 
@@ -71,6 +71,19 @@ $(BUILD)/rtl/vref_cal_power.txt: $(BUILD)/rtl/vref_cal_syn.v rtl/power.tcl
 	grep -E '^logic_ua = [0-9.eE+-]+$$' $(BUILD)/rtl/power.log >$@ \
 	  || { echo "no 'logic_ua = number' in the OpenSTA report"; cat $(BUILD)/rtl/power.log; exit 1; }
 	@cat $@
+
+# calibration logic through the kit's stock OpenROAD flow, outside CI's signoff run (which runs
+# the same script as the bench flow); build/flow holds the flow's folders and the timing logs
+FLOW_JOBS ?= 1
+FLOW_GDS  := $(BUILD)/flow/orfs/results/ihp-sg13g2/vref_cal/base/6_final.gds
+
+flow:
+	@mkdir -p $(BUILD)/flow
+	$(PYTHON) flow/flow.py $(BUILD)/flow --jobs $(FLOW_JOBS) | tee $(BUILD)/flow/figures.txt; \
+	  exit $${PIPESTATUS[0]}
+
+doc/vref_cal_layout.png: $(FLOW_GDS) layout/plot_layout.py
+	$(KLAYOUT_PYTHON) layout/plot_layout.py $< $@ 800
 
 # the whole IP once at the typical corner
 typ: netlist rtl layout extracted

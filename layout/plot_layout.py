@@ -1,4 +1,4 @@
-"""Draws doc/vref_core_layout.png from the core's GDS with KLayout."""
+"""Draws a layout plot (doc/vref_core_layout.png, doc/vref_cal_layout.png) from a GDS with KLayout."""
 import sys
 from pathlib import Path
 
@@ -20,14 +20,14 @@ LAYERS = [
 WIDTH = 1400
 
 
-def plot(gds, png):
+def plot(gds, png, width=WIDTH):
     layout = db.Layout()
     layout.read(gds)
     top = layout.top_cell()
     if top is None:
         raise SystemExit(f"{gds}: no top cell")
     box = top.dbbox()
-    height = max(200, int(WIDTH * box.height() / box.width()))
+    height = max(200, int(width * box.height() / box.width()))
 
     view = lay.LayoutView()
     view.load_layout(gds, True)
@@ -46,12 +46,12 @@ def plot(gds, png):
     view.set_config("grid-visible", "false")
     view.set_config("text-visible", "false")
     view.zoom_box(box.enlarged(2, 2))
-    view.save_image(png, WIDTH, height)
+    view.save_image(png, width, height)
     if not Path(png).is_file():
         raise SystemExit(f"KLayout wrote no {png}")
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 3:
-        raise SystemExit("usage: plot_layout.py LAYOUT.gds OUT.png")
-    plot(sys.argv[1], sys.argv[2])
+    if len(sys.argv) not in (3, 4):
+        raise SystemExit("usage: plot_layout.py LAYOUT.gds OUT.png [WIDTH]")
+    plot(sys.argv[1], sys.argv[2], *[int(w) for w in sys.argv[3:]])

@@ -1,6 +1,7 @@
-"""Test set-up: the benches' post scripts are imported from benches/post."""
+"""Test set-up: the benches' post scripts and the flow script are imported from their folders."""
 import os
 import sys
 
-sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))),
-                                "benches", "post"))
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "benches", "post"))
+sys.path.insert(0, os.path.join(ROOT, "flow"))
