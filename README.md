@@ -89,7 +89,7 @@ in signoff/pending.
 | core_start: core settling after 10 us and 1 ms ramps, -40/27/125 C | <= 20 us | 0 to 10.57 | 0 to 12.87 | 0 to 9.39 | met (extracted core) |
 | model_track: model against transistors | <= 3 mV | - | - | - | pending: no model |
 | logic_bench / logic_reset: Icarus bench failures / unknown outputs | 0 / 0 | 0 / 0 | - | - | met |
-| flow_setup / flow_hold / flow_route | >= 0 ns / >= 0 ns / 0 | - | - | - | pending: no flow script |
+| flow_setup / flow_hold / flow_route: worst slack over the slow and fast Liberty, 5 % derate / routing violations | >= 0 ns / >= 0 ns / 0 | 499.03 / 0.113 / 0 (b) | - | - | met (routed and extracted) |
 
 The project's own rows (signoff/parts/rows_review.toml and bench_rules.toml, the answers to the
 design reviews in doc/design_review.rst), same run:
@@ -120,6 +120,9 @@ same netlists and seeds. vref_close is missed and listed in signoff/pending: the
 closed the loop without a dip broke the DC searches at fast_hot and was taken out (design notes,
 T9).
 
+(b) Not in CI-a8d37fb, which had no flow script: from `signoff sim signoff/girder_vref.toml flow
+--corner tt` on the routed and extracted block (doc/flow.md).
+
 The drawn core alone (signoff/vref_core.toml, kind analog, run CI-a8d37fb):
 
 | Item | Result |
@@ -132,9 +135,12 @@ The drawn core alone (signoff/vref_core.toml, kind analog, run CI-a8d37fb):
 | Verdict | SIGNOFF PASS |
 
 Planted faults: trim_bit5_shunt (bit 5's shunt of the trim divider drawn as one device, caught
-by trim_mid_step) and rctat_dummy_strapped (an end dummy resistor strapped into R_CTAT, caught by
-LVS). The extracted core raised the spread's sigma/mean from 0.0045 (schematic core, tt, same
-seeds) to 0.0060; the cause is not found yet (design notes, open items).
+by trim_mid_step), rctat_dummy_strapped (an end dummy resistor strapped into R_CTAT, caught by
+LVS) and sar_last_bit_kept (the SAR's last step keeps bit 0 when cmp = 1). The last one was
+planted after run CI-a8d37fb; on a patched copy, `signoff sim signoff/girder_vref.toml logic
+--corner tt` misses logic_bench with 29 failures, against 0 on the clean one. The extracted core
+raised the spread's sigma/mean from 0.0045 (schematic core, tt, same seeds) to 0.0060; the cause
+is not found yet (design notes, open items).
 
 ## Status
 
@@ -144,7 +150,7 @@ seeds) to 0.0060; the cause is not found yet (design notes, open items).
 | startup, supply_ok, ptat_trim | yes | core_start, supply_trip, trim | yes | not yet | - | - | - |
 | ctat_amp, ctat_follower | yes | loop, dac, amp_ol, drift | yes | not yet | - | - | - |
 | latch, ls_up, ls_down | yes | latch, levels | yes | not yet | - | - | - |
-| vref_cal (SystemVerilog) | RTL | tests/rtl (Icarus), cal_dig (d_cosim) | yes (d_cosim) | OpenROAD flow not yet | - | - | - |
+| vref_cal (SystemVerilog) | RTL | tests/rtl (Icarus), cal_dig (d_cosim) | yes (d_cosim) | stock OpenROAD flow (flow/) | density rules only (stock deck) | not run | OpenRCX |
 | Python model | not yet | - | - | - | - | - | - |
 
 ## Build and test
@@ -155,12 +161,14 @@ seeds) to 0.0060; the cause is not found yet (design notes, open items).
     make layout       # build/layout/vref_core.gds from layout/vref_core.tcl
     make extracted    # signoff's extraction of the drawn core, with selft=0 on every npn13G2
     make crossings    # the block benches at the crossings of the ranges (doc/crossings.md)
+    make flow         # the calibration logic through the kit's stock OpenROAD flow into build/flow
 
 The project needs the sign-off command `signoff` (on this machine's EDA image), with ngspice 45,
-xschem, Magic, KLayout's Python module, Icarus Verilog, Yosys and OpenSTA, and the IHP SG13G2 kit
-under $PDK_ROOT. The last line of `signoff run` is the verdict: only `SIGNOFF PASS` is signed off,
-and `SIGNOFF OPEN` means that every failing item is on the pending list, signoff/pending, which CI
-prints. `.ci/run` installs what the build uses, runs `make test` and prints its wall and CPU time.
+xschem, Magic, KLayout's Python module, Icarus Verilog, Yosys and OpenSTA, OpenROAD-flow-scripts
+in $FLOW_HOME, and the IHP SG13G2 kit under $PDK_ROOT. The last line of `signoff run` is the
+verdict: only `SIGNOFF PASS` is signed off, and `SIGNOFF OPEN` means that every failing item is on
+the pending list, signoff/pending, which CI prints. `.ci/run` installs what the build uses, runs
+`make test` and prints its wall and CPU time.
 
 ## Repository
 
@@ -170,8 +178,9 @@ prints. `.ci/run` installs what the build uses, runs `make test` and prints its 
 | layout/ | vref_core.tcl (Magic), the EXTBlock and selft=0 steps, the rule check (LU.b, wide metal), the layout plot |
 | spice/ | hand-written SPICE above the leaves: vref_analog, girder_vref, vref_cal_dig (d_cosim) |
 | rtl/ | vref_cal.sv (SAR logic), synth.ys (Yosys), power.tcl (OpenSTA power) |
+| flow/ | the logic through the kit's stock OpenROAD flow: flow.py, config.mk, constraint.sdc (doc/flow.md) |
 | benches/ | ngspice decks and command benches; benches/post turns runs into figures; typical.toml for `make` |
 | signoff/ | girder_vref.toml (kind models) with the locked limits' copy and its parts, vref_core.toml (kind analog), pending |
 | crossings/ | the crossings configuration, outside CI |
-| tests/ | tests of the measurement scripts, the rule check, the selft=0 step and the RTL; tests/faults: planted faults |
-| doc/ | design notes, layout notes, review table, crossings, attempts |
+| tests/ | tests of the measurement scripts, the flow's report readers, the rule check, the selft=0 step and the RTL; tests/faults: planted faults |
+| doc/ | design notes, layout notes, the logic's flow, review table, crossings, attempts |

@@ -55,6 +55,9 @@ figures are in the CI signoff run (README, Results).
   from OpenSTA at the typical Liberty and 1 MHz (make rtl). The Icarus bench
   tests/rtl/tb_vref_cal.sv checks 11 offsets of both signs, the ends 0 and 63, waits, a GOOD fall
   during and after the search and with the clock stopped: failures 0, unknown outputs 0.
+  Through the kit's stock OpenROAD flow (doc/flow.md) it is 161 cells on a die of 0.0112 mm2,
+  with a worst slack of 499.03 ns (setup) and 0.113 ns (hold) over the slow and fast Liberty
+  corners with the 5 % derate, and no routing violation (`make flow`, routed and extracted).
 
 ## Changes to the plan
 
@@ -394,6 +397,21 @@ own extraction before it extracts. Fix: the path is the [vars] entry own_extract
   runs at the typical corner alone. Fix: the row names tt, slow_cold and fast_hot; their 10
   samples each were run with `signoff sim signoff/girder_vref.toml drift --corner X` on the same
   netlists (0.039 to 0.291 mV and 0.030 to 0.367 mV).
+
+### vref_cal through the stock OpenROAD flow (flow/)
+
+- **L1. OpenSTA found four inputs without an input delay and three endpoints unconstrained**
+  (check_setup on the netlist of `make rtl` with the first flow/constraint.sdc). Cause: the
+  asynchronous inputs had a set_max_delay and no clock, so the synchronisers' first flops (D from
+  cmp, good and ok) were left out of the timed paths. Fix: each input has an input delay of 0 on
+  clk, and set_max_delay of 500 ns with -ignore_clock_latency and set_false_path -hold keep its
+  bound and drop its hold check. check_setup is then clean.
+- **L2. A flow stopped after one routing iteration ended with exit 0** and 40 violations in
+  5_route_drc.rpt (the stock flow's `make route` with DETAILED_ROUTE_END_ITERATION=1, run for
+  the tests). Cause: the stock flow's detailed routing step fails on unrouted nets only, not on
+  violations left. Fix: flow/flow.py takes the count from the router's metrics, checks it against
+  the entries of its report and prints it in route_violations, which the row flow_route holds
+  at 0.
 
 ## Open design items (seen, not yet mended)
 
