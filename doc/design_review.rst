@@ -2,7 +2,8 @@ GIRDER-VREF design review table
 ===============================
 
 Each finding of the plan's reviews (F1 to F10, G1 to G5), each case of the second review (R2.1,
-R2.2) and each repair from the review of the first cut (R3.1 to R3.4) has one line here. The
+R2.2), each repair from the review of the first cut (R3.1 to R3.4) and the model's and the noise
+estimate's own hazards have one line here. The
 status names the run that shows it; CI-a8d37fb is the clean-clone CI run named in the README, whose
 whole-IP benches simulate the drawn core as extracted (capacitance only, selft=0 on every
 npn13G2) and the other blocks as schematics. Rows are in signoff/girder_vref.limits.toml (locked)
@@ -149,9 +150,10 @@ or signoff/parts/rows_review.toml (the project's own). Longer reasons are in the
    * - G4
      - A fault planted in vref_core's schematic reaches no simulation once the core is drawn
      - medium
-     - the model-moving circuit fault goes into a block still simulated from its schematic
-     - the second circuit fault (comes with the model)
-     - pending: the model is not built yet
+     - the model-moving circuit fault goes into ctat_follower, which is still simulated from its
+       schematic: its copy into VREF (MT2) drawn with 11 fingers instead of 12
+     - fault ictat_copy_finger, failing model_vref_27 (the model's V_REF at 27 C at its best code)
+     - @@G4@@
    * - G5
      - A centroid swap keeps every connection, so no check can catch it
      - low
@@ -171,3 +173,23 @@ or signoff/parts/rows_review.toml (the project's own). Longer reasons are in the
      - supply_ok got a bandgap comparator of its own (design notes A8); the levels deck's load latch decides a real difference (T6)
      - ``make crossings`` (crossings/girder_vref_crossings.toml); doc/crossings.md
      - met at all seven crossings after the mends (make crossings, schematic; doc/crossings.md)
+   * - Model
+     - The model could be fitted to the curve it is compared with, and then agree whatever the
+       circuit does
+     - medium
+     - every parameter comes from block decks in the model bench (core and trim sweeps, the
+       closed loop's operating point, AC at 1 Hz); the transistors' V_REF(T) sweep is used only
+       for the comparison
+     - model_track at every corner; tests/test_model.py (one parameter wrong by 2 or in sign
+       misses 3 mV)
+     - @@MODEL@@
+   * - Noise
+     - The noise of a clocked circuit can't come from ngspice's transient, and a bench that
+       reads zero would pass any upper bound
+     - medium
+     - .noise at the operating point after the DC search, loop closed, VREF loaded as in use;
+       the bench fails on a silent rppd or npn, a negative generator or sums that miss the total
+     - noise_floor (above R_OUT's thermal noise), noise_resistors, noise_wideband and
+       noise_lowfreq at every corner; tests/test_noise.py
+     - @@NOISE@@
+
