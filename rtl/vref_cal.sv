@@ -1,34 +1,3 @@
-// vref_cal: power-up offset calibration of the GIRDER-VREF CTAT amplifier.
-//
-// A 6-bit successive-approximation search, MSB first, on the amplifier's offset-trim code os.
-// While cal = 1 the amplifier runs open loop and the StrongARM latch compares its output with
-// VGR (the follower's closed-loop gate voltage). cmp = 1 means the amplifier output is above
-// VGR, so the correction must go down: the trial bit is CLEARED (design review F6).
-// The half-LSB shift that makes the search round instead of truncate is analog (inside the
-// amplifier while cal = 1); the logic only keeps or clears bits.
-//
-// Sequence at CLK = 1 MHz (default parameters), from the release of rst_n:
-//   2 cycles  reset synchroniser release
-//   2 cycles  ok / good synchronisers
-//  20 cycles  SETTLE_START: ok and good must stay high while the core settles (os = 32 already)
-//  30 cycles  6 bits x 5 cycles: trial bit set, AMP_SETTLE cycles, one-cycle strobe, two
-//             cycles through the cmp synchroniser, keep or clear
-//  10 cycles  SETTLE_CLOSE after cal falls (loop closed), then ready rises; the code is held
-//  = about 64 cycles to ready.
-//
-// Resets. rst_n (the chip's power-on reset) and good (VDD above its threshold, through ls_down)
-// are combined into one asynchronous clear, arst_n = rst_n & good. Its ASSERTION is
-// asynchronous, so a VDD power cycle clears ready and restarts the calibration even with the
-// clock stopped. Its RELEASE passes a two-flop reset synchroniser (both flops cleared
-// asynchronously by arst_n, the first one's D tied high), so every state flop leaves reset on
-// a clock edge and no recovery/removal race exists. A glitch of arst_n can only assert the
-// reset (a conservative restart), never release it early: the release is always synchronous.
-// When good rises again the search restarts from the beginning once ok and good (through their
-// synchronisers) have been high for SETTLE_START cycles.
-//
-// ok is a start condition only: after ready, a fall of ok (core current lost) is not acted on,
-// since good (VDD) is the supply watch and a glitch of ok must not throw away a valid code.
-
 `timescale 1ns/1ps
 
 module vref_cal #(
@@ -52,13 +21,14 @@ module vref_cal #(
     localparam int CW = 5;           // counter width: holds every count above
     localparam logic [5:0] MID = 6'd32;
 
-    // State encoding (plain localparams: synthesises and simulates the same everywhere).
+    // states
     localparam logic [1:0] S_WAIT  = 2'd0,  // waiting for ok & good, then SETTLE_START cycles
                            S_BIT   = 2'd1,  // one SAR bit: settle, strobe, synchronise, decide
                            S_CLOSE = 2'd2,  // loop closed, waiting SETTLE_CLOSE cycles
                            S_READY = 2'd3;  // code held, ready high
 
-    // ---- Reset: asynchronous assertion, synchronous release ------------------------------
+    // reset: asynchronous assertion, synchronous release
+    // good is in the clear, so a VDD loss drops ready even with the clock stopped
     logic arst_n;
     logic rst_meta_n, rst_sync_n;
     assign arst_n = rst_n & good;
@@ -73,7 +43,7 @@ module vref_cal #(
         end
     end
 
-    // ---- Two-flop synchronisers on the asynchronous inputs -------------------------------
+    // input synchronisers
     logic [2:0] sync1, sync2;  // {cmp, good, ok}
     logic ok_s, good_s, cmp_s;
 
@@ -88,7 +58,7 @@ module vref_cal #(
     end
     assign {cmp_s, good_s, ok_s} = sync2;
 
-    // ---- Sequencer and SAR ---------------------------------------------------------------
+    // sequencer and sar
     logic [1:0]    state;
     logic [CW-1:0] cnt;
     logic [5:0]    mask;   // one-hot: the bit under trial
@@ -120,10 +90,8 @@ module vref_cal #(
                 end
 
                 S_BIT: begin
-                    // cnt = 0 .. AMP_SETTLE-1: amplifier settling on the trial code;
-                    // the strobe rises on the edge that ends the settling, the latch
-                    // decides at once and holds Q; the next SYNC_STAGES edges carry Q
-                    // through the synchroniser; the edge after reads cmp_s.
+                    // The strobe rises on the edge that ends the settling, and the latch
+                    // holds its decision while SYNC_STAGES edges carry it to cmp_s.
                     if (cnt == CW'(AMP_SETTLE - 1)) begin
                         strobe <= 1'b1;
                     end

@@ -1,21 +1,3 @@
-// tb_vref_cal: self-checking Icarus bench of rtl/vref_cal.sv around a model of the analog.
-//
-// Model of the analog (the same chain as on transistors, design review F6): the amplifier's
-// offset off_lsb (in offset-DAC steps, any real number) plus the correction (os - 32) steps,
-// minus the half-step shift that the amplifier applies while cal = 1, drives the latch; the
-// latch decides on the rising edge of strobe, holds, and its decision reaches cmp 100 ns later
-// (level shifters). cmp = 1 means the amplifier output is above VGR, and the logic must clear
-// the trial bit. The expected code is the largest code whose decision is 0:
-//   code = floor(32.5 - off_lsb), limited to 0 .. 63,
-// which leaves a closed-loop residual off_lsb + code - 32 within (-0.5, +0.5] step.
-//
-// Prints "failures = N" (failed checks) and "unknown_outputs = N" (outputs X or Z at the reset
-// checks) as its last two lines; exits through $finish.
-//
-// Run from the project root:
-//   iverilog -g2012 -o build/rtl/tb_vref_cal.vvp tests/rtl/tb_vref_cal.sv rtl/vref_cal.sv
-//   vvp -n build/rtl/tb_vref_cal.vvp
-
 `timescale 1ns/1ps
 
 module tb_vref_cal;
@@ -124,7 +106,7 @@ module tb_vref_cal;
     initial begin
         int cyc;
         $timeformat(-9, 0, " ns", 0);
-        // ---- reset test: rst_n low from time 0, ok and good low ----
+        // reset test: rst_n low from time 0, ok and good low
         #(2.5 * TCLK);
         check_idle("power-up reset");
 
@@ -138,7 +120,7 @@ module tb_vref_cal;
         #1 check(ready === 1'b0 && strobes == 0, "waits while ok is low");
         ok = 1'b1;
 
-        // ---- codes for offsets of both signs, rounding edges, and both ends ----
+        // codes for offsets of both signs, rounding edges, and both ends
         calibrate(0.0, "offset 0");
         calibrate(5.3, "offset +5.3");
         calibrate(-5.3, "offset -5.3");
@@ -151,7 +133,7 @@ module tb_vref_cal;
         calibrate(-40.0, "offset -40");     // beyond the range: code 63, cal_sat
         calibrate(-30.2, "offset -30.2");   // code 62: no cal_sat
 
-        // ---- good falls during the search: restart, same code ----
+        // good falls during the search: restart, same code
         off_lsb = 7.7;
         rst_n = 1'b0;
         #(3 * TCLK);
@@ -166,7 +148,7 @@ module tb_vref_cal;
         check(cyc >= 60 && cyc <= 72, $sformatf("restart after good returns: ready after %0d cycles", cyc));
         check(os == expected_code(7.7), "restart after good returns: code");
 
-        // ---- good falls after ready, clock running: ready falls at once, calibration again ----
+        // good falls after ready, clock running: ready falls at once, calibration again
         off_lsb = -9.1;
         #(TCLK / 3.0);
         good = 1'b0;
@@ -178,7 +160,7 @@ module tb_vref_cal;
         check(cyc >= 60 && cyc <= 72, $sformatf("recalibration: ready after %0d cycles", cyc));
         check(os == expected_code(-9.1), "recalibration: code follows the new offset");
 
-        // ---- good falls with the clock stopped (VDD power cycle): ready clears ----
+        // good falls with the clock stopped (VDD power cycle): ready clears
         repeat (5) @(posedge clk);
         clk_en = 1'b0;
         #(5 * TCLK);
@@ -195,13 +177,13 @@ module tb_vref_cal;
         check(cyc >= 60 && cyc <= 72, $sformatf("after the clock returns: ready after %0d cycles", cyc));
         check(os == expected_code(2.2), "after the clock returns: code");
 
-        // ---- ok falling after ready is not acted on (only good and rst_n restart) ----
+        // ok falling after ready is not acted on (only good and rst_n restart)
         ok = 1'b0;
         repeat (10) @(posedge clk);
         #1 check(ready === 1'b1, "ready held while ok falls after ready");
         ok = 1'b1;
 
-        // ---- rst_n asynchronous: outputs idle with the clock stopped ----
+        // rst_n asynchronous: outputs idle with the clock stopped
         clk_en = 1'b0;
         #(2 * TCLK);
         rst_n = 1'b0;
