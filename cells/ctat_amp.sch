@@ -33,10 +33,10 @@ CAL=1 (CALB=0): M2's gate moves from INM to INP inside the cell (the pins stay a
 OUT is free and fast for the latch, and the offset DAC is lowered by half an LSB (SAR rounds).
 Offset DAC: 6 binary bits of I_b = IFLAT/90 (about 11 nA) steered to o1 (bit=1: OUT rises) or d1;
 the fixed 1.5 I_b on d1 and the half cell make code 32 = zero; step 2 I_b / gm1 = 0.5 mV.
-gm1 = I_D/(n V_T) with I_D PTAT is flat over T, and IFLAT is flat: the step is flat (F2).
+gm1 = I_D/(n V_T) with I_D PTAT is flat over T, and IFLAT is flat: the step is flat.
 Supply: 2 uA (bias) + 1 uA + 4 uA (tail) + 4 uA (second stage) = 11 uA (11.8 uA at tt, 27 C in the
 amp_ol bench, schematic: the copies run a little above I_U); the DAC runs on IFLAT from the follower.} -1400 -1900 0 0 0.3 0.3 {}
-T {---- bias: one unit copy -> NMOS diode -> 1 uA into a low-Vov PMOS diode ----} -60 -1150 0 0 0.2 0.2 {}
+T {bias: one unit copy -> NMOS diode -> 1 uA into a low-Vov PMOS diode} -60 -1150 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 -1000 0 0 {name=MU1 l=20u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -1030 0 0 {name=l1 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} -20 -1000 0 0 {name=l2 sig_type=std_logic lab=VBP}
@@ -77,7 +77,7 @@ C {lab_pin.sym} 420 -1000 0 0 {name=l24 sig_type=std_logic lab=VDD}
 T {local PMOS diode, W/L 2 at 1 uA:
 Vov about 0.2 V (a unit's is 0.9 V),
 so tail and load keep headroom at 2.7 V} 440 -960 0 0 0.15 0.15 {}
-T {---- tail: 4 x MP0 = 4 uA, PTAT ----} 640 -1150 0 0 0.2 0.2 {}
+T {tail: 4 x MP0 = 4 uA, PTAT} 640 -1150 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 700 -1000 0 0 {name=MT1 l=4u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 720 -1030 0 0 {name=l25 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 680 -1000 0 0 {name=l26 sig_type=std_logic lab=nbp}
@@ -103,7 +103,7 @@ C {lab_pin.sym} 1000 -880 0 0 {name=l41 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 1000 -820 0 0 {name=l42 sig_type=std_logic lab=VSS}
 T {wire: tail across the
 pair, ~100 um} 1020 -860 0 0 0.15 0.15 {}
-T {---- input pair, weak inversion; CAL input switch ----} 640 -780 0 0 0.2 0.2 {}
+T {input pair, weak inversion; CAL input switch} 640 -780 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 800 -700 0 0 {name=M1 l=1u w=100u ng=10 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 -730 0 0 {name=l43 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 780 -700 0 0 {name=l44 sig_type=std_logic lab=INP}
@@ -133,7 +133,7 @@ C {lab_pin.sym} 1520 -570 0 0 {name=l57 sig_type=std_logic lab=INP}
 C {lab_pin.sym} 1520 -600 0 0 {name=l58 sig_type=std_logic lab=VSS}
 T {CAL=1: M2 gate on INP,
 pins INP/INM stay apart} 1540 -590 0 0 0.15 0.15 {}
-T {---- mirror load and second stage ----} 640 -480 0 0 0.2 0.2 {}
+T {mirror load and second stage} 640 -480 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 800 -400 0 0 {name=M4 l=4u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 -430 0 0 {name=l59 sig_type=std_logic lab=o1}
 C {lab_pin.sym} 780 -400 0 0 {name=l60 sig_type=std_logic lab=d1}
@@ -186,7 +186,7 @@ C {lab_pin.sym} 2420 -1030 0 0 {name=l87 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2380 -1000 0 0 {name=l88 sig_type=std_logic lab=nbp}
 C {lab_pin.sym} 2420 -970 0 0 {name=l89 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} 2420 -1000 0 0 {name=l90 sig_type=std_logic lab=VDD}
-T {---- compensation: CAL opens Cc ----} 1960 -780 0 0 0.2 0.2 {}
+T {compensation: CAL opens Cc} 1960 -780 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2000 -700 0 0 {name=SC l=0.5u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 -730 0 0 {name=l91 sig_type=std_logic lab=nc}
 C {lab_pin.sym} 1980 -700 0 0 {name=l92 sig_type=std_logic lab=CALB}
@@ -207,7 +207,7 @@ C {lab_pin.sym} 2500 -670 0 0 {name=l98 sig_type=std_logic lab=OUT}
 T {Rz 1u x 80u = 21 kOhm,
 about 1.3/gm2: zero into
 the left half plane} 2520 -660 0 0 0.15 0.15 {}
-T {---- offset DAC: unit 1u/32u NMOS = I_b = IFLAT/90 (moderate inversion: 4x the matching of weak inversion per area); steering switches 1u/0.5u ----} -60 0 0 0 0.2 0.2 {}
+T {offset DAC: unit 1u/32u NMOS = I_b = IFLAT/90 (moderate inversion: 4x the matching of weak inversion per area); steering switches 1u/0.5u} -60 0 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 200 0 0 {name=MD l=32u w=90u ng=90 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 170 0 0 {name=l99 sig_type=std_logic lab=IFLAT}
 C {lab_pin.sym} -20 200 0 0 {name=l100 sig_type=std_logic lab=IFLAT}

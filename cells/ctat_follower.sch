@@ -24,9 +24,9 @@ DAC step (IFLAT / gm1, gm1 of a weak-inversion pair on a PTAT tail) flattest fro
 VGR = V_BE(QR) + V_GS(MR): MR is MF/12 at I_CTAT/12 on two npn13G2 at about Q3's density, so VGR is the
 follower's closed-loop gate voltage (within 20 mV): the latch threshold, and the gate hold during CAL. MR also gets I_U/5 (MQ1..MQ6) so VGR has no off state.
 Gate hold: TG1 (G - GI) conducts when CAL=0; TG2 (VGR - GI) when CAL=1, so I_CTAT keeps flowing during
-calibration, V_REF stays near its value, and the loop closes with no slew (F1, F4). Transmission gates,
+calibration, V_REF stays near its value, and the loop closes with no slew. Transmission gates,
 since an NMOS alone cannot pass 1.7 V at 2.7 V. Supply: 2 x I_CTAT + 2 x (I_CTAT/12 + I_U/5): 17.5 uA at tt, 27 C (amp_ol bench, schematic).} -1200 -1950 0 0 0.3 0.3 {}
-T {---- cascoded PMOS mirror, self-biased by RB ----} -60 -1150 0 0 0.2 0.2 {}
+T {cascoded PMOS mirror, self-biased by RB} -60 -1150 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 -1000 0 0 {name=MT1 l=10u w=96u ng=12 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -1030 0 0 {name=l1 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} -20 -1000 0 0 {name=l2 sig_type=std_logic lab=X}
@@ -92,7 +92,7 @@ C {lab_pin.sym} -200 -580 0 0 {name=l37 sig_type=std_logic lab=Y}
 C {lab_pin.sym} -200 -520 0 0 {name=l38 sig_type=std_logic lab=VSS}
 T {wires: X and Y run along
 the 4 mirror devices, ~200 um} -400 -720 0 0 0.15 0.15 {}
-T {---- follower ----} -60 -300 0 0 0.2 0.2 {}
+T {follower} -60 -300 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 -200 0 0 {name=MF l=1u w=48u ng=12 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -230 0 0 {name=l39 sig_type=std_logic lab=Y}
 C {lab_pin.sym} -20 -200 0 0 {name=l40 sig_type=std_logic lab=GI}
@@ -105,7 +105,7 @@ below VDD - 0.3 V at 2.7 V, -40 C} 40 -190 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cpara.sym} -200 -100 0 0 {name=CWG model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} -200 -130 0 0 {name=l43 sig_type=std_logic lab=GI}
 C {lab_pin.sym} -200 -70 0 0 {name=l44 sig_type=std_logic lab=VSS}
-T {---- PTAT part of IFLAT: five unit tops in series = I_U/5, unit cascode ----} 1240 -1150 0 0 0.2 0.2 {}
+T {pTAT part of IFLAT: five unit tops in series = I_U/5, unit cascode} 1240 -1150 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1300 -1000 0 0 {name=MP1 l=20u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1320 -1030 0 0 {name=l45 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1280 -1000 0 0 {name=l46 sig_type=std_logic lab=VBP}
@@ -139,7 +139,7 @@ C {lab_pin.sym} 1280 -250 0 0 {name=l66 sig_type=std_logic lab=VBPC}
 C {lab_pin.sym} 1320 -220 0 0 {name=l67 sig_type=std_logic lab=IFLAT}
 C {lab_pin.sym} 1320 -250 0 0 {name=l68 sig_type=std_logic lab=VDD}
 T {unit cascode} 1340 -240 0 0 0.15 0.15 {}
-T {---- VGR replica ----} 840 -500 0 0 0.2 0.2 {}
+T {vGR replica} 840 -500 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 900 -400 0 0 {name=MR l=1u w=8u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 -430 0 0 {name=l69 sig_type=std_logic lab=VGR}
 C {lab_pin.sym} 880 -400 0 0 {name=l70 sig_type=std_logic lab=VGR}
@@ -174,7 +174,7 @@ C {lab_pin.sym} 1120 30 0 0 {name=l107 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1120 0 0 0 {name=l108 sig_type=std_logic lab=VSS}
 T {QR1..QR4 diode-connected: (I_CTAT/12 + I_U/5)/4 = 0.26 uA each at 27 C, Q3's 0.25 uA per unit.
 selft=0: self-heating under 20 mK at these currents, and the kit's thermal node stalls cold} 860 60 0 0 0.15 0.15 {}
-T {---- PTAT kick of the replica: five unit tops in series = I_U/5 into VGR ----} 1840 -1150 0 0 0.2 0.2 {}
+T {pTAT kick of the replica: five unit tops in series = I_U/5 into VGR} 1840 -1150 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1900 -1000 0 0 {name=MQ1 l=20u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1920 -1030 0 0 {name=l109 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1880 -1000 0 0 {name=l110 sig_type=std_logic lab=VBP}
@@ -212,7 +212,7 @@ C {lab_pin.sym} 1920 -250 0 0 {name=l132 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/cap_cpara.sym} 700 -250 0 0 {name=CWV model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 700 -280 0 0 {name=l81 sig_type=std_logic lab=VGR}
 C {lab_pin.sym} 700 -220 0 0 {name=l82 sig_type=std_logic lab=VSS}
-T {---- gate hold: TG1 G-GI when CAL=0, TG2 VGR-GI when CAL=1 ----} 1640 -750 0 0 0.2 0.2 {}
+T {gate hold: TG1 G-GI when CAL=0, TG2 VGR-GI when CAL=1} 1640 -750 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1700 -600 0 0 {name=TG1P l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1720 -630 0 0 {name=l83 sig_type=std_logic lab=G}
 C {lab_pin.sym} 1680 -600 0 0 {name=l84 sig_type=std_logic lab=CAL}
