@@ -19,7 +19,8 @@ final value over the corners and temperatures (run CI-a8d37fb), against 0.98 or 
 
 - **Make before break.** A separate HOLD output of the logic would keep the gate's hold at VGR
   for a few cycles after CAL falls, with both transmission gates on. The gate then sits between
-  OUT and VGR in the ratio of the two paths, and VGR comes from a replica of about 37 kOhm, so
+  OUT and VGR in the ratio of the two paths, and VGR comes from a replica whose output resistance is about 1/gm (an estimate of 37 kOhm at
+  its 1 uA, not simulated), so
   with equal gates the gate still falls about halfway towards a rail OUT, and the follower
   (near weak inversion) still turns off. A series resistor large enough to keep the gate near
   VGR during the overlap (a few hundred kOhm) adds a pole near the loop's unity-gain frequency.
