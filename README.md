@@ -63,89 +63,79 @@ off; the items still open are in signoff/pending.
 
 ## Results
 
-Figures are from **run CI-a8d37fb**: `.ci/run` on a clean clone of commit a8d37fb
-(2026-12-25), which ran `signoff run` on both configurations. Every whole-IP bench simulated the
-drawn core as extracted (capacitance only, selft=0, dummies left out) and the other blocks as
-schematics. The run took 60 minutes on 8 cores and 359 core-minutes of CPU, and its girder_vref
-verdict was SIGNOFF FAIL on one item only: the planted fault trim_bit5_shunt, whose patch no
-longer applied after the trim re-centring. The patch was mended after the run; on a patched
-copy, `signoff sim signoff/girder_vref.toml trim --corner tt` misses trim_mid_step (46.1 mV against
-0.5 to 2.5 mV), where the run had 1.25 mV. A range gives the least and greatest value
-over the runs that a row asks at that corner (temperatures, mismatch samples). Rows not met are
-in signoff/pending.
+Figures are from **run @RUN@**: `.ci/run` on a clean clone of commit @HASH@, which ran `signoff run`
+on both configurations. Every whole-IP bench simulated the drawn core as extracted (capacitance
+only, selft=0, dummies left out) and the other blocks as schematics; signoff's tables label these
+runs "schematic" because the other blocks are. A range gives the least and greatest value over
+the runs that a row asks at that corner (temperatures, mismatch samples). @VERDICT@
 
 | Row (locked) | Limit | tt | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|
-| offset_cal: amplifier offset after calibration, 10 mismatch samples | <= 1 mV | 0.049 to 0.453 | 0.016 to 0.430 | 0.014 to 0.324 | met (extracted core) |
-| vref_spread: sigma/mean at 27 C, 30 samples | <= 0.00667 | 0.0060 | 0.0059 | 0.0060 | met (extracted core) |
-| tc_box: box TC -40 to 125 C at the best trim code | <= 80 ppm/C | 7.90 (code 32) | 7.88 (code 28) | 7.24 (code 34) | met (extracted core) |
-| tc_box_stretch | <= 40 ppm/C (stretch) | 7.90 | 7.88 | 7.24 | met (stretch, gates nothing) |
-| psrr_1k: PSRR at 1 kHz | >= 40 dB | 54.3 | 49.8 | 52.5 | met (extracted core) |
-| startup_time: V_REF within 0.5 % and READY, 10 us ramp, -40/27/125 C | <= 100 us | 76.3 to 77.3 | 79.3 to 80.3 | 75.3 to 76.3 | met (extracted core) |
-| pm_ctat: phase margin of the CTAT loop | >= 60 deg | 83.6 | 81.2 | 83.6 | met (extracted core) |
-| idd: supply current incl. latch and logic | <= 100 uA | 59.9 (58.4 analog + 1.48 logic) | - | - | met (extracted core + OpenSTA) |
-| vref_typ: V_REF, TRIM = 32 | 0.99 to 1.01 V | 1.0017 | - | - | met (extracted core) |
-| vref_corners: V_REF at -40/27/125 C | 0.96 to 1.04 V | 1.0004 to 1.0017 | 1.0031 to 1.0066 | 0.9972 to 0.9991 | met (extracted core) |
-| core_start: core settling after 10 us and 1 ms ramps, -40/27/125 C | <= 20 us | 0 to 10.57 | 0 to 12.87 | 0 to 9.39 | met (extracted core) |
-| model_track: model against transistors, -40 to 125 C at the model's best trim code | <= 3 mV | 0.119 | 0.116 | 0.122 | met (model vs extracted core) (b) |
+| offset_cal: amplifier offset after calibration, 10 mismatch samples | <= 1 mV | 0.049 to 0.453 | 0.016 to 0.430 | 0.014 to 0.324 | met |
+| vref_spread: sigma/mean at 27 C, 30 samples | <= 0.00667 | 0.00596 | 0.00595 | 0.00595 | met |
+| tc_box: box TC -40 to 125 C at the best trim code | <= 80 ppm/C | 7.90 (code 32) | 7.88 (code 28) | 7.24 (code 34) | met |
+| tc_box_stretch | <= 40 ppm/C | 7.90 | 7.88 | 7.24 | met (stretch) |
+| psrr_1k: PSRR at 1 kHz | >= 40 dB | 54.3 | 49.8 | 52.5 | met |
+| startup_time: V_REF within 0.5% and READY, 10 us ramp, -40/27/125 C | <= 100 us | 76.3 to 77.3 | 79.3 to 80.3 | 75.3 to 76.3 | met |
+| pm_ctat: phase margin of the CTAT loop | >= 60 deg | 83.6 | 81.2 | 83.6 | met |
+| idd: supply current with latch and logic | <= 100 uA | 59.9 | - | - | met |
+| vref_typ: V_REF, TRIM = 32 | 0.99 to 1.01 V | 1.0017 | - | - | met |
+| vref_corners: V_REF at -40/27/125 C | 0.96 to 1.04 V | 1.0004 to 1.0017 | 1.0031 to 1.0066 | 0.9972 to 0.9991 | met |
+| core_start: core settling after 10 us and 1 ms ramps, -40/27/125 C | <= 20 us | 0 to 10.57 | 0 to 12.87 | 0 to 9.39 | met |
+| model_track: model against transistors, -40 to 125 C | <= 3 mV | 0.119 | 0.116 | 0.122 | met |
 | logic_bench / logic_reset: Icarus bench failures / unknown outputs | 0 / 0 | 0 / 0 | - | - | met |
-| flow_setup / flow_hold / flow_route: worst slack over the slow and fast Liberty, 5 % derate / routing violations | >= 0 ns / >= 0 ns / 0 | 499.03 / 0.113 / 0 (b) | - | - | met (routed and extracted) |
+| flow_setup / flow_hold: worst slack, slow and fast Liberty, 5% derate | >= 0 ns | 499.03 / 0.113 | - | - | met |
+| flow_route: violations after detailed routing | 0 | 0 | - | - | met |
 
-The project's own rows (signoff/parts/rows_review.toml and bench_rules.toml, the answers to the
-design reviews in doc/design_review.rst), same run:
+The project's own rows (signoff/parts: rows_review.toml, rows_noise.toml, bench_model.toml,
+bench_rules.toml; doc/design_review.rst maps them to the review's findings), same run:
 
-| Row | Limit | tt | slow_cold | fast_hot |
-|---|---|---|---|---|
-| cal_code: offset code, -40/27/125 C | 1 to 62 | 32 | 32 | 32 |
-| logic_input_max: margin to VDDD + 0.1 V | >= 0 mV | 49.6 to 98.7 | 24.3 to 99.1 | 52.3 to 98.1 |
-| good_rise / good_fall: VDD at GOOD's trips, -40/27/125 C | 2.4-2.7 V / 2.2-2.6 V | 2.523-2.530 / 2.390-2.414 | 2.532-2.549 / 2.403-2.436 | 2.515-2.516 / 2.384-2.402 |
-| trim_span_lo / trim_span_hi at 27 C | -60..-40 / 40..60 mV | -45.5 / +44.3 | -45.3 / +44.1 | -45.6 / +44.3 |
-| trim_mid_step: TRIM 31 to 32 at 27 C | 0.5 to 2.5 mV | 1.25 | 1.23 | 1.26 |
-| dac_lsb / dac_range_neg / dac_range_pos | 0.45-0.55 / >= 15.5 / >= 15 mV | 0.502 / 16.1 / 15.5 | 0.506 / 16.2 / 15.7 | 0.510 / 16.3 / 15.8 |
-| tc_code_typ / tc_vref_typ: best trim code and V_REF at it, tt | 28 to 36 / 0.995 to 1.005 V | 32 / 1.0017 | - | - |
-| tc_code: best trim code | 8 to 55 | 32 | 28 | 34 |
-| offset_drift: offset at -40 and 125 C, code held from 27 C, 10 samples | <= 1 mV | 0.034 to 0.326 | 0.039 to 0.291 (a) | 0.030 to 0.367 (a) |
-| vref_close: least V_REF after CAL falls over final V_REF | >= 0.98 | 0.404 to 0.798 | 0.388 to 0.771 | 0.422 to 0.821 |
-| ramp_1ms_vref / ramp_1ms_code: VDD ramp of 1 ms | 0.99-1.01 V / 1-62 | 1.0017 / 32 (READY at 834 us) | - | - |
-| late_vdd_vref / late_vdd_code: VDD 50 us after VDDD and RST_N | 0.99-1.01 V / 1-62 | 1.0017 / 32 (READY at 126 us) | - | - |
-| dip_ready_low / dip_recalibrates / dip_vref: VDD dip to 2.0 V | <= 1 us / >= 177 us / 0.99-1.01 V | 0.76 / 184.3 / 1.0017 | - | - |
-| clkstop_ready_low / clkstop_recalibrates / clkstop_vref | <= 1 us / >= 195 us / 0.99-1.01 V | 0.56 / 198.3 / 1.0017 | - | - |
-| cal_sign: correction against +5 mV and -5 mV put in | 9 to 11 LSB | 10 and 10 (codes 22, 42) | - | - |
-| lu_b / metal_wide: own rule check of the drawn core | 0 / 0 violations | 0 / 0 (worst LU.b distance 16.75 um) | - | - |
-| model_vref_27: the model's V_REF at 27 C at its best trim code (b) | 0.99 to 1.01 V | 1.0005 (code 31) | 0.9986 (code 27) | 1.0019 (code 34) |
+| Row | Limit | tt | slow_cold | fast_hot | Status |
+|---|---|---|---|---|---|
+| cal_code: offset code, -40/27/125 C | 1 to 62 | 32 | 32 | 32 | met |
+| logic_input_max: margin to VDDD + 0.1 V | >= 0 mV | 49.6 to 98.7 | 24.3 to 99.1 | 52.3 to 98.1 | met |
+| good_rise / good_fall: VDD at GOOD's trips, -40/27/125 C | 2.4-2.7 / 2.2-2.6 V | 2.523-2.530 / 2.390-2.414 | 2.532-2.549 / 2.403-2.436 | 2.515-2.516 / 2.384-2.402 | met |
+| trim_span_lo / trim_span_hi at 27 C | -60..-40 / 40..60 mV | -45.5 / +44.3 | -45.3 / +44.1 | -45.6 / +44.3 | met |
+| trim_mid_step: TRIM 31 to 32 at 27 C | 0.5 to 2.5 mV | 1.25 | 1.23 | 1.26 | met |
+| dac_lsb / dac_range_neg / dac_range_pos | 0.45-0.55 / >= 15.5 / >= 15 mV | 0.502 / 16.1 / 15.5 | 0.506 / 16.2 / 15.7 | 0.510 / 16.3 / 15.8 | met |
+| tc_code_typ / tc_vref_typ: best trim code and V_REF at it, tt | 28 to 36 / 0.995 to 1.005 V | 32 / 1.0017 | - | - | met |
+| tc_code: best trim code | 8 to 55 | 32 | 28 | 34 | met |
+| offset_drift: offset at -40 and 125 C, code held from 27 C, 10 samples | <= 1 mV | 0.034 to 0.326 | 0.039 to 0.291 | 0.030 to 0.367 | met |
+| model_vref_27: the model's V_REF at 27 C at its best code | 0.99 to 1.01 V | 1.0005 | 0.9986 | 1.0019 | met |
+| noise_floor / noise_resistors: 10 Hz-100 kHz noise, rppd share | >= 10 uV / >= 10 uV | 71.9 / 58.5 | 67.5 / 53.0 | 78.0 / 64.3 | met |
+| noise_wideband: V_REF noise 10 Hz to 100 kHz (estimate from .noise) | <= 50 uV | 71.9 | 67.5 | 78.0 | missed, pending |
+| noise_lowfreq: V_REF noise 0.1 to 10 Hz (estimate from .noise) | 0.1 to 20 uV | 34.4 | 29.8 | 42.8 | missed, pending |
+| vref_close: least V_REF after CAL falls over final V_REF | >= 0.98 | 0.404 to 0.798 | 0.388 to 0.771 | 0.422 to 0.821 | missed, pending |
+| ramp_1ms_vref / ramp_1ms_code: VDD ramp of 1 ms | 0.99-1.01 V / 1-62 | 1.0017 / 32 | - | - | met |
+| late_vdd_vref / late_vdd_code: VDD 50 us after VDDD and RST_N | 0.99-1.01 V / 1-62 | 1.0017 / 32 | - | - | met |
+| dip_ready_low / dip_recalibrates / dip_vref: VDD dip to 2.0 V | <= 1 us / >= 177 us / 0.99-1.01 V | 0.76 / 184.3 / 1.0017 | - | - | met |
+| clkstop_ready_low / clkstop_recalibrates / clkstop_vref | <= 1 us / >= 195 us / 0.99-1.01 V | 0.56 / 198.3 / 1.0017 | - | - | met |
+| cal_sign: correction against +5 mV and -5 mV put in | 9 to 11 LSB | 10 and 10 | - | - | met |
+| lu_b / metal_wide: own rule check of the drawn core | 0 / 0 | 0 / 0 | - | - | met |
 
-(a) CI-a8d37fb ran offset_drift at tt only (a sampled row without `corners` runs at the typical
-corner); the row now names all three corners, and these two columns are from
-`signoff sim signoff/girder_vref.toml drift --corner slow_cold` and `--corner fast_hot` on the
-same netlists and seeds. vref_close is missed and listed in signoff/pending: the preset that
-closed the loop without a dip broke the DC searches at fast_hot and was taken out (design notes,
-T9).
-
-(b) Not in run CI-a8d37fb: the model bench came later. These figures are from `signoff sim
-signoff/girder_vref.toml model --corner X --samples 0` at each corner (run by `make
-model-sweeps`), with the core extracted and the other blocks as schematics; doc/model.md.
-
-(c) Not in CI-a8d37fb, which had no flow script: from `signoff sim signoff/girder_vref.toml flow
---corner tt` on the routed and extracted block (doc/flow.md).
-
-The drawn core alone (signoff/vref_core.toml, kind analog, run CI-a8d37fb):
+The drawn core alone (signoff/vref_core.toml, kind analog, same run):
 
 | Item | Result |
 |---|---|
 | DRC (kit's KLayout deck) | 0 errors |
-| LVS (Magic and Netgen) | match, 174 devices, 8 ports |
+| LVS (Magic and Netgen) | match |
 | Area | 71,047 um2 (473 x 150 um) |
 | core_dvbe: dV_BE / V_T of Q1:Q2 (tt / slow_cold / fast_hot) | 2.838 / 2.806 / 2.887, limit 2.70 to 2.95 |
 | Planted layout fault rctat_dummy_strapped | caught by lvs |
 | Verdict | SIGNOFF PASS |
 
-Planted faults: trim_bit5_shunt (bit 5's shunt of the trim divider drawn as one device, caught
-by trim_mid_step), rctat_dummy_strapped (an end dummy resistor strapped into R_CTAT, caught by
-LVS) and sar_last_bit_kept (the SAR's last step keeps bit 0 when cmp = 1). The last one was
-planted after run CI-a8d37fb; on a patched copy, `signoff sim signoff/girder_vref.toml logic
---corner tt` misses logic_bench with 29 failures, against 0 on the clean one. The extracted core
-raised the spread's sigma/mean from 0.0045 (schematic core, tt, same seeds) to 0.0060; the cause
-is not found yet (design notes, open items).
+Planted faults, each caught in the same run: trim_bit5_shunt (bit 5's shunt of the trim divider
+drawn as one device, caught by trim_mid_step), ictat_copy_finger (the follower's copy into VREF
+one finger short, caught by the model's model_vref_27), sar_last_bit_kept (the SAR's last step
+keeps bit 0 when cmp = 1, caught by logic_bench) and rctat_dummy_strapped (an end dummy resistor
+strapped into R_CTAT, caught by LVS).
+
+The calibration logic through the stock flow: 161 cells on a die of 105.9 x 105.9 um (doc/flow.md).
+The model's long records (`make model-sweeps`, model, not CI): the V_REF spread over 1000 draws of
+the fitted mismatch terms is sigma/mean 0.00463 to 0.00466, and the trim step 1.22 to 1.44 mV over
+all 64 codes (doc/model.md). The datasheet (doc/datasheet.md) has the curves.
+
+@CITIME@
 
 ## Status
 
