@@ -77,6 +77,7 @@ def deck_text(root, header, netlist, body_control, trim=32, code=32, cal=1, ac=F
 .option rshunt=1e12 gmin=1e-15{more_options}
 .func bitv(c, n) {{floor(c/pow(2,n)) - 2*floor(c/pow(2,n+1))}}
 .param code={code} cal={cal} trim={trim}
+.csparam vddd_level = {{vddd}}
 * supplies through 10 ohm of wiring, as in the start-up bench
 Vvdd vdd_src 0 DC {{vdd}}{ac_part}
 Rvdd vdd_src VDD 10
@@ -109,24 +110,34 @@ set num_threads=1
 """
 
 
-def sar_control(analysis, out="xa.amp_out", vgr="xa.vgr"):
-    """nutmeg lines of the SAR search; `analysis` makes one operating point (op or dc temp)."""
-    return f"""let code = 0
-let bit = 32
-while bit > 0.5
-  let trial = code + bit
-  alterparam code = $&trial
-  reset
-  {analysis}
-  if mean(v({out})) le mean(v({vgr}))
-    let code = trial
-  end
-  let bit = bit / 2
-end
-echo "sar_code = $&code"
-alterparam code = $&code
-alterparam cal = 0
-reset"""
+# The search's trials need only the sign of OUT - VGR, so they skip ngspice's first Newton
+# attempt from nothing, which never converges on this deck, and give each gmin step 20
+# iterations before a smaller one: about a third fewer iterations. The reset after the search
+# brings back the deck's own options for every figure.
+SEARCH_OPTIONS = "option noopiter itl2=20"
+
+
+def bit_sources(prefix, var, level="vddd_level"):
+    """nutmeg lines that set the sources {prefix}5..{prefix}0 to the bits of vector `var`, as
+    the deck's own {vddd*bitv(var,b)} would after alterparam and reset."""
+    return "\n".join(
+        f"let level = {level} * (floor({var} / {2 ** b}) - 2 * floor({var} / {2 ** (b + 1)}))\n"
+        f"alter {prefix}{b} dc = level" for b in range(5, -1, -1))
+
+
+def sar_control(analysis, out="xa.amp_out", vgr="xa.vgr", hold=()):
+    """nutmeg lines of the SAR search; `analysis` makes one operating point (op or dc temp).
+    The trials alter the code's sources in place, where a reset would parse the deck again.
+    The code found, CAL = 0 and the `hold` lines (more alterparam) take effect with one reset."""
+    lines = ["let level = 0", "let trial = 0", "let code = 0", "let bit = 32", SEARCH_OPTIONS,
+             "while bit > 0.5", "  let trial = code + bit"]
+    lines += ["  " + line for line in bit_sources("vos", "trial").splitlines()]
+    lines += [f"  {analysis}",
+              f"  if mean(v({out})) le mean(v({vgr}))", "    let code = trial", "  end",
+              "  let bit = bit / 2", "end",
+              'echo "sar_code = $&code"', "alterparam code = $&code", "alterparam cal = 0",
+              *hold, "reset"]
+    return "\n".join(lines)
 
 
 OSDI = ("mosvar", "psp103", "psp103_nqs", "r3_cmc")
@@ -155,15 +166,20 @@ GMINS = ("1e-15", "1e-12", "1e-13")
 
 def run_ngspice(deck, workdir, name):
     """Run one deck in batch mode, again at the next gmin of GMINS while it fails; returns its
-    stdout; raises BenchError when every gmin fails."""
+    stdout; raises BenchError when every gmin fails. A deck with a search is first run with
+    SEARCH_OPTIONS and then, at the same gmin, without them."""
     write_spiceinit(workdir)
     for gmin in GMINS:
         text = deck.replace("gmin=1e-15", f"gmin={gmin}")
-        out = run_once(text, workdir, name)
-        if out is not None:
-            return out
-        os.replace(os.path.join(workdir, f"{name}.log"),
-                   os.path.join(workdir, f"{name}.gmin{gmin}.log"))
+        tries = [("", text)]
+        if SEARCH_OPTIONS + "\n" in text:
+            tries.append((".plain", text.replace(SEARCH_OPTIONS + "\n", "")))
+        for tag, each in tries:
+            out = run_once(each, workdir, name)
+            if out is not None:
+                return out
+            os.replace(os.path.join(workdir, f"{name}.log"),
+                       os.path.join(workdir, f"{name}.gmin{gmin}{tag}.log"))
     raise BenchError(f"ngspice failed on {name} at every gmin of {', '.join(GMINS)}; "
                      f"see {os.path.join(workdir, name)}.gmin*.log")
 
@@ -255,7 +271,8 @@ def mode_spread(root, header, netlist, work):
 
 
 def mode_psrr(root, header, netlist, work):
-    ctl = (sar_control("op") + "\nop\n" + op_check() +
+    # the AC analysis solves its own operating point; keepopinfo keeps it as the plot before
+    ctl = (sar_control("op") +
            "\nac dec 20 10 1e6\n"
            "meas ac vref_ac find vm(VREF) at=1e3\n"
            "meas ac vdd_ac find vm(VDD) at=1e3\n"
@@ -263,8 +280,10 @@ def mode_psrr(root, header, netlist, work):
            'echo "psrr_db = $&psrr"\n'
            "let psrr_curve = -20*log10(vm(VREF)/vm(VDD))\n"
            "set wr_vecnames\nset wr_singlescale\n"
-           "wrdata psrr_ac.dat psrr_curve")
-    out = run_ngspice(deck_text(root, header, netlist, ctl, ac=True), work, "psrr")
+           "wrdata psrr_ac.dat psrr_curve\n"
+           "setplot previous\n" + op_check())
+    out = run_ngspice(deck_text(root, header, netlist, ctl, ac=True, options="keepopinfo"), work,
+                      "psrr")
     f = parse_figures(out, ["sar_code", "vbe3_v", "vref", "psrr_db"])
     check_core(f)
     return [("psrr_db", f["psrr_db"]), ("vref", f["vref"]), ("code", f["sar_code"])]

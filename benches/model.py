@@ -122,8 +122,8 @@ def loop_control():
 
 
 def check_control(trim):
-    return (dcsearch.sar_control("dc temp 27 27 1") +
-            f"\nalterparam trim = {trim}\nreset\n{FINE}\nwrdata model_check.dat v(VREF) v(xa.vbe3)")
+    return (dcsearch.sar_control("dc temp 27 27 1", hold=[f"alterparam trim = {trim}"]) +
+            f"\n{FINE}\nwrdata model_check.dat v(VREF) v(xa.vbe3)")
 
 
 def read_table(path, count):

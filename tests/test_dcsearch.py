@@ -1,4 +1,5 @@
 """Known answers for the DC command benches' own arithmetic (benches/dcsearch.py)."""
+import math
 import os
 import re
 import sys
@@ -178,3 +179,53 @@ def test_a_failed_run_is_tried_again_at_another_gmin(monkeypatch, tmp_path):
     with pytest.raises(BenchError):
         dcsearch.run_ngspice(".option gmin=1e-15\n", str(tmp_path), "r")
     assert len(seen) == len(dcsearch.GMINS)
+
+
+def levels_of(control, prefix):
+    """Each source's level from the bit_sources lines, in units of the logic supply."""
+    found = re.findall(r"let level = vddd_level \* \(floor\((\w+) / (\d+)\) - 2 \* floor\(\1 / "
+                       r"(\d+)\)\)\n\s*alter " + prefix + r"(\d) dc = level", control)
+    return found
+
+
+def test_bit_sources_set_the_bits_of_a_known_code():
+    lines = dcsearch.bit_sources("vtr", "45")
+    found = levels_of(lines, "vtr")
+    assert [int(b) for *_, b in found] == [5, 4, 3, 2, 1, 0]
+    bits = [math.floor(45 / int(low)) - 2 * math.floor(45 / int(high)) for _, low, high, _ in found]
+    assert bits == [1, 0, 1, 1, 0, 1]
+    bits = [math.floor(18 / int(low)) - 2 * math.floor(18 / int(high)) for _, low, high, _ in found]
+    assert bits == [0, 1, 0, 0, 1, 0]
+
+
+def test_search_alters_the_code_and_resets_once_after_it():
+    ctl = dcsearch.sar_control("op", hold=["alterparam trim = 29"])
+    assert len(levels_of(ctl, "vos")) == 6 and "alterparam code = $&trial" not in ctl
+    assert ctl.count("reset") == 1 and ctl.rstrip().endswith("reset")
+    assert ctl.index(dcsearch.SEARCH_OPTIONS) < ctl.index("while bit > 0.5")
+    for line in ("alterparam code = $&code", "alterparam cal = 0", "alterparam trim = 29"):
+        assert ctl.index("\nend\n") < ctl.index(line) < ctl.index("reset")
+    assert ctl.index("let level = 0") < ctl.index("  op\n")
+
+
+def test_a_failed_search_is_tried_with_the_deck_options_before_another_gmin(monkeypatch, tmp_path):
+    seen = []
+
+    def once(deck, work, name):
+        seen.append((re.search(r"gmin=(\S+)", deck).group(1), dcsearch.SEARCH_OPTIONS in deck))
+        (tmp_path / f"{name}.log").write_text("log")
+        return "sar_code = 31\n" if len(seen) == 2 else None
+    monkeypatch.setattr(dcsearch, "run_once", once)
+    monkeypatch.setattr(dcsearch, "write_spiceinit", lambda work: None)
+    deck = ".option rshunt=1e12 gmin=1e-15\n.control\n" + dcsearch.sar_control("op") + "\n.endc\n"
+    assert dcsearch.run_ngspice(deck, str(tmp_path), "r") == "sar_code = 31\n"
+    assert seen == [("1e-15", True), ("1e-15", False)]
+    assert (tmp_path / "r.gmin1e-15.log").exists()
+    seen.clear()
+    monkeypatch.setattr(dcsearch, "run_once", lambda deck, work, name: (
+        seen.append(dcsearch.SEARCH_OPTIONS in deck), (tmp_path / f"{name}.log").write_text("log"),
+        None)[-1])
+    with pytest.raises(BenchError):
+        dcsearch.run_ngspice(deck, str(tmp_path), "r")
+    assert seen == [True, False] * len(dcsearch.GMINS)
+    assert (tmp_path / "r.gmin1e-13.plain.log").exists()

@@ -186,3 +186,8 @@ def test_psrr_writes_its_sweep(monkeypatch, tmp_path):
     f = dict(dcsearch.mode_psrr("/r", "h.spice", "n.spice", str(tmp_path)))
     assert f["psrr_db"] == pytest.approx(54.3)
     assert "wrdata psrr_ac.dat psrr_curve" in decks[0] and ".option sparse" not in decks[0]
+    # the operating point is the AC analysis' own, kept as the plot before the AC plot
+    after_search = decks[0][decks[0].index("\nreset\n"):]
+    assert ".option keepopinfo" in decks[0] and "\nop\n" not in after_search
+    assert after_search.index("wrdata psrr_ac.dat") < after_search.index("setplot previous") < \
+        after_search.index('echo "vref = $&v(VREF)"')
