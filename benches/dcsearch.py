@@ -1,32 +1,9 @@
 #!/usr/bin/env python3
 """Command benches on the analog part of GIRDER-VREF with the offset search done in DC.
 
-The calibration logic's SAR (rtl/vref_cal.sv) keeps, from the MSB down, each trial bit whose
-amplifier output in CAL lies at or below VGR (cmp = 0), and clears it otherwise (F6). The
-benches here perform that same search with operating points, where the whole-IP start-up bench
-runs it in time: the amplifier, its DAC (with the half-LSB shift of CAL), the follower's gate
-hold and the level shifters are the transistors of spice/vref_analog.spice; only the logic and
-the latch's decision (its offset, a few mV, is divided by the amplifier's open-loop gain) are
-stood in for by the search. Logic-side inputs come from sources through 1 kOhm.
-
-  spread  V_REF at the corner's temperature (the row asks 27 C) after the search; TRIM = 32.
-  tc      the search once at 27 C, the code held; V_REF from -40 to 125 C at TRIM codes 16 and 48;
-          V_REF is linear in the trim code, so the best code for box TC follows from the two
-          sweeps; a check sweep at that code gives tc_ppm, best_code and vref_best (V_REF at
-          that code at 27 C).
-  drift   the search once at 27 C, the code held, the loop closed; the amplifier's input offset
-          V(VBE3) - V(RCT) at -40 and 125 C: offset_drift_mv is the larger magnitude.
-  psrr    the search at the corner's temperature, loop closed (CAL = 0), then AC from VDD:
-          psrr_db = -20 log10 |v(VREF) / v(VDD)| at 1 kHz; the whole sweep goes to psrr_ac.dat.
-  noise   the search at the corner's temperature, loop closed (CAL = 0), then .noise of V(VREF)
-          from 0.01 Hz to 1 MHz: densities at 10 Hz, 1 kHz and 100 kHz (nV/sqrt(Hz)), rms noise
-          from 0.1 to 10 Hz and from 10 Hz to 100 kHz (uV), the rppd, npn and MOS shares; the
-          density curve goes to noise_density.dat. An estimate: the clock and the latch are idle
-          at this operating point, and ngspice has no periodic noise analysis.
-
-Runs in $SIGNOFF_DIR with $SIGNOFF_HEADER (models, corner, seed) and $SIGNOFF_NETLIST (the leaf
-cells). Prints only `name = number` lines on stdout; exits non-zero when a simulation fails or
-its output can't be read.
+The search keeps each trial bit whose amplifier output in CAL lies at or below VGR, as the SAR
+does, with operating points of the transistors of spice/vref_analog.spice. Only the logic and the
+latch's decision are stood in for, and the latch's offset divides by the amplifier's gain.
 """
 import argparse
 import os
