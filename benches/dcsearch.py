@@ -110,10 +110,10 @@ set num_threads=1
 """
 
 
-# The search's trials need only the sign of OUT - VGR, so they skip ngspice's first Newton
-# attempt from nothing, which never converges on this deck, and give each gmin step 20
-# iterations before a smaller one: about a third fewer iterations. The reset after the search
-# brings back the deck's own options for every figure.
+# The search's trials need only the sign of OUT - VGR. They skip ngspice's first Newton attempt
+# from nothing, which has not converged on this deck in any run, and give each gmin step 20
+# iterations before a smaller step, which saves about a third of the iterations. The reset after
+# the search brings back the deck's own options for every figure.
 SEARCH_OPTIONS = "option noopiter itl2=20"
 
 

@@ -400,6 +400,28 @@ own extraction before it extracts. Fix: the path is the [vars] entry own_extract
   samples each were run with `signoff sim signoff/girder_vref.toml drift --corner X` on the same
   netlists (0.039 to 0.291 mV and 0.030 to 0.367 mV).
 
+- **T13. A DC sweep of the offset code did not carry one trial's operating point into the
+  next** (scratch copy of the spread deck, fast_hot sample 1, with the code from one swept
+  source through six behavioural bit sources and `dc` over codes 0 to 63). Symptom: ngspice fell
+  back to gmin stepping at nearly every code, 78,062 Newton iterations against 8,369 for the six
+  trials of the search. The steps from code 0 to code 4 still fell back with itl2 = 1000,
+  while the steps between codes 28 and 33 converged. Cause: every analysis sets the circuit up again,
+  so an operating point always starts from nothing and only a sweep carries a solution forward.
+  Within a sweep, a code step flips a cross-coupled level shifter (from code 0 to 1, xup_os0 goes
+  rail to rail and the DAC's steering node s0 moves 0.49 V), and Newton from the old state does
+  not reach the new one. Fix: none. The trials stay separate operating points, changed by
+  `alter` without a reset and run with their own Newton options (doc/attempts/ci-time.md,
+  attempt 4).
+- **T14. ngspice's transient operating point as the trials' method stopped at every trial**
+  (`optran 0 0 0 100n 10u 0`, fast_hot sample 1, scratch) with "Transient op failed, timestep
+  too small". The cause was not looked into, and the method is not used.
+- **T15. Trim steps by `alter` in the tc bench moved its sweeps in the ninth digit.** tc_a.dat
+  at tt read 0.98261892551 V at -40 C against 0.98261892656 V with alterparam and reset, while
+  the printed figures were equal. Cause: a DC sweep starts its first point's Newton from the
+  solution that the analysis before it left behind, and a reset clears it. Fix: the steps
+  between the figures' analyses keep alterparam and reset. Only the search's trials, whose sign
+  alone is used, change the code in place.
+
 ### The Python model and its bench
 
 - **M1. The first composition of the block tables missed the transistors by 0.62 to 1.08 V**

@@ -1,4 +1,4 @@
-# CI time of the whole-IP transients
+# CI time
 
 The aim is `.ci/run` within 30 minutes on 8 cores and within 180 core-minutes of CPU. The
 whole-IP start-up runs dominate it: one run of 200 us at tt took 434 s of CPU on the schematic
@@ -7,7 +7,7 @@ configuration that meets every row still asks for about 45 of them: 30 mismatch 
 offset_cal, 10 nominal runs for startup_time, vref_corners, vref_typ and idd, 4 runs for the
 review's supply cases and 2 for the sign bench.
 
-Every run below is a scratch `signoff sim` of a copy of benches/startup.sp with one thing changed,
+Each run of attempts 1 to 3 is a scratch `signoff sim` of a copy of benches/startup.sp with one thing changed,
 on the schematic core unless it says so, and compares CPU time (user seconds of the whole
 command) and figures with the committed deck. None of these copies is committed.
 
@@ -49,6 +49,72 @@ remain.
    committed deck runs through; gmin 1e-15, gear or rshunt 1e9 each let it run through that
    point. The stall is sensitive to any change in the matrix, so a clock that changes the
    numbers was not taken without many more samples than CI can afford.
+
+4. **Cheaper searches in the DC command benches (kept).** benches/dcsearch.py (spread, tc,
+   drift, psrr, noise) and benches/model.py find the offset code with six trial operating points.
+   In a copy of each committed deck with `rusage all` after every analysis (tt, scratch), a
+   trial took 1118 to 1432 Newton iterations and 2.5 to 3.9 s, about 2.2 ms an iteration, of
+   which 1.7 ms was device evaluation. The 100 iterations of the first Newton attempt from
+   nothing always failed, and dynamic gmin stepping from 1e-3 down to 1e-15 did the rest. Each
+   trial came after an `alterparam` and a `reset`, which parses the deck again (0.58 s). The
+   tc bench's two 34-point temperature sweeps took 15 and 16 s, and its check run 21 s. The
+   psrr bench solved its operating point twice, once for the figures and once inside the AC
+   analysis.
+
+   The trials now set the code's sources with `alter` and no reset. With the deck's own options
+   this gives the same operating points as `alterparam` and `reset` to the ten digits printed
+   (fast_hot spread sample 1, whose six trials' OUT and VGR and final V_REF of 1.0078606336 V
+   after 1212 iterations are all equal). The trials run with `option noopiter itl2=20`, which
+   moves their OUT and VGR by less than 1 nV on that sample, where OUT - VGR was 11.8 mV or more.
+   The one reset after the search brings back the deck's own options for every figure. Should a search fail with these options, the deck runs again
+   at the same gmin without them before the next gmin of GMINS. The model bench's check run
+   sets the code, CAL and trim with one reset instead of two. The psrr bench drops its own
+   operating point and reads V_REF and V_BE3 from the AC analysis' operating point
+   (`.option keepopinfo`). Warm starts did not work (design notes, T13 to T15). Every
+   operating point starts from nothing, a DC sweep of the code fell back to gmin stepping at
+   nearly every code, and trim steps by `alter` moved the tc sweeps in the ninth digit. The
+   figures' own analyses were therefore left as they were.
+
+   The trials' options were chosen on 14 searches (fast_hot spread samples 2 to 7, tt and
+   slow_cold samples 1 and 2, drift fast_hot samples 1 and 2, and the tc decks at slow_cold and
+   fast_hot), each a scratch run of the search alone with `alter`. Every option set found the
+   same 14 codes. Total Newton iterations, with the deck's own options as 1.00:
+
+   | Trial options | Iterations |
+   |---|---|
+   | none | 1.00 (112,207) |
+   | noopiter | 0.94 |
+   | noopiter gminfactor=2 / 3 / 5 | 0.87 / 0.84 / 0.90 |
+   | noopiter itl2=100 | 0.96 |
+   | noopiter itl2=100 gminfactor=2 / 3 | 0.93 / 0.99 |
+   | noopiter gminfactor=3 itl2=10 / 15 / 20 / 25 | 2.79 / 0.92 / 0.66 / 0.73 |
+   | noopiter itl2=20 (kept) | 0.65 |
+   | noopiter itl2=20 gminfactor=2 / 5 | 0.68 / 0.65 |
+
+   CPU before (commit e2e745f) and after, as user seconds of the whole command, with `-j 3` and
+   the extracted core. Each row is one command on the same netlists and seeds, and the machine
+   was shared with other jobs, so single figures vary by about 10%.
+
+   | Command (`signoff sim signoff/girder_vref.toml ... -j 3`) | Runs | Before (s) | After (s) | A run, before / after (s) |
+   |---|---|---|---|---|
+   | `spread --corner fast_hot --samples 30` | 30 | 895 | 567 | 29.8 / 18.9 |
+   | `spread --corner tt --samples 10` | 10 | 263 | 145 | 26.3 / 14.5 |
+   | `spread --corner slow_cold --samples 10` | 10 | 259 | 160 | 25.9 / 16.0 |
+   | `drift --corner fast_hot --samples 10` | 10 | 323 | 236 | 32.3 / 23.6 |
+   | `tc --corner tt,slow_cold,fast_hot --samples 0` | 3 | 260 | 232 | 86.6 / 77.4 |
+   | `psrr --corner tt,slow_cold,fast_hot --samples 0` | 3 | 102 | 52 | 34.1 / 17.3 |
+   | `noise --corner tt,slow_cold,fast_hot --samples 0` | 3 | 103 | 65 | 34.4 / 21.7 |
+   | `model --corner tt,slow_cold,fast_hot --samples 0` | 3 | 298 | 240 | 99.4 / 79.9 |
+
+   Every figure of these runs is equal before and after, and so are the files the benches
+   write. All 30 fast_hot spread samples converged at the first gmin, and no run needed a retry.
+   The runs covered 245 figures, including spread at all three corners, drift at fast_hot, and
+   tc, psrr, noise and model at all three corners. The 60 files (psrr_ac.dat, tc_*.dat,
+   noise_density.dat, noise_parts.txt, the model's sweeps and model_params.json) are equal byte
+   for byte, and so is each command's summary. The counts in CI (spread 30 samples and drift 10
+   at each of three corners, tc, psrr and noise once a corner, and model twice a corner with the
+   planted fault) come to about 75 core-minutes before and 50 after. This estimate uses the
+   per-run figures above, with drift's fast_hot figure at every corner.
 
 ## What stays open
 
