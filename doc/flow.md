@@ -71,7 +71,8 @@ differ.
 ## Results
 
 From `make flow` (routed and extracted layout, 1 min 12 s of wall time and 75 s of CPU on one
-thread); `signoff sim signoff/girder_vref.toml flow --corner tt` gave the same figures.
+thread); `signoff sim signoff/girder_vref.toml flow --corner tt` and the bench flow of run
+CI-2fc8351 (`.ci/run` on a clean clone) gave the same figures.
 
 | Figure | slow | fast | Limit |
 |---|---|---|---|

@@ -118,10 +118,12 @@ remain.
 
 ## What stays open
 
-With attempt 1, the extracted core and the new benches, run CI-a8d37fb (`.ci/run` on a clean
-clone of commit a8d37fb) took 3649 s on 8 cores and 21,572 s of CPU (359 core-minutes). Its last
-run was the 1 ms ramp (about 24 CPU-minutes), which started late and ran alone for its last
-quarter of an hour. What is left to try: fewer devices
+With attempts 1 and 4, the model, noise and flow benches and the two new faults, run CI-2fc8351
+(`.ci/run` on a clean clone of commit 2fc8351) took 2890 s on 8 cores and 16,057 s of CPU
+(267 core-minutes); its spec check took 2689 s and the faults 171 s. The run before attempt 4 (a
+clean clone of 68ca622, on a machine shared with a helper's simulations) took 3693 s and 309
+core-minutes. The last whole-IP run, the 1 ms ramp (about 24 CPU-minutes), started 22 minutes into
+the spec check and ran alone for its last quarter of an hour. What is left to try: fewer devices
 evaluated per iteration (the MOS dominate, and every block is needed as transistors), fewer cycles
 of the logic before READY (its settle counts), and a stall-proof start of the npn13G2 units that
 would allow a 100 ns step and the default reltol.
