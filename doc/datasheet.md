@@ -7,55 +7,6 @@ V_REF rests on resistor and mirror ratios. The offset of the CTAT amplifier is c
 power-up by a StrongARM latch and a 6-bit SAR, and six PTAT trim bits set V_REF within plus or
 minus 4%.
 
-## Electrical characteristics
-
-Figures are from run CI-2fc8351 (`.ci/run` on a clean clone, which runs `signoff run` on every
-configuration) unless the source says otherwise. Min and max are taken over the corners tt
-(typical, 3.3 V, 27 C), slow_cold (ss, 2.7 V, -40 C, resistors, capacitors and npn at wcs) and
-fast_hot (ff, 3.6 V, 125 C, bcs), over -40, 27 and 125 C where the row asks them, and over the
-mismatch samples where there are any. Typ is the tt figure. Every whole-IP figure simulates the
-drawn core as extracted (capacitance only) with the other blocks as schematics; TRIM is 32 unless
-the condition names the best code.
-
-| Parameter | Condition | Min | Typ | Max | Unit | Source |
-|---|---|---|---|---|---|---|
-| V_REF | tt, 27 C, after READY | | 1.0017 | | V | whole IP, extracted |
-| V_REF | every corner, -40, 27 and 125 C | 0.9972 | | 1.0066 | V | whole IP, extracted |
-| V_REF spread, 3 sigma / mean | 27 C, 30 mismatch samples a corner, before trim | | 1.79 | 1.79 | % | DC search, extracted |
-| Box TC at the best trim code | -40 to 125 C | 7.24 | 7.90 | 7.90 | ppm/C | DC sweep, extracted |
-| Best trim code | | 28 | 32 | 34 | | DC sweep, extracted |
-| V_REF at the best trim code | 27 C | | 1.0017 | | V | DC sweep, extracted |
-| Trim range, TRIM 0 and 63 against 32 | 27 C | -45.6 | | +44.3 | mV | trim bench, extracted core |
-| Trim step at the major carry (31 to 32) | 27 C | 1.23 | 1.25 | 1.26 | mV | trim bench, extracted core |
-| Trim step, all 64 codes | 27 C | 1.22 | | 1.44 | mV | model |
-| PSRR | 1 kHz, VREF loaded | 49.8 | 54.3 | | dB | AC, extracted |
-| Supply current, VDD and VDDD with the logic | tt | | 59.9 | | uA | whole IP, extracted, with OpenSTA's logic power |
-| Start-up time, V_REF within 0.5% and READY | 10 us supply ramp | 75.3 | 76.3 | 80.3 | us | whole IP, extracted |
-| Amplifier offset after calibration | 10 mismatch samples a corner | 0.014 | | 0.453 | mV | whole IP, extracted |
-| Offset drift, code held from 27 C | -40 and 125 C, 10 samples a corner | 0.030 | | 0.367 | mV | DC, extracted |
-| Offset DAC step | | 0.502 | | 0.510 | mV | dac bench, extracted core |
-| Offset DAC range | | -16.1 | | +15.5 | mV | dac bench, extracted core |
-| GOOD rising threshold | -40 to 125 C | 2.515 | | 2.549 | V | supply_trip, extracted core |
-| GOOD falling threshold | -40 to 125 C | 2.384 | | 2.436 | V | supply_trip, extracted core |
-| Phase margin of the CTAT loop | | 81.2 | 83.6 | | deg | loop bench, extracted core |
-| Noise density | 10 Hz | 3.69 | 4.25 | 5.29 | uV/sqrt(Hz) | .noise, extracted (estimate) |
-| Noise density | 1 kHz | 368 | 406 | 474 | nV/sqrt(Hz) | .noise, extracted (estimate) |
-| Noise density | 100 kHz | 152 | 157 | 159 | nV/sqrt(Hz) | .noise, extracted (estimate) |
-| Integrated noise | 0.1 to 10 Hz | 29.8 | 34.4 | 42.8 | uV rms | .noise, extracted (estimate) |
-| Integrated noise | 10 Hz to 100 kHz | 67.5 | 71.9 | 78.0 | uV rms | .noise, extracted (estimate) |
-
-The noise figures are an estimate from .noise at the operating point after READY, with the clock
-and the latch idle: ngspice has no periodic noise analysis, and the reference is clocked only
-during calibration. The spread row reads sigma/mean 0.00595 to 0.00596 (run CI-2fc8351). Over 1000
-draws of the model's fitted mismatch terms it is 0.00463 to 0.00466 (`make model-sweeps`, model),
-close to the schematic core's 0.0045, not to the extracted core's figure; the cause of the
-difference is not found.
-
-The model (doc/model.md) tracks the transistors' V_REF(T) within 0.12 mV at every corner (row
-model_track, run CI-2fc8351); its sweeps give the trim transfer, the TC at every code and the spread
-curves below.
-
-
 ## Pinout
 
 | Pin | Direction | Domain | Description |
@@ -108,6 +59,54 @@ calibration runs once CLK is back.
 
 Absolute maximum ratings are those of the kit's sg13_hv devices and are not characterised here.
 
+## Electrical characteristics
+
+Figures are from run CI-2fc8351 (`.ci/run` on a clean clone, which runs `signoff run` on every
+configuration) unless the source says otherwise. Min and max are taken over the corners tt
+(typical, 3.3 V, 27 C), slow_cold (ss, 2.7 V, -40 C, resistors, capacitors and npn at wcs) and
+fast_hot (ff, 3.6 V, 125 C, bcs), over -40, 27 and 125 C where the row asks them, and over the
+mismatch samples where there are any. Typ is the tt figure. Every whole-IP figure simulates the
+drawn core as extracted (capacitance only) with the other blocks as schematics; TRIM is 32 unless
+the condition names the best code.
+
+| Parameter | Condition | Min | Typ | Max | Unit | Source |
+|---|---|---|---|---|---|---|
+| V_REF | tt, 27 C, after READY | | 1.0017 | | V | whole IP, extracted |
+| V_REF | every corner, -40, 27 and 125 C | 0.9972 | | 1.0066 | V | whole IP, extracted |
+| V_REF spread, 3 sigma / mean | 27 C, 30 mismatch samples a corner, before trim | | 1.79 | 1.79 | % | DC search, extracted |
+| Box TC at the best trim code | -40 to 125 C | 7.24 | 7.90 | 7.90 | ppm/C | DC sweep, extracted |
+| Best trim code | | 28 | 32 | 34 | | DC sweep, extracted |
+| V_REF at the best trim code | 27 C | | 1.0017 | | V | DC sweep, extracted |
+| Trim range, TRIM 0 and 63 against 32 | 27 C | -45.6 | | +44.3 | mV | trim bench, extracted core |
+| Trim step at the major carry (31 to 32) | 27 C | 1.23 | 1.25 | 1.26 | mV | trim bench, extracted core |
+| Trim step, all 64 codes | 27 C | 1.22 | | 1.44 | mV | model (`make model-sweeps`) |
+| PSRR | 1 kHz, VREF loaded | 49.8 | 54.3 | | dB | AC, extracted |
+| Supply current, VDD and VDDD with the logic | tt | | 59.9 | | uA | whole IP, extracted, with OpenSTA's logic power |
+| Start-up time, V_REF within 0.5% and READY | 10 us supply ramp | 75.3 | 76.3 | 80.3 | us | whole IP, extracted |
+| Amplifier offset after calibration | 10 mismatch samples a corner | 0.014 | | 0.453 | mV | whole IP, extracted |
+| Offset drift, code held from 27 C | -40 and 125 C, 10 samples a corner | 0.030 | | 0.367 | mV | DC, extracted |
+| Offset DAC step | | 0.502 | | 0.510 | mV | dac bench, extracted core |
+| Offset DAC range | | -16.1 | | +15.5 | mV | dac bench, extracted core |
+| GOOD rising threshold | -40 to 125 C | 2.515 | | 2.549 | V | supply_trip, extracted core |
+| GOOD falling threshold | -40 to 125 C | 2.384 | | 2.436 | V | supply_trip, extracted core |
+| Phase margin of the CTAT loop | | 81.2 | 83.6 | | deg | loop bench, extracted core |
+| Noise density | 10 Hz | 3.69 | 4.25 | 5.29 | uV/sqrt(Hz) | .noise, extracted (estimate) |
+| Noise density | 1 kHz | 368 | 406 | 474 | nV/sqrt(Hz) | .noise, extracted (estimate) |
+| Noise density | 100 kHz | 152 | 157 | 159 | nV/sqrt(Hz) | .noise, extracted (estimate) |
+| Integrated noise | 0.1 to 10 Hz | 29.8 | 34.4 | 42.8 | uV rms | .noise, extracted (estimate) |
+| Integrated noise | 10 Hz to 100 kHz | 67.5 | 71.9 | 78.0 | uV rms | .noise, extracted (estimate) |
+
+The noise figures are an estimate from .noise at the operating point after READY, with the clock
+and the latch idle: ngspice has no periodic noise analysis, and the reference is clocked only
+during calibration. The spread row reads sigma/mean 0.00595 to 0.00596 (run CI-2fc8351). Over 1000
+draws of the model's fitted mismatch terms it is 0.00463 to 0.00466 (`make model-sweeps`, model),
+close to the schematic core's 0.0045, not to the extracted core's figure; the cause of the
+difference is not found.
+
+The model (doc/model.md) tracks the transistors' V_REF(T) within 0.12 mV at every corner (row
+model_track, run CI-2fc8351); its sweeps give the trim transfer, the TC at every code and the spread
+curves below.
+
 ## Typical characteristics
 
 ![V_REF against temperature](img/vref_temp.png)
@@ -126,7 +125,7 @@ CAL falls is described under Limitations.
 
 ![Trim transfer](img/trim_transfer.png)
 
-V_REF at 27 C against the trim code at the three corners (model).
+V_REF against the trim code at 27 C (solid), -40 C (dotted) and 125 C (dashed) at the three corners (model).
 
 ![Offset after calibration](img/offset_cal.png)
 
@@ -137,6 +136,10 @@ run CI-2fc8351).
 
 V_REF noise density after READY (extracted core, run CI-2fc8351, an estimate from .noise).
 
+![V_REF spread](img/vref_spread.png)
+
+V_REF at 27 C over 1000 draws of the model's fitted mismatch terms at each corner (model).
+
 ![TC against trim code](img/tc_by_code.png)
 
 Box TC against the trim code (model).
@@ -145,7 +148,6 @@ Box TC against the trim code (model).
 
 The drawn core, vref_core: 473 x 150 um (71,047 um2), with the npn array, the resistor row and
 the MOS rows.
-
 
 ## Limitations
 
