@@ -483,13 +483,14 @@ on any negative or undefined generator.
   (`signoff sim signoff/girder_vref.toml model --corner X --samples 0`, extracted core). Both
   meet tc_box.
 
-- **The drift bench at fast_hot**: some mismatch samples have no value, since an operating
-  point of the search next to the trip does not converge at any gmin (failure T8).
+- **The drift bench at fast_hot** lost mismatch samples when an operating point of the search
+  next to the trip did not converge at any gmin (failure T8). In run CI-2fc8351 every one of the
+  10 samples at each corner gave a value, but the margin is not known.
 - **CAL release (R3.2).** At the end of the search the amplifier's OUT is at a rail, and when
   CAL hands the follower's gate back to OUT, V_REF dips to about 0.56 V for about 2 us (row
   vref_close). The preset of change 13 mended it but broke the DC searches at fast_hot (T9); a
   preset whose idle devices leave o1 and d1 alone (switched off at their sources, not only at
-  their gates) is the next try.
+  their gates) is the next try (doc/attempts/vref-close.md).
 - **The drawn core widens the spread**: vref_spread's sigma/mean is 0.0060 at tt with the
   extracted core (run CI-a8d37fb) against 0.0045 with the schematic core on the same seeds
   (`signoff sim --schematic signoff/girder_vref.toml spread --corner tt`, scratch); still under
