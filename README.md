@@ -63,11 +63,14 @@ off; the items still open are in signoff/pending.
 
 ## Results
 
-Figures are from **run CI-2fc8351**: `.ci/run` on a clean clone of commit 2fc8351, which ran `signoff run`
+Figures are from **run CI-2fc8351**: `.ci/run` on a clean clone of commit 2fc8351, which ran
+`signoff run`
 on both configurations. Every whole-IP bench simulated the drawn core as extracted (capacitance
 only, selft=0, dummies left out) and the other blocks as schematics; signoff's own tables call
 these runs "schematic". A range gives the least and greatest value over
-the runs that a row asks at that corner (temperatures, mismatch samples). The girder_vref configuration ended SIGNOFF OPEN, with every failing item (vref_close, noise_wideband, noise_lowfreq) on the pending list and every planted fault caught; vref_core ended SIGNOFF PASS.
+the runs that a row asks at that corner (temperatures, mismatch samples). The girder_vref
+configuration ended SIGNOFF OPEN, with every failing item (vref_close, noise_wideband,
+noise_lowfreq) on the pending list and every planted fault caught; vref_core ended SIGNOFF PASS.
 
 | Row (locked) | Limit | tt | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|
@@ -135,7 +138,10 @@ The model's long records (`make model-sweeps`, model, not CI): the V_REF spread 
 the fitted mismatch terms is sigma/mean 0.00463 to 0.00466, and the trim step 1.22 to 1.44 mV over
 all 64 codes (doc/model.md). The datasheet (doc/datasheet.md) has the curves.
 
-CI time: run CI-2fc8351 took 2890 s (48 minutes) on 8 cores and 16,057 s of CPU (267 core-minutes), over the 30 minutes and 180 core-minutes aimed at; on a 2-core machine it would take over two hours. The whole-IP transients are most of it, and the 1 ms ramp alone ran for the last quarter of an hour (doc/attempts/ci-time.md).
+CI time: run CI-2fc8351 took 2890 s (48 minutes) on 8 cores and 16,057 s of CPU (267 core-minutes),
+over the 30 minutes and 180 core-minutes aimed at; on a 2-core machine it would take over two
+hours. The whole-IP transients are most of it, and the 1 ms ramp alone ran for the last quarter of
+an hour (doc/attempts/ci-time.md).
 
 ## Status
 
@@ -147,6 +153,7 @@ CI time: run CI-2fc8351 took 2890 s (48 minutes) on 8 cores and 16,057 s of CPU 
 | latch, ls_up, ls_down | yes | latch, levels | yes | not yet | - | - | - |
 | vref_cal (SystemVerilog) | RTL | tests/rtl (Icarus), cal_dig (d_cosim) | yes (d_cosim) | stock OpenROAD flow (flow/) | density rules only (stock deck) | not run | OpenRCX |
 | Python model | model/girder_vref.py | model (DC block decks) | its check sweep (extracted core) | - | - | - | - |
+| V_REF noise | - | noise (.noise after the DC search, an estimate) | - | - | - | - | - |
 
 ## Build and test
 
