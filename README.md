@@ -64,13 +64,12 @@ off; the items still open are in signoff/pending.
 ## Results
 
 Figures are from **run CI-2fc8351**: `.ci/run` on a clean clone of commit 2fc8351, which ran
-`signoff run`
-on both configurations. Every whole-IP bench simulated the drawn core as extracted (capacitance
-only, selft=0, dummies left out) and the other blocks as schematics; signoff's own tables call
-these runs "schematic". A range gives the least and greatest value over
-the runs that a row asks at that corner (temperatures, mismatch samples). The girder_vref
-configuration ended SIGNOFF OPEN, with every failing item (vref_close, noise_wideband,
-noise_lowfreq) on the pending list and every planted fault caught; vref_core ended SIGNOFF PASS.
+`signoff run` on both configurations. Every whole-IP bench simulated the drawn core as extracted
+(capacitance only, selft=0, dummies left out) and the other blocks as schematics; signoff's own
+tables call these runs "schematic". A range gives the least and greatest value over the runs that a
+row asks at that corner (temperatures, mismatch samples). The girder_vref configuration ended
+SIGNOFF OPEN, with every failing item (vref_close, noise_wideband, noise_lowfreq) on the pending
+list and every planted fault caught; vref_core ended SIGNOFF PASS.
 
 | Row (locked) | Limit | tt | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|
