@@ -76,7 +76,7 @@ code. It prints:
 It writes the fitted parameters to model_params.json in its run folder. The figures below are
 from `signoff sim signoff/girder_vref.toml model --corner X --samples 0` (run by `make
 model-sweeps`), with the drawn core extracted and the other blocks as schematics; each run took
-about 70 s of CPU.
+about 70 s of CPU before the noise term was connected, and 93 s after it at tt.
 
 | Figure | tt | slow_cold | fast_hot |
 |---|---|---|---|
@@ -98,7 +98,7 @@ The model's noise term gives 27.1 uV rms from 0.1 to 10 Hz and 61.0 uV rms from 
 100 kHz at tt, with its 1/f corner at 7.1 kHz, where the noise bench integrates its own curve to
 34.4 and 71.9 uV (`signoff sim signoff/girder_vref.toml model --corner tt --samples 0`, after the
 noise term was connected; extracted core). The density has more shape than white plus 1/f, so
-the two-term fit through three points reads 15 to 20% low; the noise rows judge the bench's own
+the two-term fit through three points reads 15 to 21% low; the noise rows judge the bench's own
 integrals, and the model's term serves sweeps only.
 
 ## Long records
