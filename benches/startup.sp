@@ -20,9 +20,13 @@ startup: the whole ip from its supply ramps
 .param dip_v = 2.0
 .param tdip = {dip_at_us*1u}
 .param tdip1 = {(dip_at_us+dip_us)*1u}
+.csparam tdip_pre = {(dip_at_us-2)*1u}
 * clock stop, by default never
 .param clk_stop_us = 1e6
 .param clk_resume_us = 2e6
+
+* klu: the same figures as the default solver, about 8 % sooner
+.option klu
 
 * supplies
 Vvdd   vdd_src  0 PWL(0 0 {tvdd0+1n} 0 {tvdd0+tramp} {vdd} {tdip} {vdd} {tdip+1u} {dip_v}
@@ -69,9 +73,48 @@ let mm_draw = @n.xmload.nsg13_hv_pmos[delvto]
 if mm_draw ne 0
   let trun = tstop_mm
 end
-* Keep the 20 ns step limit: on larger steps the npn13G2 units stop with "timestep too small"
-* as the core switches on.
-tran 10n $&trun 0 20n
+
+* tolerances by phase
+* With XSPICE devices ngspice tightens trtol from 7 to 1, and the npn13G2 units stop with
+* "timestep too small" as the core switches on unless the step stays under 20 ns (tran's print
+* step, its step limit while nostepsizelimit is unset). Both hold from the supply ramp until
+* READY rises, over every edge of the logic, the latch and the level shifters, and again from
+* 2 us before a VDD dip until READY is back. After READY only the clock moves: trtol 7 and a
+* step limit of a fiftieth of the run. A mismatch sample's figure is a mean of static nodes
+* after READY, so it takes trtol 7 from the start. ngspice prints the first pause with the
+* message its operating point left ("Too many iterations without convergence"); the run goes on.
+if mm_draw ne 0
+  set xtrtol=7
+end
+let phase = 0
+stop when v(READY) > 0.5
+tran 20n $&trun
+let tnow = time[length(time)-1]
+while tnow lt trun - 1n
+  delete all
+  if phase eq 0 | phase eq 3
+    let phase = 1
+    set xtrtol=7
+    set nostepsizelimit
+    if tdip_pre gt tnow & tdip_pre lt trun
+      stop when time > $&tdip_pre
+    end
+  else
+    if phase eq 1
+      let phase = 2
+      unset nostepsizelimit
+      if mm_draw eq 0
+        unset xtrtol
+      end
+      stop when v(READY) < 0.5
+    else
+      let phase = 3
+      stop when v(READY) > 0.5
+    end
+  end
+  resume
+  let tnow = time[length(time)-1]
+end
 let vdd = v(VDD)
 let vddd = v(VDDD)
 let vref = v(VREF)
