@@ -9,6 +9,9 @@ CELLS    := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(addprefix $(BUILD)/xschem/,$(addsuffix .spice,$(CELLS)))
 CONFIGS  := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+# run beside the others: its 1 ms ramp is the longest single run
+SIDE_CONFIG := signoff/girder_vref_sequencing.toml
+MAIN_CONFIGS := $(filter-out $(SIDE_CONFIG),$(SIGNOFF_CONFIGS))
 PYTHON   ?= python3
 MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
@@ -114,14 +117,27 @@ rtl-test: rtl/vref_cal.sv tests/rtl/tb_vref_cal.sv
 	@grep -q '^failures = 0$$' $(BUILD)/rtl/tb_vref_cal.log || { echo "RTL test failed"; exit 1; }
 
 signoff: netlist rtl layout extracted
-	@for c in $(SIGNOFF_CONFIGS); do \
+	@mkdir -p $(BUILD)
+	@side=$(BUILD)/$$(basename $(SIDE_CONFIG) .toml).signoff; \
+	side_cores=$$(( $$(nproc) >= 4 ? 2 : 1 )); \
+	( signoff run -j $$side_cores $(SIDE_CONFIG) >$$side.log 2>&1; echo $$? >$$side.rc ) & \
+	rc=0; \
+	for c in $(MAIN_CONFIGS); do \
 	  echo "== signoff run $$c"; \
 	  signoff run $$c | tee $(BUILD)/$$(basename $$c .toml).signoff.log; \
-	  rc=$${PIPESTATUS[0]}; \
-	  if [ $$rc -ne 0 ]; then echo "signoff run $$c: exit $$rc"; exit $$rc; fi; \
+	  one=$${PIPESTATUS[0]}; \
+	  if [ $$one -ne 0 ]; then echo "signoff run $$c: exit $$one"; rc=1; fi; \
 	  tail -n 1 $(BUILD)/$$(basename $$c .toml).signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)' \
-	    || { echo "signoff run $$c did not end in PASS or OPEN"; exit 1; }; \
-	done
+	    || { echo "signoff run $$c did not end in PASS or OPEN"; rc=1; }; \
+	done; \
+	wait; \
+	echo "== signoff run $(SIDE_CONFIG) (run beside, with -j $$side_cores)"; \
+	cat $$side.log; \
+	one=$$(cat $$side.rc); \
+	if [ "$$one" != 0 ]; then echo "signoff run $(SIDE_CONFIG): exit $$one"; rc=1; fi; \
+	tail -n 1 $$side.log | grep -Eq '^SIGNOFF (PASS|OPEN)' \
+	  || { echo "signoff run $(SIDE_CONFIG) did not end in PASS or OPEN"; rc=1; }; \
+	exit $$rc
 
 # crossings outside CI: every block bench at every corner of the crossings configuration, two
 # simulations at a time; build/crossings holds table.md, values.csv and each run's deck and log
