@@ -37,7 +37,7 @@ figures are in the CI signoff run (README, Results).
   binary 32..1 units steered to either side of the first stage; code 32 is zero; a half unit
   moves sides in CAL (effective code - 0.5). Step 0.506 / 0.512 / 0.514 mV, reach -16.2 / +15.7 mV
   at tt (dac at tt, slow_cold, fast_hot).
-- **ctat_follower.** NMOS 48u/1u follower into a self-biased cascode PMOS diode (96u/10u and
+- **ctat_follower.** NMOS 48u/1u follower into a self-biased cascode PMOS diode (48u/20u and
   96u/2u, 34 kOhm between their gates), a 1:1 copy to ICTAT, one-twelfth copies to IFLAT (with
   I_U/5 of PTAT) and to the VGR replica (two fingers of the follower on four npn13G2, with a PTAT
   kick of I_U/5). Gate hold: two transmission gates of 2u/0.5u hv devices. 17.5 uA at tt
@@ -458,6 +458,12 @@ on any negative or undefined generator.
   9.09 uV. The generators themselves add up to onoise_total (143.416 uV both ways). Fix: the
   bench sums the generators by kind and fails when they miss onoise_total by over 1 %.
 
+- **N3. A 101 pF capacitor on VREF pushed startup_time to 100.8 us at slow_cold, -40 C** (a
+  scratch copy of the start-up bench's deck; 86.9 us at tt, 27 C, against 77.3 us). It was
+  there to filter the wide-band noise with R_OUT (doc/attempts/noise.md, attempt 1). Cause:
+  V_REF dips when CAL falls (row vref_close), and with the capacitor it recovers with R_OUT C,
+  about 10 us at slow_cold, after READY. Fix: the capacitor is taken out.
+
 ### vref_cal through the stock OpenROAD flow (flow/)
 
 - **L1. OpenSTA found four inputs without an input delay and three endpoints unconstrained**
@@ -514,11 +520,11 @@ on any negative or undefined generator.
 - **The latch's mismatch** was not run (expected about 5 mV of input offset sigma, divided by the
   amplifier's open-loop gain in CAL).
 - **V_REF noise is over both targets** (rows noise_wideband and noise_lowfreq, extracted core,
-  `signoff sim signoff/girder_vref.toml noise --corner X --samples 0`): 67.5 / 71.9 / 78.0 uV
-  rms from 10 Hz to 100 kHz against 50, and 29.8 / 34.4 / 42.8 uV rms from 0.1 to 10 Hz against
-  20, at slow_cold / tt / fast_hot. The PTAT loop's noise reaches V_REF about 5.4 times larger
-  (R_OUT / R_PTAT times 2.35 I_U). At tt (a scratch copy of the bench's deck with the summary
-  taken over each band) the core's diode-side mirror device MP2 (4u/20u) gives 35 of the 72 uV, the follower's pair MT1/MT2 25 uV each, R_PTAT 30 uV and the forcing device
-  MN2 22 uV; under 10 Hz MP2's flicker noise gives 27 of the 34 uV. A capacitor on VREF would
-  filter the wide band (100 pF with R_OUT puts a pole at 20 kHz), and larger mirror devices on
-  VBP would lower the flicker noise. Neither is built.
+  `signoff sim signoff/girder_vref.toml noise --corner X --samples 0`): 62.4 / 67.8 / 75.1 uV
+  rms from 10 Hz to 100 kHz against 50, and 27.7 / 33.1 / 42.3 uV rms from 0.1 to 10 Hz against
+  20, at slow_cold / tt / fast_hot, with the follower's mirror at 48u/20u. The core's
+  diode-side mirror device MP2 (4u/20u) sets most of both bands, since its current noise reaches
+  every unit copy on VBP directly and through the loop. Three attempts are recorded in
+  doc/attempts/noise.md. A capacitor of about 100 pF on VREF with MP2 of four units met the wide
+  band in a scratch run on the schematic core, and can stay once V_REF no longer dips when CAL falls (failure N3); the low band at fast_hot
+  needs more gate area on VBP than core_start allows.
