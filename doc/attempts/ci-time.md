@@ -116,6 +116,45 @@ remain.
    planted fault) come to about 75 core-minutes before and 50 after. This estimate uses the
    per-run figures above, with drift's fast_hot figure at every corner.
 
+5. **Tolerances by phase, KLU, and the sequencing cases beside the rest (kept).** Measured on
+   copies of run CI-2fc8351's decks (commit affdd58, extracted core), each run alone with up to
+   six others on the machine, user seconds of ngspice:
+
+   - ngspice's XSPICE part sets trtol to 1 in any deck with `A` devices ("Reducing trtol to 1 for
+     xspice 'A' devices" in every log), so attempt 2's trtol = 40 never reached the run. `set
+     xtrtol=7` gives ngspice's own trtol back. From the start it cut the tt run at 27 C from
+     305 s to 230 s (32,817 to 22,976 time points) with V_REF, the offset, the code and
+     t_start equal, but it also gave OK's rising edge a ringing of 58 mV above VDDD at tt
+     (logic_input_max reads the highest logic input), where trtol 1 shows none. So trtol 1
+     stays where the logic, the latch and the level shifters switch: until READY rises.
+   - `option reltol=1e-3` at a pause changed nothing (32,740 time points): ngspice copies the
+     options into the analysis when it starts. Variables that the analysis reads again on
+     `resume` do act: xtrtol, and nostepsizelimit, under which a `tran` without its own step
+     limit takes a fiftieth of the run instead of the print step.
+   - The start-up deck now pauses when READY rises, and goes on with trtol 7 and no 20 ns limit
+     (the clock's edges still bound the step); 2 us before a VDD dip it goes back to the tight
+     settings until READY is high again. After READY the run needs 52 time points a microsecond
+     instead of 122. A mismatch sample takes trtol 7 from the start, as its figure is a mean of
+     static nodes after READY. With KLU as well, the tt run at 27 C took 226 s (22,318 time
+     points), slow_cold at -40 C 267 s before KLU against 297 s, the dip runs 353 s, the late-VDD
+     run 235 s, a slow_cold sample 127 s against 176 s, and the 1 ms ramp 1061 s. Every figure
+     that a row reads was equal to the digits printed (vref, offset_mv, code, t_ready_us,
+     t_start_us, vref_min_after_cal_rel), idd_ua within 0.003 uA and ready_vdd_low_us within
+     0.1 ns.
+   - Not kept: no step limit in the mismatch samples from the start (4 of 4 slow_cold samples
+     stopped at 3.9 to 4.9 us, "timestep too small" in a core npn13G2) or from OK's rise on (4 of
+     5 stopped, at 15 to 72 us); trtol 7 from the start in the 1 ms ramp (828 s against 1061 s,
+     the same figures) would have needed a rule of its own for one run.
+   - KLU in the DC searches: spread at fast_hot, 30 samples with `-j 2`, 474 s against 555 s of
+     user time with every code and V_REF equal; drift, tc and model equal to the digits printed.
+     The PSRR bench's AC analysis read 54.42 dB under KLU against 54.34 dB under Sparse 1.3 at
+     tt, so the AC and noise decks keep Sparse 1.3.
+   - The 1 ms ramp, the longest single run, started 22 minutes into the spec check because
+     signoff starts the runs in the order of the rows, the locked ones first. The four
+     sequencing cases (1 ms ramp, late VDD, dip, VDD cycled with CLK stopped) now form
+     signoff/girder_vref_sequencing.toml, which `make signoff` runs beside the main
+     configuration with two cores of its own (one on a machine of fewer than four).
+
 ## What stays open
 
 With attempts 1 and 4, the model, noise and flow benches and the two new faults, run CI-2fc8351
