@@ -191,5 +191,5 @@ or signoff/parts/rows_review.toml (the project's own). Longer reasons are in the
        the bench fails on a silent rppd or npn, a negative generator or sums that miss the total
      - noise_floor (above R_OUT's thermal noise), noise_resistors, noise_wideband and
        noise_lowfreq at every corner; tests/test_noise.py
-     - floor and rppd share met; wideband 67.5 to 78.0 uV and 0.1 to 10 Hz 29.8 to 42.8 uV miss their targets (CI-2fc8351), pending; 62.4 to 75.1 uV and 27.7 to 42.3 uV with the follower's longer mirror (signoff sim noise, extracted core), three attempts in doc/attempts/noise.md
+     - floor and rppd share met; wideband 67.5 to 78.0 uV and 0.1 to 10 Hz 29.8 to 42.8 uV miss their targets (CI-2fc8351), pending
 

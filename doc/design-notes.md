@@ -37,7 +37,7 @@ figures are in the CI signoff run (README, Results).
   binary 32..1 units steered to either side of the first stage; code 32 is zero; a half unit
   moves sides in CAL (effective code - 0.5). Step 0.506 / 0.512 / 0.514 mV, reach -16.2 / +15.7 mV
   at tt (dac at tt, slow_cold, fast_hot).
-- **ctat_follower.** NMOS 48u/1u follower into a self-biased cascode PMOS diode (48u/20u and
+- **ctat_follower.** NMOS 48u/1u follower into a self-biased cascode PMOS diode (96u/10u and
   96u/2u, 34 kOhm between their gates), a 1:1 copy to ICTAT, one-twelfth copies to IFLAT (with
   I_U/5 of PTAT) and to the VGR replica (two fingers of the follower on four npn13G2, with a PTAT
   kick of I_U/5). Gate hold: two transmission gates of 2u/0.5u hv devices. 17.5 uA at tt
@@ -425,6 +425,18 @@ own extraction before it extracts. Fix: the path is the [vars] entry own_extract
   between the figures' analyses keep alterparam and reset. Only the search's trials, whose sign
   alone is used, change the code in place.
 
+- **T16. Without the 20 ns step limit the npn13G2 units stop at slow_cold in the start-up
+  runs**, not only at the core's switch-on: with no limit from the start, 4 of 4 mismatch
+  samples stopped at 3.9 to 4.9 us; with no limit from OK's rise on, 4 of 5 stopped at 15 to
+  72 us, during the search and at CAL's fall ("timestep too small" at xcore.x131, scratch copies
+  of run CI-2fc8351's decks). Cause: the kit's VBIC npn near its operating point under large
+  steps while the rest of the circuit switches (A3, A9). Fix: the start-up and sign decks keep
+  trtol 1 and the 20 ns limit until READY rises and from 2 us before a VDD dip until READY is
+  back, and take trtol 7 and no limit only while nothing but the clock moves
+  (doc/attempts/ci-time.md, attempt 5). A pause set with `stop when` prints the message that
+  the operating point left behind ("Too many iterations without convergence", then "tran
+  simulation interrupted"); the run goes on and its figures are unchanged.
+
 ### The Python model and its bench
 
 - **M1. The first composition of the block tables missed the transistors by 0.62 to 1.08 V**
@@ -463,6 +475,12 @@ on any negative or undefined generator.
   there to filter the wide-band noise with R_OUT (doc/attempts/noise.md, attempt 1). Cause:
   V_REF dips when CAL falls (row vref_close), and with the capacitor it recovers with R_OUT C,
   about 10 us at slow_cold, after READY. Fix: the capacitor is taken out.
+
+- **N4. With the follower's mirror at 48u/20u the tt start-up run at 125 C stopped** ("timestep
+  too small" at xcore.x131 at 13.57 us, `signoff sim signoff/girder_vref.toml startup`, the
+  same with and without KLU and with the earlier tran line), while the 96u/10u mirror runs
+  through with the same deck. The mirror change bought 4 uV of the 72 uV wide band at tt
+  (doc/attempts/noise.md, attempt 1). Fix: the follower keeps 96u/10u and 8u/10u.
 
 ### vref_cal through the stock OpenROAD flow (flow/)
 
@@ -520,11 +538,11 @@ on any negative or undefined generator.
 - **The latch's mismatch** was not run (expected about 5 mV of input offset sigma, divided by the
   amplifier's open-loop gain in CAL).
 - **V_REF noise is over both targets** (rows noise_wideband and noise_lowfreq, extracted core,
-  `signoff sim signoff/girder_vref.toml noise --corner X --samples 0`): 62.4 / 67.8 / 75.1 uV
-  rms from 10 Hz to 100 kHz against 50, and 27.7 / 33.1 / 42.3 uV rms from 0.1 to 10 Hz against
-  20, at slow_cold / tt / fast_hot, with the follower's mirror at 48u/20u. The core's
-  diode-side mirror device MP2 (4u/20u) sets most of both bands, since its current noise reaches
-  every unit copy on VBP directly and through the loop. Three attempts are recorded in
-  doc/attempts/noise.md. A capacitor of about 100 pF on VREF with MP2 of four units met the wide
-  band in a scratch run on the schematic core, and can stay once V_REF no longer dips when CAL falls (failure N3); the low band at fast_hot
-  needs more gate area on VBP than core_start allows.
+  `signoff sim signoff/girder_vref.toml noise --corner X --samples 0`): 67.5 / 71.9 / 78.0 uV
+  rms from 10 Hz to 100 kHz against 50, and 29.8 / 34.4 / 42.8 uV rms from 0.1 to 10 Hz against
+  20, at slow_cold / tt / fast_hot. The core's diode-side mirror device MP2 (4u/20u) sets most
+  of both bands, since its current noise reaches every unit copy on VBP directly and through the
+  loop. Three attempts are recorded in doc/attempts/noise.md; none is kept (failures N3, N4). A
+  capacitor of about 100 pF on VREF with MP2 of four units met the wide band in a scratch run on
+  the schematic core, and could stay once V_REF no longer dips when CAL falls (failure N3); the
+  low band at fast_hot needs more gate area on VBP than core_start allows.

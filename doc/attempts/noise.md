@@ -50,7 +50,7 @@ sits on VBP, whose capacitance sets the core's settling (core_start, 20 us).
 
 ## Attempts
 
-1. **A capacitor on VREF and a longer follower mirror (capacitor taken out, mirror kept).**
+1. **A capacitor on VREF and a longer follower mirror (both taken out).**
    Twelve cap_cmim of 75 um x 75 um (101 pF, the largest MIM device the rules allow) from VREF
    to VSS in spice/vref_analog.spice put a pole near 20 kHz with R_OUT. MT1 and MT2 went from
    96u/10u to 48u/20u (12 fingers of 4u/20u), MT3 and MT4 from 8u/10u to 4u/20u, so the copies
@@ -68,13 +68,12 @@ sits on VBP, whose capacitance sets the core's settling (core_start, 20 us).
    signoff/girder_vref.toml startup --corner tt --samples 0 --at temp=27`), and a scratch copy
    of that run's deck at slow_cold, -40 C gave 100.8 us, over the 100 us of startup_time. The dip
    itself became shallower (vref_min_after_cal_rel 0.950 at tt and 0.904 at slow_cold). The
-   capacitor was taken out. The mirror change stays, since it costs no row: pm_ctat 83.7 / 81.2
-   / 83.7 degrees (loop), psrr_1k 54.4 / 49.8 / 54.7 dB (psrr), tc_box 7.88 / 7.87 / 7.11 ppm/C
-   at codes 32 / 28 / 34 (tc) at tt / slow_cold / fast_hot, dac_lsb 0.501 mV and model_track
-   0.124 mV at tt, t_start_us 76.3 us and offset 0.041 mV at tt, 27 C (a copy of the start-up
-   bench's deck), and MF keeps 0.45 V of V_DS at 2.7 V, -40 C, ss. The planted fault
-   ictat_copy_finger was written again for the new MT2 (11 fingers of 4u/20u) and still moves
-   model_vref_27 to 0.916 V at tt.
+   capacitor was taken out. The mirror change cost no row in the block benches (pm_ctat 83.7 /
+   81.2 / 83.7 degrees, psrr_1k 54.4 / 49.8 / 54.7 dB, tc_box 7.88 / 7.87 / 7.11 ppm/C at codes
+   32 / 28 / 34 at tt / slow_cold / fast_hot, dac_lsb 0.501 mV and model_track 0.124 mV at tt),
+   but the whole IP's start-up run at tt, 125 C then stopped at 13.57 us with "timestep too small"
+   in a core npn13G2 (`signoff sim signoff/girder_vref.toml startup`; design notes, failure N4),
+   where the 96u/10u mirror runs through. For 4 uV of the 72 uV it was taken out as well.
 
 2. **The core's mirror devices as composites of units (schematic core, scratch, not drawn).**
    MP2, MP1A and MP1B each became two series strings of two 4u/20u units in parallel, so they
@@ -110,8 +109,10 @@ sits on VBP, whose capacitance sets the core's settling (core_start, 20 us).
 
 ## Result
 
-Both rows stay missed. The best figures kept are 62.4 / 67.8 / 75.1 uV from 10 Hz to 100 kHz and
-27.7 / 33.1 / 42.3 uV from 0.1 to 10 Hz (attempt 1's mirror, extracted core). The wide band can
+Both rows stay missed, and no change is kept: the figures are those of run CI-2fc8351, 67.5 /
+71.9 / 78.0 uV from 10 Hz to 100 kHz and 29.8 / 34.4 / 42.8 uV from 0.1 to 10 Hz (extracted
+core); the best measured was attempt 1's mirror, 62.4 / 67.8 / 75.1 and 27.7 / 33.1 / 42.3 uV,
+which stopped a start-up run. The wide band can
 be met with a capacitor on VREF and a larger MP2 once V_REF no longer dips when CAL falls, at the
 cost of core_start margin. The low band at fast_hot needs either more core current or a core
 whose settling does not rest on the gate capacitance of its mirror.
