@@ -83,6 +83,7 @@ end
 * step limit of a fiftieth of the run. A mismatch sample's figure is a mean of static nodes
 * after READY, so it takes trtol 7 from the start. ngspice prints the first pause with the
 * message its operating point left ("Too many iterations without convergence"); the run goes on.
+* A run that stopped on an error makes no progress on resume, so the loop ends there.
 if mm_draw ne 0
   set xtrtol=7
 end
@@ -90,7 +91,12 @@ let phase = 0
 stop when v(READY) > 0.5
 tran 20n $&trun
 let tnow = time[length(time)-1]
+let tprev = -1
 while tnow lt trun - 1n
+  if tnow le tprev
+    break
+  end
+  let tprev = tnow
   delete all
   if phase eq 0 | phase eq 3
     let phase = 1
