@@ -15,6 +15,31 @@ final value over the corners and temperatures (run CI-a8d37fb), against 0.98 or 
    the DC searches then failed at fast_hot in 13 of 30 spread samples on the extracted core
    (design notes, change 13 and failures B8, B9, T9), so the preset was taken out.
 
+2. **Preset in a cell of its own (ctat_preset), idle devices held apart from the first stage.**
+   The logic has the output PRE again (8 cycles with CAL, `make rtl-test`: failures 0; `signoff
+   sim signoff/girder_vref.toml logic --corner tt`: logic_bench 0, logic_reset 0). The auxiliary
+   pair compares OUT with VGR on the first stage's nodes O1 and D1, which ctat_amp brings out,
+   while M2's gate stays on INP, so the main pair adds only the calibrated residual and OUT
+   settles at VGR, where the follower's gate is held. The pair reaches O1 and D1 only through two
+   NMOS switches on PRE. Built in three steps:
+   - switched idle ties (drains to VSS on PREB, gates and tail to VDD on PRE) and a second Cc
+     switch on PRE, inside ctat_amp: vref_min_after_cal_rel 0.9716 at tt, 27 C (`signoff sim
+     signoff/girder_vref.toml startup --corner tt --samples 0 --at temp=27`, extracted core).
+     PRE and PREB overlapped at CAL's fall and the ties shorted O1 and D1 to VSS for a few
+     nanoseconds (design notes, B10). spread at fast_hot (`-j 1`) failed at gmin 1e-15 on both
+     of the first two samples.
+   - the preset moved into ctat_preset, netlisted last, so the mismatch draws of every other
+     instance stay those of run CI-2fc8351, with always-on ties of about 11 and 30 nA in place
+     of the switched ones: samples 1 and 2 of spread at fast_hot gave the CI run's values to the
+     digit, but samples 2, 3 and 4 needed retries or failed at every gmin (design notes, T16).
+     Scratch copies of those decks with one part taken out at a time pointed at the second Cc
+     switch.
+   - Cc's one switch SC driven by CCLOSE = NAND(CAL, PREB) from ctat_preset, no second switch
+     (kept): spread at fast_hot gave all 30 samples at the first gmin, each equal to its value in
+     run CI-2fc8351 (sigma/mean 0.005953, `signoff sim signoff/girder_vref.toml spread --corner
+     fast_hot -j 2`); startup at tt, 27 C gave vref_min_after_cal_rel 0.9975, t_start_us 84.25,
+     offset_mv 0.041, code 32, idd_ua 60.16 (same startup command, extracted core). FIGURES_CORNERS
+
 ## Options weighed, not built
 
 - **Make before break.** A separate HOLD output of the logic would keep the gate's hold at VGR
