@@ -87,18 +87,20 @@ T {DAC units of about 11 nA, always on: they hold the idle
 drains near VSS and take 0.5 % of each side alike in PRE.
 Switched ties to the rails shorted O1 and D1 to VSS
 while PRE and PREB crossed, and V_REF dipped 2.8 %} 440 -90 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 800 -100 0 0 {name=MW1 l=16u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 800 -100 0 0 {name=SU1 l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 -130 0 0 {name=l45 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 780 -100 0 0 {name=l46 sig_type=std_logic lab=NBP}
+C {lab_pin.sym} 780 -100 0 0 {name=l46 sig_type=std_logic lab=PRE}
 C {lab_pin.sym} 820 -70 0 0 {name=l47 sig_type=std_logic lab=ga1}
 C {lab_pin.sym} 820 -100 0 0 {name=l48 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1000 -100 0 0 {name=MW2 l=16u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1000 -100 0 0 {name=SU2 l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 -130 0 0 {name=l49 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 980 -100 0 0 {name=l50 sig_type=std_logic lab=NBP}
+C {lab_pin.sym} 980 -100 0 0 {name=l50 sig_type=std_logic lab=PRE}
 C {lab_pin.sym} 1020 -70 0 0 {name=l51 sig_type=std_logic lab=ga2}
 C {lab_pin.sym} 1020 -100 0 0 {name=l52 sig_type=std_logic lab=VDD}
-T {1/32 of MP0, about 30 nA: idle gates at VDD;
-in PRE, about 1 mV on VGR} 1040 -90 0 0 0.15 0.15 {}
+T {PRE low: gates on VDD, also while VDD ramps.
+Ties of 30 nA fed from NBP left the gates
+floating before the core ran, and a start-up
+with VDD late stopped at 52 us} 1040 -90 0 0 0.15 0.15 {}
 T {gates on VGR and OUT in PRE} -60 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 200 0 0 {name=SG1N l=0.5u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 170 0 0 {name=l53 sig_type=std_logic lab=ga1}

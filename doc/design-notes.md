@@ -112,8 +112,8 @@ figures are in the CI signoff run (README, Results).
    then takes out the replica's own error. READY comes 8 cycles later (about 72 cycles after
    RST_N). ctat_amp brings O1, D1 and its bias NBP out, and Cc's switch SC is driven by
    CCLOSE = NAND(CAL, PREB) from ctat_preset. Idle, the pair's tail rises to VDD, its gates are
-   held at VDD by weak (about 30 nA) PMOS and its drains near VSS by DAC units, and it reaches
-   O1 and D1 only through two off NMOS switches. The cell is instantiated last in vref_analog, so
+   held at VDD by PMOS switches on PRE and its drains near VSS by always-on DAC units, and it
+   reaches O1 and D1 only through two off NMOS switches. The cell is instantiated last in vref_analog, so
    every instance before it keeps its mismatch draw and the spread samples are those of earlier
    runs. A first version (built in 28a2769, taken out in 99529e1) sat inside ctat_amp with
    switched idle ties and failed the DC searches (failures B8, B9, T9, B10, T16).
@@ -247,9 +247,18 @@ figures are in the CI signoff run (README, Results).
   from its gates to VDD on PRE. Cause (a scratch copy of that run's deck with the inner nodes
   saved): PREB rose before PRE fell, so for a few nanoseconds the switches to O1 and D1 and the
   ties to VSS were on together. O1 and D1 fell from 0.72 and 0.78 V to 0.09 V, RCT followed to
-  0.34 V, and V_REF fell to 0.973 V 0.14 us after CAL. Fix: no switched tie. The drains are held
-  by always-on DAC units of about 11 nA (gate on IFLAT) and the gates by 30 nA PMOS on NBP, and
-  the tail needs no switch. Then 0.9975 at tt, 27 C (same command).
+  0.34 V, and V_REF fell to 0.973 V 0.14 us after CAL. Fix: no switched tie on the drains. They
+  are held by always-on DAC units of about 11 nA (gate on IFLAT), and the tail needs no switch.
+  Then 0.9975 at tt, 27 C (same command), with the gates on 30 nA PMOS fed from NBP (B11).
+- **B11. The start-up with VDD 50 us late stopped at 52.4 us** ("timestep too small ...
+  xcore.x131", row late_vdd_*, `signoff sim signoff/girder_vref.toml startup --corner tt
+  --samples 0 --at temp=27 -j 2`), with the auxiliary pair's gates tied to VDD by 30 nA PMOS fed
+  from NBP. Cause: while VDD ramps and the core is off, NBP sits at VDD, so those ties, the tail
+  and the drains' DAC units are all off and the pair's nodes float. Scratch copies of the run's
+  deck stopped at 56 us: as built it stopped again at 52.4 us, without ctat_preset it ran
+  through, and with PMOS switches on PRE from the gates to VDD it ran through, with or without a
+  switch on the tail. Fix: the gates' ties are PMOS switches on PRE (SU1, SU2); PRE is low from
+  the logic's reset on, so they hold before the core runs.
 
 ### latch, ls_up, ls_down, vref_cal
 
@@ -517,11 +526,13 @@ on any negative or undefined generator.
 - **The drift bench at fast_hot** lost mismatch samples when an operating point of the search
   next to the trip did not converge at any gmin (failure T8). In run CI-2fc8351 every one of the
   10 samples at each corner gave a value, but the margin is not known.
-- **CAL release (R3.2).** At the end of the search the amplifier's OUT is at a rail, and when
-  CAL hands the follower's gate back to OUT, V_REF dips to about 0.56 V for about 2 us (row
-  vref_close). The preset of change 13 mended it but broke the DC searches at fast_hot (T9); a
-  preset whose idle devices leave o1 and d1 alone (switched off at their sources, not only at
-  their gates) is the next try (doc/attempts/vref-close.md).
+- **The preset's start at PRE's rise** kicks VGR, where the follower's gate is held, by the
+  charge of the auxiliary gate that left VDD: RCT rose 0.25 V for about 0.1 us and V_REF moved
+  between 0.995 and 1.004 V for about 1 us at tt, 8 us before CAL falls and READY (startup at
+  tt, 27 C). It does not reach a row; an idle level for the gates nearer VGR would shrink it.
+- **The preset was checked on the DC searches at fast_hot only** (spread, all 30 samples equal to
+  run CI-2fc8351). spread at slow_cold and tt, tc, psrr, drift, dac, loop, the 1 ms ramp and the
+  flow were not run after it came back (doc/attempts/vref-close.md).
 - **The drawn core widens the spread**: vref_spread's sigma/mean is 0.0060 at tt with the
   extracted core (run CI-a8d37fb) against 0.0045 with the schematic core on the same seeds
   (`signoff sim --schematic signoff/girder_vref.toml spread --corner tt`, scratch); still under

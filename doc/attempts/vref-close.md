@@ -38,7 +38,29 @@ final value over the corners and temperatures (run CI-a8d37fb), against 0.98 or 
      (kept): spread at fast_hot gave all 30 samples at the first gmin, each equal to its value in
      run CI-2fc8351 (sigma/mean 0.005953, `signoff sim signoff/girder_vref.toml spread --corner
      fast_hot -j 2`); startup at tt, 27 C gave vref_min_after_cal_rel 0.9975, t_start_us 84.25,
-     offset_mv 0.041, code 32, idd_ua 60.16 (same startup command, extracted core). FIGURES_CORNERS
+     offset_mv 0.041, code 32, idd_ua 60.16 (same startup command, extracted core). At the other
+     corners, with the rows' own ramp and dip parameters pinned so that one run is made per
+     temperature (`signoff sim signoff/girder_vref.toml startup --corner slow_cold --samples 0
+     --at temp=-40,27,125 --at ramp_us=10 --at vdd_delay_us=0 --at dip_at_us=1e6 --at dip_v=2
+     --at clk_stop_us=1e6 --at clk_resume_us=2e6 --at tstop_us=200`, and the same at fast_hot):
+
+     | Corner | Temperature | vref_min_after_cal_rel | t_start_us | offset_mv | code | vref |
+     |---|---|---|---|---|---|---|
+     | tt | 27 C | 0.9975 | 84.25 | 0.041 | 32 | 1.0017 |
+     | slow_cold | -40 C | 0.9935 | 87.25 | 0.037 | 32 | 1.0031 |
+     | slow_cold | 27 C | 0.9944 | 87.25 | 0.040 | 32 | 1.0055 |
+     | slow_cold | 125 C | 0.9973 | 88.25 | 0.068 | 32 | 1.0066 |
+     | fast_hot | -40 C | 0.9986 | 83.25 | 0.039 | 32 | 0.9985 |
+     | fast_hot | 27 C | 0.9990 | 83.25 | 0.042 | 32 | 0.9991 |
+     | fast_hot | 125 C | 1.0000 | 84.25 | 0.081 | 32 | 0.9972 |
+
+     The tt review runs met dip_* and clkstop_* (READY again at 192.3 and 206.3 us), but the run
+     with VDD 50 us late stopped at 52.4 us (design notes, B11), and the 1 ms ramp was not run.
+   - the gates' idle ties as PMOS switches on PRE instead of 30 nA ties from NBP (kept, B11):
+     vref_min_after_cal_rel 0.9957 at tt, 27 C (t_start_us 84.25, offset_mv 0.041, code 32,
+     idd_ua 60.24; the pinned command above at tt and 27 C), and the start-up with VDD 50 us late
+     ran through: vref 1.0017 V, code 32, READY at 134.25 us (the same with `--at
+     vdd_delay_us=50`). FIGURES_SC
 
 ## Options weighed, not built
 
