@@ -531,8 +531,9 @@ on any negative or undefined generator.
   between 0.995 and 1.004 V for about 1 us at tt, 8 us before CAL falls and READY (startup at
   tt, 27 C). It does not reach a row; an idle level for the gates nearer VGR would shrink it.
 - **The preset was checked on the DC searches at fast_hot only** (spread, all 30 samples equal to
-  run CI-2fc8351). spread at slow_cold and tt, tc, psrr, drift, dac, loop, the 1 ms ramp and the
-  flow were not run after it came back (doc/attempts/vref-close.md).
+  run CI-2fc8351) and with dac and loop at tt. spread at slow_cold and tt, tc, psrr, drift,
+  dac and loop at fast_hot, the 1 ms ramp and the flow were not run after it came back
+  (doc/attempts/vref-close.md).
 - **The drawn core widens the spread**: vref_spread's sigma/mean is 0.0060 at tt with the
   extracted core (run CI-a8d37fb) against 0.0045 with the schematic core on the same seeds
   (`signoff sim --schematic signoff/girder_vref.toml spread --corner tt`, scratch); still under

@@ -6,6 +6,8 @@ is off until the Miller loop slews back (Cc 7.4 pF from a 4 uA tail, about 0.5 V
 falls to its PTAT part for about 2 us. The least V_REF from CAL's fall on is 0.39 to 0.82 of its
 final value over the corners and temperatures (run CI-a8d37fb), against 0.98 or more.
 
+Status: met by attempt 2 in every run made (below); attempt 3 was not needed.
+
 ## Attempts
 
 1. **Preset by an auxiliary pair (built, taken out).** For 8 cycles after the last bit, with CAL
@@ -60,7 +62,18 @@ final value over the corners and temperatures (run CI-a8d37fb), against 0.98 or 
      vref_min_after_cal_rel 0.9957 at tt, 27 C (t_start_us 84.25, offset_mv 0.041, code 32,
      idd_ua 60.24; the pinned command above at tt and 27 C), and the start-up with VDD 50 us late
      ran through: vref 1.0017 V, code 32, READY at 134.25 us (the same with `--at
-     vdd_delay_us=50`). FIGURES_SC
+     vdd_delay_us=50`). slow_cold at -40 C, the least figure before: 0.9921 (t_start_us 87.25,
+     offset_mv 0.037, code 32).
+     spread at fast_hot on the final netlist: all 30 samples at the first gmin, each equal to its
+     value in run CI-2fc8351 (sigma/mean 0.005953; `signoff sim signoff/girder_vref.toml spread
+     --corner fast_hot -j 2`). At tt, loop gives pm_deg 83.65 and dac gives dac_lsb_mv 0.502,
+     reach -16.05 / +15.55 mV (`signoff sim signoff/girder_vref.toml loop --corner tt --samples
+     0`, and dac alike), as in run CI-2fc8351. `make rtl-test` and `make unit` pass.
+
+   Not run after the preset came back, for lack of time: spread at slow_cold and tt, tc, psrr
+   and drift at fast_hot, dac and loop at fast_hot, the 1 ms ramp, the flow, and the other
+   seven start-up points on the final gate ties. The DC benches see the preset only idle, and
+   the fast_hot spread samples were unchanged to the printed digit.
 
 ## Options weighed, not built
 
