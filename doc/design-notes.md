@@ -51,7 +51,8 @@ figures are in the CI signoff run (README, Results).
   16 nA hot (levels bench).
 - **vref_cal.** Two-flop synchronisers on ok, good and cmp; rst_n and good form one
   asynchronous clear whose release passes a reset synchroniser; 20-cycle settle, 6 bits of 5
-  cycles, a 10-cycle settle after CAL: READY about 64 cycles after RST_N. logic_ua = 1.48 uA
+  cycles, an 8-cycle preset (PRE), a 10-cycle settle after CAL: READY about 72 cycles after
+  RST_N. logic_ua = 1.57 uA
   from OpenSTA at the typical Liberty and 1 MHz (make rtl). The Icarus bench
   tests/rtl/tb_vref_cal.sv checks 11 offsets of both signs, the ends 0 and 63, waits, a GOOD fall
   during and after the search and with the clock stopped: failures 0, unknown outputs 0.
