@@ -56,7 +56,7 @@ figures are in the CI signoff run (README, Results).
   from OpenSTA at the typical Liberty and 1 MHz (make rtl). The Icarus bench
   tests/rtl/tb_vref_cal.sv checks 11 offsets of both signs, the ends 0 and 63, waits, a GOOD fall
   during and after the search and with the clock stopped: failures 0, unknown outputs 0.
-  Through the kit's stock OpenROAD flow (doc/flow.md) it is 161 cells on a die of 0.0112 mm2,
+  Before the preset, through the kit's stock OpenROAD flow (doc/flow.md), it was 161 cells on a die of 0.0112 mm2,
   with a worst slack of 499.03 ns (setup) and 0.113 ns (hold) over the slow and fast Liberty
   corners with the 5 % derate, and no routing violation (`make flow`, routed and extracted).
 
