@@ -47,10 +47,15 @@ def corner_liberty(text):
 
 def corner_slacks(text):
     """Setup and hold slack (ns) from one corner's OpenSTA log of flow/corner_sta.tcl."""
+    dangling = set(re.findall(r"^dangling output (\S+)$", text, re.M))
     for kind in ("unannotated", "partially unannotated"):
         count = one_number(text, rf"^Found (\d+) {kind} drivers\.", f"{kind} drivers")
-        if count != 0:
-            raise FlowError(f"{int(count)} {kind} drivers: the parasitics are not all read")
+        listed = re.search(rf"^Found \d+ {kind} drivers\.\n((?: \S+\n)*)", text, re.M)
+        pins = set(listed[1].split()) if listed else set()
+        if len(pins) != count:
+            raise FlowError(f"{int(count)} {kind} drivers, {len(pins)} listed")
+        if pins - dangling:
+            raise FlowError(f"{len(pins - dangling)} {kind} drivers on nets: the parasitics are not all read")
     setup = one_number(text, rf"^worst slack max ({NUMBER})\s*$", "worst setup slack")
     hold = one_number(text, rf"^worst slack min ({NUMBER})\s*$", "worst hold slack")
     return setup, hold

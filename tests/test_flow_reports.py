@@ -151,3 +151,20 @@ def test_without_a_run_folder_the_script_fails(monkeypatch):
     with pytest.raises(SystemExit) as stop:
         flow.main([])
     assert stop.value.code != 0
+
+
+def test_unannotated_dangling_outputs_pass():
+    text = case("flow_sta_fast.log").replace(
+        "Found 0 unannotated drivers.\n",
+        "Found 2 unannotated drivers.\n clkload0/Y\n clkload1/Y\n")
+    text += "dangling output clkload0/Y\ndangling output clkload1/Y\n"
+    assert flow.corner_slacks(text) == (499.5941, 0.1128)
+
+
+def test_unannotated_driver_on_a_net_fails():
+    text = case("flow_sta_fast.log").replace(
+        "Found 0 unannotated drivers.\n",
+        "Found 2 unannotated drivers.\n clkload0/Y\n u12/X\n")
+    text += "dangling output clkload0/Y\n"
+    with pytest.raises(flow.FlowError):
+        flow.corner_slacks(text)
