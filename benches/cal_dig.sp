@@ -24,8 +24,7 @@ rgood goodsrc good 1k
 vok oksrc 0 pwl(0 0 12u 0 12.002u {vddd})
 rok oksrc ok 1k
 
-xdig vddd_l 0 clk rst_n ok good cmp os5 os4 os3 os2 os1 os0 cal pre strobe ready cal_sat
-+ vref_cal_dig
+xdig vddd_l 0 clk rst_n ok good cmp os5 os4 os3 os2 os1 os0 cal strobe ready cal_sat vref_cal_dig
 cready ready 0 10f
 ccalsat cal_sat 0 10f
 
@@ -37,7 +36,6 @@ xu2 vdd_l vddd_l 0 os2 h2 hb2 ls_up
 xu1 vdd_l vddd_l 0 os1 h1 hb1 ls_up
 xu0 vdd_l vddd_l 0 os0 h0 hb0 ls_up
 xuc vdd_l vddd_l 0 cal hcal hbcal ls_up
-xup vdd_l vddd_l 0 pre hpre hbpre ls_up
 xus vdd_l vddd_l 0 strobe hstr hbstr ls_up
 c5 h5 0 30f
 c4 h4 0 30f
@@ -53,8 +51,6 @@ cb1 hb1 0 30f
 cb0 hb0 0 30f
 ccal hcal 0 30f
 cbcal hbcal 0 30f
-cpre hpre 0 30f
-cbpre hbpre 0 30f
 cbstr hbstr 0 30f
 
 * amplifier stand-in, bench only

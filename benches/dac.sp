@@ -9,10 +9,9 @@ xcore vdd 0 vbp vbpc su vbe3 rct vref vref_core
 xsu   vdd 0 vbp su ok startup
 xtrim vdd 0 vbp vbpc vref t5 t4 t3 t2 t1 t0 tb5 tb4 tb3 tb2 tb1 tb0 ptat_trim
 xfol  vdd 0 vbp vbpc amp_out rct vref vgr iflat_f calf calbf ctat_follower
-xpre  vdd 0 nbp iflat vgr amp_out o1 d1 cal pre preb cclose ctat_preset
 vif   iflat_f iflat 0
 xamp  vdd 0 vbp vbpc vbe3 inm amp_out iflat cal calb os5 os4 os3 os2 os1 os0
-+     osb5 osb4 osb3 osb2 osb1 osb0 o1 d1 nbp cclose ctat_amp
++     osb5 osb4 osb3 osb2 osb1 osb0 ctat_amp
 xlat  vdd 0 strobe amp_out vgr q latch
 
 * the differential input: INM = VBE3 - vd
@@ -33,8 +32,6 @@ rcal  cal_s cal 1k
 vcalb calb_s 0 {vdd}
 rcalb calb_s calb 1k
 rcalf calf vdd 1k
-rpre  pre 0 1k
-rpreb preb vdd 1k
 rcalbf calbf 0 1k
 rstb  strobe 0 1k
 vos5  os5_s 0 {vdd}

@@ -63,17 +63,15 @@ Vvdd vdd_src 0 DC {{vdd}}{ac_part}
 Rvdd vdd_src VDD 10
 Vvddd vddd_src 0 DC {{vddd}}
 Rvddd vddd_src VDDD 10
-* logic side: the code, CAL, PRE (low) and STROBE (low: the latch idles) through 1 kOhm
+* logic side: the code, CAL and STROBE (low: the latch idles) through 1 kOhm
 {bits}
 Vcal cal_src 0 {{vddd*cal}}
 Rcal cal_src CAL_D 1k
-Vpre pre_src 0 0
-Rpre pre_src PRE_D 1k
 Vstb stb_src 0 0
 Rstb stb_src STROBE_D 1k
 {trims}
 xa VDD VDDD 0 VREF TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 OS_D5 OS_D4 OS_D3 OS_D2 OS_D1 OS_D0
-+ CAL_D PRE_D STROBE_D CMP_D OK_D GOOD_D vref_analog
++ CAL_D STROBE_D CMP_D OK_D GOOD_D vref_analog
 * the logic's inputs: a gate each
 Ccmp CMP_D 0 5f
 Cok OK_D 0 5f

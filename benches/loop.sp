@@ -9,10 +9,9 @@ xcore vdd 0 vbp vbpc su vbe3 rct vref vref_core
 xsu   vdd 0 vbp su ok startup
 xtrim vdd 0 vbp vbpc vref t5 t4 t3 t2 t1 t0 tb5 tb4 tb3 tb2 tb1 tb0 ptat_trim
 xamp  vdd 0 vbp vbpc vbe3 rct amp_out iflat cal calb os5 os4 os3 os2 os1 os0
-+     osb5 osb4 osb3 osb2 osb1 osb0 o1 d1 nbp cclose ctat_amp
++     osb5 osb4 osb3 osb2 osb1 osb0 ctat_amp
 vinj  g amp_out dc 0 ac 1
 xfol  vdd 0 vbp vbpc g rct vref vgr iflat cal calb ctat_follower
-xpre  vdd 0 nbp iflat vgr amp_out o1 d1 cal pre preb cclose ctat_preset
 xlat  vdd 0 strobe amp_out vgr q latch
 
 * vref load, a buffer gate and 1 pF
@@ -22,8 +21,6 @@ xcload vref 0 cap_cmim w=25.8e-6 l=25.8e-6 m=1
 * controls: cal low, offset and trim at code 32, strobe low
 rcal  cal 0 1k
 rcalb calb vdd 1k
-rpre  pre 0 1k
-rpreb preb vdd 1k
 rstb  strobe 0 1k
 ros5  os5 vdd 1k
 ros4  os4 0 1k

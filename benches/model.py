@@ -88,17 +88,14 @@ cok ok 0 5f
 xtrim vdd 0 vbp vbpc vref t5 t4 t3 t2 t1 t0 tb5 tb4 tb3 tb2 tb1 tb0 ptat_trim
 {pins("t", "32")}
 xamp vdd 0 vbp vbpc vbe3 rct amp_out iflat cal calb os5 os4 os3 os2 os1 os0
-+ osb5 osb4 osb3 osb2 osb1 osb0 o1 d1 nbp cclose ctat_amp
++ osb5 osb4 osb3 osb2 osb1 osb0 ctat_amp
 {pins("os", "code")}
 rcal cal 0 1k
 rcalb calb vdd 1k
-rpre pre 0 1k
-rpreb preb vdd 1k
 
 * loop broken for AC only, DC closed
 vinj g amp_out dc 0 ac 0
 xfol vdd 0 vbp vbpc g rct_f ictat_f vgr iflat cal calb ctat_follower
-xpre vdd 0 nbp iflat vgr amp_out o1 d1 cal pre preb cclose ctat_preset
 vfs rct_f rct 0
 vfi ictat_f vref 0
 xlat vdd 0 strobe amp_out vgr q latch

@@ -27,9 +27,8 @@ xsu    VDD 0 vbp su ok startup
 xsok   VDD 0 vbp good supply_ok
 xtrim  VDD 0 vbp vbpc VREF t5 t4 t3 t2 t1 t0 tb5 tb4 tb3 tb2 tb1 tb0 ptat_trim
 xamp   VDD 0 vbp vbpc vbe3 rct amp_out iflat cal calb os5 os4 os3 os2 os1 os0
-+      osb5 osb4 osb3 osb2 osb1 osb0 o1 d1 nbp cclose ctat_amp
++      osb5 osb4 osb3 osb2 osb1 osb0 ctat_amp
 xfol   VDD 0 vbp vbpc amp_out rct VREF vgr iflat cal calb ctat_follower
-xpre   VDD 0 nbp iflat vgr amp_out o1 d1 cal pre preb cclose ctat_preset
 xlat   VDD 0 strobe amp_out vgr q latch
 xdn_q    VDDD 0 q    cmp_d  ls_down
 xdn_ok   VDDD 0 ok   ok_d   ls_down
@@ -41,7 +40,6 @@ xup_os2 VDD VDDD 0 os_d2 os2 osb2 ls_up
 xup_os1 VDD VDDD 0 os_d1 os1 osb1 ls_up
 xup_os0 VDD VDDD 0 os_d0 os0 osb0 ls_up
 xup_cal VDD VDDD 0 cal_d cal calb ls_up
-xup_pre VDD VDDD 0 pre_d pre preb ls_up
 xup_stb VDD VDDD 0 strobe_d strobe strobe_b ls_up
 Rt5 TRIM5 VDDD 1k
 Rt4 TRIM4 0 1k
@@ -57,8 +55,8 @@ xup_t1  VDD VDDD 0 TRIM1 t1 tb1 ls_up
 xup_t0  VDD VDDD 0 TRIM0 t0 tb0 ls_up
 
 * logic
-xdig VDDD 0 CLK RST_N ok_d good_d cmp_d os_d5 os_d4 os_d3 os_d2 os_d1 os_d0 cal_d pre_d
-+    strobe_d READY CAL_SAT vref_cal_dig
+xdig VDDD 0 CLK RST_N ok_d good_d cmp_d os_d5 os_d4 os_d3 os_d2 os_d1 os_d0 cal_d strobe_d
++    READY CAL_SAT vref_cal_dig
 
 * loads
 XMload nl_d VREF nl_s VDD sg13_hv_pmos w=20u l=1u ng=1 m=1

@@ -108,9 +108,9 @@ or signoff/parts/rows_review.toml (the project's own). Longer reasons are in the
    * - R3.2
      - V_REF dips to about 0.56 V for about 2 us when CAL falls
      - medium
-     - a preset step in its own cell (ctat_preset, netlisted last): for 8 cycles before CAL falls an auxiliary pair drives OUT to VGR; idle it reaches the first stage only through off switches, and Cc's switch is driven by NAND(CAL, PREB) (design notes, change 13, B10, B11, T16)
+     - a preset step (OUT brought to VGR before the gate moves) mended it, and was taken out again: it broke the DC searches at fast_hot (design notes T9)
      - vref_min_after_cal_rel at every corner and -40/27/125 C
-     - met (`signoff sim signoff/girder_vref.toml startup --corner C --samples 0 --at temp=T` with the rows' ramp and dip parameters pinned, extracted core): 0.9957 at tt, 27 C and 0.9921 at slow_cold, -40 C; 0.9935 to 1.0000 at the other points with the gates' ties of the step before (doc/attempts/vref-close.md); CI to confirm
+     - missed (CI-2fc8351): 0.388 to 0.821; pending (vref_close)
    * - R3.3
      - CI took 49 minutes on 8 cores and about 450 core-minutes, over its aim and too long for a
        2-core machine

@@ -3,7 +3,6 @@
 module vref_cal #(
     parameter int SETTLE_START = 20,  // cycles with ok & good before the search (core settling)
     parameter int AMP_SETTLE   = 2,   // cycles between a new trial code and the strobe
-    parameter int PRESET       = 8,   // cycles of pre before cal falls (OUT brought to VGR)
     parameter int SETTLE_CLOSE = 10   // cycles after cal falls before ready rises
 ) (
     input  logic       clk,
@@ -13,7 +12,6 @@ module vref_cal #(
     input  logic       cmp,      // latch decision (via ls_down): 1 = amplifier output above VGR
     output logic [5:0] os,       // offset-trim code to the amplifier (via ls_up)
     output logic       cal,      // 1 = calibration: amplifier open loop, follower gate at VGR
-    output logic       pre,      // 1 = preset, with cal: an auxiliary pair drives OUT to VGR
     output logic       strobe,   // latch clock: one-cycle pulse, the latch decides on its rise
     output logic       ready,    // code held and loop settled
     output logic       cal_sat   // final code at 0 or 63: offset out of range
@@ -24,11 +22,10 @@ module vref_cal #(
     localparam logic [5:0] MID = 6'd32;
 
     // states
-    localparam logic [2:0] S_WAIT  = 3'd0,  // waiting for ok & good, then SETTLE_START cycles
-                           S_BIT   = 3'd1,  // one SAR bit: settle, strobe, synchronise, decide
-                           S_PRE   = 3'd2,  // code final, OUT driven to VGR, gate still held
-                           S_CLOSE = 3'd3,  // loop closed, waiting SETTLE_CLOSE cycles
-                           S_READY = 3'd4;  // code held, ready high
+    localparam logic [1:0] S_WAIT  = 2'd0,  // waiting for ok & good, then SETTLE_START cycles
+                           S_BIT   = 2'd1,  // one SAR bit: settle, strobe, synchronise, decide
+                           S_CLOSE = 2'd2,  // loop closed, waiting SETTLE_CLOSE cycles
+                           S_READY = 2'd3;  // code held, ready high
 
     // reset: asynchronous assertion, synchronous release
     // good is in the clear, so a VDD loss drops ready even with the clock stopped
@@ -62,7 +59,7 @@ module vref_cal #(
     assign {cmp_s, good_s, ok_s} = sync2;
 
     // sequencer and sar
-    logic [2:0]    state;
+    logic [1:0]    state;
     logic [CW-1:0] cnt;
     logic [5:0]    mask;   // one-hot: the bit under trial
 
@@ -73,7 +70,6 @@ module vref_cal #(
             mask    <= 6'b100000;
             os      <= MID;          // MSB trial value, so the amplifier settles on it early
             cal     <= 1'b1;
-            pre     <= 1'b0;
             strobe  <= 1'b0;
             ready   <= 1'b0;
             cal_sat <= 1'b0;
@@ -102,28 +98,15 @@ module vref_cal #(
                     if (cnt == CW'(AMP_SETTLE + SYNC_STAGES)) begin
                         cnt <= '0;
                         if (mask[0]) begin
-                            // last bit: preset OUT before the loop closes
+                            // last bit: close the loop
                             os    <= cmp_s ? (os & ~mask) : os;
-                            pre   <= 1'b1;
-                            state <= S_PRE;
+                            cal   <= 1'b0;
+                            state <= S_CLOSE;
                         end else begin
                             // keep or clear this bit, set the next trial bit
                             os   <= (cmp_s ? (os & ~mask) : os) | (mask >> 1);
                             mask <= mask >> 1;
                         end
-                    end else begin
-                        cnt <= cnt + 1'b1;
-                    end
-                end
-
-                // OUT sits at a rail after the search, and the follower's gate would follow
-                // it when cal falls, so OUT is first brought to VGR.
-                S_PRE: begin
-                    if (cnt == CW'(PRESET - 1)) begin
-                        cnt   <= '0;
-                        pre   <= 1'b0;
-                        cal   <= 1'b0;
-                        state <= S_CLOSE;
                     end else begin
                         cnt <= cnt + 1'b1;
                     end

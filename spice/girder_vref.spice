@@ -5,10 +5,10 @@
 
 * analog part
 xana VDD VDDD VSS VREF TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0
-+    os_d5 os_d4 os_d3 os_d2 os_d1 os_d0 cal_d pre_d strobe_d cmp_d ok_d good_d vref_analog
++    os_d5 os_d4 os_d3 os_d2 os_d1 os_d0 cal_d strobe_d cmp_d ok_d good_d vref_analog
 
 * calibration logic
-xdig VDDD VSS CLK RST_N ok_d good_d cmp_d os_d5 os_d4 os_d3 os_d2 os_d1 os_d0 cal_d pre_d
-+    strobe_d READY CAL_SAT vref_cal_dig
+xdig VDDD VSS CLK RST_N ok_d good_d cmp_d os_d5 os_d4 os_d3 os_d2 os_d1 os_d0 cal_d strobe_d
++    READY CAL_SAT vref_cal_dig
 
 .ends girder_vref

@@ -3,7 +3,7 @@
 * cmp_d = 1: amplifier output above vgr, the correction must go down
 
 .subckt vref_analog VDD VDDD VSS VREF TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0
-+ OS_D5 OS_D4 OS_D3 OS_D2 OS_D1 OS_D0 CAL_D PRE_D STROBE_D CMP_D OK_D GOOD_D
++ OS_D5 OS_D4 OS_D3 OS_D2 OS_D1 OS_D0 CAL_D STROBE_D CMP_D OK_D GOOD_D
 
 * bias, ptat core, start-up, supply monitor
 xcore  VDD VSS vbp vbpc su vbe3 rct VREF vref_core
@@ -15,7 +15,7 @@ xtrim  VDD VSS vbp vbpc VREF t5 t4 t3 t2 t1 t0 tb5 tb4 tb3 tb2 tb1 tb0 ptat_trim
 
 * ctat loop, inp = vbe3 and inm = rct
 xamp   VDD VSS vbp vbpc vbe3 rct amp_out iflat cal calb os5 os4 os3 os2 os1 os0
-+      osb5 osb4 osb3 osb2 osb1 osb0 o1 d1 nbp cclose ctat_amp
++      osb5 osb4 osb3 osb2 osb1 osb0 ctat_amp
 xfol   VDD VSS vbp vbpc amp_out rct VREF vgr iflat cal calb ctat_follower
 
 * comparator, amplifier out against vgr
@@ -54,10 +54,4 @@ xcw_vgr     vgr     VSS cparasitic c=10f
 xcw_vbp     vbp     VSS cparasitic c=20f
 xcw_vbpc    vbpc    VSS cparasitic c=20f
 xcw_iflat   iflat   VSS cparasitic c=5f
-
-* preset of the amplifier's output before CAL falls
-* Instantiated last: mismatch is drawn in netlist order, so every instance above keeps its draw
-* and a mismatch sample stays the same sample as in runs before the preset.
-xpre    VDD VSS nbp iflat vgr amp_out o1 d1 cal pre preb cclose ctat_preset
-xup_pre VDD VDDD VSS PRE_D pre preb ls_up
 .ends vref_analog

@@ -3,8 +3,8 @@
 *   .model vref_cal_cosim d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/vref_cal.vvp"]
 * and the parameter vddd for the bridges' levels
 
-.subckt vref_cal_dig VDDD VSS CLK RST_N OK GOOD CMP OS5 OS4 OS3 OS2 OS1 OS0 CAL PRE STROBE
-+ READY CAL_SAT
+.subckt vref_cal_dig VDDD VSS CLK RST_N OK GOOD CMP OS5 OS4 OS3 OS2 OS1 OS0 CAL STROBE READY
++ CAL_SAT
 
 * input buffers
 * Each pin meets a kit cell as transistors, so the analog side sees a real gate load and a
@@ -23,11 +23,11 @@ aadc_in [clk_b rst_n_b ok_b good_b cmp_b] [d_clk d_rst_n d_ok d_good d_cmp] vref
 * rtl in icarus
 * d_cosim takes the module's inputs, then its outputs, in declaration order, vectors MSB first
 acal [d_clk d_rst_n d_ok d_good d_cmp]
-+ [d_os5 d_os4 d_os3 d_os2 d_os1 d_os0 d_cal d_pre d_strobe d_ready d_cal_sat] vref_cal_cosim
++ [d_os5 d_os4 d_os3 d_os2 d_os1 d_os0 d_cal d_strobe d_ready d_cal_sat] vref_cal_cosim
 
 * output drivers
-adac_out [d_os5 d_os4 d_os3 d_os2 d_os1 d_os0 d_cal d_pre d_strobe d_ready d_cal_sat]
-+ [os5_a os4_a os3_a os2_a os1_a os0_a cal_a pre_a strobe_a ready_a cal_sat_a] vref_cal_dac
+adac_out [d_os5 d_os4 d_os3 d_os2 d_os1 d_os0 d_cal d_strobe d_ready d_cal_sat]
++ [os5_a os4_a os3_a os2_a os1_a os0_a cal_a strobe_a ready_a cal_sat_a] vref_cal_dac
 .model vref_cal_dac dac_bridge out_low=0 out_high={vddd} out_undef={vddd/2}
 + t_rise=1n t_fall=1n
 
@@ -38,7 +38,6 @@ xbo_os2    OS2     os2_a     VDDD VSS sg13g2_buf_2
 xbo_os1    OS1     os1_a     VDDD VSS sg13g2_buf_2
 xbo_os0    OS0     os0_a     VDDD VSS sg13g2_buf_2
 xbo_cal    CAL     cal_a     VDDD VSS sg13g2_buf_2
-xbo_pre    PRE     pre_a     VDDD VSS sg13g2_buf_2
 xbo_strobe STROBE  strobe_a  VDDD VSS sg13g2_buf_2
 xbo_ready  READY   ready_a   VDDD VSS sg13g2_buf_2
 xbo_calsat CAL_SAT cal_sat_a VDDD VSS sg13g2_buf_2

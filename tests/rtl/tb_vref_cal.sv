@@ -7,19 +7,15 @@ module tb_vref_cal;
     logic clk = 1'b0, rst_n = 1'b0, ok = 1'b0, good = 1'b0, cmp = 1'b0;
     logic clk_en = 1'b1;
     wire [5:0] os;
-    wire cal, pre, strobe, ready, cal_sat;
+    wire cal, strobe, ready, cal_sat;
 
     int failures = 0;
     int unknown_outputs = 0;
     int strobes = 0;
-    int pre_high = 0;
-    int closes = 0;
-    logic cal_was = 1'b1;
     real off_lsb = 0.0;
 
     vref_cal dut (.clk(clk), .rst_n(rst_n), .ok(ok), .good(good), .cmp(cmp),
-                  .os(os), .cal(cal), .pre(pre), .strobe(strobe), .ready(ready),
-                  .cal_sat(cal_sat));
+                  .os(os), .cal(cal), .strobe(strobe), .ready(ready), .cal_sat(cal_sat));
 
     // clock, stoppable
     always #(TCLK / 2.0) if (clk_en) clk = ~clk; else clk = 1'b0;
@@ -43,21 +39,21 @@ module tb_vref_cal;
     task automatic check(input bit cond, input string what);
         if (!cond) begin
             failures++;
-            $display("FAIL at %0t: %s (os=%0d cal=%b pre=%b ready=%b cal_sat=%b strobe=%b)",
-                     $time, what, os, cal, pre, ready, cal_sat, strobe);
+            $display("FAIL at %0t: %s (os=%0d cal=%b ready=%b cal_sat=%b strobe=%b)",
+                     $time, what, os, cal, ready, cal_sat, strobe);
         end
     endtask
 
     // every output known, and at its reset value. The XOR reduction is X when any bit is X or Z
     // (Icarus 13 returns 1 from $isunknown on any concatenation, so it is not used here).
     task automatic check_idle(input string when);
-        if ((^{os, cal, pre, strobe, ready, cal_sat}) === 1'bx) begin
+        if ((^{os, cal, strobe, ready, cal_sat}) === 1'bx) begin
             unknown_outputs++;
-            $display("UNKNOWN at %0t (%s): os=%b cal=%b pre=%b strobe=%b ready=%b cal_sat=%b",
-                     $time, when, os, cal, pre, strobe, ready, cal_sat);
+            $display("UNKNOWN at %0t (%s): os=%b cal=%b strobe=%b ready=%b cal_sat=%b",
+                     $time, when, os, cal, strobe, ready, cal_sat);
         end
-        check(os === 6'd32 && cal === 1'b1 && pre === 1'b0 && ready === 1'b0
-              && cal_sat === 1'b0 && strobe === 1'b0, {"idle outputs after ", when});
+        check(os === 6'd32 && cal === 1'b1 && ready === 1'b0 && cal_sat === 1'b0
+              && strobe === 1'b0, {"idle outputs after ", when});
     endtask
 
     // wait for ready, up to max_cycles clock cycles; returns cycles waited (-1: timeout)
@@ -85,33 +81,15 @@ module tb_vref_cal;
         @(negedge clk) rst_n = 1'b1;
         wait_ready(200, cyc);
         check(cyc > 0, {name, ": ready rose"});
-        check(cyc >= 68 && cyc <= 78, $sformatf("%s: ready after %0d cycles (68 to 78)", name, cyc));
+        check(cyc >= 60 && cyc <= 70, $sformatf("%s: ready after %0d cycles (60 to 70)", name, cyc));
         check(os == exp_code[5:0], $sformatf("%s: code %0d, expected %0d", name, os, exp_code));
-        check(cal === 1'b0 && pre === 1'b0, {name, ": cal and pre low after ready"});
-        check(closes == 1, $sformatf("%s: %0d closes of the loop, expected 1", name, closes));
-        closes = 0;
+        check(cal === 1'b0, {name, ": cal low after ready"});
         check(cal_sat === (exp_code == 0 || exp_code == 63), {name, ": cal_sat"});
         check(strobes - s0 == 6, $sformatf("%s: %0d strobes, expected 6", name, strobes - s0));
         // the code is held
         repeat (20) @(posedge clk);
         #1 check(ready === 1'b1 && os == exp_code[5:0], {name, ": code and ready held"});
     endtask
-
-    // pre only with cal and no strobe, for PRESET cycles, and cal falls as it ends
-    always @(posedge clk) begin
-        #1;
-        if (pre === 1'b1) begin
-            pre_high++;
-            if (cal !== 1'b1 || strobe === 1'b1) check(1'b0, "pre high without cal, or with a strobe");
-        end
-        if (cal_was === 1'b1 && cal === 1'b0) begin
-            closes++;
-            if (pre_high != 8) check(1'b0, $sformatf("cal fell after %0d cycles of pre, expected 8", pre_high));
-            if (pre !== 1'b0) check(1'b0, "pre still high after cal fell");
-        end
-        if (pre === 1'b0) pre_high = 0;
-        cal_was = cal;
-    end
 
     // strobe is never longer than one clock cycle
     int strobe_high = 0;
@@ -167,7 +145,7 @@ module tb_vref_cal;
         repeat (5) @(posedge clk);
         good = 1'b1;
         wait_ready(200, cyc);
-        check(cyc >= 68 && cyc <= 80, $sformatf("restart after good returns: ready after %0d cycles", cyc));
+        check(cyc >= 60 && cyc <= 72, $sformatf("restart after good returns: ready after %0d cycles", cyc));
         check(os == expected_code(7.7), "restart after good returns: code");
 
         // good falls after ready, clock running: ready falls at once, calibration again
@@ -179,7 +157,7 @@ module tb_vref_cal;
         repeat (3) @(posedge clk);
         good = 1'b1;
         wait_ready(200, cyc);
-        check(cyc >= 68 && cyc <= 80, $sformatf("recalibration: ready after %0d cycles", cyc));
+        check(cyc >= 60 && cyc <= 72, $sformatf("recalibration: ready after %0d cycles", cyc));
         check(os == expected_code(-9.1), "recalibration: code follows the new offset");
 
         // good falls with the clock stopped (VDD power cycle): ready clears
@@ -196,7 +174,7 @@ module tb_vref_cal;
         off_lsb = 2.2;
         clk_en = 1'b1;
         wait_ready(200, cyc);
-        check(cyc >= 68 && cyc <= 80, $sformatf("after the clock returns: ready after %0d cycles", cyc));
+        check(cyc >= 60 && cyc <= 72, $sformatf("after the clock returns: ready after %0d cycles", cyc));
         check(os == expected_code(2.2), "after the clock returns: code");
 
         // ok falling after ready is not acted on (only good and rst_n restart)

@@ -27,9 +27,8 @@ After VDD and VDDD are up and RST_N is released, the logic waits until the core 
 is above its good level (GOOD, about 2.5 V rising), then for a settle count. During calibration
 (CAL) the amplifier runs open loop with both input gates on V_BE3, the follower's gate is held at
 VGR so that V_REF is already near its value, and the latch compares the amplifier output with
-VGR once a bit. The SAR sets the 6-bit offset DAC (0.5 mV steps, -16 to +15.5 mV). For 8 cycles
-an auxiliary pair then brings the amplifier's output to VGR, where the follower's gate is held, so
-the loop closes without a dip of V_REF, and READY is asserted about 72 clock cycles after RST_N. The code is held until RST_N
+VGR once a bit. The SAR sets the 6-bit offset DAC (0.5 mV steps, -16 to +15.5 mV), then the loop
+is closed and READY is asserted about 64 clock cycles after RST_N. The code is held until RST_N
 or GOOD falls. GOOD falling clears READY and the calibration state without a clock, and a new
 calibration runs once CLK is back.
 

@@ -51,12 +51,11 @@ figures are in the CI signoff run (README, Results).
   16 nA hot (levels bench).
 - **vref_cal.** Two-flop synchronisers on ok, good and cmp; rst_n and good form one
   asynchronous clear whose release passes a reset synchroniser; 20-cycle settle, 6 bits of 5
-  cycles, an 8-cycle preset (PRE), a 10-cycle settle after CAL: READY about 72 cycles after
-  RST_N. logic_ua = 1.57 uA
+  cycles, a 10-cycle settle after CAL: READY about 64 cycles after RST_N. logic_ua = 1.48 uA
   from OpenSTA at the typical Liberty and 1 MHz (make rtl). The Icarus bench
   tests/rtl/tb_vref_cal.sv checks 11 offsets of both signs, the ends 0 and 63, waits, a GOOD fall
   during and after the search and with the clock stopped: failures 0, unknown outputs 0.
-  Before the preset, through the kit's stock OpenROAD flow (doc/flow.md), it was 161 cells on a die of 0.0112 mm2,
+  Through the kit's stock OpenROAD flow (doc/flow.md) it is 161 cells on a die of 0.0112 mm2,
   with a worst slack of 499.03 ns (setup) and 0.113 ns (hold) over the slow and fast Liberty
   corners with the 5 % derate, and no routing violation (`make flow`, routed and extracted).
 
@@ -104,20 +103,15 @@ figures are in the CI signoff run (README, Results).
 12. **The trim bits come from a PMOS M-2M divider** (1u/10u elements on VBP) rather than scaled
    mirrors: an LSB of I_U/128 from a mirror would need a device 128 times weaker than a unit.
 
-13. **A preset step before the loop closes, in a cell of its own (ctat_preset).** The logic has
-   one more output, PRE, shifted up like CAL. For 8 cycles after the last bit (CAL still high)
-   Cc is closed and an auxiliary PMOS pair (40u/1u on a 4 uA tail of MP0 copies) compares OUT
-   with VGR on the first stage's nodes O1 and D1, while the follower's gate stays held at VGR
-   and M2's gate stays on INP. The main pair then adds only the calibrated residual, so OUT
-   settles within about a millivolt of VGR, and when CAL falls the gate does not move; the loop
-   then takes out the replica's own error. READY comes 8 cycles later (about 72 cycles after
-   RST_N). ctat_amp brings O1, D1 and its bias NBP out, and Cc's switch SC is driven by
-   CCLOSE = NAND(CAL, PREB) from ctat_preset. Idle, the pair's tail rises to VDD, its gates are
-   held at VDD by PMOS switches on PRE and its drains near VSS by always-on DAC units, and it
-   reaches O1 and D1 only through two off NMOS switches. The cell is instantiated last in vref_analog, so
-   every instance before it keeps its mismatch draw and the spread samples are those of earlier
-   runs. A first version (built in 28a2769, taken out in 99529e1) sat inside ctat_amp with
-   switched idle ties and failed the DC searches (failures B8, B9, T9, B10, T16).
+13. **A preset step before the loop closes (built, then taken out again, failure T9).** The
+   logic had one more output, PRE, shifted up
+   like CAL. For 8 cycles after the last bit (CAL still high) the amplifier's M2 gate goes back
+   to INM, Cc is closed, and an auxiliary PMOS pair (40u/1u, 4 uA tail switched on only then)
+   compares OUT with VGR on the first stage's nodes, while the follower's gate stays held at
+   VGR. The auxiliary pair has about the main pair's gm, so it moves OUT off VGR by about the
+   replica's error, and when CAL falls the gate lands within about 1 mV of its closed-loop value
+   (DC check at slow_cold and fast_hot, scratch). READY comes 8 cycles later (about 72 cycles
+   after RST_N). Failure B8.
 14. **The offset drift bench simulates the whole analog part** (vref_analog, as the spread, tc
    and psrr benches do; benches/dcsearch.py, mode drift). A deck of the CTAT loop alone, with the
    level shifters' outputs driven as rails, solved its operating points in a third of the time,
@@ -235,31 +229,13 @@ figures are in the CI signoff run (README, Results).
   change 13, where the input gates stay near V_BE3 through the preset:
   vref_min_after_cal_rel 0.998 at tt (27 C), 0.994 at slow_cold (-40 C), 1.000 at fast_hot
   (125 C), startup bench, schematic. The rest is the replica's own error (up to 6 mV at
-  slow_cold), which the closed loop takes out. That preset was taken out again (failure T9), and
-  came back as ctat_preset (change 13, failures B10 and T16).
-- **B9. (with the first preset amplifier) The dac bench's operating point failed** ("timestep too small" at xcore.xq1_1, tt) once
+  slow_cold), which the closed loop takes out. The preset was taken out again (failure T9), so
+  the dip is back and R3.2 is open.
+- **B9. (with the preset amplifier, since taken out) The dac bench's operating point failed** ("timestep too small" at xcore.xq1_1, tt) once
   the auxiliary pair was in with its tail switched off and its gates on VGR and OUT. Cause: the
   idle pair's tail and well floated. Fix: with PRE low, PMOS switches put the pair's gates, tail
   and well at VDD (the pair is then off with no floating node); transmission gates connect the
   gates to VGR and OUT in PRE, alike on both, so the latch's inputs stay loaded alike (C4).
-- **B10. V_REF still dipped 2.8 % when CAL fell with the preset back in** (vref_min_after_cal_rel
-  0.9716 at tt, 27 C, `signoff sim signoff/girder_vref.toml startup --corner tt --samples 0 --at
-  temp=27`). The preset's idle ties were switches, NMOS from its drains to VSS on PREB and PMOS
-  from its gates to VDD on PRE. Cause (a scratch copy of that run's deck with the inner nodes
-  saved): PREB rose before PRE fell, so for a few nanoseconds the switches to O1 and D1 and the
-  ties to VSS were on together. O1 and D1 fell from 0.72 and 0.78 V to 0.09 V, RCT followed to
-  0.34 V, and V_REF fell to 0.973 V 0.14 us after CAL. Fix: no switched tie on the drains. They
-  are held by always-on DAC units of about 11 nA (gate on IFLAT), and the tail needs no switch.
-  Then 0.9975 at tt, 27 C (same command), with the gates on 30 nA PMOS fed from NBP (B11).
-- **B11. The start-up with VDD 50 us late stopped at 52.4 us** ("timestep too small ...
-  xcore.x131", row late_vdd_*, `signoff sim signoff/girder_vref.toml startup --corner tt
-  --samples 0 --at temp=27 -j 2`), with the auxiliary pair's gates tied to VDD by 30 nA PMOS fed
-  from NBP. Cause: while VDD ramps and the core is off, NBP sits at VDD, so those ties, the tail
-  and the drains' DAC units are all off and the pair's nodes float. Scratch copies of the run's
-  deck stopped at 56 us: as built it stopped again at 52.4 us, without ctat_preset it ran
-  through, and with PMOS switches on PRE from the gates to VDD it ran through, with or without a
-  switch on the tail. Fix: the gates' ties are PMOS switches on PRE (SU1, SU2); PRE is low from
-  the logic's reset on, so they hold before the core runs.
 
 ### latch, ls_up, ls_down, vref_cal
 
@@ -408,8 +384,6 @@ own extraction before it extracts. Fix: the path is the [vars] entry own_extract
   that drain (scratch) mended one sample and not the others. Fix: the preset (change 13) is
   taken out again, so vref_spread, tc_box and psrr_1k keep their operating points; R3.2 (the
   dip of V_REF when the loop closes) stays open, with its row vref_close in signoff/pending.
-  Added later: devices inside ctat_amp also change the mismatch draw of every instance netlisted
-  after them, so those 30 samples were not the samples of the CI run before (failure T16).
 
 - **T10. A spread sample at slow_cold stopped on the drawn core** (sample 7 of 30, "timestep too
   small ... xa.xcore.x79" at every gmin; `signoff sim signoff/girder_vref.toml spread --corner
@@ -450,23 +424,8 @@ own extraction before it extracts. Fix: the path is the [vars] entry own_extract
   solution that the analysis before it left behind, and a reset clears it. Fix: the steps
   between the figures' analyses keep alterparam and reset. Only the search's trials, whose sign
   alone is used, change the code in place.
-- **T16. The DC searches lost fast_hot samples again with the preset back in.** With the
-  auxiliary pair inside ctat_amp, spread at fast_hot failed at gmin 1e-15 on samples 1 and 2
-  (`signoff sim signoff/girder_vref.toml spread --corner fast_hot -j 1`, stopped after three
-  samples). With the pair in ctat_preset, netlisted last, samples 1 and 2 gave exactly the
-  values of run CI-2fc8351 (1.00786 V code 31, 0.997734 V code 33), so the draws were those of
-  the CI run, and still sample 2 needed a second try and samples 3 and 4 failed at gmin 1e-15
-  and 1e-12 ("timestep too small ... xa.xcore.x131"), at trial codes 28 and 48. Cause, from
-  scratch copies of those decks with one part of the preset taken out at a time: a second Cc
-  switch (SC2, on PRE, beside ctat_amp's SC) left Cc's free plate between two off switches
-  during the search. Without SC2 samples 2, 3 and 4 all converged at the first gmin; without
-  the switches to O1 and D1 sample 3 still failed, and without the gates' transmission gates
-  sample 2 still failed. Fix: no second switch; SC's gate is CCLOSE = NAND(CAL, PREB). Then all
-  30 fast_hot samples gave a value at the first try, each equal to its value in run CI-2fc8351
-  to the printed digit (sigma/mean 0.005953; `signoff sim signoff/girder_vref.toml spread
-  --corner fast_hot -j 2`, extracted core).
 
-- **T17. Without the 20 ns step limit the npn13G2 units stop at slow_cold in the start-up
+- **T16. Without the 20 ns step limit the npn13G2 units stop at slow_cold in the start-up
   runs**, not only at the core's switch-on: with no limit from the start, 4 of 4 mismatch
   samples stopped at 3.9 to 4.9 us; with no limit from OK's rise on, 4 of 5 stopped at 15 to
   72 us, during the search and at CAL's fall ("timestep too small" at xcore.x131, scratch copies
@@ -551,14 +510,11 @@ on any negative or undefined generator.
 - **The drift bench at fast_hot** lost mismatch samples when an operating point of the search
   next to the trip did not converge at any gmin (failure T8). In run CI-2fc8351 every one of the
   10 samples at each corner gave a value, but the margin is not known.
-- **The preset's start at PRE's rise** kicks VGR, where the follower's gate is held, by the
-  charge of the auxiliary gate that left VDD: RCT rose 0.25 V for about 0.1 us and V_REF moved
-  between 0.995 and 1.004 V for about 1 us at tt, 8 us before CAL falls and READY (startup at
-  tt, 27 C). It does not reach a row; an idle level for the gates nearer VGR would shrink it.
-- **The preset was checked on the DC searches at fast_hot only** (spread, all 30 samples equal to
-  run CI-2fc8351) and with dac and loop at tt. spread at slow_cold and tt, tc, psrr, drift,
-  dac and loop at fast_hot, the 1 ms ramp and the flow were not run after it came back
-  (doc/attempts/vref-close.md).
+- **CAL release (R3.2).** At the end of the search the amplifier's OUT is at a rail, and when
+  CAL hands the follower's gate back to OUT, V_REF dips to about 0.56 V for about 2 us (row
+  vref_close). The preset of change 13 mended it but broke the DC searches at fast_hot (T9); a
+  preset whose idle devices leave o1 and d1 alone (switched off at their sources, not only at
+  their gates) is the next try (doc/attempts/vref-close.md).
 - **The drawn core widens the spread**: vref_spread's sigma/mean is 0.0060 at tt with the
   extracted core (run CI-a8d37fb) against 0.0045 with the schematic core on the same seeds
   (`signoff sim --schematic signoff/girder_vref.toml spread --corner tt`, scratch); still under

@@ -18,7 +18,6 @@ while cal is asserted), and the logic only keeps or clears bits.
 | cmp | in | latch decision through ls_down, 1 = amplifier output above VGR |
 | os[5:0] | out | offset code to the amplifier through ls_up |
 | cal | out | 1 = calibration: amplifier open loop, follower gate held at VGR |
-| pre | out | 1 = preset, with cal: an auxiliary pair drives the amplifier's output to VGR before the loop closes |
 | strobe | out | latch clock, a pulse of one cycle; the latch decides on its rising edge |
 | ready | out | the code is held and the loop has settled |
 | cal_sat | out | the final code is 0 or 63: the offset was out of range |
@@ -31,10 +30,9 @@ while cal is asserted), and the logic only keeps or clears bits.
 | ok and good synchronisers | 2 | |
 | ok and good high while the core settles, os = 32 | 20 | SETTLE_START |
 | six bits: trial bit set, amplifier settling, strobe, two cycles through the cmp synchroniser, keep or clear | 6 x 5 | AMP_SETTLE = 2 |
-| preset: code final, pre high with cal, amplifier output brought to VGR | 8 | PRESET |
-| loop closed (cal and pre low), then ready asserted and the code held | 10 | SETTLE_CLOSE |
+| loop closed (cal low), then ready asserted and the code held | 10 | SETTLE_CLOSE |
 
-ready rises about 72 cycles after rst_n is released.
+ready rises about 64 cycles after rst_n is released.
 
 ## Resets
 
