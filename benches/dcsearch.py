@@ -36,9 +36,6 @@ def deck_text(root, header, netlist, body_control, trim=32, code=32, cal=1, ac=F
     """The ngspice deck: the analog part, its world, and a .control block."""
     ac_part = " AC 1" if ac else ""
     more_options = f"\n.option {options}" if options else ""
-    # KLU finds the same operating points as Sparse 1.3, about 15 % sooner; the AC and noise
-    # decks keep Sparse 1.3, whose PSRR at 1 kHz differs from KLU's by 0.09 dB
-    solver = "" if ac else " klu"
     bits = "\n".join(
         f"Vos{b} os{b}_src 0 {{vddd*bitv(code,{b})}}\nRos{b} os{b}_src OS_D{b} 1k"
         for b in range(5, -1, -1))
@@ -54,7 +51,7 @@ def deck_text(root, header, netlist, body_control, trim=32, code=32, cal=1, ac=F
 * without it the operating point fails to converge
 * gmin=1e-15: two of 30 mismatch samples at slow_cold stopped in the operating point at the
 * npn13G2 units with the default 1e-12 (design notes, failure T4)
-.option rshunt=1e12 gmin=1e-15{solver}{more_options}
+.option rshunt=1e12 gmin=1e-15{more_options}
 .func bitv(c, n) {{floor(c/pow(2,n)) - 2*floor(c/pow(2,n+1))}}
 .param code={code} cal={cal} trim={trim}
 .csparam vddd_level = {{vddd}}

@@ -108,7 +108,7 @@ or signoff/parts/rows_review.toml (the project's own). Longer reasons are in the
    * - R3.2
      - V_REF dips to about 0.56 V for about 2 us when CAL falls
      - medium
-     - a preset step (OUT brought to VGR before the gate moves) mended it, and was taken out again: it broke the DC searches at fast_hot (design notes T9)
+     - a preset step (OUT brought to VGR before the gate moves) mended it twice and was taken out twice: inside ctat_amp it broke the DC searches at fast_hot (T9); as ctat_preset (0.992 to 1.000) start-up runs stopped as the core switched on in run CI-2e389ab (T17); doc/attempts/vref-close.md
      - vref_min_after_cal_rel at every corner and -40/27/125 C
      - missed (CI-2fc8351): 0.388 to 0.821; pending (vref_close)
    * - R3.3

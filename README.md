@@ -159,6 +159,7 @@ an hour (doc/attempts/ci-time.md).
     make              # netlists, logic, layout and extraction, then the whole IP once at tt
                       # (benches/typical.toml): V_REF, start-up time, offset code, supply current
     make test         # the project's own tests, then `signoff run` on each configuration in signoff/
+                      # (girder_vref_sequencing.toml beside the others, with two cores of its own)
     make layout       # build/layout/vref_core.gds from layout/vref_core.tcl
     make extracted    # signoff's extraction of the drawn core, with selft=0 on every npn13G2
     make crossings    # the block benches at the crossings of the ranges (doc/crossings.md)
@@ -186,7 +187,7 @@ the pending list, signoff/pending, which CI prints. `.ci/run` installs what the 
 | rtl/ | vref_cal.sv (SAR logic), synth.ys (Yosys), power.tcl (OpenSTA power) |
 | flow/ | the logic through the kit's stock OpenROAD flow: flow.py, config.mk, constraint.sdc (doc/flow.md) |
 | benches/ | ngspice decks and command benches; benches/post turns runs into figures; typical.toml for `make` |
-| signoff/ | girder_vref.toml (kind models) with the locked limits' copy and its parts, vref_core.toml (kind analog), pending |
+| signoff/ | girder_vref.toml (kind models) with the locked limits' copy and its parts, girder_vref_sequencing.toml (the supply and clock sequencing cases at tt, run beside it), vref_core.toml (kind analog), pending |
 | crossings/ | the crossings configuration, outside CI |
 | tests/ | tests of the measurement scripts, the flow's report readers, the rule check, the selft=0 step and the RTL; tests/faults: planted faults |
 | doc/ | datasheet, design notes, layout notes, the model, the logic's flow, benches, review table, crossings, attempts; plots.py and img/, the datasheet's curves |

@@ -1,8 +1,10 @@
 # Testbenches
 
 Every bench is a plain ngspice deck in benches/ or a command bench in benches/*.py, run by
-`signoff` at the corners of signoff/girder_vref.toml. Each deck prints `name = number` lines, and
-the rows that judge them are in signoff/girder_vref.limits.toml and signoff/parts/.
+`signoff` at the corners of signoff/girder_vref.toml, and the whole IP's supply and clock
+sequencing cases at the typical corner of signoff/girder_vref_sequencing.toml. Each deck prints
+`name = number` lines, and the rows that judge them are in signoff/girder_vref.limits.toml and
+signoff/parts/.
 
 ## Common environment
 
@@ -15,6 +17,13 @@ as by the steering switches (30 fF) and the logic's inputs by one gate (5 fF).
 Most decks carry `rshunt=1e12` (1 TOhm from every node to ground, far below the devices' own
 leakage), because the operating point of the whole loop with the kit's rppd and npn13G2 models
 fails to converge without it (design notes, failures A3, B4, T3).
+
+The whole-IP decks (startup, sign) run with trtol 1 (XSPICE's setting for a deck with `A`
+devices) and a 20 ns step limit from the supply ramp until READY rises, and again from 2 us
+before a VDD dip until READY is back; while only the clock moves they pause and go on with trtol
+7 and a step limit of a fiftieth of the run. A mismatch sample, whose figure is a mean of
+static nodes after READY, takes trtol 7 throughout. The whole-IP decks use KLU; the DC searches,
+AC and noise decks keep Sparse 1.3 (doc/attempts/ci-time.md, attempt 5).
 
 ## Whole IP
 

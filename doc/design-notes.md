@@ -103,7 +103,9 @@ figures are in the CI signoff run (README, Results).
 12. **The trim bits come from a PMOS M-2M divider** (1u/10u elements on VBP) rather than scaled
    mirrors: an LSB of I_U/128 from a mirror would need a device 128 times weaker than a unit.
 
-13. **A preset step before the loop closes (built, then taken out again, failure T9).** The
+13. **A preset step before the loop closes (built twice, taken out twice: failures T9 and
+   T17).** The second build put it in a cell of its own, ctat_preset, netlisted last, with the
+   idle devices held apart from the first stage (doc/attempts/vref-close.md, attempt 2). The
    logic had one more output, PRE, shifted up
    like CAL. For 8 cycles after the last bit (CAL still high) the amplifier's M2 gate goes back
    to INM, Cc is closed, and an auxiliary PMOS pair (40u/1u, 4 uA tail switched on only then)
@@ -236,6 +238,25 @@ figures are in the CI signoff run (README, Results).
   idle pair's tail and well floated. Fix: with PRE low, PMOS switches put the pair's gates, tail
   and well at VDD (the pair is then off with no floating node); transmission gates connect the
   gates to VGR and OUT in PRE, alike on both, so the latch's inputs stay loaded alike (C4).
+
+- **B10. V_REF still dipped 2.8 % when CAL fell with the preset back in** (vref_min_after_cal_rel
+  0.9716 at tt, 27 C, `signoff sim signoff/girder_vref.toml startup --corner tt --samples 0 --at
+  temp=27`). The preset's idle ties were switches, NMOS from its drains to VSS on PREB and PMOS
+  from its gates to VDD on PRE. Cause (a scratch copy of that run's deck with the inner nodes
+  saved): PREB rose before PRE fell, so for a few nanoseconds the switches to O1 and D1 and the
+  ties to VSS were on together. O1 and D1 fell from 0.72 and 0.78 V to 0.09 V, RCT followed to
+  0.34 V, and V_REF fell to 0.973 V 0.14 us after CAL. Fix: no switched tie on the drains. They
+  are held by always-on DAC units of about 11 nA (gate on IFLAT), and the tail needs no switch.
+  Then 0.9975 at tt, 27 C (same command), with the gates on 30 nA PMOS fed from NBP (B11).
+- **B11. The start-up with VDD 50 us late stopped at 52.4 us** ("timestep too small ...
+  xcore.x131", row late_vdd_*, `signoff sim signoff/girder_vref.toml startup --corner tt
+  --samples 0 --at temp=27 -j 2`), with the auxiliary pair's gates tied to VDD by 30 nA PMOS fed
+  from NBP. Cause: while VDD ramps and the core is off, NBP sits at VDD, so those ties, the tail
+  and the drains' DAC units are all off and the pair's nodes float. Scratch copies of the run's
+  deck stopped at 56 us: as built it stopped again at 52.4 us, without ctat_preset it ran
+  through, and with PMOS switches on PRE from the gates to VDD it ran through, with or without a
+  switch on the tail. Fix: the gates' ties are PMOS switches on PRE (SU1, SU2); PRE is low from
+  the logic's reset on, so they hold before the core runs.
 
 ### latch, ls_up, ls_down, vref_cal
 
@@ -431,11 +452,37 @@ own extraction before it extracts. Fix: the path is the [vars] entry own_extract
   72 us, during the search and at CAL's fall ("timestep too small" at xcore.x131, scratch copies
   of run CI-2fc8351's decks). Cause: the kit's VBIC npn near its operating point under large
   steps while the rest of the circuit switches (A3, A9). Fix: the start-up and sign decks keep
-  trtol 1 and the 20 ns limit until READY rises and from 2 us before a VDD dip until READY is
-  back, and take trtol 7 and no limit only while nothing but the clock moves
+  the 20 ns limit (and trtol 1, but in the mismatch samples) until READY rises and from 2 us
+  before a VDD dip until READY is back, and drop it only while nothing but the clock moves
   (doc/attempts/ci-time.md, attempt 5). A pause set with `stop when` prints the message that
   the operating point left behind ("Too many iterations without convergence", then "tran
   simulation interrupted"); the run goes on and its figures are unchanged.
+
+- **T17. With the preset cell in, the whole IP's start-up stopped as the core switched on**
+  ("timestep too small" at xcore.x131, run CI-2e389ab): at tt, -40 C (2.92 us) and in 4 of 10
+  mismatch samples at slow_cold; the tt, -40 C run stopped with the start-up deck of run
+  CI-2fc8351 as well, and spread sample 13 at slow_cold failed at every gmin under KLU. A step
+  limit of 15 ns, method=gear or gmin=1e-15 each let the tt, -40 C run through (scratch copies of
+  its deck), but with gmin=1e-15 mismatch sample 9 at tt stopped at 2.46 us. Cause not found
+  beyond the kit's VBIC npn at the core's switch-on (A3, T3) with the preset's devices on the
+  bias nets. Fix: the preset is taken out again (doc/attempts/vref-close.md, attempt 2); the DC
+  searches keep Sparse 1.3.
+
+- **T18. The DC searches lost fast_hot samples again with the preset back in.** With the
+  auxiliary pair inside ctat_amp, spread at fast_hot failed at gmin 1e-15 on samples 1 and 2
+  (`signoff sim signoff/girder_vref.toml spread --corner fast_hot -j 1`, stopped after three
+  samples). With the pair in ctat_preset, netlisted last, samples 1 and 2 gave exactly the
+  values of run CI-2fc8351 (1.00786 V code 31, 0.997734 V code 33), so the draws were those of
+  the CI run, and still sample 2 needed a second try and samples 3 and 4 failed at gmin 1e-15
+  and 1e-12 ("timestep too small ... xa.xcore.x131"), at trial codes 28 and 48. Cause, from
+  scratch copies of those decks with one part of the preset taken out at a time: a second Cc
+  switch (SC2, on PRE, beside ctat_amp's SC) left Cc's free plate between two off switches
+  during the search. Without SC2 samples 2, 3 and 4 all converged at the first gmin; without
+  the switches to O1 and D1 sample 3 still failed, and without the gates' transmission gates
+  sample 2 still failed. Fix: no second switch; SC's gate is CCLOSE = NAND(CAL, PREB). Then all
+  30 fast_hot samples gave a value at the first try, each equal to its value in run CI-2fc8351
+  to the printed digit (sigma/mean 0.005953; `signoff sim signoff/girder_vref.toml spread
+  --corner fast_hot -j 2`, extracted core).
 
 ### The Python model and its bench
 

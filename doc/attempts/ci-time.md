@@ -136,19 +136,24 @@ remain.
      settings until READY is high again. After READY the run needs 52 time points a microsecond
      instead of 122. A mismatch sample takes trtol 7 from the start, as its figure is a mean of
      static nodes after READY. With KLU as well, the tt run at 27 C took 226 s (22,318 time
-     points), slow_cold at -40 C 267 s before KLU against 297 s, the dip runs 353 s, the late-VDD
-     run 235 s, a slow_cold sample 127 s against 176 s, and the 1 ms ramp 1061 s. Every figure
-     that a row reads was equal to the digits printed (vref, offset_mv, code, t_ready_us,
-     t_start_us, vref_min_after_cal_rel), idd_ua within 0.003 uA and ready_vdd_low_us within
-     0.1 ns.
-   - Not kept: no step limit in the mismatch samples from the start (4 of 4 slow_cold samples
-     stopped at 3.9 to 4.9 us, "timestep too small" in a core npn13G2) or from OK's rise on (4 of
-     5 stopped, at 15 to 72 us); trtol 7 from the start in the 1 ms ramp (828 s against 1061 s,
-     the same figures) would have needed a rule of its own for one run.
-   - KLU in the DC searches: spread at fast_hot, 30 samples with `-j 2`, 474 s against 555 s of
-     user time with every code and V_REF equal; drift, tc and model equal to the digits printed.
-     The PSRR bench's AC analysis read 54.42 dB under KLU against 54.34 dB under Sparse 1.3 at
-     tt, so the AC and noise decks keep Sparse 1.3.
+     points), a slow_cold sample 127 s against 176 s, the dip runs 353 s, the late-VDD run 235 s
+     and the 1 ms ramp 1061 s. Every figure that a row reads was equal to the digits printed
+     (vref, offset_mv, code, t_ready_us, t_start_us, vref_min_after_cal_rel), idd_ua within
+     0.003 uA and ready_vdd_low_us within 0.1 ns. The 40 start-up runs of the main
+     configuration and the 2 sign runs took 105 core-minutes with `signoff sim
+     signoff/girder_vref.toml startup sign -j 8` (commit 2e389ab's decks without the preset),
+     against about 165 in run CI-2fc8351, with every row's figure as before.
+   - Not kept: no step limit in the samples from the start (4 of 4 slow_cold samples stopped at
+     3.9 to 4.9 us) or from OK's rise on (4 of 5 stopped, at 15 to 72 us), and trtol 7 from the
+     start in the 1 ms ramp (828 s against 1061 s, the same figures), which would have needed a
+     rule of its own for one run. With the preset cell of vref_close's second attempt in (run
+     CI-2e389ab), 4 slow_cold samples and the tt run at -40 C stopped as the core switched on,
+     the last also with run CI-2fc8351's deck; the preset was taken out (design notes, T17).
+   - KLU in the DC searches (not kept): spread at fast_hot, 30 samples with `-j 2`, 474 s against
+     555 s of user time with every code and V_REF equal, drift, tc and model equal to the digits
+     printed, and the PSRR bench's AC analysis 54.42 dB against 54.34 dB under Sparse 1.3. In run
+     CI-2e389ab, with the preset cell in, spread sample 13 at slow_cold then failed at every gmin
+     under KLU and converges under Sparse 1.3, so the DC searches keep Sparse 1.3.
    - The 1 ms ramp, the longest single run, started 22 minutes into the spec check because
      signoff starts the runs in the order of the rows, the locked ones first. The four
      sequencing cases (1 ms ramp, late VDD, dip, VDD cycled with CLK stopped) now form
