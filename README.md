@@ -63,13 +63,14 @@ off; the items still open are in signoff/pending.
 
 ## Results
 
-Figures are from **run CI-2fc8351**: `.ci/run` on a clean clone of commit 2fc8351, which ran
-`signoff run` on both configurations. Every whole-IP bench simulated the drawn core as extracted
-(capacitance only, selft=0, dummies left out) and the other blocks as schematics; signoff's own
-tables call these runs "schematic". A range gives the least and greatest value over the runs that a
-row asks at that corner (temperatures, mismatch samples). The girder_vref configuration ended
-SIGNOFF OPEN, with every failing item (vref_close, noise_wideband, noise_lowfreq) on the pending
-list and every planted fault caught; vref_core ended SIGNOFF PASS.
+Figures are from **run CI-0ca0c82**: `.ci/run` on a clean clone of commit 0ca0c82, which ran
+`signoff run` on the three configurations, girder_vref_sequencing beside the other two. Every
+whole-IP bench simulated the drawn core as extracted (capacitance only, selft=0, dummies left out)
+and the other blocks as schematics; signoff's own tables call these runs "schematic". A range gives
+the least and greatest value over the runs that a row asks at that corner (temperatures, mismatch
+samples). The girder_vref configuration ended SIGNOFF OPEN, with every failing item
+(vref_close, noise_wideband, noise_lowfreq) on the pending list and every planted fault caught;
+girder_vref_sequencing and vref_core ended SIGNOFF PASS.
 
 | Row (locked) | Limit | tt | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|
@@ -90,7 +91,8 @@ list and every planted fault caught; vref_core ended SIGNOFF PASS.
 | flow_route: violations after detailed routing | 0 | 0 | - | - | met |
 
 The project's own rows (signoff/parts: rows_review.toml, rows_noise.toml, bench_model.toml,
-bench_rules.toml; doc/design_review.rst maps them to the review's findings), same run:
+bench_rules.toml, and rows_sequencing.toml in girder_vref_sequencing.toml; doc/design_review.rst
+maps them to the review's findings), same run:
 
 | Row | Limit | tt | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|
@@ -137,10 +139,11 @@ The model's long records (`make model-sweeps`, model, not CI): the V_REF spread 
 the fitted mismatch terms is sigma/mean 0.00463 to 0.00466, and the trim step 1.22 to 1.44 mV over
 all 64 codes (doc/model.md). The datasheet (doc/datasheet.md) has the curves.
 
-CI time: run CI-2fc8351 took 2890 s (48 minutes) on 8 cores and 16,057 s of CPU (267 core-minutes),
-over the 30 minutes and 180 core-minutes aimed at; on a 2-core machine it would take over two
-hours. The whole-IP transients are most of it, and the 1 ms ramp alone ran for the last quarter of
-an hour (doc/attempts/ci-time.md).
+CI time: run CI-0ca0c82 took 1699 s (28 minutes) on 8 cores, within the 30 minutes aimed at, and
+12,240 s of CPU (204 core-minutes), over the 180 aimed at; on a 2-core machine it would take
+about 105 minutes. Run CI-2fc8351 before it took 48 minutes and 267 core-minutes. The start-up
+decks now keep their tight tolerances only until READY, and the sequencing cases run beside the
+rest (doc/attempts/ci-time.md, attempt 5).
 
 ## Status
 

@@ -61,7 +61,7 @@ Absolute maximum ratings are those of the kit's sg13_hv devices and are not char
 
 ## Electrical characteristics
 
-Figures are from run CI-2fc8351 (`.ci/run` on a clean clone, which runs `signoff run` on every
+Figures are from run CI-0ca0c82 (`.ci/run` on a clean clone, which runs `signoff run` on every
 configuration) unless the source says otherwise. Min and max are taken over the corners tt
 (typical, 3.3 V, 27 C), slow_cold (ss, 2.7 V, -40 C, resistors, capacitors and npn at wcs) and
 fast_hot (ff, 3.6 V, 125 C, bcs), over -40, 27 and 125 C where the row asks them, and over the
@@ -98,13 +98,13 @@ the condition names the best code.
 
 The noise figures are an estimate from .noise at the operating point after READY, with the clock
 and the latch idle: ngspice has no periodic noise analysis, and the reference is clocked only
-during calibration. The spread row reads sigma/mean 0.00595 to 0.00596 (run CI-2fc8351). Over 1000
+during calibration. The spread row reads sigma/mean 0.00595 to 0.00596 (run CI-0ca0c82). Over 1000
 draws of the model's fitted mismatch terms it is 0.00463 to 0.00466 (`make model-sweeps`, model),
 close to the schematic core's 0.0045, not to the extracted core's figure; the cause of the
 difference is not found.
 
 The model (doc/model.md) tracks the transistors' V_REF(T) within 0.12 mV at every corner (row
-model_track, run CI-2fc8351); its sweeps give the trim transfer, the TC at every code and the spread
+model_track, run CI-0ca0c82); its sweeps give the trim transfer, the TC at every code and the spread
 curves below.
 
 ## Typical characteristics
@@ -112,15 +112,15 @@ curves below.
 ![V_REF against temperature](img/vref_temp.png)
 
 V_REF against temperature at the best trim code, from the tc bench's check sweep (extracted core,
-run CI-2fc8351), with the model's curve (dashed, `make model-sweeps`).
+run CI-0ca0c82), with the model's curve (dashed, `make model-sweeps`).
 
 ![PSRR](img/psrr.png)
 
-PSRR against frequency (extracted core, run CI-2fc8351).
+PSRR against frequency (extracted core, run CI-0ca0c82).
 
 ![Start-up](img/startup.png)
 
-Start-up and calibration at tt, 27 C (whole IP, extracted core, run CI-2fc8351). The dip of V_REF when
+Start-up and calibration at tt, 27 C (whole IP, extracted core, run CI-0ca0c82). The dip of V_REF when
 CAL falls is described under Limitations.
 
 ![Trim transfer](img/trim_transfer.png)
@@ -130,11 +130,11 @@ V_REF against the trim code at 27 C (solid), -40 C (dotted) and 125 C (dashed) a
 ![Offset after calibration](img/offset_cal.png)
 
 Amplifier offset after calibration, 10 mismatch samples at each corner (whole IP, extracted core,
-run CI-2fc8351).
+run CI-0ca0c82).
 
 ![Noise density](img/noise.png)
 
-V_REF noise density after READY (extracted core, run CI-2fc8351, an estimate from .noise).
+V_REF noise density after READY (extracted core, run CI-0ca0c82, an estimate from .noise).
 
 ![V_REF spread](img/vref_spread.png)
 
@@ -152,7 +152,7 @@ the MOS rows.
 ## Limitations
 
 - V_REF falls to 0.39 to 0.82 of its final value for about 2 us when CAL falls at the end of
-  the calibration, because the amplifier leaves its open-loop state at a rail (run CI-2fc8351;
+  the calibration, because the amplifier leaves its open-loop state at a rail (run CI-0ca0c82;
   doc/attempts/vref-close.md). READY comes 10 cycles later, after V_REF has recovered.
 - The noise is above the project's design targets of 50 uV rms (10 Hz to 100 kHz) and 20 uV rms
   (0.1 to 10 Hz). The core's diode-side mirror PMOS and the follower's mirror pair dominate it.

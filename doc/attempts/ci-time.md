@@ -162,12 +162,14 @@ remain.
 
 ## What stays open
 
-With attempts 1 and 4, the model, noise and flow benches and the two new faults, run CI-2fc8351
-(`.ci/run` on a clean clone of commit 2fc8351) took 2890 s on 8 cores and 16,057 s of CPU
-(267 core-minutes); its spec check took 2689 s and the faults 171 s. The run before attempt 4 (a
-clean clone of 68ca622, on a machine shared with a helper's simulations) took 3693 s and 309
-core-minutes. The last whole-IP run, the 1 ms ramp (about 24 CPU-minutes), started 22 minutes into
-the spec check and ran alone for its last quarter of an hour. What is left to try: fewer devices
-evaluated per iteration (the MOS dominate, and every block is needed as transistors), fewer cycles
-of the logic before READY (its settle counts), and a stall-proof start of the npn13G2 units that
-would allow a 100 ns step and the default reltol.
+Run CI-0ca0c82 (`.ci/run` on a clean clone of commit 0ca0c82, with attempts 1, 4 and 5) took
+1699 s on 8 cores, within the 30 minutes aimed at, and 12,240 s of CPU (204 core-minutes), over
+the 180 aimed at; the main configuration's spec check took 1499 s and its faults 171 s, and the
+sequencing configuration (two cores of its own) 1388 s beside it. Run CI-2fc8351 before took
+2890 s and 16,057 s. On a 2-core machine the run would take about 105 minutes. The largest parts
+left are the 40 locked start-up runs (about 105 core-minutes; their tight phase up to READY is
+most of it), the DC searches (about 45) and the 1 ms ramp (about 18). What is left to try: a
+start of the npn13G2 units that survives larger steps (the stalls of A3, T3, T16 and T17 recur
+with any change of the matrix), fewer devices evaluated per iteration (15 level shifters make
+about 40 % of the MOS), and a shorter settle count in the logic before the search (measured:
+14 cycles fewer save 5 % of a nominal run and 10 % of a sample).
