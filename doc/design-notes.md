@@ -452,7 +452,7 @@ own extraction before it extracts. Fix: the path is the [vars] entry own_extract
   72 us, during the search and at CAL's fall ("timestep too small" at xcore.x131, scratch copies
   of run CI-2fc8351's decks). Cause: the kit's VBIC npn near its operating point under large
   steps while the rest of the circuit switches (A3, A9). Fix: the start-up and sign decks keep
-  the 20 ns limit (and trtol 1, but in the mismatch samples) until READY rises and from 2 us
+  the 20 ns limit (and trtol 1, except in the mismatch samples) until READY rises and from 2 us
   before a VDD dip until READY is back, and drop it only while nothing but the clock moves
   (doc/attempts/ci-time.md, attempt 5). A pause set with `stop when` prints the message that
   the operating point left behind ("Too many iterations without convergence", then "tran
