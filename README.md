@@ -140,7 +140,7 @@ the fitted mismatch terms is sigma/mean 0.00463 to 0.00466, and the trim step 1.
 all 64 codes (doc/model.md). The datasheet (doc/datasheet.md) has the curves.
 
 CI time: run CI-0ca0c82 took 1699 s (28 minutes) on 8 cores, within the 30 minutes aimed at, and
-12,240 s of CPU (204 core-minutes), over the 180 aimed at; on a 2-core machine it would take
+12,240 s of CPU (204 core-minutes), over the 180 aimed at; on a 2-core machine it would take, by its CPU time alone,
 about 105 minutes. Run CI-2fc8351 before it took 48 minutes and 267 core-minutes. The start-up
 decks now keep their tight tolerances only until READY, and the sequencing cases run beside the
 rest (doc/attempts/ci-time.md, attempt 5).
