@@ -192,5 +192,5 @@ or signoff/parts/rows_review.toml and rows_sequencing.toml (the project's own). 
        the bench fails on a silent rppd or npn, a negative generator or sums that miss the total
      - noise_floor (above R_OUT's thermal noise), noise_resistors, noise_wideband and
        noise_lowfreq at every corner; tests/test_noise.py
-     - floor and rppd share met; wideband 67.5 to 78.0 uV and 0.1 to 10 Hz 29.8 to 42.8 uV miss their targets (CI-0ca0c82), pending
+     - floor and rppd share met; wideband 67.5 to 78.0 uV and 0.1 to 10 Hz 29.8 to 42.8 uV miss their targets (CI-0ca0c82), pending; three attempts (a VREF capacitor, a longer follower mirror, larger core mirrors) in doc/attempts/noise.md, none kept
 
