@@ -544,6 +544,14 @@ on any negative or undefined generator.
   the entries of its report and prints it in route_violations, which the row flow_route holds
   at 0.
 
+- **L3. The flow bench failed on 6 unannotated drivers** (run CI-2e389ab, the logic with the
+  preset's PRE output). Cause: clock tree synthesis put in six dummy loads (clkload0 to 5,
+  sg13g2_inv_1) whose outputs drive no net, so there are no parasitics to read for them, and
+  flow/flow.py failed on any unannotated driver. Fix: flow/corner_sta.tcl lists the outputs on
+  no net, and flow.py accepts an unannotated driver only when it is one of them
+  (tests/test_flow_reports.py); on the preset's logic the flow then gave setup 499.03 ns, hold
+  0.123 ns and no routing violation (`signoff sim signoff/girder_vref.toml flow --corner tt`).
+
 ## Open design items (seen, not yet mended)
 
 - **The tc bench's best trim code is one code off at tt and slow_cold.** It assumes V_REF linear
