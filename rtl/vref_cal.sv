@@ -1,9 +1,9 @@
 `timescale 1ns/1ps
 
 module vref_cal #(
-    parameter int SETTLE_START = 20,  // cycles with ok & good before the search (core settling)
-    parameter int AMP_SETTLE   = 2,   // cycles between a new trial code and the strobe
-    parameter int SETTLE_CLOSE = 10   // cycles after cal falls before ready rises
+    parameter int SETTLE_START = 8,  // cycles with ok & good before the search (core settling)
+    parameter int AMP_SETTLE   = 2,  // cycles between a new trial code and the strobe
+    parameter int SETTLE_CLOSE = 4   // cycles after cal falls before ready rises
 ) (
     input  logic       clk,
     input  logic       rst_n,    // asynchronous, active low (chip power-on reset)
@@ -17,13 +17,30 @@ module vref_cal #(
     output logic       cal_sat   // final code at 0 or 63: offset out of range
 );
 
-    localparam int SYNC_STAGES = 2;  // flops in the cmp synchroniser (decision latency)
-    localparam int CW = 5;           // counter width: holds every count above
+    // counter: its last value in each state, and a width that holds the largest
+    localparam int LAST_WAIT  = SETTLE_START - 1;
+    localparam int LAST_BIT   = AMP_SETTLE;
+    localparam int LAST_CLOSE = SETTLE_CLOSE - 1;
+    localparam int LONGEST_WAIT_BIT = (LAST_WAIT > LAST_BIT) ? LAST_WAIT : LAST_BIT;
+    localparam int LONGEST_COUNT = (LONGEST_WAIT_BIT > LAST_CLOSE) ? LONGEST_WAIT_BIT : LAST_CLOSE;
+    localparam int COUNT_WIDTH = $clog2(LONGEST_COUNT + 1);
     localparam logic [5:0] MID = 6'd32;
+
+    // parameter range
+    // Icarus takes only a plain string in an elaboration task, so each check has its own.
+    if (SETTLE_START < 1) begin : g_settle_start_range
+        $fatal(1, "vref_cal: SETTLE_START must be at least 1");
+    end
+    if (AMP_SETTLE < 1) begin : g_amp_settle_range
+        $fatal(1, "vref_cal: AMP_SETTLE must be at least 1");
+    end
+    if (SETTLE_CLOSE < 1) begin : g_settle_close_range
+        $fatal(1, "vref_cal: SETTLE_CLOSE must be at least 1");
+    end
 
     // states
     localparam logic [1:0] S_WAIT  = 2'd0,  // waiting for ok & good, then SETTLE_START cycles
-                           S_BIT   = 2'd1,  // one SAR bit: settle, strobe, synchronise, decide
+                           S_BIT   = 2'd1,  // one SAR bit: settle, strobe, decide
                            S_CLOSE = 2'd2,  // loop closed, waiting SETTLE_CLOSE cycles
                            S_READY = 2'd3;  // code held, ready high
 
@@ -43,25 +60,27 @@ module vref_cal #(
         end
     end
 
-    // input synchronisers
-    logic [2:0] sync1, sync2;  // {cmp, good, ok}
-    logic ok_s, good_s, cmp_s;
+    // ok and good synchronisers
+    // They are cleared by arst_n, not by rst_sync_n, so they fill while the reset synchroniser
+    // releases and ok_s and good_s are valid on the first edge the sequencer runs.
+    logic [1:0] sync1, sync2;  // {good, ok}
+    logic ok_s, good_s;
 
-    always_ff @(posedge clk or negedge rst_sync_n) begin
-        if (!rst_sync_n) begin
-            sync1 <= 3'b000;
-            sync2 <= 3'b000;
+    always_ff @(posedge clk or negedge arst_n) begin
+        if (!arst_n) begin
+            sync1 <= 2'b00;
+            sync2 <= 2'b00;
         end else begin
-            sync1 <= {cmp, good, ok};
+            sync1 <= {good, ok};
             sync2 <= sync1;
         end
     end
-    assign {cmp_s, good_s, ok_s} = sync2;
+    assign {good_s, ok_s} = sync2;
 
     // sequencer and sar
-    logic [1:0]    state;
-    logic [CW-1:0] cnt;
-    logic [5:0]    mask;   // one-hot: the bit under trial
+    logic [1:0]             state;
+    logic [COUNT_WIDTH-1:0] cnt;
+    logic [5:0]             mask;  // one-hot: the bit under trial
 
     always_ff @(posedge clk or negedge rst_sync_n) begin
         if (!rst_sync_n) begin
@@ -78,7 +97,7 @@ module vref_cal #(
             case (state)
                 S_WAIT: begin
                     if (ok_s && good_s) begin
-                        if (cnt == CW'(SETTLE_START - 1)) begin
+                        if (cnt == COUNT_WIDTH'(LAST_WAIT)) begin
                             state <= S_BIT;
                             cnt   <= '0;
                         end else begin
@@ -90,21 +109,22 @@ module vref_cal #(
                 end
 
                 S_BIT: begin
-                    // The strobe rises on the edge that ends the settling, and the latch
-                    // holds its decision while SYNC_STAGES edges carry it to cmp_s.
-                    if (cnt == CW'(AMP_SETTLE - 1)) begin
+                    // The strobe rises on the edge that ends the settling. The latch decides
+                    // within nanoseconds and holds the decision in its SR stage until the next
+                    // strobe, so cmp is read without synchroniser flops on the following edge.
+                    if (cnt == COUNT_WIDTH'(AMP_SETTLE - 1)) begin
                         strobe <= 1'b1;
                     end
-                    if (cnt == CW'(AMP_SETTLE + SYNC_STAGES)) begin
+                    if (cnt == COUNT_WIDTH'(LAST_BIT)) begin
                         cnt <= '0;
                         if (mask[0]) begin
                             // last bit: close the loop
-                            os    <= cmp_s ? (os & ~mask) : os;
+                            os    <= cmp ? (os & ~mask) : os;
                             cal   <= 1'b0;
                             state <= S_CLOSE;
                         end else begin
                             // keep or clear this bit, set the next trial bit
-                            os   <= (cmp_s ? (os & ~mask) : os) | (mask >> 1);
+                            os   <= (cmp ? (os & ~mask) : os) | (mask >> 1);
                             mask <= mask >> 1;
                         end
                     end else begin
@@ -113,7 +133,7 @@ module vref_cal #(
                 end
 
                 S_CLOSE: begin
-                    if (cnt == CW'(SETTLE_CLOSE - 1)) begin
+                    if (cnt == COUNT_WIDTH'(LAST_CLOSE)) begin
                         ready   <= 1'b1;
                         cal_sat <= (os == 6'd0) || (os == 6'd63);
                         state   <= S_READY;
