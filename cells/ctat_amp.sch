@@ -26,15 +26,18 @@ C {ipin.sym} -1400 -680 0 0 {name=p19 lab=OSB3}
 C {ipin.sym} -1400 -640 0 0 {name=p20 lab=OSB2}
 C {ipin.sym} -1400 -600 0 0 {name=p21 lab=OSB1}
 C {ipin.sym} -1400 -560 0 0 {name=p22 lab=OSB0}
+C {ipin.sym} -1400 -520 0 0 {name=p23 lab=VGR}
 T {ctat_amp: two-stage Miller amplifier of the CTAT loop (Harrison, Connelly, Stair, sec. II.B).
 PMOS input pair in weak inversion on a PTAT tail, NMOS mirror load, NMOS common-source second stage,
 Miller Cc (cmim) with nulling Rz (rppd). INP = non-inverting (VBE3), INM = inverting (RCT).
-CAL=1 (CALB=0): M2's gate moves from INM to INP inside the cell (the pins stay apart), Cc is opened,
-OUT is free and fast for the latch, and the offset DAC is lowered by half an LSB (SAR rounds).
+CAL=1 (CALB=0): M2's gate moves from INM to INP inside the cell (the pins stay apart), the offset DAC
+is lowered by half an LSB (SAR rounds), M5 and its load are off, and M5C against MLC drives OUT through
+RX into VGR, so OUT stays within about 8 mV of VGR for the latch. Cc is parked between d1 and VGR, so
+when CAL falls o1 and OUT start near their closed-loop levels and V_REF takes no step.
 Offset DAC: 6 binary bits of I_b = IFLAT/90 (about 11 nA) steered to o1 (bit=1: OUT rises) or d1;
 the fixed 1.5 I_b on d1 and the half cell make code 32 = zero; step 2 I_b / gm1 = 0.5 mV.
 gm1 = I_D/(n V_T) with I_D PTAT is flat over T, and IFLAT is flat: the step is flat.
-Supply: 2 uA (bias) + 1 uA + 4 uA (tail) + 4 uA (second stage) = 11 uA (11.8 uA at tt, 27 C in the
+Supply: 2 uA (bias) + 1 uA + 4 uA (tail) + 4 uA (second stage, off in CAL) = 11 uA (11.8 uA at tt, 27 C in the
 amp_ol bench, schematic: the copies run a little above I_U); the DAC runs on IFLAT from the follower.} -1400 -1900 0 0 0.3 0.3 {}
 T {bias: one unit copy -> NMOS diode -> 1 uA into a low-Vov PMOS diode} -60 -1150 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 -1000 0 0 {name=MU1 l=20u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
@@ -157,7 +160,7 @@ T {wires: o1, d1 run
 along the DAC} 1410 -520 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1900 -400 0 0 {name=M5 l=4u w=16u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1920 -430 0 0 {name=l71 sig_type=std_logic lab=OUT}
-C {lab_pin.sym} 1880 -400 0 0 {name=l72 sig_type=std_logic lab=o1}
+C {lab_pin.sym} 1880 -400 0 0 {name=l72 sig_type=std_logic lab=g5}
 C {lab_pin.sym} 1920 -370 0 0 {name=l73 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1920 -400 0 0 {name=l74 sig_type=std_logic lab=VSS}
 T {second stage: 2 x M3 at 2 x its
@@ -165,7 +168,7 @@ current (4 uA): no systematic offset} 1940 -390 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1800 -1000 0 0 {name=ML1 l=4u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1820 -1030 0 0 {name=l75 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1780 -1000 0 0 {name=l76 sig_type=std_logic lab=nbp}
-C {lab_pin.sym} 1820 -970 0 0 {name=l77 sig_type=std_logic lab=OUT}
+C {lab_pin.sym} 1820 -970 0 0 {name=l77 sig_type=std_logic lab=nld}
 C {lab_pin.sym} 1820 -1000 0 0 {name=l78 sig_type=std_logic lab=VDD}
 T {load 4 x MP0 = 4 uA:
 OUT reaches VDD - 0.3 V
@@ -174,19 +177,19 @@ at 2.7 V, -40 C)} 1840 -960 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2000 -1000 0 0 {name=ML2 l=4u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2020 -1030 0 0 {name=l79 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1980 -1000 0 0 {name=l80 sig_type=std_logic lab=nbp}
-C {lab_pin.sym} 2020 -970 0 0 {name=l81 sig_type=std_logic lab=OUT}
+C {lab_pin.sym} 2020 -970 0 0 {name=l81 sig_type=std_logic lab=nld}
 C {lab_pin.sym} 2020 -1000 0 0 {name=l82 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2200 -1000 0 0 {name=ML3 l=4u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2220 -1030 0 0 {name=l83 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2180 -1000 0 0 {name=l84 sig_type=std_logic lab=nbp}
-C {lab_pin.sym} 2220 -970 0 0 {name=l85 sig_type=std_logic lab=OUT}
+C {lab_pin.sym} 2220 -970 0 0 {name=l85 sig_type=std_logic lab=nld}
 C {lab_pin.sym} 2220 -1000 0 0 {name=l86 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2400 -1000 0 0 {name=ML4 l=4u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2420 -1030 0 0 {name=l87 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2380 -1000 0 0 {name=l88 sig_type=std_logic lab=nbp}
-C {lab_pin.sym} 2420 -970 0 0 {name=l89 sig_type=std_logic lab=OUT}
+C {lab_pin.sym} 2420 -970 0 0 {name=l89 sig_type=std_logic lab=nld}
 C {lab_pin.sym} 2420 -1000 0 0 {name=l90 sig_type=std_logic lab=VDD}
-T {compensation: CAL opens Cc} 1960 -780 0 0 0.2 0.2 {}
+T {compensation: Cc parked in CAL} 1960 -780 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2000 -700 0 0 {name=SC l=0.5u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 -730 0 0 {name=l91 sig_type=std_logic lab=nc}
 C {lab_pin.sym} 1980 -700 0 0 {name=l92 sig_type=std_logic lab=CALB}
@@ -203,7 +206,7 @@ loop GBW = gm1/Cc ~ 0.7 MHz,
 PM > 80 deg at every corner} 2320 -740 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 2500 -700 0 0 {name=RZ w=1e-6 l=80e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2500 -730 0 0 {name=l97 sig_type=std_logic lab=nr}
-C {lab_pin.sym} 2500 -670 0 0 {name=l98 sig_type=std_logic lab=OUT}
+C {lab_pin.sym} 2500 -670 0 0 {name=l98 sig_type=std_logic lab=nz}
 T {Rz 1u x 80u = 21 kOhm,
 about 1.3/gm2: zero into
 the left half plane} 2520 -660 0 0 0.15 0.15 {}
@@ -352,3 +355,84 @@ C {lab_pin.sym} 3420 470 0 0 {name=l199 sig_type=std_logic lab=sfm}
 C {lab_pin.sym} 3380 500 0 0 {name=l200 sig_type=std_logic lab=IFLAT}
 C {lab_pin.sym} 3420 530 0 0 {name=l201 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 3420 500 0 0 {name=l202 sig_type=std_logic lab=VSS}
+T {calibration output: OUT held within a few mV of VGR, Cc parked} -60 780 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 1000 0 0 {name=SG5 l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 970 0 0 {name=l204 sig_type=std_logic lab=g5}
+C {lab_pin.sym} -20 1000 0 0 {name=l205 sig_type=std_logic lab=CALB}
+C {lab_pin.sym} 20 1030 0 0 {name=l206 sig_type=std_logic lab=o1}
+C {lab_pin.sym} 20 1000 0 0 {name=l207 sig_type=std_logic lab=VSS}
+T {M5 gate to o1 in
+closed loop} 40 1040 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 1000 0 0 {name=PD5 l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 970 0 0 {name=l208 sig_type=std_logic lab=g5}
+C {lab_pin.sym} 180 1000 0 0 {name=l209 sig_type=std_logic lab=CAL}
+C {lab_pin.sym} 220 1030 0 0 {name=l210 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 220 1000 0 0 {name=l211 sig_type=std_logic lab=VSS}
+T {M5 off in CAL} 240 1040 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 1000 0 0 {name=MSL l=0.5u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 970 0 0 {name=l212 sig_type=std_logic lab=nld}
+C {lab_pin.sym} 380 1000 0 0 {name=l213 sig_type=std_logic lab=CAL}
+C {lab_pin.sym} 420 1030 0 0 {name=l214 sig_type=std_logic lab=OUT}
+C {lab_pin.sym} 420 1000 0 0 {name=l215 sig_type=std_logic lab=VDD}
+T {load off in CAL;
+30 mV at 4 uA} 440 1040 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 1000 0 0 {name=M5C l=16u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 970 0 0 {name=l216 sig_type=std_logic lab=OUT}
+C {lab_pin.sym} 580 1000 0 0 {name=l217 sig_type=std_logic lab=o1}
+C {lab_pin.sym} 620 1030 0 0 {name=l218 sig_type=std_logic lab=slc}
+C {lab_pin.sym} 620 1000 0 0 {name=l219 sig_type=std_logic lab=VSS}
+T {M3 / 32: 55 nA at o1 = d1,
+so CAL balances where
+the closed loop does} 640 1040 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 1000 0 0 {name=MLI l=16u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 970 0 0 {name=l220 sig_type=std_logic lab=slc}
+C {lab_pin.sym} 780 1000 0 0 {name=l221 sig_type=std_logic lab=nbn}
+C {lab_pin.sym} 820 1030 0 0 {name=l222 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 820 1000 0 0 {name=l223 sig_type=std_logic lab=VSS}
+T {limit 0.12 uA:
+OUT sinks 60 nA at most} 840 1040 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1000 1000 0 0 {name=MLC l=10u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1020 970 0 0 {name=l224 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 980 1000 0 0 {name=l225 sig_type=std_logic lab=nbp}
+C {lab_pin.sym} 1020 1030 0 0 {name=l226 sig_type=std_logic lab=OUT}
+C {lab_pin.sym} 1020 1000 0 0 {name=l227 sig_type=std_logic lab=VDD}
+T {55 nA: ML / 80;
+matches M5C in
+closed loop too} 1040 1040 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 1200 1000 0 0 {name=RX w=1e-6 l=570e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1200 970 0 0 {name=l228 sig_type=std_logic lab=OUT}
+C {lab_pin.sym} 1200 1030 0 0 {name=l229 sig_type=std_logic lab=nz}
+T {150 kOhm: 55 nA
+gives +-8 mV;
+shorted in closed loop} 1220 1040 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1400 1000 0 0 {name=SCD l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1420 970 0 0 {name=l230 sig_type=std_logic lab=nc}
+C {lab_pin.sym} 1380 1000 0 0 {name=l231 sig_type=std_logic lab=CAL}
+C {lab_pin.sym} 1420 1030 0 0 {name=l232 sig_type=std_logic lab=d1}
+C {lab_pin.sym} 1420 1000 0 0 {name=l233 sig_type=std_logic lab=VSS}
+T {Cc holds d1 - VGR
+in CAL, so o1 and OUT
+start near their
+closed-loop levels} 1440 1040 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1600 1000 0 0 {name=TZN l=0.5u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1620 970 0 0 {name=l234 sig_type=std_logic lab=nz}
+C {lab_pin.sym} 1580 1000 0 0 {name=l235 sig_type=std_logic lab=CALB}
+C {lab_pin.sym} 1620 1030 0 0 {name=l236 sig_type=std_logic lab=OUT}
+C {lab_pin.sym} 1620 1000 0 0 {name=l237 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1800 1000 0 0 {name=TZP l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1820 970 0 0 {name=l238 sig_type=std_logic lab=OUT}
+C {lab_pin.sym} 1780 1000 0 0 {name=l239 sig_type=std_logic lab=CAL}
+C {lab_pin.sym} 1820 1030 0 0 {name=l240 sig_type=std_logic lab=nz}
+C {lab_pin.sym} 1820 1000 0 0 {name=l241 sig_type=std_logic lab=VDD}
+T {Rz to OUT} 1840 1040 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2000 1000 0 0 {name=TVN l=0.5u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2020 970 0 0 {name=l242 sig_type=std_logic lab=nz}
+C {lab_pin.sym} 1980 1000 0 0 {name=l243 sig_type=std_logic lab=CAL}
+C {lab_pin.sym} 2020 1030 0 0 {name=l244 sig_type=std_logic lab=VGR}
+C {lab_pin.sym} 2020 1000 0 0 {name=l245 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2200 1000 0 0 {name=TVP l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2220 970 0 0 {name=l246 sig_type=std_logic lab=VGR}
+C {lab_pin.sym} 2180 1000 0 0 {name=l247 sig_type=std_logic lab=CALB}
+C {lab_pin.sym} 2220 1030 0 0 {name=l248 sig_type=std_logic lab=nz}
+C {lab_pin.sym} 2220 1000 0 0 {name=l249 sig_type=std_logic lab=VDD}
+T {Rz to VGR in CAL} 2240 1040 0 0 0.15 0.15 {}

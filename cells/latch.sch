@@ -164,3 +164,14 @@ C {lab_pin.sym} 2220 -330 0 0 {name=l101 sig_type=std_logic lab=Q}
 C {lab_pin.sym} 2180 -300 0 0 {name=l102 sig_type=std_logic lab=qb}
 C {lab_pin.sym} 2220 -270 0 0 {name=l103 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2220 -300 0 0 {name=l104 sig_type=std_logic lab=VSS}
+T {kick-back: equal caps on both inputs} 2400 -460 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2400 -300 0 0 {name=CKP model=cap_cmim w=18e-6 l=18e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 2400 -330 0 0 {name=l105 sig_type=std_logic lab=INP}
+C {lab_pin.sym} 2400 -270 0 0 {name=l106 sig_type=std_logic lab=VSS}
+T {0.5 pF each: the input pair's
+kick lands alike on OUT (high
+impedance in CAL) and VGR, so
+it leaves no offset} 2420 -260 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 2600 -300 0 0 {name=CKM model=cap_cmim w=18e-6 l=18e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 2600 -330 0 0 {name=l107 sig_type=std_logic lab=INM}
+C {lab_pin.sym} 2600 -270 0 0 {name=l108 sig_type=std_logic lab=VSS}

@@ -15,7 +15,7 @@ xtrim  VDD VSS vbp vbpc VREF t5 t4 t3 t2 t1 t0 tb5 tb4 tb3 tb2 tb1 tb0 ptat_trim
 
 * ctat loop, inp = vbe3 and inm = rct
 xamp   VDD VSS vbp vbpc vbe3 rct amp_out iflat cal calb os5 os4 os3 os2 os1 os0
-+      osb5 osb4 osb3 osb2 osb1 osb0 ctat_amp
++      osb5 osb4 osb3 osb2 osb1 osb0 vgr ctat_amp
 xfol   VDD VSS vbp vbpc amp_out rct VREF vgr iflat cal calb ctat_follower
 
 * comparator, amplifier out against vgr
