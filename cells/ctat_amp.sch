@@ -31,8 +31,8 @@ T {ctat_amp: two-stage Miller amplifier of the CTAT loop (Harrison, Connelly, St
 PMOS input pair in weak inversion on a PTAT tail, NMOS mirror load, NMOS common-source second stage,
 Miller Cc (cmim) with nulling Rz (rppd). INP = non-inverting (VBE3), INM = inverting (RCT).
 CAL=1 (CALB=0): M2's gate moves from INM to INP inside the cell (the pins stay apart), the offset DAC
-is lowered by half an LSB (SAR rounds), M5 and its load are off, and M5C against MLC drives OUT through
-RX into VGR, so OUT stays within about 8 mV of VGR for the latch. Cc is parked between d1 and VGR, so
+is lowered by half an LSB (SAR rounds), M5 and its load are off, and a small OTA on o1 and d1 drives OUT through
+RX into VGR, so OUT stays within about 18 mV of VGR for the latch. Cc is parked between d1 and VGR, so
 when CAL falls o1 and OUT start near their closed-loop levels and V_REF takes no step.
 Offset DAC: 6 binary bits of I_b = IFLAT/90 (about 11 nA) steered to o1 (bit=1: OUT rises) or d1;
 the fixed 1.5 I_b on d1 and the half cell make code 32 = zero; step 2 I_b / gm1 = 0.5 mV.
@@ -376,41 +376,18 @@ C {lab_pin.sym} 420 1030 0 0 {name=l214 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} 420 1000 0 0 {name=l215 sig_type=std_logic lab=VDD}
 T {load off in CAL;
 30 mV at 4 uA} 440 1040 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 600 1000 0 0 {name=M5C l=16u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 620 970 0 0 {name=l216 sig_type=std_logic lab=OUT}
-C {lab_pin.sym} 580 1000 0 0 {name=l217 sig_type=std_logic lab=o1}
-C {lab_pin.sym} 620 1030 0 0 {name=l218 sig_type=std_logic lab=slc}
-C {lab_pin.sym} 620 1000 0 0 {name=l219 sig_type=std_logic lab=VSS}
-T {M3 / 32: 55 nA at o1 = d1,
-so CAL balances where
-the closed loop does} 640 1040 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 800 1000 0 0 {name=MLI l=16u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 820 970 0 0 {name=l220 sig_type=std_logic lab=slc}
-C {lab_pin.sym} 780 1000 0 0 {name=l221 sig_type=std_logic lab=nbn}
-C {lab_pin.sym} 820 1030 0 0 {name=l222 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 820 1000 0 0 {name=l223 sig_type=std_logic lab=VSS}
-T {limit 0.12 uA:
-OUT sinks 60 nA at most} 840 1040 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1000 1000 0 0 {name=MLC l=10u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1020 970 0 0 {name=l224 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 980 1000 0 0 {name=l225 sig_type=std_logic lab=nbp}
-C {lab_pin.sym} 1020 1030 0 0 {name=l226 sig_type=std_logic lab=OUT}
-C {lab_pin.sym} 1020 1000 0 0 {name=l227 sig_type=std_logic lab=VDD}
-T {55 nA: ML / 80;
-matches M5C in
-closed loop too} 1040 1040 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 1200 1000 0 0 {name=RX w=1e-6 l=570e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1200 1000 0 0 {name=RX w=0.5e-6 l=570e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1200 970 0 0 {name=l228 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} 1200 1030 0 0 {name=l229 sig_type=std_logic lab=nz}
-T {150 kOhm: 55 nA
-gives +-8 mV;
+T {300 kOhm: 60 nA
+gives +-18 mV;
 shorted in closed loop} 1220 1040 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1400 1000 0 0 {name=SCD l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1420 970 0 0 {name=l230 sig_type=std_logic lab=nc}
 C {lab_pin.sym} 1380 1000 0 0 {name=l231 sig_type=std_logic lab=CAL}
-C {lab_pin.sym} 1420 1030 0 0 {name=l232 sig_type=std_logic lab=d1}
+C {lab_pin.sym} 1420 1030 0 0 {name=l232 sig_type=std_logic lab=nd}
 C {lab_pin.sym} 1420 1000 0 0 {name=l233 sig_type=std_logic lab=VSS}
-T {Cc holds d1 - VGR
+T {Cc holds nd - VGR
 in CAL, so o1 and OUT
 start near their
 closed-loop levels} 1440 1040 0 0 0.15 0.15 {}
@@ -436,3 +413,52 @@ C {lab_pin.sym} 2180 1000 0 0 {name=l247 sig_type=std_logic lab=CALB}
 C {lab_pin.sym} 2220 1030 0 0 {name=l248 sig_type=std_logic lab=nz}
 C {lab_pin.sym} 2220 1000 0 0 {name=l249 sig_type=std_logic lab=VDD}
 T {Rz to VGR in CAL} 2240 1040 0 0 0.15 0.15 {}
+T {calibration output stage: +-60 nA, balanced at o1 = d1 as the closed loop is} -60 1280 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 1500 0 0 {name=MCA l=4u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 1470 0 0 {name=l301 sig_type=std_logic lab=OUT}
+C {lab_pin.sym} -20 1500 0 0 {name=l302 sig_type=std_logic lab=o1}
+C {lab_pin.sym} 20 1530 0 0 {name=l303 sig_type=std_logic lab=ct}
+C {lab_pin.sym} 20 1500 0 0 {name=l304 sig_type=std_logic lab=VSS}
+T {pair in weak inversion:
+1.7 mV sigma is 5 uV
+at the input} 40 1540 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 1500 0 0 {name=MCB l=4u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 1470 0 0 {name=l305 sig_type=std_logic lab=cb}
+C {lab_pin.sym} 180 1500 0 0 {name=l306 sig_type=std_logic lab=d1}
+C {lab_pin.sym} 220 1530 0 0 {name=l307 sig_type=std_logic lab=ct}
+C {lab_pin.sym} 220 1500 0 0 {name=l308 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 1500 0 0 {name=MCT l=32u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 1470 0 0 {name=l309 sig_type=std_logic lab=ct}
+C {lab_pin.sym} 380 1500 0 0 {name=l310 sig_type=std_logic lab=nbn}
+C {lab_pin.sym} 420 1530 0 0 {name=l311 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 420 1500 0 0 {name=l312 sig_type=std_logic lab=VSS}
+T {tail MB / 18 = 60 nA:
+OUT within 18 mV of VGR,
+VGR moves 4 mV} 440 1540 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 1500 0 0 {name=MPB l=8u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 1470 0 0 {name=l313 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 580 1500 0 0 {name=l314 sig_type=std_logic lab=cb}
+C {lab_pin.sym} 620 1530 0 0 {name=l315 sig_type=std_logic lab=cb}
+C {lab_pin.sym} 620 1500 0 0 {name=l316 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 800 1500 0 0 {name=MPA l=8u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 820 1470 0 0 {name=l317 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 780 1500 0 0 {name=l318 sig_type=std_logic lab=cb}
+C {lab_pin.sym} 820 1530 0 0 {name=l319 sig_type=std_logic lab=OUT}
+C {lab_pin.sym} 820 1500 0 0 {name=l320 sig_type=std_logic lab=VDD}
+T {mirror} 840 1540 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1000 1500 0 0 {name=MDR l=16u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1020 1470 0 0 {name=l401 sig_type=std_logic lab=nd}
+C {lab_pin.sym} 980 1500 0 0 {name=l402 sig_type=std_logic lab=nd}
+C {lab_pin.sym} 1020 1530 0 0 {name=l403 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1020 1500 0 0 {name=l404 sig_type=std_logic lab=VSS}
+T {replica of d1 (M3 / 32 at
+M3 / 32 of its current):
+VGR moves in CAL must not
+reach d1 through Cc, or
+the first stage regenerates} 1040 1540 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 1500 0 0 {name=MPR l=10u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 1470 0 0 {name=l405 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1180 1500 0 0 {name=l406 sig_type=std_logic lab=nbp}
+C {lab_pin.sym} 1220 1530 0 0 {name=l407 sig_type=std_logic lab=nd}
+C {lab_pin.sym} 1220 1500 0 0 {name=l408 sig_type=std_logic lab=VDD}
+T {55 nA} 1240 1540 0 0 0.15 0.15 {}

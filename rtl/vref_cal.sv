@@ -1,9 +1,9 @@
 `timescale 1ns/1ps
 
 module vref_cal #(
-    parameter int SETTLE_START = 8,  // cycles with ok & good before the search (core settling)
+    parameter int SETTLE_START = 6,  // cycles with ok & good before the search (core settling)
     parameter int AMP_SETTLE   = 2,  // cycles between a new trial code and the strobe
-    parameter int SETTLE_CLOSE = 4   // cycles after cal falls before ready rises
+    parameter int SETTLE_CLOSE = 3   // cycles after cal falls before ready rises
 ) (
     input  logic       clk,
     input  logic       rst_n,    // asynchronous, active low (chip power-on reset)
