@@ -12,7 +12,7 @@ startup: the whole ip from its supply ramps
 .param tramp_d = 10u
 .param tvdd0 = {vdd_delay_us*1u}
 .csparam tstop = {tstop_us*1u}
-.param tstop_mm_us = 112
+.param tstop_mm_us = 66
 .csparam tstop_mm = {tstop_mm_us*1u}
 * vdd dip, by default after the run
 .param dip_at_us = 1e6

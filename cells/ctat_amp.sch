@@ -159,7 +159,7 @@ C {lab_pin.sym} 1400 -470 0 0 {name=l70 sig_type=std_logic lab=VSS}
 T {wires: o1, d1 run
 along the DAC} 1410 -520 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1900 -400 0 0 {name=M5 l=4u w=16u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1920 -430 0 0 {name=l71 sig_type=std_logic lab=OUT}
+C {lab_pin.sym} 1920 -430 0 0 {name=l71 sig_type=std_logic lab=d5}
 C {lab_pin.sym} 1880 -400 0 0 {name=l72 sig_type=std_logic lab=g5}
 C {lab_pin.sym} 1920 -370 0 0 {name=l73 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1920 -400 0 0 {name=l74 sig_type=std_logic lab=VSS}
@@ -363,12 +363,13 @@ C {lab_pin.sym} 20 1030 0 0 {name=l206 sig_type=std_logic lab=o1}
 C {lab_pin.sym} 20 1000 0 0 {name=l207 sig_type=std_logic lab=VSS}
 T {M5 gate to o1 in
 closed loop} 40 1040 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 200 1000 0 0 {name=PD5 l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 1000 0 0 {name=SR5 l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 970 0 0 {name=l208 sig_type=std_logic lab=g5}
 C {lab_pin.sym} 180 1000 0 0 {name=l209 sig_type=std_logic lab=CAL}
-C {lab_pin.sym} 220 1030 0 0 {name=l210 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 220 1030 0 0 {name=l210 sig_type=std_logic lab=nd}
 C {lab_pin.sym} 220 1000 0 0 {name=l211 sig_type=std_logic lab=VSS}
-T {M5 off in CAL} 240 1040 0 0 0.15 0.15 {}
+T {M5 gate on the d1 replica in CAL,
+so o1 takes no charge when CAL falls} 240 1040 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 400 1000 0 0 {name=MSL l=0.5u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 970 0 0 {name=l212 sig_type=std_logic lab=nld}
 C {lab_pin.sym} 380 1000 0 0 {name=l213 sig_type=std_logic lab=CAL}
@@ -446,19 +447,26 @@ C {lab_pin.sym} 780 1500 0 0 {name=l318 sig_type=std_logic lab=cb}
 C {lab_pin.sym} 820 1530 0 0 {name=l319 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} 820 1500 0 0 {name=l320 sig_type=std_logic lab=VDD}
 T {mirror} 840 1540 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1000 1500 0 0 {name=MDR l=16u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1000 1500 0 0 {name=MDR l=16u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 1470 0 0 {name=l401 sig_type=std_logic lab=nd}
 C {lab_pin.sym} 980 1500 0 0 {name=l402 sig_type=std_logic lab=nd}
 C {lab_pin.sym} 1020 1530 0 0 {name=l403 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1020 1500 0 0 {name=l404 sig_type=std_logic lab=VSS}
-T {replica of d1 (M3 / 32 at
-M3 / 32 of its current):
-VGR moves in CAL must not
-reach d1 through Cc, or
-the first stage regenerates} 1040 1540 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1200 1500 0 0 {name=MPR l=10u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {replica of M5 at its load's current (1/8 of each):
+nd is o1 of the closed loop. Cc parks
+on it, not on d1: VGR moves in CAL
+would reach d1 through Cc, and the
+first stage would regenerate} 1040 1540 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 1500 0 0 {name=MPR l=8u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 1470 0 0 {name=l405 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1180 1500 0 0 {name=l406 sig_type=std_logic lab=nbp}
 C {lab_pin.sym} 1220 1530 0 0 {name=l407 sig_type=std_logic lab=nd}
 C {lab_pin.sym} 1220 1500 0 0 {name=l408 sig_type=std_logic lab=VDD}
-T {55 nA} 1240 1540 0 0 0.15 0.15 {}
+T {0.54 uA} 1240 1540 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1400 1500 0 0 {name=MSD l=0.5u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1420 1470 0 0 {name=l421 sig_type=std_logic lab=OUT}
+C {lab_pin.sym} 1380 1500 0 0 {name=l422 sig_type=std_logic lab=CALB}
+C {lab_pin.sym} 1420 1530 0 0 {name=l423 sig_type=std_logic lab=d5}
+C {lab_pin.sym} 1420 1500 0 0 {name=l424 sig_type=std_logic lab=VSS}
+T {M5 off OUT in CAL;
+1 V of V_GS at 2.7 V, -40 C} 1440 1540 0 0 0.15 0.15 {}
