@@ -33,10 +33,19 @@ figures are in the CI signoff run (README, Results).
 - **ctat_amp.** PMOS pair 100u/1u in weak inversion (gm1 about 44 uS), bulk on its 4 uA tail;
   NMOS mirror 8u/4u; second stage 16u/4u at 4 uA; Cc 7.4 pF cmim with Rz 21 kOhm rppd. DC gain
   105 dB, GBW 1.0 MHz, 11.8 uA at tt (amp_ol). CAL moves the inverting input transistor's gate to
-  INP inside the cell and opens Cc. Offset DAC: 1u/32u NMOS units of IFLAT/90 (about 11 nA),
+  INP inside the cell. Offset DAC: 1u/32u NMOS units of IFLAT/90 (about 11 nA),
   binary 32..1 units steered to either side of the first stage; code 32 is zero; a half unit
   moves sides in CAL (effective code - 0.5). Step 0.506 / 0.512 / 0.514 mV, reach -16.2 / +15.7 mV
   at tt (dac at tt, slow_cold, fast_hot).
+  In CAL the second stage and its load are switched off OUT at their drains (MSD, MSL), and a
+  small OTA on o1 and d1 (4u/4u pair, 60 nA tail, 1u/8u PMOS mirror) drives OUT through RX
+  (300 kOhm rppd) into VGR: OUT stays within 10 to 21 mV of VGR (DC at the five corner and
+  temperature points of the start-up rows, scratch), and the OTA balances where o1 = d1, as the
+  closed loop does, so the decision threshold lies half an LSB above the closed-loop null at every
+  corner. Cc is parked between VGR (through Rz) and nd, a replica of the closed-loop o1 (a 1/8
+  copy of M5 at 1/8 of its load's current), and M5's gate waits on nd too. When CAL falls o1 and
+  OUT start within about 15 mV of their closed-loop levels, and V_REF's least value after CAL is
+  0.995 to 1.000 of its final value (failures B12 to B17).
 - **ctat_follower.** NMOS 48u/1u follower into a self-biased cascode PMOS diode (96u/10u and
   96u/2u, 34 kOhm between their gates), a 1:1 copy to ICTAT, one-twelfth copies to IFLAT (with
   I_U/5 of PTAT) and to the VGR replica (two fingers of the follower on four npn13G2, with a PTAT
@@ -49,15 +58,18 @@ figures are in the CI signoff run (README, Results).
   cross-coupled PMOS 0.3u/2u, buffered true and complement outputs. ls_down: two hv inverters on
   VDDD, the first weak on purpose (failure C3). Static current under 0.1 nA per pair at 27 C,
   16 nA hot (levels bench).
-- **vref_cal.** Two-flop synchronisers on ok, good and cmp; rst_n and good form one
-  asynchronous clear whose release passes a reset synchroniser; 20-cycle settle, 6 bits of 5
-  cycles, a 10-cycle settle after CAL: READY about 64 cycles after RST_N. logic_ua = 1.48 uA
-  from OpenSTA at the typical Liberty and 1 MHz (make rtl). The Icarus bench
-  tests/rtl/tb_vref_cal.sv checks 11 offsets of both signs, the ends 0 and 63, waits, a GOOD fall
-  during and after the search and with the clock stopped: failures 0, unknown outputs 0.
-  Through the kit's stock OpenROAD flow (doc/flow.md) it is 161 cells on a die of 0.0112 mm2,
-  with a worst slack of 499.03 ns (setup) and 0.113 ns (hold) over the slow and fast Liberty
-  corners with the 5 % derate, and no routing violation (`make flow`, routed and extracted).
+- **vref_cal.** Two-flop synchronisers on ok and good, cleared by the asynchronous clear itself
+  so they fill while the reset synchroniser releases; rst_n and good form one asynchronous clear
+  whose release passes a reset synchroniser. cmp has no synchroniser: the logic strobes the
+  latch itself, the latch decides within nanoseconds and holds its decision in its SR stage, so
+  cmp is read one cycle after the strobe rises, a synchronous path with about 480 ns of slack
+  (flow). SETTLE_START = 6, six bits of AMP_SETTLE + 1 = 3 cycles, SETTLE_CLOSE = 3: READY 29
+  cycles after the later of RST_N and GOOD (doc/logic.md). The Icarus bench
+  tests/rtl/tb_vref_cal.sv checks offsets of both signs, the ends 0 and 63, a GOOD fall
+  during and after the search and with the clock stopped, that os is still for AMP_SETTLE cycles
+  before each strobe, and every edge against the counts, at three parameter sets: failures 0,
+  unknown outputs 0. Through the kit's stock OpenROAD flow (doc/flow.md) it is routed with no
+  violation and no negative slack over the slow and fast Liberty corners with the 5 % derate.
 
 ## Changes to the plan
 
@@ -123,6 +135,14 @@ figures are in the CI signoff run (README, Results).
    its best code itself, and the transistors are swept once at that code after the SAR search,
    so both curves are taken at the same trim and offset codes. Its block decks are DC sweeps and
    single-frequency AC analyses (no transients): about 70 s of CPU a corner (doc/model.md).
+16. **An output stage for the calibration, with Cc parked, replaces the preset.** The third
+   attempt at closing the loop without a step (doc/attempts/vref-close.md): the amplifier's
+   output never leaves VGR by more than about 20 mV during CAL, and Cc keeps the closed loop's
+   charge, so nothing has to slew when the gate moves to OUT. It adds 17 devices to ctat_amp and
+   a VGR port, and two capacitors to the latch; the logic needs no new output.
+17. **A calibration of 29 cycles.** READY comes 29 cycles after the later of RST_N and GOOD
+   instead of about 64, so start-up takes 41 to 46 us instead of 76 to 80 us. Each count rests on
+   a measured settling ("Settling behind the logic's counts" below).
 
 ## Design failures met (symptom, cause, fix)
 
@@ -257,6 +277,39 @@ figures are in the CI signoff run (README, Results).
   through, and with PMOS switches on PRE from the gates to VDD it ran through, with or without a
   switch on the tail. Fix: the gates' ties are PMOS switches on PRE (SU1, SU2); PRE is low from
   the logic's reset on, so they hold before the core runs.
+
+- **B12. With OUT held within 8 mV of VGR the latch read "below" at every strobe** (code 63,
+  `signoff sim signoff/girder_vref.toml startup --corner tt --samples 0 --at temp=27`, scratch
+  copy of the deck with the inner nodes saved). Cause: kick-back. Within 0.5 ns of the strobe the
+  input pair's falling drains pulled OUT (a high-impedance node in CAL) down by about 150 mV and
+  VGR by about 50 mV, a differential error of -90 to -100 mV. Fix: a 0.5 pF cmim on each latch
+  input, so both inputs take the same kick; the error is now 3 to 7 mV, under the 10 to 21 mV
+  that OUT keeps from VGR.
+- **B13. V_REF fell to 0.78 V when CAL fell** with the second stage's load switched off at its
+  gates. Cause: the four load gates (0.3 pF) sat at VDD in CAL and shared their charge with nbp
+  at CAL's fall, so nbp rose about 0.3 V and the tail and load currents collapsed for about
+  0.3 us. Fix: the load is switched at its drain (MSL); nbp never moves.
+- **B14. The calibration ended at code 34 (closed-loop offset -1.04 mV) at tt** with M5 itself,
+  current-limited, as the CAL output stage. Cause: in CAL the output balanced where M5 carried
+  55 nA, o1 about 150 mV below d1, an input offset of about 1.4 LSB against the closed loop's
+  balance at o1 = d1. A copy of M3 at 1/32 in series with a limiter still balanced 80 mV high
+  (the limiter's own drop). Fix: a small OTA on o1 and d1 with a 60 nA tail, balanced exactly at
+  o1 = d1 and bounded to +-60 nA; DC: the threshold lies between codes 32 and 33 at tt,
+  slow_cold and fast_hot, -40 and 125 C, with 9 to 15 mV on either side.
+- **B15. At slow_cold, 125 C the last bit was read wrong** (code 33): after the code step to 33,
+  o1 kept rising for 2 us past d1, away from its DC value. Cause: a loop through the parked Cc.
+  A move of VGR (the OTA's current into RX and the replica's 68 kOhm) reached d1 through Cc
+  (parked on d1), M4 mirrored it into o1, and the OTA moved VGR further: regeneration with a
+  time constant of about 1 us. Fix: Cc parks on nd, a replica node, not on d1.
+- **B16. V_REF dipped to 0.980 of its final value at slow_cold, -40 C when CAL fell.** Cause: M5's
+  gate waited at 0 V in CAL, and when it was switched back to o1 its 0.25 pF took charge from o1
+  and, through Cc, from OUT: OUT fell 170 mV for a few nanoseconds and the gate 48 mV. Fix: M5's
+  gate waits on nd, and M5 is kept off OUT by a switch in its drain (MSD).
+- **B17. With a narrow replica (1u/16u NMOS at 55 nA) nd sat 40 mV above the closed-loop o1 at
+  slow_cold, -40 C**, so o1 jumped up at CAL's fall, M5 took 3.8 times its current and V_REF
+  dipped to 0.977. Fix: nd comes from a 1/8 copy of M5 (8u/16u) at 1/8 of its load's current
+  (8u/8u PMOS on nbp): 8 to 14 mV below the closed-loop o1 at every corner point (DC, scratch), so
+  o1's step at CAL's fall turns M5 down and V_REF up, never down.
 
 ### latch, ls_up, ls_down, vref_cal
 

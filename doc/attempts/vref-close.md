@@ -85,6 +85,27 @@ recorded below; neither is kept.
      again, and the row stays open.
 
 
+3. **The output held near VGR during CAL, and Cc parked (built, kept).** Nothing is preset at
+   the end of the search. Instead the amplifier's output never leaves VGR by more than about
+   20 mV while CAL is high, and Cc keeps the charge it has in closed loop, so the gate's move
+   from VGR to OUT is a step of millivolts. In CAL:
+   - M5 and its load leave OUT (switches in their drains, MSD and MSL), and a small OTA on o1 and
+     d1 (60 nA tail) drives OUT through RX (300 kOhm) into VGR. OUT - VGR has the sign of the
+     latch's decision and is 10 to 21 mV at its ends; VGR itself moves by about 4 mV.
+   - Cc sits between VGR (through Rz) and nd, a replica of the closed-loop o1, and M5's gate
+     waits on nd. When CAL falls, o1 and OUT take Cc's charge and start within about 15 mV of
+     their closed-loop levels.
+   - The latch gets 0.5 pF on each input, so the kick-back of its pair lands alike on OUT and
+     VGR.
+   Five steps failed on the way (design notes, B12 to B17): the latch read one sign under
+   kick-back, the load's gates dumped charge on nbp, the CAL stage balanced away from the closed
+   loop's null, the parked Cc closed a regenerative loop through d1, and M5's gate took charge
+   from o1. The start-up runs of the locked rows (`signoff sim signoff/girder_vref.toml startup
+   --corner tt,slow_cold,fast_hot --samples 0 -j 3`, extracted core, scratch) give the least V_REF
+   after CAL's fall over its final value as in the table of the README (row vref_close). Unlike
+   the presets, every added device has a defined state in both phases, and the DC searches no
+   longer need their bench load on OUT (it was removed from benches/dcsearch.py).
+
 ## Options weighed, not built
 
 - **Make before break.** A separate HOLD output of the logic would keep the gate's hold at VGR
