@@ -4,19 +4,35 @@
 
 .subckt vref_analog VDD VDDD VSS VREF TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0
 + OS_D5 OS_D4 OS_D3 OS_D2 OS_D1 OS_D0 CAL_D STROBE_D CMP_D OK_D GOOD_D
+xblocks VDD VDDD VSS VREF TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0
++ OS_D5 OS_D4 OS_D3 OS_D2 OS_D1 OS_D0 CAL_D STROBE_D CMP_D OK_D GOOD_D
++ VDD VDD VDD VDD amp_out amp_out rct rct rct VREF VREF iflat iflat vgr vref_blocks
+.ends vref_analog
+
+* the analog blocks with the benches' test points as ports, each group tied in vref_analog
+* vdd_su, vdd_sok, vdd_amp, vdd_fol: supplies of the start-up cell, the supply monitor, the
+* amplifier and the follower
+* amp_out, fol_g: the loop between the amplifier's output and the follower's gate
+* rct, amp_inm, fol_s: R_CTAT in the core, the amplifier's inm, the follower's source
+* ictat, trim_out: the follower's copy and the trim's ptat current, both into vref
+* iflat, amp_iflat: the follower's iflat current and the amplifier's dac bias input
+* vgr: the follower's replica, the latch's reference
+.subckt vref_blocks VDD VDDD VSS VREF TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0
++ OS_D5 OS_D4 OS_D3 OS_D2 OS_D1 OS_D0 CAL_D STROBE_D CMP_D OK_D GOOD_D
++ vdd_su vdd_sok vdd_amp vdd_fol amp_out fol_g rct amp_inm fol_s ictat trim_out iflat amp_iflat vgr
 
 * bias, ptat core, start-up, supply monitor
 xcore  VDD VSS vbp vbpc su vbe3 rct VREF vref_core
-xsu    VDD VSS vbp su ok startup
-xsok   VDD VSS vbp good supply_ok
+xsu    vdd_su VSS vbp su ok startup
+xsok   vdd_sok VSS vbp good supply_ok
 
 * always-on ptat and trim bits into vref
-xtrim  VDD VSS vbp vbpc VREF t5 t4 t3 t2 t1 t0 tb5 tb4 tb3 tb2 tb1 tb0 ptat_trim
+xtrim  VDD VSS vbp vbpc trim_out t5 t4 t3 t2 t1 t0 tb5 tb4 tb3 tb2 tb1 tb0 ptat_trim
 
 * ctat loop, inp = vbe3 and inm = rct
-xamp   VDD VSS vbp vbpc vbe3 rct amp_out iflat cal calb os5 os4 os3 os2 os1 os0
+xamp   vdd_amp VSS vbp vbpc vbe3 amp_inm amp_out amp_iflat cal calb os5 os4 os3 os2 os1 os0
 +      osb5 osb4 osb3 osb2 osb1 osb0 ctat_amp
-xfol   VDD VSS vbp vbpc amp_out rct VREF vgr iflat cal calb ctat_follower
+xfol   vdd_fol VSS vbp vbpc fol_g fol_s ictat vgr iflat cal calb ctat_follower
 
 * comparator, amplifier out against vgr
 xlat   VDD VSS strobe amp_out vgr q latch
@@ -54,4 +70,4 @@ xcw_vgr     vgr     VSS cparasitic c=10f
 xcw_vbp     vbp     VSS cparasitic c=20f
 xcw_vbpc    vbpc    VSS cparasitic c=20f
 xcw_iflat   iflat   VSS cparasitic c=5f
-.ends vref_analog
+.ends vref_blocks
