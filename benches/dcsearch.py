@@ -235,7 +235,7 @@ def best_trim(temps, va, vb, code_a=TRIM_A, code_b=TRIM_B):
 
 
 def op_check():
-    return """echo "vbe3_v = $&v(xa.vbe3)"
+    return """echo "vbe3_v = $&v(xa.xblocks.vbe3)"
 echo "vref = $&v(VREF)\""""
 
 
@@ -269,7 +269,7 @@ def mode_psrr(root, header, netlist, work):
 def mode_tc(root, header, netlist, work):
     # 1. the search once at 27 C, then two sweeps at TRIM_A and TRIM_B with the code held
     ctl = (sar_control("dc temp 27 27 1") + "\ndc temp 27 27 1\n" +
-           "let vb = mean(v(xa.vbe3))\nlet vr = mean(v(VREF))\n"
+           "let vb = mean(v(xa.xblocks.vbe3))\nlet vr = mean(v(VREF))\n"
            'echo "vbe3_v = $&vb"\necho "vref = $&vr"\n'
            f"alterparam trim = {TRIM_A}\nreset\ndc temp {TEMPS[0]} {TEMPS[1]} 5\n"
            "wrdata tc_a.dat v(VREF)\n"
@@ -305,8 +305,8 @@ def offsets(values):
 def mode_drift(root, header, netlist, work):
     ctl = (sar_control("dc temp 27 27 1") +
            f"\ndc temp {TEMPS[0]} {TEMPS[1]} {TEMPS[1] - TEMPS[0]}\n"
-           "let offset = (v(xa.vbe3) - v(xa.rct)) * 1000\n"
-           "let vbe = v(xa.vbe3)\n"
+           "let offset = (v(xa.xblocks.vbe3) - v(xa.rct)) * 1000\n"
+           "let vbe = v(xa.xblocks.vbe3)\n"
            "let oc = offset[0]\nlet oh = offset[1]\nlet vc = vbe[0]\nlet vh = vbe[1]\n"
            'echo "offset_cold_mv = $&oc"\necho "offset_hot_mv = $&oh"\n'
            'echo "vbe3_cold_v = $&vc"\necho "vbe3_hot_v = $&vh"')

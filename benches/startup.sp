@@ -63,9 +63,10 @@ Ccsat  CAL_SAT 0 5f
 .control
 set num_threads=1
 save v(VDD) v(VDDD) v(VREF) v(READY) v(CAL_SAT) v(RST_N) i(Vvdd) i(Vvddd)
-+ v(xdut.xana.vbe3) v(xdut.xana.rct) v(xdut.xana.q) v(xdut.xana.strobe) v(xdut.xana.cal)
-+ v(xdut.xana.os5) v(xdut.xana.os4) v(xdut.xana.os3) v(xdut.xana.os2) v(xdut.xana.os1)
-+ v(xdut.xana.os0) v(xdut.cmp_d) v(xdut.ok_d) v(xdut.good_d)
++ v(xdut.xana.xblocks.vbe3) v(xdut.xana.rct) v(xdut.xana.xblocks.q)
++ v(xdut.xana.xblocks.strobe) v(xdut.xana.xblocks.cal) v(xdut.xana.xblocks.os5)
++ v(xdut.xana.xblocks.os4) v(xdut.xana.xblocks.os3) v(xdut.xana.xblocks.os2)
++ v(xdut.xana.xblocks.os1) v(xdut.xana.xblocks.os0) v(xdut.cmp_d) v(xdut.ok_d) v(xdut.good_d)
 * A mismatch sample serves only offset_cal, read 10 to 15 us after READY, so it stops at
 * tstop_mm_us. The load device's nonzero delvto shows the draw.
 let trun = tstop
@@ -127,17 +128,17 @@ let vref = v(VREF)
 let ready = v(READY)
 let calsat = v(CAL_SAT)
 let rstn = v(RST_N)
-let vinp = v(xdut.xana.vbe3)
+let vinp = v(xdut.xana.xblocks.vbe3)
 let vinm = v(xdut.xana.rct)
-let q = v(xdut.xana.q)
-let strobe = v(xdut.xana.strobe)
-let cal = v(xdut.xana.cal)
-let os5 = v(xdut.xana.os5)
-let os4 = v(xdut.xana.os4)
-let os3 = v(xdut.xana.os3)
-let os2 = v(xdut.xana.os2)
-let os1 = v(xdut.xana.os1)
-let os0 = v(xdut.xana.os0)
+let q = v(xdut.xana.xblocks.q)
+let strobe = v(xdut.xana.xblocks.strobe)
+let cal = v(xdut.xana.xblocks.cal)
+let os5 = v(xdut.xana.xblocks.os5)
+let os4 = v(xdut.xana.xblocks.os4)
+let os3 = v(xdut.xana.xblocks.os3)
+let os2 = v(xdut.xana.xblocks.os2)
+let os1 = v(xdut.xana.xblocks.os1)
+let os0 = v(xdut.xana.xblocks.os0)
 let cmpd = v(xdut.cmp_d)
 let okd = v(xdut.ok_d)
 let goodd = v(xdut.good_d)

@@ -138,7 +138,7 @@ def test_drift_known_answer(monkeypatch):
     deck = decks[0]
     assert "dc temp 27 27 1" in deck and "dc temp -40.0 125.0 165.0" in deck
     assert "Rmeas xa.amp_out meas_ref {rmeas}" in deck and "Emeas meas_ref 0 xa.vgr 0 1" in deck
-    assert "v(xa.vbe3) - v(xa.rct)" in deck and "vref_analog" in deck
+    assert "v(xa.xblocks.vbe3) - v(xa.rct)" in deck and "vref_analog" in deck
     for b in range(6):
         assert deck.count(f"\nRos{b} os{b}_src OS_D{b} 1k") == 1
 
