@@ -1,51 +1,41 @@
 loop: closed ctat loop broken at the amplifier output
 
-* supply
+.include $ROOT/spice/vref_analog.spice
+
+* supplies
 vsup vsrc 0 {vdd}
 rsup vsrc vdd 10
+vsupd vdsrc 0 {vddd}
+rsupd vdsrc vddd 10
 
-* blocks
-xcore vdd 0 vbp vbpc su vbe3 rct vref vref_core
-xsu   vdd 0 vbp su ok startup
-xtrim vdd 0 vbp vbpc vref t5 t4 t3 t2 t1 t0 tb5 tb4 tb3 tb2 tb1 tb0 ptat_trim
-xamp  vdd 0 vbp vbpc vbe3 rct amp_out iflat cal calb os5 os4 os3 os2 os1 os0
-+     osb5 osb4 osb3 osb2 osb1 osb0 ctat_amp
+* the analog part, broken between the amplifier's output and the follower's gate
+xa vdd vddd 0 vref trim5 trim4 trim3 trim2 trim1 trim0
++ os_d5 os_d4 os_d3 os_d2 os_d1 os_d0 cal_d strobe_d cmp_d ok_d good_d
++ vdd vdd vdd vdd amp_out g rct rct rct vref vref iflat iflat vgr vref_blocks
 vinj  g amp_out dc 0 ac 1
-xfol  vdd 0 vbp vbpc g rct vref vgr iflat cal calb ctat_follower
-xlat  vdd 0 strobe amp_out vgr q latch
 
 * vref load, a buffer gate and 1 pF
 xmload 0 vref vdd vdd sg13_hv_pmos w=20u l=1u ng=1 m=1
 xcload vref 0 cap_cmim w=25.8e-6 l=25.8e-6 m=1
 
-* controls: cal low, offset and trim at code 32, strobe low
-rcal  cal 0 1k
-rcalb calb vdd 1k
-rstb  strobe 0 1k
-ros5  os5 vdd 1k
-ros4  os4 0 1k
-ros3  os3 0 1k
-ros2  os2 0 1k
-ros1  os1 0 1k
-ros0  os0 0 1k
-rosb5 osb5 0 1k
-rosb4 osb4 vdd 1k
-rosb3 osb3 vdd 1k
-rosb2 osb2 vdd 1k
-rosb1 osb1 vdd 1k
-rosb0 osb0 vdd 1k
-rt5  t5 vdd 1k
-rt4  t4 0 1k
-rt3  t3 0 1k
-rt2  t2 0 1k
-rt1  t1 0 1k
-rt0  t0 0 1k
-rtb5 tb5 0 1k
-rtb4 tb4 vdd 1k
-rtb3 tb3 vdd 1k
-rtb2 tb2 vdd 1k
-rtb1 tb1 vdd 1k
-rtb0 tb0 vdd 1k
+* logic side: cal low, strobe low, offset and trim at code 32, a gate on each output
+rcal  cal_d 0 1k
+rstb  strobe_d 0 1k
+ros5  os_d5 vddd 1k
+ros4  os_d4 0 1k
+ros3  os_d3 0 1k
+ros2  os_d2 0 1k
+ros1  os_d1 0 1k
+ros0  os_d0 0 1k
+rt5   trim5 vddd 1k
+rt4   trim4 0 1k
+rt3   trim3 0 1k
+rt2   trim2 0 1k
+rt1   trim1 0 1k
+rt0   trim0 0 1k
+ccmp  cmp_d 0 5f
+cok   ok_d 0 5f
+cgood good_d 0 5f
 
 * 1 TOhm from every node to ground: without it the whole loop's operating point fails to
 * converge at tt, -40 C, in gmin and source stepping alike.
@@ -53,7 +43,7 @@ rtb0 tb0 vdd 1k
 
 .control
 op
-print v(vbe3) v(rct) v(amp_out) v(vgr) v(vref)
+print v(xa.vbe3) v(rct) v(amp_out) v(vgr) v(vref)
 ac dec 40 1 1e9
 let t = -v(amp_out)/v(g)
 let tdb = db(t)
