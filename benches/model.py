@@ -26,14 +26,13 @@ DAC_ENDS = (0, 63)
 R_PTAT_OVER_R_OUT = 7 / 16
 
 
-def pins(prefix, param, count=6):
-    """Logic-level pins of a cell at VDD level from a deck parameter, through 1 kOhm."""
+def pins(name, param, count=6):
+    """Logic pins name5..name0 of the analog part at VDDD level from a deck parameter,
+    through 1 kOhm."""
     lines = []
     for b in range(count - 1, -1, -1):
-        lines += [f"V{prefix}{b} {prefix}{b}_s 0 {{vdd*bitv({param},{b})}}",
-                  f"V{prefix}b{b} {prefix}b{b}_s 0 {{vdd*(1-bitv({param},{b}))}}",
-                  f"R{prefix}{b} {prefix}{b}_s {prefix}{b} 1k",
-                  f"R{prefix}b{b} {prefix}b{b}_s {prefix}b{b} 1k"]
+        lines += [f"V{name}{b} {name}{b}_s 0 {{vddd*bitv({param},{b})}}",
+                  f"R{name}{b} {name}{b}_s {name}{b} 1k"]
     return "\n".join(lines)
 
 
@@ -41,12 +40,20 @@ def block_deck(header, netlist, params, body, control):
     return f"""* GIRDER-VREF model bench, block deck written by benches/model.py
 .include {header}
 .include {netlist}
+.include {ROOT}/spice/vref_analog.spice
 .option rshunt=1e12 gmin=1e-15
 .func bitv(c, n) {{floor(c/pow(2,n)) - 2*floor(c/pow(2,n+1))}}
 .param {params}
 Vvdd vdd_src 0 DC {{vdd}} AC 0
 Rvdd vdd_src vdd 10
+Vvddd vddd_src 0 DC {{vddd}}
+Rvddd vddd_src vddd 10
 {body}
+* logic side: strobe low, a gate on each output
+Rstb strobe_d 0 1k
+Ccmp cmp_d 0 5f
+Cok ok_d 0 5f
+Cgood good_d 0 5f
 .control
 set num_threads=1
 {control}
@@ -55,51 +62,44 @@ set num_threads=1
 """
 
 
-CORE_TRIM = f"""* core and start-up; RCT and VREF held at their working levels to read R_CTAT and R_OUT
-xcore vdd 0 vbp vbpc su vbe3 rct vref vref_core
-xsu vdd 0 vbp su ok startup
-cok ok 0 5f
+CORE_TRIM = f"""* the analog part with RCT and VREF held at their working levels to read R_CTAT and R_OUT,
+* the trim's current into a source at VREF's level, and the follower's gate grounded, so that the
+* CTAT side carries no current
+xa vdd vddd 0 vref trim5 trim4 trim3 trim2 trim1 trim0
++ os_d5 os_d4 os_d3 os_d2 os_d1 os_d0 cal_d strobe_d cmp_d ok_d good_d
++ vdd vdd vdd vdd amp_out 0 rct rct rct 0 vtrim iflat iflat vgr vref_blocks
 vrct rct 0 {HOLD_RCT}
 vrout vref 0 {HOLD_VREF}
+vtrim vtrim 0 {HOLD_VREF}
+{pins("trim", "trim")}
+{pins("os_d", "32")}
+Rcal cal_d 0 1k
 
 * unit copy of I_U, drain at VREF's level
-xmu nu vbp vdd vdd sg13_hv_pmos w=4u l=20u ng=1 m=1
-xmuc iu vbpc nu vdd sg13_hv_pmos w=4u l=2u ng=1 m=1
-viu iu 0 {HOLD_VREF}
-
-* ptat_trim into VREF's level
-xtrim vdd 0 vbp vbpc vtrim t5 t4 t3 t2 t1 t0 tb5 tb4 tb3 tb2 tb1 tb0 ptat_trim
-vtrim vtrim 0 {HOLD_VREF}
-{pins("t", "trim")}"""
+xmu nu xa.vbp vdd vdd sg13_hv_pmos w=4u l=20u ng=1 m=1
+xmuc iu xa.vbpc nu vdd sg13_hv_pmos w=4u l=2u ng=1 m=1
+viu iu 0 {HOLD_VREF}"""
 
 
 def core_trim_control():
-    lines = [FINE, "wrdata core.dat v(vbe3) i(viu) i(vrct) i(vrout) i(vtrim)"]
+    lines = [FINE, "wrdata core.dat v(xa.vbe3) i(viu) i(vrct) i(vrout) i(vtrim)"]
     for code in BIT_CODES:
         lines += [f"alterparam trim = {code}", "reset", COARSE,
                   f"wrdata trim{code}.dat i(vtrim) i(viu)"]
     return "\n".join(lines)
 
 
-LOOP = f"""* the closed CTAT loop as in use: amplifier, follower, latch, trim at code 32 into VREF
-xcore vdd 0 vbp vbpc su vbe3 rct vref vref_core
-xsu vdd 0 vbp su ok startup
-cok ok 0 5f
-xtrim vdd 0 vbp vbpc vref t5 t4 t3 t2 t1 t0 tb5 tb4 tb3 tb2 tb1 tb0 ptat_trim
-{pins("t", "32")}
-xamp vdd 0 vbp vbpc vbe3 rct amp_out iflat cal calb os5 os4 os3 os2 os1 os0
-+ osb5 osb4 osb3 osb2 osb1 osb0 ctat_amp
-{pins("os", "code")}
-rcal cal 0 1k
-rcalb calb vdd 1k
-
-* loop broken for AC only, DC closed
+LOOP = f"""* the closed CTAT loop as in use, trim at code 32, broken for AC only (DC closed) between the
+* amplifier's output and the follower's gate, the follower's source and copy through ammeters
+xa vdd vddd 0 vref trim5 trim4 trim3 trim2 trim1 trim0
++ os_d5 os_d4 os_d3 os_d2 os_d1 os_d0 cal_d strobe_d cmp_d ok_d good_d
++ vdd vdd vdd vdd amp_out g rct rct rct_f ictat_f vref iflat iflat vgr vref_blocks
+{pins("trim", "32")}
+{pins("os_d", "code")}
+Rcal cal_d 0 1k
 vinj g amp_out dc 0 ac 0
-xfol vdd 0 vbp vbpc g rct_f ictat_f vgr iflat cal calb ctat_follower
 vfs rct_f rct 0
 vfi ictat_f vref 0
-xlat vdd 0 strobe amp_out vgr q latch
-rstb strobe 0 1k
 
 * VREF's next stage: a buffer's input gate and 1 pF
 xmload 0 vref vdd vdd sg13_hv_pmos w=20u l=1u ng=1 m=1
@@ -114,16 +114,16 @@ def loop_control():
              "alter vinj acmag=0", "alter vvdd acmag=1", "ac lin 1 1 1",
              "let share = real(v(vref)/v(vdd))",
              'echo "supply_share = $&share"',
-             FINE, "wrdata loop32.dat v(vbe3) v(rct) i(vfs) i(vfi)"]
+             FINE, "wrdata loop32.dat v(xa.vbe3) v(rct) i(vfs) i(vfi)"]
     for code in DAC_ENDS:
         lines += [f"alterparam code = {code}", "reset", COARSE,
-                  f"wrdata loop{code}.dat v(vbe3) v(rct)"]
+                  f"wrdata loop{code}.dat v(xa.vbe3) v(rct)"]
     return "\n".join(lines)
 
 
 def check_control(trim):
     return (dcsearch.sar_control("dc temp 27 27 1", hold=[f"alterparam trim = {trim}"]) +
-            f"\n{FINE}\nwrdata model_check.dat v(VREF) v(xa.vbe3)")
+            f"\n{FINE}\nwrdata model_check.dat v(VREF) v(xa.xblocks.vbe3)")
 
 
 def read_table(path, count):
