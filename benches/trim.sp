@@ -1,44 +1,53 @@
 trim: ptat part of vref against the trim code
 
-* supply
+.include $ROOT/spice/vref_analog.spice
+
+* supplies, vddd present before vdd
 vsup vsrc 0 pwl(0 0 10u {vdd})
 rsup vsrc vdd 100
+vsupd vdsrc 0 {vddd}
+rsupd vdsrc vddd 10
 
-* blocks
-xcore vdd 0 vbp vbpc su vbe3 rct vref vref_core
-xsu vdd 0 vbp su ok startup
-xtrim vdd 0 vbp vbpc vref t5 t4 t3 t2 t1 t0 tb5 tb4 tb3 tb2 tb1 tb0 ptat_trim
+* the analog part, the follower's copy to ground so that vref carries the ptat part alone
+xa vdd vddd 0 vref trim5 trim4 trim3 trim2 trim1 trim0
++ os_d5 os_d4 os_d3 os_d2 os_d1 os_d0 cal_d strobe_d cmp_d ok_d good_d
++ vdd vdd vdd vdd amp_out amp_out rct rct rct 0 vref iflat iflat vgr vref_blocks
 cvref vref 0 0.2p
 
-* code sequence: 32 (to 40 us), 0 (40-60 us), 63 (60-80 us), 31 (80-100 us); pins follow VDD
-vb5 b5 0 pwl(0 1 40u 1 40.01u 0 60u 0 60.01u 1 80u 1 80.01u 0)
-vbl bl 0 pwl(0 0 40u 0 60u 0 60.01u 1 100u 1)
-bt5 t5s 0 v=v(vdd)*v(b5)
-btb5 tb5s 0 v=v(vdd)*(1-v(b5))
-btl tls 0 v=v(vdd)*v(bl)
-btbl tbls 0 v=v(vdd)*(1-v(bl))
-rt5 t5s t5 1k
-rtb5 tb5s tb5 1k
-rt4 tls t4 1k
-rt3 tls t3 1k
-rt2 tls t2 1k
-rt1 tls t1 1k
-rt0 tls t0 1k
-rtb4 tbls tb4 1k
-rtb3 tbls tb3 1k
-rtb2 tbls tb2 1k
-rtb1 tbls tb1 1k
-rtb0 tbls tb0 1k
+* code sequence: 32 (to 60 us), 0 (60-80 us), 63 (80-100 us), 31 (100-120 us)
+* Code 32 is held longest: with the CTAT side's bias loads on vbp the core's current was still
+* 0.1 mV of V_REF away from its final value 25 us after the ramp.
+vb5 b5 0 pwl(0 {vddd} 60u {vddd} 60.01u 0 80u 0 80.01u {vddd} 100u {vddd} 100.01u 0)
+vbl bl 0 pwl(0 0 60u 0 80u 0 80.01u {vddd} 120u {vddd})
+rt5 b5 trim5 1k
+rt4 bl trim4 1k
+rt3 bl trim3 1k
+rt2 bl trim2 1k
+rt1 bl trim1 1k
+rt0 bl trim0 1k
+
+* logic side: offset at code 32, cal and strobe low, a gate on each output
+ros5 os_d5 vddd 1k
+ros4 os_d4 0 1k
+ros3 os_d3 0 1k
+ros2 os_d2 0 1k
+ros1 os_d1 0 1k
+ros0 os_d0 0 1k
+rcal cal_d 0 1k
+rstb strobe_d 0 1k
+ccmp cmp_d 0 5f
+cok ok_d 0 5f
+cgood good_d 0 5f
 
 * max step 20 ns while the core starts (the kit's VBIC npn stalls on larger steps), 0.2 us after
-.tran 10n 100u 0 20n
+.tran 10n 120u 0 20n
 
 .control
 run
-meas tran v32 avg v(vref) from=35u to=40u
-meas tran v0 avg v(vref) from=55u to=60u
-meas tran v63 avg v(vref) from=75u to=80u
-meas tran v31 avg v(vref) from=95u to=100u
+meas tran v32 avg v(vref) from=55u to=60u
+meas tran v0 avg v(vref) from=75u to=80u
+meas tran v63 avg v(vref) from=95u to=100u
+meas tran v31 avg v(vref) from=115u to=120u
 let vptat_mid = v32
 let trim_lsb_mv = (v63 - v0) / 63 * 1000
 let trim_span_lo_mv = (v0 - v32) * 1000
