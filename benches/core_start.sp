@@ -1,43 +1,53 @@
 core_start: ptat core start-up from a vdd ramp of {ramp_us} us
 
-* supply
+.include $ROOT/spice/vref_analog.spice
+
+* supplies, vddd present before vdd
 vsup vsrc 0 pwl(0 0 {ramp_us*1u} {vdd})
 rsup vsrc vdd 100
+vsupd vdsrc 0 {vddd}
+rsupd vdsrc vddd 10
 vsu vdd vdd_su 0
 
-* blocks
-xcore vdd 0 vbp vbpc su vbe3 rct vref vref_core
-xsu vdd_su 0 vbp su ok startup
-xtrim vdd 0 vbp vbpc vref t5 t4 t3 t2 t1 t0 tb5 tb4 tb3 tb2 tb1 tb0 ptat_trim
+* the analog part, the start-up cell's supply through an ammeter
+xa vdd vddd 0 vref trim5 trim4 trim3 trim2 trim1 trim0
++ os_d5 os_d4 os_d3 os_d2 os_d1 os_d0 cal_d strobe_d cmp_d ok_d good_d
++ vdd_su vdd vdd vdd amp_out amp_out rct rct rct vref vref iflat iflat vgr vref_blocks
 
-* trim at code 32
-rt5 t5 vdd 1k
-rt4 t4 0 1k
-rt3 t3 0 1k
-rt2 t2 0 1k
-rt1 t1 0 1k
-rt0 t0 0 1k
-rtb5 tb5 0 1k
-rtb4 tb4 vdd 1k
-rtb3 tb3 vdd 1k
-rtb2 tb2 vdd 1k
-rtb1 tb1 vdd 1k
-rtb0 tb0 vdd 1k
+* logic side as the logic holds it in reset: cal high, offset and trim at code 32, strobe low,
+* a gate on each output
+rt5 trim5 vddd 1k
+rt4 trim4 0 1k
+rt3 trim3 0 1k
+rt2 trim2 0 1k
+rt1 trim1 0 1k
+rt0 trim0 0 1k
+ros5 os_d5 vddd 1k
+ros4 os_d4 0 1k
+ros3 os_d3 0 1k
+ros2 os_d2 0 1k
+ros1 os_d1 0 1k
+ros0 os_d0 0 1k
+rcal cal_d vddd 1k
+rstb strobe_d 0 1k
+ccmp cmp_d 0 5f
+cok ok_d 0 5f
+cgood good_d 0 5f
 
 * unit copy of the bias into an ammeter
-xmu nu vbp vdd vdd sg13_hv_pmos w=4u l=20u ng=1 m=1
-xmuc iu vbpc nu vdd sg13_hv_pmos w=4u l=2u ng=1 m=1
+xmu nu xa.vbp vdd vdd sg13_hv_pmos w=4u l=20u ng=1 m=1
+xmuc iu xa.vbpc nu vdd sg13_hv_pmos w=4u l=2u ng=1 m=1
 viu iu 0 0
-
-* ok into an ls_down input
-cok ok 0 5f
 
 * ramp time as a node
 vramp rampref 0 {ramp_us}
 .param t_end={ramp_us*1u + 120u}
 * Keep the 20 ns step limit on the fast ramp: at 50 ns and above the npn13G2 units stall
 * ("timestep too small").
-.tran 20n {t_end} 0 {min(0.2u, ramp_us*1u/500)}
+* trtol 1 (default 7) and a step limit of 0.4 us on the 1 ms ramp, as in the supply_trip bench:
+* with 0.2 us, and with trtol 7, the npn13G2 units stalled as GOOD switched
+.option trtol=1
+.tran 20n {t_end} 0 {min(0.4u, ramp_us*1u/500)}
 
 .control
 * Trapezoidal integration: gear stalled at Q1 ("timestep too small") while the core switched on.
