@@ -6,6 +6,32 @@ sequencing cases at the typical corner of signoff/girder_vref_sequencing.toml. E
 `name = number` lines, and the rows that judge them are in signoff/girder_vref.limits.toml and
 signoff/parts/.
 
+Every bench includes the product's own netlist and types none of its instances. The whole-IP
+benches take girder_vref (spice/girder_vref.spice, spice/vref_analog.spice and the logic), the DC
+command benches take vref_analog, the benches of the analog blocks take vref_blocks, and the
+latch, levels and core_alone benches take one leaf cell each (core_alone the core and its
+start-up cell, in the core's own configuration signoff/vref_core.toml). Inner nets are read
+through the hierarchy, for example v(xa.vbe3) in a block bench, v(xdut.xana.xblocks.q) in a
+whole-IP bench and v(xa.xblocks.vbe3) in a DC bench. Inside the drawn core only the nets labelled
+in its layout exist.
+
+## Test points
+
+vref_blocks (in spice/vref_analog.spice) holds the analog part's instances in the order of the
+product. Its ports are vref_analog's and the test points below, and vref_analog instantiates it
+once with each group tied, so that the whole IP is unchanged instance for instance and every
+mismatch sample draws as before. A block bench ties the groups it leaves closed and opens those it
+measures.
+
+| Ports | Tied in vref_analog to | Opened by |
+|---|---|---|
+| vdd_su, vdd_sok, vdd_amp, vdd_fol (supplies of startup, supply_ok, ctat_amp and ctat_follower) | VDD | core_start, supply_trip and amp_ol, each with an ammeter in its block's supply |
+| amp_out, fol_g (the amplifier's output, the follower's gate) | amp_out | loop, amp_ol and the model's loop deck with a series AC source, dac with fol_g on vgr, the model's core deck with fol_g on ground |
+| rct, amp_inm, fol_s (R_CTAT in the core, the amplifier's INM, the follower's source) | rct | dac with amp_inm from the bench, amp_ol and the model's loop deck with an ammeter from fol_s to rct, the model's core deck with rct on a source |
+| ictat, trim_out (the follower's copy and ptat_trim's current, both into VREF) | VREF | amp_ol and the model's loop deck with an ammeter in ictat, trim with ictat on ground, the model's core deck with ictat on ground and trim_out on a source |
+| iflat, amp_iflat (the follower's IFLAT current, the amplifier's DAC bias input) | iflat | dac with an ammeter between them |
+| vgr (the follower's replica, the latch's reference) | vgr | dac, which holds the follower's gate on it |
+
 ## Common environment
 
 The benches place the IP as it sits on a chip. VDD and VDDD come through 10 Ohm of wiring
@@ -30,7 +56,7 @@ AC and noise decks keep Sparse 1.3 (doc/attempts/ci-time.md, attempt 5).
 | Bench | Circuit and stimulus | Figures |
 |---|---|---|
 | startup | girder_vref with the logic in d_cosim. VDDD ramps in 10 us, RST_N is released and CLK (1 MHz) starts at the end of that ramp, and VDD ramps in ramp_us from vdd_delay_us. TRIM = 32. Deck parameters dip_at_us, dip_v, dip_us put a VDD dip in (1 us edges), clk_stop_us and clk_resume_us stop the clock, and tstop_us sets the run's length. A mismatch sample stops at 112 us. | benches/post/startup.py: vref (mean of the last 5 us of a run of 200 us or more), t_start_us, offset_mv (mean of 5 us taken 10 us after READY), idd_ua, code, t_ready_us, ready_vdd_low_us, logic_in_margin_mv, vref_min_after_cal_rel |
-| sign | The analog blocks of vref_analog wired so that the threshold of the amplifier's non-inverting input transistor can be shifted by offset_mv (delvto), with the logic in d_cosim and the start-up bench's world. | benches/post/sign.py: corr_lsb, the code's move from 32, which must be -2 LSB a mV |
+| sign | girder_vref as in the start-up bench, with the threshold of the amplifier's non-inverting input transistor (xdut.xana.xblocks.xamp.xm1) shifted by offset_mv (delvto); VDD, VDDD and RST_N ramp in 10 us, CLK starts with RST_N's release. | benches/post/sign.py: corr_lsb, the code's move from 32, which must be -2 LSB a mV |
 | spread, tc, drift, psrr, noise | benches/dcsearch.py: vref_analog with the SAR search done by operating points, logic-side inputs from sources through 1 kOhm. | see below |
 | model | benches/model.py: block decks for the model's parameters, then the transistors' V_REF(T) at the model's best code (doc/model.md) | vref_err_mv, vref_27, tc_ppm, trim spans, the model's noise term |
 
@@ -78,15 +104,14 @@ input gates sit on INP inside the cell, so such a source is common to both.
 | Bench | Circuit and stimulus | Figures |
 |---|---|---|
 | core_alone | vref_core and startup, 10 us VDD ramp, one unit copy of the bias (4/20 um at VBP, 4/2 um cascode at VBPC) into an ammeter, 60 us | dvbe_vt ((V_E1 - V_E2) / V_T, ln 16 = 2.773 for the 1:8 pair at 2:1 current), dvbe_mv, vbe3_mv, i_u_ua, means of the last 10 us |
-| core_start | vref_core, startup and ptat_trim at code 32, VDD from 0 in ramp_us through 100 Ohm, the unit copy into an ammeter, no CTAT side | t_settle_us (end of the ramp until I_U stays within 1% of its mean over the last 20 us, 0 if already there), i_core_ua, i_startup_ua, i_vdd_ua |
-| supply_trip | vref_core, startup and supply_ok; VDD rises to the corner's supply in 2 ms, falls to 2.0 V in 0.9 ms and holds 0.1 ms | good_rise_v, good_fall_v (VDD where GOOD crosses VDD / 2, counted above 1 V), good_low_max_v (highest GOOD below 2.2 V on the way up), i_supply_ok_ua (mean over 1.9 to 2.0 ms) |
-| trim | vref_core, startup and ptat_trim into R_OUT, no CTAT current; the code steps 32, 0, 63, 31 in one run (20 us each from 40 us), so every code sees one mismatch sample | vptat_mid, trim_lsb_mv ((V63 - V0) / 63), trim_span_lo_mv (V0 - V32), trim_span_hi_mv (V63 - V32), trim_step_mid_mv (V32 - V31) |
-| loop | the closed CTAT loop (core, trim at 32, amplifier, follower, latch as load), CAL = 0, broken at the amplifier's output by a series AC source (Middlebrook; DC closed) | pm_deg (180 + phase of T at unity), ugf_khz, dc_gain_db |
-| amp_ol | the loop bench's circuit, with A = v(OUT) / (v(INP) - v(INM)) whatever the loop around it | dc_gain_db, gbw_khz, ph_gbw_deg, idd_amp_ua, idd_fol_ua (10 us transient after the operating point), ictat_ua, copy_err_pct |
-| dac | the amplifier open loop at the loop's common mode, INP = V_BE3, INM = V_BE3 - vd from the bench; the follower held in CAL gives the real IFLAT and VGR | dac_lsb_mv, dac_range_neg_mv, dac_range_pos_mv, dac_zero_mv, dac_step_mid_lsb, dac_step_33_lsb, cal_shift_lsb, cal_code, iflat_ua |
+| core_start | vref_blocks, VDD from 0 in ramp_us through 100 Ohm with VDDD present, logic pins as the logic holds them in reset (CAL high, offset and trim codes 32), startup's supply (vdd_su) through an ammeter, the unit copy at xa.vbp and xa.vbpc into an ammeter; trtol 1, and steps of 0.4 us at most on the 1 ms ramp, where GOOD switches | t_settle_us (end of the ramp until I_U stays within 1% of its mean over the last 20 us, 0 if already there), i_core_ua, i_startup_ua, i_vdd_ua |
+| supply_trip | vref_blocks with VDDD present, codes 32, CAL low, supply_ok's supply (vdd_sok) through an ammeter; VDD rises to the corner's supply in 2 ms, falls to 2.0 V in 0.9 ms and holds 0.1 ms | good_rise_v, good_fall_v (VDD where xa.good crosses VDD / 2, counted above 1 V), good_low_max_v (highest GOOD below 2.2 V on the way up), i_supply_ok_ua (mean over 1.9 to 2.0 ms) |
+| trim | vref_blocks with VDDD present, the follower's copy (ictat) to ground, so that VREF carries the PTAT part alone; TRIM steps 32, 0, 63, 31 in one run (32 to 60 us, then 20 us each), so every code sees one mismatch sample; figures are means over the last 5 us of each code | vptat_mid, trim_lsb_mv ((V63 - V0) / 63), trim_span_lo_mv (V0 - V32), trim_span_hi_mv (V63 - V32), trim_step_mid_mv (V32 - V31) |
+| loop | vref_blocks, codes 32, CAL low, broken between amp_out and fol_g by a series AC source (Middlebrook; DC closed), so the latch stays on the amplifier's side | pm_deg (180 + phase of T at unity), ugf_khz, dc_gain_db |
+| amp_ol | the loop bench's circuit with ammeters in vdd_amp, vdd_fol, fol_s and ictat; A = v(amp_out) / (v(xa.vbe3) - v(rct)) whatever the loop around it | dc_gain_db, gbw_khz, ph_gbw_deg, idd_amp_ua, idd_fol_ua (10 us transient after the operating point), ictat_ua, copy_err_pct |
+| dac | vref_blocks with the amplifier open loop at the loop's common mode: INP = V_BE3, amp_inm = v(xa.vbe3) - vd through 1 kOhm; fol_g on vgr holds the follower as CAL does, so it gives the real IFLAT (through an ammeter from iflat to amp_iflat) and VGR whatever CAL is | dac_lsb_mv, dac_range_neg_mv, dac_range_pos_mv, dac_zero_mv, dac_step_mid_lsb, dac_step_33_lsb, cal_shift_lsb, cal_code, iflat_ua |
 | latch | two latches at each of 1.3, 1.6 and 2.2 V common mode, +1 mV then -1 mV (and the reverse), CLK 1 MHz at VDD level, Q into an ls_down | q_pos (every +1 mV decision read 1), q_neg (any -1 mV decision read 1), t_dec_ns, iavg_latch_ua (mean over 8 strobes) |
 | levels | ls_up and ls_down; VDDD ramps in 1 us, VDD from 2 to 12 us with ls_down's input following it, 10 toggles from 20 us, inputs high 30 to 40 us and low 40 to 50 us | tpd_up_ns, tpd_down_ns (worst edge of Y and YB at the 4th toggle), y/yb/yd high and low levels, vmax_logic_in_v (the highest voltage at the logic's input, ramp included), iq_ls_na (static current of one ls_up and one ls_down, inputs high or low, the larger) |
-| cal_dig | the logic in d_cosim, the level shifters, the latch and a stand-in amplifier (bench only) | code, ready_t_us, cal_sat, ready_drop_ns, code_again, ready_again_t_us |
 
 The dac bench finds, for codes 0, 31, 32, 33 and 63, the null vd_n(code) at which OUT crosses
 VGR (a 20 uV sweep over +-20 mV, then 0.2 uV about the crossing). Raising the code raises OUT, so
@@ -106,10 +131,7 @@ The half-LSB shift is taken at the code nearest the null, with OUT on 10 kOhm to
 the amplifier's gain is finite. OUT is read with CAL = 1, and the vd that gives the same OUT with
 CAL = 0 is the shift, since the two states differ only by the half cell.
 
-The cal_dig bench's stand-in amplifier gives, in CAL, VGR + 3000 (vos + (code - 32) LSB - LSB/2),
-clipped near +-1 V, through 1 kOhm into 100 fF. A gain of 3000 stays below the real amplifier's,
-and the latch's own offset (a few mV, with about 7 mV from kickback into unequal source
-capacitances) divides by it; with a gain of 100 the kickback alone moved the code by one. With
-vos = -5.3 mV the search must end at code 43. CLK stops at 90 us and GOOD falls at 95 us, so
-READY must fall with no clock; GOOD returns at 100 us and CLK at 105 us, and the logic
-calibrates again.
+The block benches hold the logic pins at VDDD through 1 kOhm and load CMP_D, OK_D and GOOD_D
+with 5 fF each. The latch, levels and amp_ol benches have rows only in the crossings
+configuration (crossings/girder_vref_crossings.toml), so they run in `make crossings` and not in
+CI. core_start, supply_trip, trim, loop and dac run in both.
