@@ -137,7 +137,7 @@ def test_drift_known_answer(monkeypatch):
     assert f["offset_drift_mv"] == pytest.approx(0.47) and f["code"] == 35
     deck = decks[0]
     assert "dc temp 27 27 1" in deck and "dc temp -40.0 125.0 165.0" in deck
-    assert "v(xa.vbe3) - v(xa.rct)" in deck and "vref_analog" in deck
+    assert "v(xa.xblocks.vbe3) - v(xa.rct)" in deck and "vref_analog" in deck
     for b in range(6):
         assert deck.count(f"\nRos{b} os{b}_src OS_D{b} 1k") == 1
 
