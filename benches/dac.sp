@@ -8,20 +8,12 @@ rsup vsrc vdd 10
 vsupd vdsrc 0 {vddd}
 rsupd vdsrc vddd 10
 
-* the analog part: the amplifier's inm from the bench, the follower's gate held at vgr as in
-* cal, and the follower's iflat into the amplifier through an ammeter
+* the analog part, loop closed as in use, with the follower's iflat into the amplifier through
+* an ammeter
 xa vdd vddd 0 vref trim5 trim4 trim3 trim2 trim1 trim0
 + os_d5 os_d4 os_d3 os_d2 os_d1 os_d0 cal_d strobe_d cmp_d ok_d good_d
-+ vdd vdd vdd vdd amp_out vgr rct inm rct vref vref iflat_f iflat vgr vref_blocks
++ vdd vdd vdd vdd amp_out amp_out rct rct rct vref vref iflat_f iflat vgr vref_blocks
 vif   iflat_f iflat 0
-
-* the differential input: INM = VBE3 - vd
-vdm   xa.vbe3 inm_s dc 0
-rinm  inm_s inm 1k
-
-* measurement load for the half-LSB shift: open (1 Tohm) until the shift is measured
-rml   amp_out vml 1e12
-eml   vml 0 vgr 0 1
 
 * vref load, a buffer gate and 1 pF
 xmload 0 vref vdd vdd sg13_hv_pmos w=20u l=1u ng=1 m=1
@@ -64,8 +56,9 @@ set vvs = "$&vv"
 let iflat_ua = i(vif)*1e6
 print iflat_ua
 
-* nulls at five codes
-* code 32 comes last, so it stays set for the shift
+* closed-loop input offset at five codes
+* The loop settles where V(INP) - V(INM) nulls the code's correction, so each code needs one
+* operating point. Code 32 comes last.
 foreach code 0 31 33 63 32
   let cv = $code
   foreach b 5 4 3 2 1 0
@@ -76,13 +69,8 @@ foreach code 0 31 33 63 32
       alter vos$b dc = 0
     end
   end
-  dc vdm -20m 20m 20u
-  meas dc vn when v(amp_out)=v(vgr)
-  let lo = vn - 40u
-  let hi = vn + 40u
-  dc vdm $&lo $&hi 0.2u
-  meas dc vn when v(amp_out)=v(vgr)
-  let vnmv = vn*1e3
+  op
+  let vnmv = (v(xa.vbe3) - v(rct)) * 1e3
   set vn$code = "$&vnmv"
 end
 
@@ -95,40 +83,69 @@ let dac_step_33_lsb = ($vn32 - $vn33) / dac_lsb_mv
 set lsbs = "$&dac_lsb_mv"
 print dac_lsb_mv dac_range_neg_mv dac_range_pos_mv dac_zero_mv dac_step_mid_lsb dac_step_33_lsb
 
-* half-lsb shift at cal_code
-* At that code the input is within half an LSB of the null, so OUT stays off the rails with
-* CAL = 1 and CAL = 0 (at code 32 a sample with a 1.6 mV raw offset clipped OUT and read -0.71).
-let cal_code = floor(32 + $vn32 / dac_lsb_mv + 0.5)
-if cal_code < 0
-  let cal_code = 0
-end
-if cal_code > 63
-  let cal_code = 63
-end
-foreach b 5 4 3 2 1 0
-  let bit = floor(cal_code / 2^$b) - 2*floor(cal_code / 2^($b + 1))
-  if bit > 0.5
-    alter vos$b dc = $vvs
-  else
-    alter vos$b dc = 0
-  end
-end
-set ccs = "$&cal_code"
-alter rml = 10k
-alter vdm dc = 0
+* calibration threshold and output swing with CAL high
+* In CAL the inverting input sits on VBE3, so the threshold is found in codes: OUT - VGR at the codes about the null gives the code where the latch's decision turns,
+* and cal_shift_lsb is the null's code less that code (the half-LSB shift makes it -0.5).
+* Values pass between analyses as strings, since each op starts a plot of its own.
 alter vcal dc = $vvs
-op
-let oc = v(amp_out)
-set ocs = "$&oc"
-alter vcal dc = 0
-dc vdm -2m 2m 2u
-meas dc vs when v(amp_out)=$ocs
-let lo = vs - 10u
-let hi = vs + 10u
-dc vdm $&lo $&hi 0.05u
-meas dc vs when v(amp_out)=$ocs
-let cal_shift_lsb = vs*1e3 / $lsbs
-let cal_code = $ccs
-print cal_code cal_shift_lsb
+let c_null = 32 + $vn32 / $lsbs
+let c_lo = floor(c_null) - 1
+set cnulls = "$&c_null"
+set clos = "$&c_lo"
+foreach step 0 1 2 3 4
+  let cv = $clos + $step
+  foreach b 5 4 3 2 1 0
+    let bit = floor(cv / 2^$b) - 2*floor(cv / 2^($b + 1))
+    if bit > 0.5
+      alter vos$b dc = $vvs
+    else
+      alter vos$b dc = 0
+    end
+  end
+  op
+  let dv = (v(amp_out) - v(vgr)) * 1e3
+  set dv$step = "$&dv"
+end
+let c_turn = -1
+let d = vector(5)
+let d[0] = $dv0
+let d[1] = $dv1
+let d[2] = $dv2
+let d[3] = $dv3
+let d[4] = $dv4
+let k = 0
+while k lt 4
+  if d[k] lt 0 & d[k+1] ge 0 & c_turn lt 0
+    let c_turn = $clos + k + d[k] / (d[k] - d[k+1])
+  end
+  let k = k + 1
+end
+if c_turn lt 0
+  echo "dac: OUT - VGR does not turn between codes"
+  quit 1
+end
+let cal_shift_lsb = $cnulls - c_turn
+set shifts = "$&cal_shift_lsb"
+set turns = "$&c_turn"
+
+* swing at the ends of the code range
+foreach cv 0 63
+  foreach b 5 4 3 2 1 0
+    let bit = floor($cv / 2^$b) - 2*floor($cv / 2^($b + 1))
+    if bit > 0.5
+      alter vos$b dc = $vvs
+    else
+      alter vos$b dc = 0
+    end
+  end
+  op
+  let sw = (v(amp_out) - v(vgr)) * 1e3
+  set sw$cv = "$&sw"
+end
+let cal_swing_neg_mv = -$sw0
+let cal_swing_pos_mv = $sw63
+let cal_shift_lsb = $shifts
+let c_turn = $turns
+print c_turn cal_shift_lsb cal_swing_neg_mv cal_swing_pos_mv
 .endc
 .end

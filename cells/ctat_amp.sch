@@ -27,6 +27,7 @@ C {ipin.sym} -1400 -640 0 0 {name=p20 lab=OSB2}
 C {ipin.sym} -1400 -600 0 0 {name=p21 lab=OSB1}
 C {ipin.sym} -1400 -560 0 0 {name=p22 lab=OSB0}
 C {ipin.sym} -1400 -520 0 0 {name=p23 lab=VGR}
+C {opin.sym} -1400 -480 0 0 {name=p24 lab=VGRL}
 T {ctat_amp: two-stage Miller amplifier of the CTAT loop (Harrison, Connelly, Stair, sec. II.B).
 PMOS input pair in weak inversion on a PTAT tail, NMOS mirror load, NMOS common-source second stage,
 Miller Cc (cmim) with nulling Rz (rppd). INP = non-inverting (VBE3), INM = inverting (RCT).
@@ -377,11 +378,11 @@ C {lab_pin.sym} 420 1030 0 0 {name=l214 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} 420 1000 0 0 {name=l215 sig_type=std_logic lab=VDD}
 T {load off in CAL;
 30 mV at 4 uA} 440 1040 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 1200 1000 0 0 {name=RX w=0.5e-6 l=570e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1200 1000 0 0 {name=RX w=0.5e-6 l=440e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1200 970 0 0 {name=l228 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} 1200 1030 0 0 {name=l229 sig_type=std_logic lab=nz}
-T {300 kOhm: 60 nA
-gives +-18 mV;
+T {230 kOhm: 60 nA
+gives 9 to 18 mV;
 shorted in closed loop} 1220 1040 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1400 1000 0 0 {name=SCD l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1420 970 0 0 {name=l230 sig_type=std_logic lab=nc}
@@ -470,3 +471,9 @@ C {lab_pin.sym} 1420 1530 0 0 {name=l423 sig_type=std_logic lab=d5}
 C {lab_pin.sym} 1420 1500 0 0 {name=l424 sig_type=std_logic lab=VSS}
 T {M5 off OUT in CAL;
 1 V of V_GS at 2.7 V, -40 C} 1440 1540 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 1600 1500 0 0 {name=RXM w=0.5e-6 l=440e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1600 1470 0 0 {name=l440 sig_type=std_logic lab=VGR}
+C {lab_pin.sym} 1600 1530 0 0 {name=l441 sig_type=std_logic lab=VGRL}
+T {twin of RX to the latch's other input:
+both inputs lag alike while VGR settles
+at power-up (30 mV/us at slow_cold)} 1620 1540 0 0 0.15 0.15 {}

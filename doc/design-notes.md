@@ -39,8 +39,8 @@ figures are in the CI signoff run (README, Results).
   at tt (dac at tt, slow_cold, fast_hot).
   In CAL the second stage and its load are switched off OUT at their drains (MSD, MSL), and a
   small OTA on o1 and d1 (4u/4u pair, 60 nA tail, 1u/8u PMOS mirror) drives OUT through RX
-  (300 kOhm rppd) into VGR: OUT stays within 10 to 21 mV of VGR (DC at the five corner and
-  temperature points of the start-up rows, scratch), and the OTA balances where o1 = d1, as the
+  (230 kOhm rppd) into VGR: OUT stays within 9 to 18 mV of VGR (dac bench, rows cal_swing_neg
+  and cal_swing_pos), and the OTA balances where o1 = d1, as the
   closed loop does, so the decision threshold lies half an LSB above the closed-loop null at every
   corner. Cc is parked between VGR (through Rz) and nd, a replica of the closed-loop o1 (a 1/8
   copy of M5 at 1/8 of its load's current), and M5's gate waits on nd too. When CAL falls o1 and
@@ -283,7 +283,7 @@ figures are in the CI signoff run (README, Results).
   copy of the deck with the inner nodes saved). Cause: kick-back. Within 0.5 ns of the strobe the
   input pair's falling drains pulled OUT (a high-impedance node in CAL) down by about 150 mV and
   VGR by about 50 mV, a differential error of -90 to -100 mV. Fix: a 0.5 pF cmim on each latch
-  input, so both inputs take the same kick; the error is now 3 to 7 mV, under the 10 to 21 mV
+  input, so both inputs take the same kick; the error is now 3 to 7 mV, under the 9 to 18 mV
   that OUT keeps from VGR.
 - **B13. V_REF fell to 0.78 V when CAL fell** with the second stage's load switched off at its
   gates. Cause: the four load gates (0.3 pF) sat at VDD in CAL and shared their charge with nbp
@@ -431,7 +431,15 @@ own extraction before it extracts. Fix: the path is the [vars] entry own_extract
   noopiter and gmin 1e-14 did not help. Fix: while CAL is high, the DC benches put OUT on
   10 kOhm to a copy of VGR (an instrument, as in the dac bench). OUT - VGR keeps the sign of the
   latch's decision, since it is the sign of the second stage's current at OUT = VGR, and stays
-  within about 50 mV (codes 32, 33 and 34 at fast_hot: -51, +36 and +48 mV, all solved).
+  within about 50 mV (codes 32, 33 and 34 at fast_hot: -51, +36 and +48 mV, all solved). Since
+  change 16 the amplifier itself holds OUT within 18 mV of VGR in CAL, so the load and its copy
+  of VGR were taken out; 30 spread samples at fast_hot then solved at the first gmin.
+- **T19. The dac bench's open-loop sweep stopped at code 0** (the first point, -20 mV, failed in
+  gmin, source and transient stepping once ctat_amp had its CAL output stage), and its 12,000
+  sweep points took about 9 minutes a corner. Fix: the bench reads the closed loop's input
+  offset at each code from one operating point (the loop nulls the code's correction as in use),
+  and the CAL threshold from OUT - VGR at the codes about the null: 50 s a corner, the step and
+  reach within 0.7 % of the sweep's figures (dac_lsb 0.50213 against 0.50160 mV at tt).
 - **T8. Operating points of fast_hot mismatch samples stop in the search** ("timestep too
   small ... xcore.xq1_1" at 27 C after gmin, source and transient stepping; 6 of 10 drift
   samples in a first run). The same samples stop in the deck with every block (vref_analog).

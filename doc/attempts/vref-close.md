@@ -90,8 +90,8 @@ recorded below; neither is kept.
    20 mV while CAL is high, and Cc keeps the charge it has in closed loop, so the gate's move
    from VGR to OUT is a step of millivolts. In CAL:
    - M5 and its load leave OUT (switches in their drains, MSD and MSL), and a small OTA on o1 and
-     d1 (60 nA tail) drives OUT through RX (300 kOhm) into VGR. OUT - VGR has the sign of the
-     latch's decision and is 10 to 21 mV at its ends; VGR itself moves by about 4 mV.
+     d1 (60 nA tail) drives OUT through RX (230 kOhm) into VGR. OUT - VGR has the sign of the
+     latch's decision and is 9 to 18 mV at its ends; VGR itself moves by about 4 mV.
    - Cc sits between VGR (through Rz) and nd, a replica of the closed-loop o1, and M5's gate
      waits on nd. When CAL falls, o1 and OUT take Cc's charge and start within about 15 mV of
      their closed-loop levels.
