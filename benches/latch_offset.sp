@@ -1,7 +1,7 @@
 latch_offset: strongarm latch input offset from differential ramps under a fast strobe
 
 .param cm = 1.6
-.param period = 60n
+.param period = 100n
 
 * supply: 10 Ohm of wiring and 10 pF of the rail's own decoupling
 vvdd vddsrc 0 {vdd}
@@ -10,8 +10,9 @@ cvdd vdd_l 0 10p
 vvddd vdddsrc 0 {vddd}
 rvddd vdddsrc vddd_l 10
 
-* strobe: 2 ns edges, 20 ns high, mid-rise of strobe k near 21 ns + k period
-vclk clksrc 0 pulse(0 {vdd} 20n 2n 2n 20n {period})
+* strobe: 2 ns edges, mid-rise of strobe k near 21 ns + k period; a decision near the flip can
+* take over 20 ns at slow_cold, so CLK stays high for 60 ns
+vclk clksrc 0 pulse(0 {vdd} 20n 2n 2n 60n {period})
 rclk clksrc clk 1k
 
 * differential input, set by each ramp below

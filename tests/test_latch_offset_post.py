@@ -6,7 +6,7 @@ import latch_offset
 from waves import WaveError
 
 VDD = 3.3
-PERIOD = 60e-9
+PERIOD = 100e-9
 T0 = 21e-9
 
 
@@ -20,7 +20,7 @@ def made_up_ramp(v_first, v_step, count, trip, decide=None, unresolved=()):
     t = np.arange(0.0, T0 + count * PERIOD - 3e-9, 0.25e-9)
     phase = (t - (T0 - 1e-9)) % PERIOD
     started = t >= T0 - 1e-9
-    clk = np.where(started & (phase < 22e-9), VDD, 0.0)
+    clk = np.where(started & (phase < 62e-9), VDD, 0.0)
     vd = v_first + v_step * (t - T0) / PERIOD
     q = np.zeros_like(t)
     sp = np.zeros_like(t)
@@ -29,7 +29,7 @@ def made_up_ramp(v_first, v_step, count, trip, decide=None, unresolved=()):
     for k in range(count):
         tk = T0 + k * PERIOD
         decision = decide(v_first + v_step * k)
-        high = (t >= tk + 3e-9) & (t < tk + 21e-9)
+        high = (t >= tk + 3e-9) & (t < tk + 61e-9)
         if k not in unresolved:
             (sp if decision else rp)[high] = VDD
             held = VDD if decision else 0.0
