@@ -26,11 +26,11 @@ measures.
 | Ports | Tied in vref_analog to | Opened by |
 |---|---|---|
 | vdd_su, vdd_sok, vdd_amp, vdd_fol (supplies of startup, supply_ok, ctat_amp and ctat_follower) | VDD | core_start, supply_trip and amp_ol, each with an ammeter in its block's supply |
-| amp_out, fol_g (the amplifier's output, the follower's gate) | amp_out | loop, amp_ol and the model's loop deck with a series AC source, dac with fol_g on vgr, the model's core deck with fol_g on ground |
-| rct, amp_inm, fol_s (R_CTAT in the core, the amplifier's INM, the follower's source) | rct | dac with amp_inm from the bench, amp_ol and the model's loop deck with an ammeter from fol_s to rct, the model's core deck with rct on a source |
+| amp_out, fol_g (the amplifier's output, the follower's gate) | amp_out | loop, amp_ol and the model's loop deck with a series AC source, the model's core deck with fol_g on ground |
+| rct, amp_inm, fol_s (R_CTAT in the core, the amplifier's INM, the follower's source) | rct | amp_ol and the model's loop deck with an ammeter from fol_s to rct, the model's core deck with rct on a source |
 | ictat, trim_out (the follower's copy and ptat_trim's current, both into VREF) | VREF | amp_ol and the model's loop deck with an ammeter in ictat, trim with ictat on ground, the model's core deck with ictat on ground and trim_out on a source |
 | iflat, amp_iflat (the follower's IFLAT current, the amplifier's DAC bias input) | iflat | dac with an ammeter between them |
-| vgr (the follower's replica, the latch's reference) | vgr | dac, which holds the follower's gate on it |
+| vgr (the follower's replica, the amplifier's clamp in CAL) | vgr | none |
 
 ## Common environment
 
@@ -109,13 +109,12 @@ input gates sit on INP inside the cell, so such a source is common to both.
 | trim | vref_blocks with VDDD present, the follower's copy (ictat) to ground, so that VREF carries the PTAT part alone; TRIM steps 32, 0, 63, 31 in one run (32 to 60 us, then 20 us each), so every code sees one mismatch sample; figures are means over the last 5 us of each code | vptat_mid, trim_lsb_mv ((V63 - V0) / 63), trim_span_lo_mv (V0 - V32), trim_span_hi_mv (V63 - V32), trim_step_mid_mv (V32 - V31) |
 | loop | vref_blocks, codes 32, CAL low, broken between amp_out and fol_g by a series AC source (Middlebrook; DC closed), so the latch stays on the amplifier's side | pm_deg (180 + phase of T at unity), ugf_khz, dc_gain_db |
 | amp_ol | the loop bench's circuit with ammeters in vdd_amp, vdd_fol, fol_s and ictat; A = v(amp_out) / (v(xa.vbe3) - v(rct)) whatever the loop around it | dc_gain_db, gbw_khz, ph_gbw_deg, idd_amp_ua, idd_fol_ua (10 us transient after the operating point), ictat_ua, copy_err_pct |
-| dac | vref_blocks with the amplifier open loop at the loop's common mode: INP = V_BE3, amp_inm = v(xa.vbe3) - vd through 1 kOhm; fol_g on vgr holds the follower as CAL does, so it gives the real IFLAT (through an ammeter from iflat to amp_iflat) and VGR whatever CAL is | dac_lsb_mv, dac_range_neg_mv, dac_range_pos_mv, dac_zero_mv, dac_step_mid_lsb, dac_step_33_lsb, cal_shift_lsb, cal_code, iflat_ua |
+| dac | vref_blocks with the loop closed as in use, the follower's IFLAT through an ammeter into the amplifier; one operating point a code | dac_lsb_mv, dac_range_neg_mv, dac_range_pos_mv, dac_zero_mv, dac_step_mid_lsb, dac_step_33_lsb, c_turn, cal_shift_lsb, cal_swing_neg_mv, cal_swing_pos_mv, iflat_ua |
 | latch | two latches at each of 1.3, 1.6 and 2.2 V common mode, +1 mV then -1 mV (and the reverse), CLK 1 MHz at VDD level, Q into an ls_down | q_pos (every +1 mV decision read 1), q_neg (any -1 mV decision read 1), t_dec_ns, iavg_latch_ua (mean over 8 strobes) |
 | levels | ls_up and ls_down; VDDD ramps in 1 us, VDD from 2 to 12 us with ls_down's input following it, 10 toggles from 20 us, inputs high 30 to 40 us and low 40 to 50 us | tpd_up_ns, tpd_down_ns (worst edge of Y and YB at the 4th toggle), y/yb/yd high and low levels, vmax_logic_in_v (the highest voltage at the logic's input, ramp included), iq_ls_na (static current of one ls_up and one ls_down, inputs high or low, the larger) |
 
-The dac bench finds, for codes 0, 31, 32, 33 and 63, the null vd_n(code) at which OUT crosses
-VGR (a 20 uV sweep over +-20 mV, then 0.2 uV about the crossing). Raising the code raises OUT, so
-vd_n falls by one LSB a code:
+The dac bench reads, for codes 0, 31, 32, 33 and 63, the closed loop's input offset
+vd_n(code) = V(INP) - V(INM), which nulls the code's correction. vd_n falls by one LSB a code:
 
 | Figure | Definition |
 |---|---|
@@ -125,11 +124,12 @@ vd_n falls by one LSB a code:
 | dac_zero_mv | vd_n(32), the systematic input offset at code 32 |
 | dac_step_mid_lsb | (vd_n(31) - vd_n(32)) / LSB, the MSB transition |
 | dac_step_33_lsb | (vd_n(32) - vd_n(33)) / LSB |
-| cal_shift_lsb | the half-LSB shift of CAL referred to the input, -0.5 by design |
+| c_turn | the code, interpolated, where OUT - VGR turns positive with CAL = 1 (the latch's decision) |
+| cal_shift_lsb | 32 + vd_n(32) / LSB (the null's code) less c_turn, -0.5 by design: the SAR rounds |
+| cal_swing_neg_mv, cal_swing_pos_mv | VGR - OUT at code 0 and OUT - VGR at code 63 with CAL = 1, the swing the latch reads |
 
-The half-LSB shift is taken at the code nearest the null, with OUT on 10 kOhm to VGR so that
-the amplifier's gain is finite. OUT is read with CAL = 1, and the vd that gives the same OUT with
-CAL = 0 is the shift, since the two states differ only by the half cell.
+With CAL = 1 the inverting input's gate sits on V_BE3, so the threshold is found in codes, from
+OUT - VGR at the five codes about the null.
 
 The block benches hold the logic pins at VDDD through 1 kOhm and load CMP_D, OK_D and GOOD_D
 with 5 fF each. The latch, levels and amp_ol benches have rows only in the crossings
