@@ -63,13 +63,13 @@ C {lab_pin.sym} 420 -330 0 0 {name=l29 sig_type=std_logic lab=op}
 C {lab_pin.sym} 380 -300 0 0 {name=l30 sig_type=std_logic lab=on}
 C {lab_pin.sym} 420 -270 0 0 {name=l31 sig_type=std_logic lab=dm}
 C {lab_pin.sym} 420 -300 0 0 {name=l32 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 200 -100 0 0 {name=M2 l=7u w=70u ng=10 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {input +: 70u/7u in ten fingers, sigma dVth 0.45 mV for the pair (7 mV um / 22 um, x sqrt 2); 4u/1u gave 5 mV} 240 -60 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 -100 0 0 {name=M2 l=5u w=40u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {input +: 40u/5u in four fingers, sigma dVth 0.7 mV for the pair (7 mV um / 14 um, x sqrt 2); 4u/1u gave 5 mV, and 70u/7u (0.45 mV) left the loop bench's operating point unsolved at tt with CLK low} 240 -60 0 0 0.15 0.15 {}
 C {lab_pin.sym} 220 -130 0 0 {name=l33 sig_type=std_logic lab=dp}
 C {lab_pin.sym} 180 -100 0 0 {name=l34 sig_type=std_logic lab=INP}
 C {lab_pin.sym} 220 -70 0 0 {name=l35 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 220 -100 0 0 {name=l36 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 400 -100 0 0 {name=M3 l=7u w=70u ng=10 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 -100 0 0 {name=M3 l=5u w=40u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {input -, as M2} 440 -60 0 0 0.15 0.15 {}
 C {lab_pin.sym} 420 -130 0 0 {name=l37 sig_type=std_logic lab=dm}
 C {lab_pin.sym} 380 -100 0 0 {name=l38 sig_type=std_logic lab=INM}
