@@ -83,69 +83,5 @@ let dac_step_33_lsb = ($vn32 - $vn33) / dac_lsb_mv
 set lsbs = "$&dac_lsb_mv"
 print dac_lsb_mv dac_range_neg_mv dac_range_pos_mv dac_zero_mv dac_step_mid_lsb dac_step_33_lsb
 
-* calibration threshold and output swing with CAL high
-* In CAL the inverting input sits on VBE3, so the threshold is found in codes: OUT - VGR at the codes about the null gives the code where the latch's decision turns,
-* and cal_shift_lsb is the null's code less that code (the half-LSB shift makes it -0.5).
-* Values pass between analyses as strings, since each op starts a plot of its own.
-alter vcal dc = $vvs
-let c_null = 32 + $vn32 / $lsbs
-let c_lo = floor(c_null) - 1
-set cnulls = "$&c_null"
-set clos = "$&c_lo"
-foreach step 0 1 2 3 4
-  let cv = $clos + $step
-  foreach b 5 4 3 2 1 0
-    let bit = floor(cv / 2^$b) - 2*floor(cv / 2^($b + 1))
-    if bit > 0.5
-      alter vos$b dc = $vvs
-    else
-      alter vos$b dc = 0
-    end
-  end
-  op
-  let dv = (v(amp_out) - v(vgr)) * 1e3
-  set dv$step = "$&dv"
-end
-let c_turn = -1
-let d = vector(5)
-let d[0] = $dv0
-let d[1] = $dv1
-let d[2] = $dv2
-let d[3] = $dv3
-let d[4] = $dv4
-let k = 0
-while k lt 4
-  if d[k] lt 0 & d[k+1] ge 0 & c_turn lt 0
-    let c_turn = $clos + k + d[k] / (d[k] - d[k+1])
-  end
-  let k = k + 1
-end
-if c_turn lt 0
-  echo "dac: OUT - VGR does not turn between codes"
-  quit 1
-end
-let cal_shift_lsb = $cnulls - c_turn
-set shifts = "$&cal_shift_lsb"
-set turns = "$&c_turn"
-
-* swing at the ends of the code range
-foreach cv 0 63
-  foreach b 5 4 3 2 1 0
-    let bit = floor($cv / 2^$b) - 2*floor($cv / 2^($b + 1))
-    if bit > 0.5
-      alter vos$b dc = $vvs
-    else
-      alter vos$b dc = 0
-    end
-  end
-  op
-  let sw = (v(amp_out) - v(vgr)) * 1e3
-  set sw$cv = "$&sw"
-end
-let cal_swing_neg_mv = -$sw0
-let cal_swing_pos_mv = $sw63
-let cal_shift_lsb = $shifts
-let c_turn = $turns
-print c_turn cal_shift_lsb cal_swing_neg_mv cal_swing_pos_mv
 .endc
 .end

@@ -22,6 +22,16 @@ class BenchError(Exception):
     """A simulation failed or its output is not what the bench needs."""
 
 
+# Near the trip the open-loop amplifier (105 dB) left some operating points of the search
+# unsolvable (code 33 at fast_hot stopped in gmin and source stepping). While CAL is high, OUT
+# sits on 10 kOhm to a copy of VGR, a bench instrument: OUT - VGR keeps the sign of the latch's
+# decision (the second stage's current at OUT = VGR) and stays within about 50 mV.
+MEASURE = """* search load: OUT on 10 kOhm to a copy of VGR while CAL is high, 1 POhm once CAL falls
+.param rmeas = {{1e4 + (1 - cal) * 1e15}}
+Emeas meas_ref 0 {vgr} 0 1
+Rmeas {out} meas_ref {{rmeas}}"""
+
+
 def deck_text(root, header, netlist, body_control, trim=32, code=32, cal=1, ac=False, options=""):
     """The ngspice deck: the analog part, its world, and a .control block."""
     ac_part = " AC 1" if ac else ""
@@ -63,6 +73,7 @@ xa VDD VDDD 0 VREF TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 OS_D5 OS_D4 OS_D3 OS_D2 O
 Ccmp CMP_D 0 5f
 Cok OK_D 0 5f
 Cgood GOOD_D 0 5f
+{MEASURE.format(out="xa.amp_out", vgr="xa.vgr")}
 * VREF's next stage: a buffer's input gate (hv PMOS 20/1 um) and 1 pF
 XMload nl_d VREF nl_s VDD sg13_hv_pmos w=20u l=1u ng=1 m=1
 Rload_s VDD nl_s 100k

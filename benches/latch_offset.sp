@@ -44,10 +44,10 @@ let t0 = 21n
 let tstep = period_c / 20
 let half = vdd_c / 2
 
-* coarse ramp: 4 mV a strobe, -16 to +16 mV
-let vlow = -16m
+* coarse ramp: 4 mV a strobe, -40 to +40 mV
+let vlow = -40m
 let vstep = 4m
-let nstrobe = 9
+let nstrobe = 21
 let tend = t0 + nstrobe * period_c
 let tstop = tend - 3n
 let v0 = vlow - vstep * t0 / period_c

@@ -26,19 +26,15 @@ C {ipin.sym} -1400 -680 0 0 {name=p19 lab=OSB3}
 C {ipin.sym} -1400 -640 0 0 {name=p20 lab=OSB2}
 C {ipin.sym} -1400 -600 0 0 {name=p21 lab=OSB1}
 C {ipin.sym} -1400 -560 0 0 {name=p22 lab=OSB0}
-C {ipin.sym} -1400 -520 0 0 {name=p23 lab=VGR}
-C {opin.sym} -1400 -480 0 0 {name=p24 lab=VGRL}
 T {ctat_amp: two-stage Miller amplifier of the CTAT loop (Harrison, Connelly, Stair, sec. II.B).
 PMOS input pair in weak inversion on a PTAT tail, NMOS mirror load, NMOS common-source second stage,
 Miller Cc (cmim) with nulling Rz (rppd). INP = non-inverting (VBE3), INM = inverting (RCT).
-CAL=1 (CALB=0): M2's gate moves from INM to INP inside the cell (the pins stay apart), the offset DAC
-is lowered by half an LSB (SAR rounds), M5 and its load are off, and a small OTA on o1 and d1 drives OUT through
-RX into VGR, so OUT stays within about 18 mV of VGR for the latch. Cc is parked between d1 and VGR, so
-when CAL falls o1 and OUT start near their closed-loop levels and V_REF takes no step.
+CAL=1 (CALB=0): M2's gate moves from INM to INP inside the cell (the pins stay apart), Cc is opened,
+OUT is free and fast for the latch, and the offset DAC is lowered by half an LSB (SAR rounds).
 Offset DAC: 6 binary bits of I_b = IFLAT/90 (about 11 nA) steered to o1 (bit=1: OUT rises) or d1;
 the fixed 1.5 I_b on d1 and the half cell make code 32 = zero; step 2 I_b / gm1 = 0.5 mV.
 gm1 = I_D/(n V_T) with I_D PTAT is flat over T, and IFLAT is flat: the step is flat.
-Supply: 2 uA (bias) + 1 uA + 4 uA (tail) + 4 uA (second stage, off in CAL) = 11 uA (11.8 uA at tt, 27 C in the
+Supply: 2 uA (bias) + 1 uA + 4 uA (tail) + 4 uA (second stage) = 11 uA (11.8 uA at tt, 27 C in the
 amp_ol bench, schematic: the copies run a little above I_U); the DAC runs on IFLAT from the follower.} -1400 -1900 0 0 0.3 0.3 {}
 T {bias: one unit copy -> NMOS diode -> 1 uA into a low-Vov PMOS diode} -60 -1150 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 -1000 0 0 {name=MU1 l=20u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
@@ -160,8 +156,8 @@ C {lab_pin.sym} 1400 -470 0 0 {name=l70 sig_type=std_logic lab=VSS}
 T {wires: o1, d1 run
 along the DAC} 1410 -520 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1900 -400 0 0 {name=M5 l=4u w=16u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1920 -430 0 0 {name=l71 sig_type=std_logic lab=d5}
-C {lab_pin.sym} 1880 -400 0 0 {name=l72 sig_type=std_logic lab=g5}
+C {lab_pin.sym} 1920 -430 0 0 {name=l71 sig_type=std_logic lab=OUT}
+C {lab_pin.sym} 1880 -400 0 0 {name=l72 sig_type=std_logic lab=o1}
 C {lab_pin.sym} 1920 -370 0 0 {name=l73 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1920 -400 0 0 {name=l74 sig_type=std_logic lab=VSS}
 T {second stage: 2 x M3 at 2 x its
@@ -169,7 +165,7 @@ current (4 uA): no systematic offset} 1940 -390 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1800 -1000 0 0 {name=ML1 l=4u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1820 -1030 0 0 {name=l75 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1780 -1000 0 0 {name=l76 sig_type=std_logic lab=nbp}
-C {lab_pin.sym} 1820 -970 0 0 {name=l77 sig_type=std_logic lab=nld}
+C {lab_pin.sym} 1820 -970 0 0 {name=l77 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} 1820 -1000 0 0 {name=l78 sig_type=std_logic lab=VDD}
 T {load 4 x MP0 = 4 uA:
 OUT reaches VDD - 0.3 V
@@ -178,19 +174,19 @@ at 2.7 V, -40 C)} 1840 -960 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2000 -1000 0 0 {name=ML2 l=4u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2020 -1030 0 0 {name=l79 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1980 -1000 0 0 {name=l80 sig_type=std_logic lab=nbp}
-C {lab_pin.sym} 2020 -970 0 0 {name=l81 sig_type=std_logic lab=nld}
+C {lab_pin.sym} 2020 -970 0 0 {name=l81 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} 2020 -1000 0 0 {name=l82 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2200 -1000 0 0 {name=ML3 l=4u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2220 -1030 0 0 {name=l83 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2180 -1000 0 0 {name=l84 sig_type=std_logic lab=nbp}
-C {lab_pin.sym} 2220 -970 0 0 {name=l85 sig_type=std_logic lab=nld}
+C {lab_pin.sym} 2220 -970 0 0 {name=l85 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} 2220 -1000 0 0 {name=l86 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2400 -1000 0 0 {name=ML4 l=4u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2420 -1030 0 0 {name=l87 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2380 -1000 0 0 {name=l88 sig_type=std_logic lab=nbp}
-C {lab_pin.sym} 2420 -970 0 0 {name=l89 sig_type=std_logic lab=nld}
+C {lab_pin.sym} 2420 -970 0 0 {name=l89 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} 2420 -1000 0 0 {name=l90 sig_type=std_logic lab=VDD}
-T {compensation: Cc parked in CAL} 1960 -780 0 0 0.2 0.2 {}
+T {compensation: CAL opens Cc} 1960 -780 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2000 -700 0 0 {name=SC l=0.5u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 -730 0 0 {name=l91 sig_type=std_logic lab=nc}
 C {lab_pin.sym} 1980 -700 0 0 {name=l92 sig_type=std_logic lab=CALB}
@@ -207,7 +203,7 @@ loop GBW = gm1/Cc ~ 0.7 MHz,
 PM > 80 deg at every corner} 2320 -740 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 2500 -700 0 0 {name=RZ w=1e-6 l=80e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2500 -730 0 0 {name=l97 sig_type=std_logic lab=nr}
-C {lab_pin.sym} 2500 -670 0 0 {name=l98 sig_type=std_logic lab=nz}
+C {lab_pin.sym} 2500 -670 0 0 {name=l98 sig_type=std_logic lab=OUT}
 T {Rz 1u x 80u = 21 kOhm,
 about 1.3/gm2: zero into
 the left half plane} 2520 -660 0 0 0.15 0.15 {}
@@ -356,124 +352,3 @@ C {lab_pin.sym} 3420 470 0 0 {name=l199 sig_type=std_logic lab=sfm}
 C {lab_pin.sym} 3380 500 0 0 {name=l200 sig_type=std_logic lab=IFLAT}
 C {lab_pin.sym} 3420 530 0 0 {name=l201 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 3420 500 0 0 {name=l202 sig_type=std_logic lab=VSS}
-T {calibration output: OUT held within a few mV of VGR, Cc parked} -60 780 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 1000 0 0 {name=SG5 l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 970 0 0 {name=l204 sig_type=std_logic lab=g5}
-C {lab_pin.sym} -20 1000 0 0 {name=l205 sig_type=std_logic lab=CALB}
-C {lab_pin.sym} 20 1030 0 0 {name=l206 sig_type=std_logic lab=o1}
-C {lab_pin.sym} 20 1000 0 0 {name=l207 sig_type=std_logic lab=VSS}
-T {M5 gate to o1 in
-closed loop} 40 1040 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 200 1000 0 0 {name=SR5 l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 220 970 0 0 {name=l208 sig_type=std_logic lab=g5}
-C {lab_pin.sym} 180 1000 0 0 {name=l209 sig_type=std_logic lab=CAL}
-C {lab_pin.sym} 220 1030 0 0 {name=l210 sig_type=std_logic lab=nd}
-C {lab_pin.sym} 220 1000 0 0 {name=l211 sig_type=std_logic lab=VSS}
-T {M5 gate on the d1 replica in CAL,
-so o1 takes no charge when CAL falls} 240 1040 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 400 1000 0 0 {name=MSL l=0.5u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 420 970 0 0 {name=l212 sig_type=std_logic lab=nld}
-C {lab_pin.sym} 380 1000 0 0 {name=l213 sig_type=std_logic lab=CAL}
-C {lab_pin.sym} 420 1030 0 0 {name=l214 sig_type=std_logic lab=OUT}
-C {lab_pin.sym} 420 1000 0 0 {name=l215 sig_type=std_logic lab=VDD}
-T {load off in CAL;
-30 mV at 4 uA} 440 1040 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 1200 1000 0 0 {name=RX w=0.5e-6 l=440e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1200 970 0 0 {name=l228 sig_type=std_logic lab=OUT}
-C {lab_pin.sym} 1200 1030 0 0 {name=l229 sig_type=std_logic lab=nz}
-T {230 kOhm: 60 nA
-gives 9 to 18 mV;
-shorted in closed loop} 1220 1040 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1400 1000 0 0 {name=SCD l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1420 970 0 0 {name=l230 sig_type=std_logic lab=nc}
-C {lab_pin.sym} 1380 1000 0 0 {name=l231 sig_type=std_logic lab=CAL}
-C {lab_pin.sym} 1420 1030 0 0 {name=l232 sig_type=std_logic lab=nd}
-C {lab_pin.sym} 1420 1000 0 0 {name=l233 sig_type=std_logic lab=VSS}
-T {Cc holds nd - VGR
-in CAL, so o1 and OUT
-start near their
-closed-loop levels} 1440 1040 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1600 1000 0 0 {name=TZN l=0.5u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1620 970 0 0 {name=l234 sig_type=std_logic lab=nz}
-C {lab_pin.sym} 1580 1000 0 0 {name=l235 sig_type=std_logic lab=CALB}
-C {lab_pin.sym} 1620 1030 0 0 {name=l236 sig_type=std_logic lab=OUT}
-C {lab_pin.sym} 1620 1000 0 0 {name=l237 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1800 1000 0 0 {name=TZP l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1820 970 0 0 {name=l238 sig_type=std_logic lab=OUT}
-C {lab_pin.sym} 1780 1000 0 0 {name=l239 sig_type=std_logic lab=CAL}
-C {lab_pin.sym} 1820 1030 0 0 {name=l240 sig_type=std_logic lab=nz}
-C {lab_pin.sym} 1820 1000 0 0 {name=l241 sig_type=std_logic lab=VDD}
-T {Rz to OUT} 1840 1040 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2000 1000 0 0 {name=TVN l=0.5u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2020 970 0 0 {name=l242 sig_type=std_logic lab=nz}
-C {lab_pin.sym} 1980 1000 0 0 {name=l243 sig_type=std_logic lab=CAL}
-C {lab_pin.sym} 2020 1030 0 0 {name=l244 sig_type=std_logic lab=VGR}
-C {lab_pin.sym} 2020 1000 0 0 {name=l245 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2200 1000 0 0 {name=TVP l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2220 970 0 0 {name=l246 sig_type=std_logic lab=VGR}
-C {lab_pin.sym} 2180 1000 0 0 {name=l247 sig_type=std_logic lab=CALB}
-C {lab_pin.sym} 2220 1030 0 0 {name=l248 sig_type=std_logic lab=nz}
-C {lab_pin.sym} 2220 1000 0 0 {name=l249 sig_type=std_logic lab=VDD}
-T {Rz to VGR in CAL} 2240 1040 0 0 0.15 0.15 {}
-T {calibration output stage: +-60 nA, balanced at o1 = d1 as the closed loop is} -60 1280 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 1500 0 0 {name=MCA l=4u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 1470 0 0 {name=l301 sig_type=std_logic lab=OUT}
-C {lab_pin.sym} -20 1500 0 0 {name=l302 sig_type=std_logic lab=o1}
-C {lab_pin.sym} 20 1530 0 0 {name=l303 sig_type=std_logic lab=ct}
-C {lab_pin.sym} 20 1500 0 0 {name=l304 sig_type=std_logic lab=VSS}
-T {pair in weak inversion:
-1.7 mV sigma is 5 uV
-at the input} 40 1540 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 200 1500 0 0 {name=MCB l=4u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 220 1470 0 0 {name=l305 sig_type=std_logic lab=cb}
-C {lab_pin.sym} 180 1500 0 0 {name=l306 sig_type=std_logic lab=d1}
-C {lab_pin.sym} 220 1530 0 0 {name=l307 sig_type=std_logic lab=ct}
-C {lab_pin.sym} 220 1500 0 0 {name=l308 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 400 1500 0 0 {name=MCT l=32u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 420 1470 0 0 {name=l309 sig_type=std_logic lab=ct}
-C {lab_pin.sym} 380 1500 0 0 {name=l310 sig_type=std_logic lab=nbn}
-C {lab_pin.sym} 420 1530 0 0 {name=l311 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 420 1500 0 0 {name=l312 sig_type=std_logic lab=VSS}
-T {tail MB / 18 = 60 nA:
-OUT within 18 mV of VGR,
-VGR moves 4 mV} 440 1540 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 600 1500 0 0 {name=MPB l=8u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 620 1470 0 0 {name=l313 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 580 1500 0 0 {name=l314 sig_type=std_logic lab=cb}
-C {lab_pin.sym} 620 1530 0 0 {name=l315 sig_type=std_logic lab=cb}
-C {lab_pin.sym} 620 1500 0 0 {name=l316 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 800 1500 0 0 {name=MPA l=8u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 820 1470 0 0 {name=l317 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 780 1500 0 0 {name=l318 sig_type=std_logic lab=cb}
-C {lab_pin.sym} 820 1530 0 0 {name=l319 sig_type=std_logic lab=OUT}
-C {lab_pin.sym} 820 1500 0 0 {name=l320 sig_type=std_logic lab=VDD}
-T {mirror} 840 1540 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1000 1500 0 0 {name=MDR l=16u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1020 1470 0 0 {name=l401 sig_type=std_logic lab=nd}
-C {lab_pin.sym} 980 1500 0 0 {name=l402 sig_type=std_logic lab=nd}
-C {lab_pin.sym} 1020 1530 0 0 {name=l403 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1020 1500 0 0 {name=l404 sig_type=std_logic lab=VSS}
-T {replica of M5 at its load's current (1/8 of each):
-nd is o1 of the closed loop. Cc parks
-on it, not on d1: VGR moves in CAL
-would reach d1 through Cc, and the
-first stage would regenerate} 1040 1540 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1200 1500 0 0 {name=MPR l=8u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1220 1470 0 0 {name=l405 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1180 1500 0 0 {name=l406 sig_type=std_logic lab=nbp}
-C {lab_pin.sym} 1220 1530 0 0 {name=l407 sig_type=std_logic lab=nd}
-C {lab_pin.sym} 1220 1500 0 0 {name=l408 sig_type=std_logic lab=VDD}
-T {0.54 uA} 1240 1540 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1400 1500 0 0 {name=MSD l=0.5u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1420 1470 0 0 {name=l421 sig_type=std_logic lab=OUT}
-C {lab_pin.sym} 1380 1500 0 0 {name=l422 sig_type=std_logic lab=CALB}
-C {lab_pin.sym} 1420 1530 0 0 {name=l423 sig_type=std_logic lab=d5}
-C {lab_pin.sym} 1420 1500 0 0 {name=l424 sig_type=std_logic lab=VSS}
-T {M5 off OUT in CAL;
-1 V of V_GS at 2.7 V, -40 C} 1440 1540 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 1600 1500 0 0 {name=RXM w=0.5e-6 l=440e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1600 1470 0 0 {name=l440 sig_type=std_logic lab=VGR}
-C {lab_pin.sym} 1600 1530 0 0 {name=l441 sig_type=std_logic lab=VGRL}
-T {twin of RX to the latch's other input:
-both inputs lag alike while VGR settles
-at power-up (30 mV/us at slow_cold)} 1620 1540 0 0 0.15 0.15 {}

@@ -15,61 +15,61 @@ the decision. CLK low: reset PMOS precharge op, on, dp, dm to VDD, no static cur
 latch holds Q. CLK rising: decide; Q = 1 when INP > INM (on falls, sp rises, sets the latch).
 The inverters give op and on equal loads whatever Q was: an SR latch on op/on directly made a
 state-dependent load (several mV of hysteresis). All devices sg13_hv.} -400 -900 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 -600 0 0 {name=M8 l=1.35u w=1.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {reset on: 1.5u/1.35u, still on as the tail turns on, so its mismatch shows (0.5u/0.45u: 1.3 mV)} 40 -560 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 -600 0 0 {name=M8 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {reset on: min L, 0.5u: precharge in ns, little C} 40 -560 0 0 0.15 0.15 {}
 C {lab_pin.sym} 20 -630 0 0 {name=l1 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} -20 -600 0 0 {name=l2 sig_type=std_logic lab=CLK}
 C {lab_pin.sym} 20 -570 0 0 {name=l3 sig_type=std_logic lab=on}
 C {lab_pin.sym} 20 -600 0 0 {name=l4 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 200 -600 0 0 {name=M6 l=1u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {cross P: 4u/1u, its dVth reaches the input most at fast_hot} 240 -560 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 200 -600 0 0 {name=M6 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {cross P: 1u/0.45u, regeneration; small C for 0.5 uA} 240 -560 0 0 0.15 0.15 {}
 C {lab_pin.sym} 220 -630 0 0 {name=l5 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 180 -600 0 0 {name=l6 sig_type=std_logic lab=op}
 C {lab_pin.sym} 220 -570 0 0 {name=l7 sig_type=std_logic lab=on}
 C {lab_pin.sym} 220 -600 0 0 {name=l8 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 400 -600 0 0 {name=M7 l=1u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 -600 0 0 {name=M7 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {cross P, as M6} 440 -560 0 0 0.15 0.15 {}
 C {lab_pin.sym} 420 -630 0 0 {name=l9 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 380 -600 0 0 {name=l10 sig_type=std_logic lab=on}
 C {lab_pin.sym} 420 -570 0 0 {name=l11 sig_type=std_logic lab=op}
 C {lab_pin.sym} 420 -600 0 0 {name=l12 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 600 -600 0 0 {name=M9 l=1.35u w=1.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 -600 0 0 {name=M9 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {reset op, as M8} 640 -560 0 0 0.15 0.15 {}
 C {lab_pin.sym} 620 -630 0 0 {name=l13 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 580 -600 0 0 {name=l14 sig_type=std_logic lab=CLK}
 C {lab_pin.sym} 620 -570 0 0 {name=l15 sig_type=std_logic lab=op}
 C {lab_pin.sym} 620 -600 0 0 {name=l16 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 800 -600 0 0 {name=M10 l=1.35u w=1.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {reset dp: no memory of the last decision; 1.5u/1.35u as M8 (0.5u/0.45u: 2.3 mV)} 840 -560 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 800 -600 0 0 {name=M10 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {reset dp: no memory of the last decision} 840 -560 0 0 0.15 0.15 {}
 C {lab_pin.sym} 820 -630 0 0 {name=l17 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 780 -600 0 0 {name=l18 sig_type=std_logic lab=CLK}
 C {lab_pin.sym} 820 -570 0 0 {name=l19 sig_type=std_logic lab=dp}
 C {lab_pin.sym} 820 -600 0 0 {name=l20 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1000 -600 0 0 {name=M11 l=1.35u w=1.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1000 -600 0 0 {name=M11 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {reset dm, as M10} 1040 -560 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1020 -630 0 0 {name=l21 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 980 -600 0 0 {name=l22 sig_type=std_logic lab=CLK}
 C {lab_pin.sym} 1020 -570 0 0 {name=l23 sig_type=std_logic lab=dm}
 C {lab_pin.sym} 1020 -600 0 0 {name=l24 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_hv_nmos.sym} 200 -300 0 0 {name=M4 l=1.5u w=6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {cross N: 6u/1.5u, about a tenth of its dVth reaches the input} 240 -260 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 -300 0 0 {name=M4 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {cross N: 1u/0.45u} 240 -260 0 0 0.15 0.15 {}
 C {lab_pin.sym} 220 -330 0 0 {name=l25 sig_type=std_logic lab=on}
 C {lab_pin.sym} 180 -300 0 0 {name=l26 sig_type=std_logic lab=op}
 C {lab_pin.sym} 220 -270 0 0 {name=l27 sig_type=std_logic lab=dp}
 C {lab_pin.sym} 220 -300 0 0 {name=l28 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 400 -300 0 0 {name=M5 l=1.5u w=6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 -300 0 0 {name=M5 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {cross N, as M4} 440 -260 0 0 0.15 0.15 {}
 C {lab_pin.sym} 420 -330 0 0 {name=l29 sig_type=std_logic lab=op}
 C {lab_pin.sym} 380 -300 0 0 {name=l30 sig_type=std_logic lab=on}
 C {lab_pin.sym} 420 -270 0 0 {name=l31 sig_type=std_logic lab=dm}
 C {lab_pin.sym} 420 -300 0 0 {name=l32 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 200 -100 0 0 {name=M2 l=5u w=40u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {input +: 40u/5u in four fingers, sigma dVth 0.7 mV for the pair (7 mV um / 14 um, x sqrt 2); 4u/1u gave 5 mV, and 70u/7u (0.45 mV) left the loop bench's operating point unsolved at tt with CLK low} 240 -60 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 -100 0 0 {name=M2 l=1u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {input +: 4u/1u, sigma Vth 3.5 mV each (7 mV um / 2 um); pair 5 mV, / amp gain in CAL} 240 -60 0 0 0.15 0.15 {}
 C {lab_pin.sym} 220 -130 0 0 {name=l33 sig_type=std_logic lab=dp}
 C {lab_pin.sym} 180 -100 0 0 {name=l34 sig_type=std_logic lab=INP}
 C {lab_pin.sym} 220 -70 0 0 {name=l35 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 220 -100 0 0 {name=l36 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 400 -100 0 0 {name=M3 l=5u w=40u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 -100 0 0 {name=M3 l=1u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {input -, as M2} 440 -60 0 0 0.15 0.15 {}
 C {lab_pin.sym} 420 -130 0 0 {name=l37 sig_type=std_logic lab=dm}
 C {lab_pin.sym} 380 -100 0 0 {name=l38 sig_type=std_logic lab=INM}
@@ -164,14 +164,3 @@ C {lab_pin.sym} 2220 -330 0 0 {name=l101 sig_type=std_logic lab=Q}
 C {lab_pin.sym} 2180 -300 0 0 {name=l102 sig_type=std_logic lab=qb}
 C {lab_pin.sym} 2220 -270 0 0 {name=l103 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2220 -300 0 0 {name=l104 sig_type=std_logic lab=VSS}
-T {kick-back: equal caps on both inputs} 2400 -460 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2400 -300 0 0 {name=CKP model=cap_cmim w=18e-6 l=18e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 2400 -330 0 0 {name=l105 sig_type=std_logic lab=INP}
-C {lab_pin.sym} 2400 -270 0 0 {name=l106 sig_type=std_logic lab=VSS}
-T {0.5 pF each: the input pair's
-kick lands alike on OUT (high
-impedance in CAL) and VGR, so
-it leaves no offset} 2420 -260 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 2600 -300 0 0 {name=CKM model=cap_cmim w=18e-6 l=18e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 2600 -330 0 0 {name=l107 sig_type=std_logic lab=INM}
-C {lab_pin.sym} 2600 -270 0 0 {name=l108 sig_type=std_logic lab=VSS}

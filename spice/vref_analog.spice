@@ -31,11 +31,11 @@ xtrim  VDD VSS vbp vbpc trim_out t5 t4 t3 t2 t1 t0 tb5 tb4 tb3 tb2 tb1 tb0 ptat_
 
 * ctat loop, inp = vbe3 and inm = rct
 xamp   vdd_amp VSS vbp vbpc vbe3 amp_inm amp_out amp_iflat cal calb os5 os4 os3 os2 os1 os0
-+      osb5 osb4 osb3 osb2 osb1 osb0 vgr vgrl ctat_amp
++      osb5 osb4 osb3 osb2 osb1 osb0 ctat_amp
 xfol   vdd_fol VSS vbp vbpc fol_g fol_s ictat vgr iflat cal calb ctat_follower
 
 * comparator, amplifier out against vgr
-xlat   VDD VSS strobe amp_out vgrl q latch
+xlat   VDD VSS strobe amp_out vgr q latch
 
 * level shifters down
 * Non-inverting, so a missing VDD reads 0 (not ready) on the logic side.

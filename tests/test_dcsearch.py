@@ -137,6 +137,7 @@ def test_drift_known_answer(monkeypatch):
     assert f["offset_drift_mv"] == pytest.approx(0.47) and f["code"] == 35
     deck = decks[0]
     assert "dc temp 27 27 1" in deck and "dc temp -40.0 125.0 165.0" in deck
+    assert "Rmeas xa.amp_out meas_ref {rmeas}" in deck and "Emeas meas_ref 0 xa.vgr 0 1" in deck
     assert "v(xa.xblocks.vbe3) - v(xa.rct)" in deck and "vref_analog" in deck
     for b in range(6):
         assert deck.count(f"\nRos{b} os{b}_src OS_D{b} 1k") == 1
@@ -153,10 +154,12 @@ def test_drift_refuses_missing_figures_and_a_stopped_core(monkeypatch):
         dcsearch.mode_drift("/r", "h.spice", "n.spice", "/w")
 
 
-def test_no_source_on_the_analog_part_inner_nodes():
+def test_search_load_only_while_cal_is_high():
     deck = dcsearch.deck_text("/r", "h.spice", "n.spice", "op")
-    assert "xa.amp_out" not in deck.split(".control")[0]
-    assert not any(line.startswith(("E", "e", "G", "g", "B", "b")) for line in deck.splitlines())
+    assert ".param rmeas = {1e4 + (1 - cal) * 1e15}" in deck
+    assert "Rmeas xa.amp_out meas_ref {rmeas}" in deck and "Emeas meas_ref 0 xa.vgr 0 1" in deck
+    for cal, ohms in ((1, 1e4), (0, 1e15 + 1e4)):
+        assert 1e4 + (1 - cal) * 1e15 == ohms
 
 
 def test_a_failed_run_is_tried_again_at_another_gmin(monkeypatch, tmp_path):
