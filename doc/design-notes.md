@@ -33,19 +33,11 @@ figures are in the CI signoff run (README, Results).
 - **ctat_amp.** PMOS pair 100u/1u in weak inversion (gm1 about 44 uS), bulk on its 4 uA tail;
   NMOS mirror 8u/4u; second stage 16u/4u at 4 uA; Cc 7.4 pF cmim with Rz 21 kOhm rppd. DC gain
   105 dB, GBW 1.0 MHz, 11.8 uA at tt (amp_ol). CAL moves the inverting input transistor's gate to
-  INP inside the cell. Offset DAC: 1u/32u NMOS units of IFLAT/90 (about 11 nA),
+  INP inside the cell and opens Cc. Offset DAC: 1u/32u NMOS units of IFLAT/90 (about 11 nA),
   binary 32..1 units steered to either side of the first stage; code 32 is zero; a half unit
-  moves sides in CAL (effective code - 0.5). Step 0.506 / 0.512 / 0.514 mV, reach -16.2 / +15.7 mV
-  at tt (dac at tt, slow_cold, fast_hot).
-  In CAL the second stage and its load are switched off OUT at their drains (MSD, MSL), and a
-  small OTA on o1 and d1 (4u/4u pair, 60 nA tail, 1u/8u PMOS mirror) drives OUT through RX
-  (230 kOhm rppd) into VGR: OUT stays within 9 to 18 mV of VGR (dac bench, rows cal_swing_neg
-  and cal_swing_pos), and the OTA balances where o1 = d1, as the
-  closed loop does, so the decision threshold lies half an LSB above the closed-loop null at every
-  corner. Cc is parked between VGR (through Rz) and nd, a replica of the closed-loop o1 (a 1/8
-  copy of M5 at 1/8 of its load's current), and M5's gate waits on nd too. When CAL falls o1 and
-  OUT start within about 15 mV of their closed-loop levels, and V_REF's least value after CAL is
-  0.995 to 1.000 of its final value (failures B12 to B17).
+  moves sides in CAL (effective code - 0.5). Step 0.502 / 0.509 / 0.508 mV, reach -15.8 / +15.8 mV
+  or more (dac at tt, slow_cold, fast_hot, closed-loop operating points). A CAL output stage that
+  held OUT near VGR was built and taken out again (change 16).
 - **ctat_follower.** NMOS 48u/1u follower into a self-biased cascode PMOS diode (96u/10u and
   96u/2u, 34 kOhm between their gates), a 1:1 copy to ICTAT, one-twelfth copies to IFLAT (with
   I_U/5 of PTAT) and to the VGR replica (two fingers of the follower on four npn13G2, with a PTAT
@@ -135,14 +127,17 @@ figures are in the CI signoff run (README, Results).
    its best code itself, and the transistors are swept once at that code after the SAR search,
    so both curves are taken at the same trim and offset codes. Its block decks are DC sweeps and
    single-frequency AC analyses (no transients): about 70 s of CPU a corner (doc/model.md).
-16. **An output stage for the calibration, with Cc parked, replaces the preset.** The third
+16. **An output stage for the calibration, with Cc parked (built, taken out).** The third
    attempt at closing the loop without a step (doc/attempts/vref-close.md): the amplifier's
-   output never leaves VGR by more than about 20 mV during CAL, and Cc keeps the closed loop's
-   charge, so nothing has to slew when the gate moves to OUT. It adds 17 devices to ctat_amp and
-   a VGR port, and two capacitors to the latch; the logic needs no new output.
+   output stayed within 9 to 18 mV of VGR during CAL, and Cc kept the closed loop's charge, so
+   V_REF's least value after CAL was 0.995 to 1.000 of its final value in the nominal start-up
+   runs. It added 17 devices to ctat_amp and two capacitors to the latch. Mismatch samples then
+   needed a latch whose offset is a fifth of that swing, and the pairs that give it draw their
+   channel charge from OUT and VGR at every strobe (failures B18, B19), so the cell went back to
+   the built design and the row vref_close stays open.
 17. **A calibration of 29 cycles.** READY comes 29 cycles after the later of RST_N and GOOD
-   instead of about 64, so start-up takes 41 to 46 us instead of 76 to 80 us. Each count rests on
-   a measured settling ("Settling behind the logic's counts" below).
+   instead of about 64, so start-up takes about 41 to 46 us instead of 76 to 80 us. Each count
+   rests on a measured settling ("Settling behind the logic's counts" below).
 
 ## Design failures met (symptom, cause, fix)
 
@@ -310,6 +305,20 @@ figures are in the CI signoff run (README, Results).
   dipped to 0.977. Fix: nd comes from a 1/8 copy of M5 (8u/16u) at 1/8 of its load's current
   (8u/8u PMOS on nbp): 8 to 14 mV below the closed-loop o1 at every corner point (DC, scratch), so
   o1's step at CAL's fall turns M5 down and V_REF up, never down.
+- **B18. With the latch's pair at 40u/5u, V_REF was 0.946 of its final value as CAL fell at
+  slow_cold, -40 C** (vref_min_after_cal_rel 0.944). Cause: at every strobe the pair's channel
+  (200 um2 each) forms and takes about 0.3 pC from its gates, which in CAL hang on OUT (RX) and
+  VGR (RXM), both high-impedance; the charge came out of Cc and the replica, and VGR, with the
+  follower's held gate, sagged 41 mV for about a microsecond after each strobe, the last one
+  ending as CAL fell. A 70u/7u pair also left the loop bench's operating point unsolved at tt.
+- **B19. With the latch's 4u/1u pair, two of ten mismatch samples at slow_cold ended at code 0
+  and 63.** Cause: that pair's offset has about 5 mV sigma (latch_offset, 30 samples a corner),
+  and the swing of the CAL output stage at slow_cold was 9 mV: a sample with 10 mV of latch
+  offset read one sign at every strobe. A swing of five sigmas (a 720 kOhm RX) moved the loop's
+  operating points at tt out of reach of ngspice (the dac bench's code 63 failed in gmin,
+  source and transient stepping), and the start-up runs at slow_cold stopped as the core
+  switched on in four of eleven runs (T20). Fix: none kept. ctat_amp and the latch are the
+  built design again; the latch's offset row is bounded for the rail-to-rail swing it reads.
 
 ### latch, ls_up, ls_down, vref_cal
 
@@ -440,6 +449,16 @@ own extraction before it extracts. Fix: the path is the [vars] entry own_extract
   offset at each code from one operating point (the loop nulls the code's correction as in use),
   and the CAL threshold from OUT - VGR at the codes about the null: 50 s a corner, the step and
   reach within 0.7 % of the sweep's figures (dac_lsb 0.50213 against 0.50160 mV at tt).
+- **T20. Start-up runs at slow_cold stopped as the core switched on** ("timestep too small" at
+  xcore.x131, at 3.7 to 4.5 us and at 12.1 us) in 3 of 10, then 2 of 10, then 4 of 11 runs
+  (`signoff sim signoff/girder_vref.toml startup --corner slow_cold --samples 10`) with the CAL
+  output stage of change 16 in. A copy of a stopped run went through with gear integration, a
+  15 ns or 10 ns step limit or gmin 1e-15 (each 6 to 9 s for the first 6 us), and with gear all
+  four stopped runs of one set gave their figures (11 % more CPU than trapezoidal on a run that
+  passes both ways, the same figures to every digit). The same copy ran through with
+  trapezoidal integration when ngspice read its start-up file from the run folder instead of
+  SPICE_USERINIT_DIR, as signoff sets it: the stall turns on the last digits. Not fixed: the
+  stage was taken out (change 16), and with the built amplifier the runs go through.
 - **T8. Operating points of fast_hot mismatch samples stop in the search** ("timestep too
   small ... xcore.xq1_1" at 27 C after gmin, source and transient stepping; 6 of 10 drift
   samples in a first run). The same samples stop in the deck with every block (vref_analog).
@@ -612,6 +631,24 @@ on any negative or undefined generator.
   no net, and flow.py accepts an unannotated driver only when it is one of them
   (tests/test_flow_reports.py); on the preset's logic the flow then gave setup 499.03 ns, hold
   0.123 ns and no routing violation (`signoff sim signoff/girder_vref.toml flow --corner tt`).
+
+### Settling behind the logic's counts
+
+Scratch copies of the start-up decks of the locked rows, with the amplifier's output, VGR and
+V_REF saved (`signoff sim signoff/girder_vref.toml startup --corner tt,slow_cold,fast_hot
+--samples 0`, extracted core, the built amplifier), give the counts of rtl/vref_cal.sv:
+
+| Count | Cycles | Measured settling |
+|---|---|---|
+| SETTLE_START | 6 | The first strobe comes 8 cycles after the later of RST_N and GOOD (25.3 us at slow_cold, -40 C). OUT - VGR then moves 10 mV in the 2 us before it, at a rail (1.58 V under VGR at slow_cold), and the core's V_BE3 is within 0.3 mV of its final value. The first strobe decides the MSB, a 16 mV step. |
+| AMP_SETTLE | 2 | After a code step OUT crosses from rail to rail within 0.5 us at slow_cold, -40 C. Near the null the first stage's output moves with a time constant of about 2 us (failure B15), and a residual of a fraction of an LSB must still reach the latch's side of VGR, so two cycles are kept. |
+| SETTLE_CLOSE | 3 | V_REF enters its 0.5 % band 1.8 us (tt, 27 C) to 2.9 us (slow_cold, -40 C) after CAL falls, and 0.1 % 2.1 to 3.1 us after. |
+
+cmp keeps no synchroniser. The latch is strobed by the logic's own registered strobe, decides
+within 2 ns and holds its decision in its SR stage until the next strobe, so cmp is a
+synchronous input read on the edge after the strobe rises, with about 480 ns of slack in the
+flow's timing (flow/constraint.sdc). ok and good come from analog blocks with no relation to the
+clock and keep their two flops.
 
 ## Open design items (seen, not yet mended)
 

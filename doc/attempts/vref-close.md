@@ -85,7 +85,7 @@ recorded below; neither is kept.
      again, and the row stays open.
 
 
-3. **The output held near VGR during CAL, and Cc parked (built, kept).** Nothing is preset at
+3. **The output held near VGR during CAL, and Cc parked (built, taken out).** Nothing is preset at
    the end of the search. Instead the amplifier's output never leaves VGR by more than about
    20 mV while CAL is high, and Cc keeps the charge it has in closed loop, so the gate's move
    from VGR to OUT is a step of millivolts. In CAL:
@@ -102,9 +102,20 @@ recorded below; neither is kept.
    loop's null, the parked Cc closed a regenerative loop through d1, and M5's gate took charge
    from o1. The start-up runs of the locked rows (`signoff sim signoff/girder_vref.toml startup
    --corner tt,slow_cold,fast_hot --samples 0 -j 3`, extracted core, scratch) give the least V_REF
-   after CAL's fall over its final value as in the table of the README (row vref_close). Unlike
-   the presets, every added device has a defined state in both phases, and the DC searches no
-   longer need their bench load on OUT (it was removed from benches/dcsearch.py).
+   after CAL's fall over its final value of 0.995 to 1.000 at every corner and -40/27/125 C, with
+   READY at 40.3 to 45.3 us and code 32 everywhere. Unlike the presets, every added device had a
+   defined state in both phases, and the DC searches ran without their bench load on OUT.
+   It failed on mismatch (design notes, B18, B19, T20). The latch must read OUT - VGR, which
+   the stage held to 9 mV at slow_cold, while the 4u/1u latch pair has about 5 mV of offset
+   sigma: two of ten slow_cold samples ended at code 0 and 63. A latch pair large enough (40u/5u,
+   1.0 to 1.1 mV sigma) draws its channel charge from the high-impedance OUT and VGR at every
+   strobe and sagged VGR, and with it V_REF, to 0.946 of its final value as CAL fell. A swing of
+   five latch sigmas with the small pair (RX of 720 kOhm) left the loop's operating points out of
+   ngspice's reach at tt, and slow_cold start-up runs stopped as the core switched on in up to 4
+   of 11 runs. What would close it: a latch that reads OUT - VGR through a preamplifier or
+   source followers of its own (no channel charge drawn from OUT and VGR), sized together with
+   the stage's swing; the start-up deck would then need a cure for the npn13G2 stall that does
+   not rest on the last digits (gear integration cured the runs tried, at 11 % more CPU).
 
 ## Options weighed, not built
 
