@@ -39,7 +39,10 @@ ccmp cmp_d 0 5f
 cok ok_d 0 5f
 cgood good_d 0 5f
 
-* max step 20 ns while the core starts (the kit's VBIC npn stalls on larger steps), 0.2 us after
+* max step 20 ns while the core starts (the kit's VBIC npn stalls on larger steps)
+* gear: with trapezoidal integration the run at fast_hot, 27 C stopped with "timestep too small"
+* as the code stepped from 0 to 63 (design notes, T21)
+.option method=gear
 .tran 10n 120u 0 20n
 
 .control

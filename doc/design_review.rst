@@ -2,8 +2,9 @@ GIRDER-VREF design review table
 ===============================
 
 Each finding of the plan's reviews (F1 to F10, G1 to G5), each case of the second review (R2.1,
-R2.2), each repair from the review of the first cut (R3.1 to R3.4) and the model's and the noise
-estimate's own hazards have one line here. The
+R2.2), each repair from the review of the first cut (R3.1 to R3.4), the model's and the noise
+estimate's own hazards, and the findings of the review of the built IP (H1 to H12, I1 to I5) have
+one line here. The
 status names the run that shows it; CI-0ca0c82 is the clean-clone CI run named in the README, whose
 whole-IP benches simulate the drawn core as extracted (capacitance only, selft=0 on every
 npn13G2) and the other blocks as schematics. Rows are in signoff/girder_vref.limits.toml (locked)
@@ -193,4 +194,105 @@ or signoff/parts/rows_review.toml and rows_sequencing.toml (the project's own). 
      - noise_floor (above R_OUT's thermal noise), noise_resistors, noise_wideband and
        noise_lowfreq at every corner; tests/test_noise.py
      - floor and rppd share met; wideband 67.5 to 78.0 uV and 0.1 to 10 Hz 29.8 to 42.8 uV miss their targets (CI-0ca0c82), pending; three attempts (a VREF capacitor, a longer follower mirror, larger core mirrors) in doc/attempts/noise.md, none kept
-
+   * - H1
+     - vref_spread passes CI's 30 draws by luck: about 0.0052 on other draws and long records, against 0.00667
+     - high
+     - not mended here: the spread repair is the next work item, and no instance of the analog part was added or moved, so CI's draws are those of earlier runs
+     - vref_spread, 30 samples at each corner
+     - SPREAD_STATUS
+   * - H2
+     - Every PTAT unit copy keeps only 39 mV over its knee at slow_cold
+     - medium
+     - not mended here (next work item: cascode bias from a unit copy)
+     - a headroom row, to come
+     - open, not yet built
+   * - H3
+     - The follower's self-biased cascode sits at its knee at fast_hot
+     - medium
+     - not mended here (next work item)
+     - the headroom row, to come
+     - open, not yet built
+   * - H4
+     - V_REF moves 1.5 to 3 mV/V with VDD; PSRR at 1 kHz 50 to 54 dB
+     - medium
+     - not mended here (next work item)
+     - psrr_1k; line_reg, to come
+     - psrr_1k met (PSRR_STATUS); line_reg open, not yet built
+   * - H5
+     - The drawn core's matching: metal over one resistor and one mirror unit, the PMOS mirror not common-centroid, area wasted
+     - medium
+     - not mended here (next work item: the core redrawn)
+     - a matching check of the GDS, to come
+     - open, not yet built
+   * - H6
+     - Matching is checked by nothing
+     - medium
+     - not mended here (next work item: the project's matching check and a swap fault)
+     - matching rows and fault, to come
+     - open, not yet built
+   * - H7
+     - Benches retype the product's netlist; sign.sp drops the wire loads; cal_dig.sp has no row
+     - medium
+     - vref_analog keeps its blocks in vref_blocks, whose test points are ports tied once in vref_analog; every bench includes it (or a leaf cell, or the whole IP); cal_dig.sp removed
+     - pm_ctat, core_start, cal_sign, the dac, trim, amp_ol and model benches, on the product's netlist
+     - met (RUN)
+   * - H8
+     - model_track sees one line of the model
+     - medium
+     - not mended here (work item after next)
+     - model rows at DAC 0 and 63 and at 2.7 and 3.6 V, to come
+     - open, not yet built
+   * - H9
+     - Datasheet curves name a run that did not make them
+     - low
+     - not mended here (work item after next: every curve from one run)
+     - the datasheet
+     - open
+   * - H10
+     - Noise above the band is larger than in it; no total
+     - medium
+     - not mended here (work item after next)
+     - noise rows
+     - open; noise_wideband and noise_lowfreq pending
+   * - H11
+     - The counter's width is fixed at 5 and truncates; the Icarus bench reads os at the strobe with no settling check; the flow ignores unconstrained endpoints
+     - medium
+     - the counter's width follows $clog2 of the largest count and a count under 1 stops elaboration; the bench checks that os is still for AMP_SETTLE cycles before every strobe and every edge against the counts, at three parameter sets; planted fault strobe_early (the strobe one cycle early)
+     - logic_bench; fault strobe_early; tests/cases/vref_cal_zero_count.sv (by hand, not in CI)
+     - met (RUN): logic_bench 0 failures, strobe_early caught; the flow's check of unconstrained endpoints not built
+   * - H12
+     - CI has about 10 % of room left on a small machine
+     - high
+     - a calibration of 29 cycles instead of about 64 halves the tight phase of every whole-IP run; mismatch samples stop at 66 us; the 1 ms ramp takes trtol 7 and ends at 850 us; the dac bench reads operating points instead of sweeps; doc/attempts/ci-time.md, attempt 6
+     - .ci/run's wall and CPU lines
+     - CITIME_STATUS
+   * - I1
+     - A limited amplifier swing leaves little room between the latch's offset and the loop's closing
+     - high
+     - shown true: a swing held to 9 to 18 mV with Cc parked closed the loop at 0.995 to 1.000 in nominal runs, but the 4u/1u latch pair (about 5 mV sigma) then read one sign in two of ten slow_cold samples, and a 40u/5u pair sagged VGR by 41 mV at every strobe; taken out (doc/attempts/vref-close.md, attempt 3); the latch keeps reading a rail-to-rail swing
+     - latch_offset_sigma and latch_offset_max (latch_offset bench, 30 samples a corner); vref_close
+     - LATCH_STATUS; vref_close pending
+   * - I2
+     - The 50 us aim sat on READY alone, and a faster calibration breaks the recalibration rows
+     - medium
+     - the row startup_fast holds t_start_us (the later of READY and V_REF in its band) to 50 us; dip_recalibrates and clkstop_recalibrates hold READY back to the 29th clock edge after the event (145 and 163 us), from the RTL's counts
+     - startup_fast at every corner and -40/27/125 C; dip_recalibrates, clkstop_recalibrates
+     - FAST_STATUS
+   * - I3
+     - The CI budget does not add up
+     - medium
+     - each measure estimated and measured in doc/attempts/ci-time.md, attempt 6
+     - .ci/run's lines
+     - CITIME_STATUS
+   * - I4
+     - The drawn core's headroom cannot be read by device name
+     - medium
+     - not mended here (next work item)
+     - headroom_mv, to come
+     - open, not yet built
+   * - I5
+     - The model's spread check can fail by chance against a stale record
+     - low
+     - not mended here (work item after next)
+     - the model's spread check, to come
+     - open, not yet built

@@ -459,6 +459,12 @@ own extraction before it extracts. Fix: the path is the [vars] entry own_extract
   trapezoidal integration when ngspice read its start-up file from the run folder instead of
   SPICE_USERINIT_DIR, as signoff sets it: the stall turns on the last digits. Not fixed: the
   stage was taken out (change 16), and with the built amplifier the runs go through.
+- **T21. The trim bench stopped at fast_hot, 27 C** ("timestep too small" at xcore.x131 at
+  80.003 us, as the code stepped from 0 to 63; run CI-68bf9d8, which then missed trim_span_lo,
+  trim_span_hi and trim_mid_step and could not judge the fault trim_bit5_shunt). Cause: the
+  bench now simulates the whole analog part (H7), and the kit's VBIC npn met a large step of
+  the code with trapezoidal integration. Fix: gear integration in benches/trim.sp (a copy of the
+  stopped run then gave trim_step_mid_mv 1.2566, as with trtol 1); 50 s a run.
 - **T8. Operating points of fast_hot mismatch samples stop in the search** ("timestep too
   small ... xcore.xq1_1" at 27 C after gmin, source and transient stepping; 6 of 10 drift
   samples in a first run). The same samples stop in the deck with every block (vref_analog).

@@ -33,7 +33,8 @@ and nothing is written into $FLOW_HOME or the repository.
 | LIB_FILES | sg13g2_stdcell_typ_1p20V_25C.lib | synthesis at the typical corner |
 | clock clk | 1000 ns | CLK is 1 MHz |
 | set_timing_derate | 0.95 early, 1.05 late, cells and nets | the 5 % derate of the specification, in the SDC so that repair sees it |
-| inputs rst_n, ok, good, cmp | max delay 500 ns without clock latency, no hold check | each is asynchronous and enters through a two-flop synchroniser (rst_n and good through the reset synchroniser too) |
+| inputs rst_n, ok, good | max delay 500 ns without clock latency, no hold check | each is asynchronous and enters through a two-flop synchroniser (rst_n and good through the reset synchroniser too) |
+| input cmp | input delay 520 ns (max) and 5 ns (min) | the latch's answer to the logic's own strobe: the strobe's 500 ns output budget, then ls_up, the latch and ls_down; read on the next edge with setup and hold checks |
 | outputs | 500 ns before the next edge, 0 ns hold, 10 fF load | the level shifters and the analog blocks act cycles later |
 | input drivers | sg13g2_buf_4 | |
 | HOLD_SLACK_MARGIN | 0.1 ns | hold is repaired with some margin at both corners |
@@ -70,25 +71,23 @@ differ.
 
 ## Results
 
-From `make flow` (routed and extracted layout, 1 min 12 s of wall time and 75 s of CPU on one
-thread); `signoff sim signoff/girder_vref.toml flow --corner tt` and the bench flow of run
-CI-2fc8351 (`.ci/run` on a clean clone) gave the same figures.
+From `signoff sim signoff/girder_vref.toml flow --samples 0` (routed and extracted layout, about
+65 s of CPU on one thread), with the logic of 29 cycles.
 
 | Figure | slow | fast | Limit |
 |---|---|---|---|
-| setup slack | 499.032 ns | 499.594 ns | >= 0 |
-| hold slack | 0.267 ns | 0.113 ns | >= 0 |
+| setup slack | 479.30 ns | 479.71 ns | >= 0 |
+| hold slack | 0.263 ns | 0.109 ns | >= 0 |
 | route_violations | 0 | | 0 |
 
-The worst setup path is the output os[5] against its 500 ns budget; the worst register to
-register path has 998.6 ns of slack at the slow corner. The worst hold path is the cmp
-synchroniser (sync1 to sync2) at the fast corner. The flow's own final report, with both corners
-in one session, gives 499.032 ns and 0.113 ns. The block has 161 cells (32 flip-flops, 9 clock
-buffers, 22 buffers from timing repair) with 2745 um2 of cell area on a die of 0.0112 mm2.
+The worst setup path is the input cmp into os[4] against its 520 ns input delay; the worst
+register to register path has 998.6 ns of slack at the slow corner. The block has 127 cells (28
+flip-flops, 5 clock buffers, 18 buffers from timing repair) with 2253 um2 of cell area on a die
+of 99.5 um x 99.5 um.
 
 The stock flow's KLayout check with the platform's minimal deck (`make -f $FLOW_HOME/Makefile
 DESIGN_CONFIG=ROOT/flow/config.mk WORK_HOME=. NUM_CORES=1 drc` in build/flow/orfs, where ROOT is
-the project's root, outside CI, on the same run) finds 15 markers, every one a
+the project's root, outside CI, on the layout of the logic's earlier 64-cycle version, 161 cells) finds 15 markers, every one a
 global density rule (Activ, GatPoly, Metal1 to Metal5, TopMetal1 and TopMetal2), since a block
 has no metal fill. It finds no width, spacing or enclosure error. The detailed router skips the
 technology LEF's LEF58_ENCLOSURE rules (warning DRT-0349).
@@ -96,7 +95,8 @@ technology LEF's LEF58_ENCLOSURE rules (warning DRT-0349).
 ![vref_cal after detailed routing](vref_cal_layout.png)
 
 doc/vref_cal_layout.png is drawn by `make doc/vref_cal_layout.png` (layout/plot_layout.py) from
-the GDS of `make flow`. The power ring on TopMetal1 and TopMetal2 is not drawn.
+the GDS of `make flow`, of the 64-cycle version of the logic (161 cells); it was not drawn again.
+The power ring on TopMetal1 and TopMetal2 is not drawn.
 
 ## Not covered
 

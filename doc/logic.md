@@ -31,9 +31,9 @@ starts from the first edge after ok's rise.
 | Step | Clock edges | Parameter (default) |
 |---|---|---|
 | reset synchroniser release, while the ok and good synchronisers fill | 2 | |
-| ok and good high while the core settles, os = 32 | SETTLE_START | SETTLE_START (8) |
+| ok and good high while the core settles, os = 32 | SETTLE_START | SETTLE_START (6) |
 | six bits, MSB first: trial code, amplifier settling, strobe, decision read | 6 (AMP_SETTLE + 1) | AMP_SETTLE (2) |
-| loop closed (cal low), then ready asserted and the code held | SETTLE_CLOSE | SETTLE_CLOSE (4) |
+| loop closed (cal low), then ready asserted and the code held | SETTLE_CLOSE | SETTLE_CLOSE (3) |
 
 A bit's trial code is applied on edge j, the strobe rises on edge j + AMP_SETTLE, so the
 amplifier settles for exactly AMP_SETTLE cycles, and on edge j + AMP_SETTLE + 1 cmp is read,
@@ -43,15 +43,19 @@ edge that reads bit 0, and ready rises SETTLE_CLOSE edges later, on edge
 
     N_READY = 2 + SETTLE_START + 6 (AMP_SETTLE + 1) + SETTLE_CLOSE
 
-which is 32 at the defaults. Strobe k (bit 5 - k, k = 0 to 5) rises on edge
+which is 29 at the defaults. Strobe k (bit 5 - k, k = 0 to 5) rises on edge
 2 + SETTLE_START + AMP_SETTLE + k (AMP_SETTLE + 1), and cal falls on edge
 2 + SETTLE_START + 6 (AMP_SETTLE + 1).
 
 | Event at the defaults | Edge | Time (us), edge 1 at 10.25 us |
 |---|---|---|
-| strobe, bits 5 to 0 | 12, 15, 18, 21, 24, 27 | 21.25, 24.25, 27.25, 30.25, 33.25, 36.25 |
-| cal falls | 28 | 37.25 |
-| ready rises | 32 | 41.25 |
+| strobe, bits 5 to 0 | 10, 13, 16, 19, 22, 25 | 19.25, 22.25, 25.25, 28.25, 31.25, 34.25 |
+| cal falls | 26 | 35.25 |
+| ready rises | 29 | 38.25 |
+
+In the whole IP GOOD rises after RST_N (at 13 to 16 us after a 10 us ramp), so the count
+starts later and READY rises at 41.3 to 45.3 us. The counts rest on settling times measured in
+the whole IP (design notes, "Settling behind the logic's counts").
 
 Each parameter must be at least 1. The sequencer has one counter, whose last value is
 SETTLE_START - 1 while waiting, AMP_SETTLE in a bit and SETTLE_CLOSE - 1 after cal falls. Its
