@@ -58,7 +58,7 @@ print iflat_ua
 
 * closed-loop input offset at five codes
 * The loop settles where V(INP) - V(INM) nulls the code's correction, so each code needs one
-* operating point. Code 32 comes last.
+* operating point.
 foreach code 0 31 33 63 32
   let cv = $code
   foreach b 5 4 3 2 1 0

@@ -90,7 +90,7 @@ if mm_draw ne 0
   set xtrtol=7
 end
 * A slow ramp's figures are the final V_REF and code alone (no logic input row), and trtol 7
-* from the start gave them to every digit in 78 % of the time.
+* from the start gave them to every digit in 78 % of the CPU time.
 if ramp_len_us gt 100
   set xtrtol=7
 end

@@ -63,7 +63,7 @@ off; the items still open are in signoff/pending.
 
 ## Results
 
-Figures are from **run CI-0ca0c82**: `.ci/run` on a clean clone of commit 0ca0c82, which ran
+Figures are from **run CI-2010440**: `.ci/run` on a clean clone of commit 2010440, which ran
 `signoff run` on the three configurations, girder_vref_sequencing beside the other two. Every
 whole-IP bench simulated the drawn core as extracted (capacitance only, selft=0, dummies left out)
 and the other blocks as schematics; signoff's own tables call these runs "schematic". A range gives
@@ -74,34 +74,36 @@ girder_vref_sequencing and vref_core ended SIGNOFF PASS.
 
 | Row (locked) | Limit | tt | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|
-| offset_cal: amplifier offset after calibration, 10 mismatch samples | <= 1 mV | 0.049 to 0.453 | 0.016 to 0.430 | 0.014 to 0.324 | met |
+| offset_cal: amplifier offset after calibration, 10 mismatch samples | <= 1 mV | 0.049 to 0.453 | 0.016 to 0.349 | 0.014 to 0.324 | met |
 | vref_spread: sigma/mean at 27 C, 30 samples | <= 0.00667 | 0.00596 | 0.00595 | 0.00595 | met |
 | tc_box: box TC -40 to 125 C at the best trim code | <= 80 ppm/C | 7.90 (code 32) | 7.88 (code 28) | 7.24 (code 34) | met |
 | tc_box_stretch | <= 40 ppm/C | 7.90 | 7.88 | 7.24 | met (stretch) |
 | psrr_1k: PSRR at 1 kHz | >= 40 dB | 54.3 | 49.8 | 52.5 | met |
-| startup_time: V_REF within 0.5% and READY, 10 us ramp, -40/27/125 C | <= 100 us | 76.3 to 77.3 | 79.3 to 80.3 | 75.3 to 76.3 | met |
-| pm_ctat: phase margin of the CTAT loop | >= 60 deg | 83.6 | 81.2 | 83.6 | met |
-| idd: supply current with latch and logic | <= 100 uA | 59.9 | - | - | met |
+| startup_time: V_REF within 0.5% and READY, 10 us ramp, -40/27/125 C | <= 100 us | 41.3 to 42.3 | 44.3 to 45.3 | 40.3 to 41.3 | met |
+| pm_ctat: phase margin of the CTAT loop | >= 60 deg | 83.6 | 81.1 | 83.5 | met |
+| idd: supply current with latch and logic | <= 100 uA | 60.0 | - | - | met |
 | vref_typ: V_REF, TRIM = 32 | 0.99 to 1.01 V | 1.0017 | - | - | met |
 | vref_corners: V_REF at -40/27/125 C | 0.96 to 1.04 V | 1.0004 to 1.0017 | 1.0031 to 1.0066 | 0.9972 to 0.9991 | met |
-| core_start: core settling after 10 us and 1 ms ramps, -40/27/125 C | <= 20 us | 0 to 10.57 | 0 to 12.87 | 0 to 9.39 | met |
-| model_track: model against transistors, -40 to 125 C | <= 3 mV | 0.119 | 0.116 | 0.122 | met |
+| core_start: core settling after 10 us and 1 ms ramps, -40/27/125 C | <= 20 us | 0 to 16.4 | 0 to 17.0 | 0 to 14.9 | met |
+| model_track: model against transistors, -40 to 125 C | <= 3 mV | 0.108 | 0.110 | 0.109 | met |
 | logic_bench / logic_reset: Icarus bench failures / unknown outputs | 0 / 0 | 0 / 0 | - | - | met |
-| flow_setup / flow_hold: worst slack, slow and fast Liberty, 5% derate | >= 0 ns | 499.03 / 0.113 | - | - | met |
+| flow_setup / flow_hold: worst slack, slow and fast Liberty, 5% derate | >= 0 ns | 479.30 / 0.109 | - | - | met |
 | flow_route: violations after detailed routing | 0 | 0 | - | - | met |
 
-The project's own rows (signoff/parts: rows_review.toml, rows_noise.toml, bench_model.toml,
-bench_rules.toml, and rows_sequencing.toml in girder_vref_sequencing.toml; doc/design_review.rst
-maps them to the review's findings), same run:
+The project's own rows (signoff/parts: rows_review.toml, rows_noise.toml, rows_latch.toml,
+bench_model.toml, bench_rules.toml, and rows_sequencing.toml in girder_vref_sequencing.toml;
+doc/design_review.rst maps them to the review's findings), same run:
 
 | Row | Limit | tt | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|
+| startup_fast: start-up as startup_time, -40/27/125 C | <= 50 us | 41.3 to 42.3 | 44.3 to 45.3 | 40.3 to 41.3 | met |
+| latch_offset_sigma / latch_offset_max: latch input offset at 1.6 V, 30 samples | <= 10 mV / within +-30 mV | 7.11 / -14.4 to 15.2 | 6.90 / -13.7 to 14.7 | 7.63 / -14.1 to 15.4 | met |
 | cal_code: offset code, -40/27/125 C | 1 to 62 | 32 | 32 | 32 | met |
-| logic_input_max: margin to VDDD + 0.1 V | >= 0 mV | 49.6 to 98.7 | 24.3 to 99.1 | 52.3 to 98.1 | met |
+| logic_input_max: margin to VDDD + 0.1 V | >= 0 mV | 50.5 to 98.0 | 25.0 to 98.7 | 52.2 to 97.2 | met |
 | good_rise / good_fall: VDD at GOOD's trips, -40/27/125 C | 2.4-2.7 / 2.2-2.6 V | 2.523-2.530 / 2.390-2.414 | 2.532-2.549 / 2.403-2.436 | 2.515-2.516 / 2.384-2.402 | met |
 | trim_span_lo / trim_span_hi at 27 C | -60..-40 / 40..60 mV | -45.5 / +44.3 | -45.3 / +44.1 | -45.6 / +44.3 | met |
-| trim_mid_step: TRIM 31 to 32 at 27 C | 0.5 to 2.5 mV | 1.25 | 1.23 | 1.26 | met |
-| dac_lsb / dac_range_neg / dac_range_pos | 0.45-0.55 / >= 15.5 / >= 15 mV | 0.502 / 16.1 / 15.5 | 0.506 / 16.2 / 15.7 | 0.510 / 16.3 / 15.8 | met |
+| trim_mid_step: TRIM 31 to 32 at 27 C | 0.5 to 2.5 mV | 1.24 | 1.22 | 1.26 | met |
+| dac_lsb / dac_range_neg / dac_range_pos | 0.45-0.55 / >= 15.5 / >= 15 mV | 0.502 / 15.8 / 15.8 | 0.509 / 16.1 / 16.0 | 0.508 / 16.0 / 16.0 | met |
 | tc_code_typ / tc_vref_typ: best trim code and V_REF at it, tt | 28 to 36 / 0.995 to 1.005 V | 32 / 1.0017 | - | - | met |
 | tc_code: best trim code | 8 to 55 | 32 | 28 | 34 | met |
 | offset_drift: offset at -40 and 125 C, code held from 27 C, 10 samples | <= 1 mV | 0.034 to 0.326 | 0.039 to 0.291 | 0.030 to 0.367 | met |
@@ -109,13 +111,16 @@ maps them to the review's findings), same run:
 | noise_floor / noise_resistors: 10 Hz-100 kHz noise, rppd share | >= 10 uV / >= 10 uV | 71.9 / 58.5 | 67.5 / 53.0 | 78.0 / 64.3 | met |
 | noise_wideband: V_REF noise 10 Hz to 100 kHz (estimate from .noise) | <= 50 uV | 71.9 | 67.5 | 78.0 | missed, pending |
 | noise_lowfreq: V_REF noise 0.1 to 10 Hz (estimate from .noise) | 0.1 to 20 uV | 34.4 | 29.8 | 42.8 | missed, pending |
-| vref_close: least V_REF after CAL falls over final V_REF | >= 0.98 | 0.404 to 0.798 | 0.388 to 0.771 | 0.422 to 0.821 | missed, pending |
-| ramp_1ms_vref / ramp_1ms_code: VDD ramp of 1 ms | 0.99-1.01 V / 1-62 | 1.0017 / 32 | - | - | met |
+| vref_close: least V_REF after CAL falls over final V_REF | >= 0.98 | 0.402 to 0.799 | 0.387 to 0.771 | 0.419 to 0.822 | missed, pending (three attempts) |
+| ramp_1ms_vref / ramp_1ms_code: VDD ramp of 1 ms, judged at 850 us | 0.99-1.01 V / 1-62 | 1.0013 / 32 | - | - | met |
 | late_vdd_vref / late_vdd_code: VDD 50 us after VDDD and RST_N | 0.99-1.01 V / 1-62 | 1.0017 / 32 | - | - | met |
-| dip_ready_low / dip_recalibrates / dip_vref: VDD dip to 2.0 V | <= 1 us / >= 177 us / 0.99-1.01 V | 0.76 / 184.3 / 1.0017 | - | - | met |
-| clkstop_ready_low / clkstop_recalibrates / clkstop_vref | <= 1 us / >= 195 us / 0.99-1.01 V | 0.56 / 198.3 / 1.0017 | - | - | met |
+| dip_ready_low / dip_recalibrates / dip_vref: VDD dip to 2.0 V | <= 1 us / >= 145 us / 0.99-1.01 V | 0.76 / 149.3 / 1.0017 | - | - | met |
+| clkstop_ready_low / clkstop_recalibrates / clkstop_vref | <= 1 us / >= 163 us / 0.99-1.01 V | 0.56 / 163.3 / 1.0017 | - | - | met |
 | cal_sign: correction against +5 mV and -5 mV put in | 9 to 11 LSB | 10 and 10 | - | - | met |
 | lu_b / metal_wide: own rule check of the drawn core | 0 / 0 | 0 / 0 | - | - | met |
+
+The recalibration bounds come from the logic's counts: READY rises on the 29th clock edge after
+GOOD returns (dip) or the clock returns (clkstop), so not before 117 + 28 and 135 + 28 us.
 
 The drawn core alone (signoff/vref_core.toml, kind analog, same run):
 
@@ -131,29 +136,34 @@ The drawn core alone (signoff/vref_core.toml, kind analog, same run):
 Planted faults, each caught in the same run: trim_bit5_shunt (bit 5's shunt of the trim divider
 drawn as one device, caught by trim_mid_step), ictat_copy_finger (the follower's copy into VREF
 one finger short, caught by the model's model_vref_27), sar_last_bit_kept (the SAR's last step
-keeps bit 0 when cmp = 1, caught by logic_bench) and rctat_dummy_strapped (an end dummy resistor
-strapped into R_CTAT, caught by LVS).
+keeps bit 0 when cmp = 1, caught by logic_bench), strobe_early (the strobe one cycle early,
+caught by logic_bench) and rctat_dummy_strapped (an end dummy resistor strapped into R_CTAT,
+caught by LVS).
 
-The calibration logic through the stock flow: 161 cells on a die of 105.9 x 105.9 um (doc/flow.md).
-The model's long records (`make model-sweeps`, model, not CI): the V_REF spread over 1000 draws of
-the fitted mismatch terms is sigma/mean 0.00463 to 0.00466, and the trim step 1.22 to 1.44 mV over
-all 64 codes (doc/model.md). The datasheet (doc/datasheet.md) has the curves.
+The calibration logic takes 29 clock cycles from the later of RST_N and GOOD to READY (doc/logic.md).
+Through the stock flow it is 127 cells on a die of 99.5 x 99.5 um (doc/flow.md, `signoff sim`
+of the flow bench, not the CI run). The model's long records (`make model-sweeps`, model, not CI,
+run before this version of the logic, which the model does not see): the V_REF spread over 1000
+draws of the fitted mismatch terms is sigma/mean 0.00463 to 0.00466, and the trim step 1.22 to
+1.44 mV over all 64 codes (doc/model.md). The datasheet (doc/datasheet.md) has the curves.
 
-CI time: run CI-0ca0c82 took 1699 s (28 minutes) on 8 cores, within the 30 minutes aimed at, and
-12,240 s of CPU (204 core-minutes), over the 180 aimed at; on a 2-core machine it would take, by its CPU time alone,
-about 105 minutes. Run CI-2fc8351 before it took 48 minutes and 267 core-minutes. The start-up
-decks now keep their tight tolerances only until READY, and the sequencing cases run beside the
-rest (doc/attempts/ci-time.md, attempt 5).
+CI time: run CI-2010440 took 2036 s (34 minutes) on 8 cores and 13,671 s of CPU (227 core-minutes),
+over the 30 minutes and 160 core-minutes aimed at; on a 2-core machine it would take, by its CPU
+time alone, about 115 minutes. The calibration of 29 cycles and the shorter mismatch runs took
+about 40 core-minutes off the start-up runs, and the dac bench's operating points about 25 off
+its sweeps, but the benches that now simulate the product's whole analog part (core_start,
+supply_trip, trim, sign) and the latch's offset bench added about 35 (doc/attempts/ci-time.md,
+attempt 6). Run CI-0ca0c82 before took 28 minutes and 204 core-minutes.
 
 ## Status
 
-| Block | Schematic | Block bench | Whole-IP simulation | Layout | DRC | LVS | Extraction |
+| Block | Schematic | Benches in CI | Whole-IP simulation | Layout | DRC | LVS | Extraction |
 |---|---|---|---|---|---|---|---|
 | vref_core | yes | core_alone, core_start, trim | yes (extracted) | layout/vref_core.tcl (Magic) | clean | match | C only, selft=0 (layout/selft0.py) |
 | startup, supply_ok, ptat_trim | yes | core_start, supply_trip, trim | yes | not yet | - | - | - |
-| ctat_amp, ctat_follower | yes | loop, dac, amp_ol, drift | yes | not yet | - | - | - |
-| latch, ls_up, ls_down | yes | latch, levels | yes | not yet | - | - | - |
-| vref_cal (SystemVerilog) | RTL | tests/rtl (Icarus), cal_dig (d_cosim) | yes (d_cosim) | stock OpenROAD flow (flow/) | density rules only (stock deck) | not run | OpenRCX |
+| ctat_amp, ctat_follower | yes | loop, dac, drift (amp_ol in `make crossings` only) | yes | not yet | - | - | - |
+| latch, ls_up, ls_down | yes | latch_offset (latch and levels in `make crossings` only) | yes | not yet | - | - | - |
+| vref_cal (SystemVerilog) | RTL | logic (tests/rtl, Icarus), flow | yes (d_cosim) | stock OpenROAD flow (flow/) | density rules only (stock deck) | not run | OpenRCX |
 | Python model | model/girder_vref.py | model (DC block decks) | its check sweep (extracted core) | - | - | - | - |
 | V_REF noise | - | noise (.noise after the DC search, an estimate) | - | - | - | - | - |
 
@@ -185,7 +195,7 @@ the pending list, signoff/pending, which CI prints. `.ci/run` installs what the 
 |---|---|
 | cells/ | leaf cells, xschem schematics with the reasons for their sizes beside the devices; gen_core_cells.py types out the four regular ones |
 | layout/ | vref_core.tcl (Magic), the EXTBlock and selft=0 steps, the rule check (LU.b, wide metal), the layout plot |
-| spice/ | hand-written SPICE above the leaves: vref_analog, girder_vref, vref_cal_dig (d_cosim) |
+| spice/ | hand-written SPICE above the leaves: vref_analog (its blocks in vref_blocks, whose ports carry the benches' test points), girder_vref, vref_cal_dig (d_cosim) |
 | model/ | the Python model of V_REF (girder_vref.py) and its long records (sweeps.py) |
 | rtl/ | vref_cal.sv (SAR logic), synth.ys (Yosys), power.tcl (OpenSTA power) |
 | flow/ | the logic through the kit's stock OpenROAD flow: flow.py, config.mk, constraint.sdc (doc/flow.md) |

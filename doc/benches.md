@@ -135,3 +135,13 @@ The block benches hold the logic pins at VDDD through 1 kOhm and load CMP_D, OK_
 with 5 fF each. The latch, levels and amp_ol benches have rows only in the crossings
 configuration (crossings/girder_vref_crossings.toml), so they run in `make crossings` and not in
 CI. core_start, supply_trip, trim, loop and dac run in both.
+
+The latch_offset bench finds the latch's input offset, the V(INP) - V(INM) at which Q turns from
+0 to 1. One latch with Q into an ls_down is driven through 1 kOhm on each input about 1.6 V (the
+deck parameter cm), from a supply with 10 Ohm of wiring and 10 pF, and strobed every 100 ns
+(CLK high for 60 ns, 2 ns edges through 1 kOhm), with gear integration. Three transients ramp the
+input slowly: 4 mV a strobe over +-40 mV, then 0.5 mV a strobe about the coarse flip, then
+0.1 mV a strobe about the middle one. The post script (benches/post/latch_offset.py) counts a
+decision only if exactly one side of the latch is at a rail before CLK falls and Q holds it.
+Every ramp must hold exactly one flip from 0 to 1, or the run prints no offset_mv. kick_mv and
+kick_diff_mv are the largest glitch at an input pin against its source and across the pair.

@@ -28,7 +28,7 @@ is above its good level (GOOD, about 2.5 V rising), then for a settle count. Dur
 (CAL) the amplifier runs open loop with both input gates on V_BE3, the follower's gate is held at
 VGR so that V_REF is already near its value, and the latch compares the amplifier output with
 VGR once a bit. The SAR sets the 6-bit offset DAC (0.5 mV steps, -16 to +15.5 mV), then the loop
-is closed and READY is asserted about 64 clock cycles after RST_N. The code is held until RST_N
+is closed and READY is asserted 29 clock cycles after the later of RST_N and GOOD. The code is held until RST_N
 or GOOD falls. GOOD falling clears READY and the calibration state without a clock, and a new
 calibration runs once CLK is back.
 
@@ -81,12 +81,12 @@ the condition names the best code.
 | Trim step at the major carry (31 to 32) | 27 C | 1.23 | 1.25 | 1.26 | mV | trim bench, extracted core |
 | Trim step, all 64 codes | 27 C | 1.22 | | 1.44 | mV | model (`make model-sweeps`) |
 | PSRR | 1 kHz, VREF loaded | 49.8 | 54.3 | | dB | AC, extracted |
-| Supply current, VDD and VDDD with the logic | tt | | 59.9 | | uA | whole IP, extracted, with OpenSTA's logic power |
-| Start-up time, V_REF within 0.5% and READY | 10 us supply ramp | 75.3 | 76.3 | 80.3 | us | whole IP, extracted |
+| Supply current, VDD and VDDD with the logic | tt, run CI-2010440 | | 60.0 | | uA | whole IP, extracted, with OpenSTA's logic power |
+| Start-up time, V_REF within 0.5% and READY | 10 us supply ramp, run CI-2010440 | 40.3 | 41.3 | 45.3 | us | whole IP, extracted |
 | Amplifier offset after calibration | 10 mismatch samples a corner | 0.014 | | 0.453 | mV | whole IP, extracted |
 | Offset drift, code held from 27 C | -40 and 125 C, 10 samples a corner | 0.030 | | 0.367 | mV | DC, extracted |
-| Offset DAC step | | 0.502 | | 0.510 | mV | dac bench, extracted core |
-| Offset DAC range | | -16.1 | | +15.5 | mV | dac bench, extracted core |
+| Offset DAC step | run CI-2010440 | 0.502 | | 0.509 | mV | dac bench (closed loop), extracted core |
+| Offset DAC range | run CI-2010440 | -15.8 | | +15.8 | mV | dac bench (closed loop), extracted core |
 | GOOD rising threshold | -40 to 125 C | 2.515 | | 2.549 | V | supply_trip, extracted core |
 | GOOD falling threshold | -40 to 125 C | 2.384 | | 2.436 | V | supply_trip, extracted core |
 | Phase margin of the CTAT loop | | 81.2 | 83.6 | | deg | loop bench, extracted core |
@@ -120,7 +120,7 @@ PSRR against frequency (extracted core, run CI-0ca0c82).
 
 ![Start-up](img/startup.png)
 
-Start-up and calibration at tt, 27 C (whole IP, extracted core, run CI-0ca0c82). The dip of V_REF when
+Start-up and calibration at tt, 27 C (whole IP, extracted core, run CI-2010440). The dip of V_REF when
 CAL falls is described under Limitations.
 
 ![Trim transfer](img/trim_transfer.png)
@@ -130,7 +130,7 @@ V_REF against the trim code at 27 C (solid), -40 C (dotted) and 125 C (dashed) a
 ![Offset after calibration](img/offset_cal.png)
 
 Amplifier offset after calibration, 10 mismatch samples at each corner (whole IP, extracted core,
-run CI-0ca0c82).
+run CI-2010440).
 
 ![Noise density](img/noise.png)
 
@@ -152,8 +152,9 @@ the MOS rows.
 ## Limitations
 
 - V_REF falls to 0.39 to 0.82 of its final value for about 2 us when CAL falls at the end of
-  the calibration, because the amplifier leaves its open-loop state at a rail (run CI-0ca0c82;
-  doc/attempts/vref-close.md). READY comes 10 cycles later, after V_REF has recovered.
+  the calibration, because the amplifier leaves its open-loop state at a rail (run CI-2010440;
+  doc/attempts/vref-close.md, three attempts). READY comes 3 cycles later, after V_REF is back
+  within 0.5 % (1.8 to 2.9 us after CAL falls).
 - The noise is above the project's design targets of 50 uV rms (10 Hz to 100 kHz) and 20 uV rms
   (0.1 to 10 Hz). The core's diode-side mirror PMOS and the follower's mirror pair dominate it.
 - Only vref_core is drawn; the other analog blocks are schematics with estimated wire loads, and

@@ -45,7 +45,11 @@ figures are in the CI signoff run (README, Results).
   (amp_ol). Loop phase margin 83.7 / 81.0 / 83.5 degrees at tt / slow_cold / fast_hot (loop).
 - **latch.** StrongARM (hv NMOS pair 4u/1u), an inverter on each output, NOR SR latch; decides
   +-1 mV at 1.3, 1.6 and 2.2 V common mode at every corner in under 2 ns (latch bench, not a CI
-  row); 0.26 uA at a strobe every 1 us.
+  row); 0.26 uA at a strobe every 1 us. Its input offset is 6.9 to 7.6 mV sigma over 30 samples
+  a corner (latch_offset at 1.6 V common mode, run CI-2010440): the pair gives about 5 mV, the
+  reset PMOS about 3 mV (they are still on as the tail turns on), the cross pairs the rest
+  (samples with mismatch on one group at a time). The amplifier's open-loop swing in CAL, a volt
+  or more about VGR, covers it many times over.
 - **ls_up / ls_down.** ls_up: a thin-oxide inverter on VDDD, hv NMOS pull-downs 2u/0.45u, hv
   cross-coupled PMOS 0.3u/2u, buffered true and complement outputs. ls_down: two hv inverters on
   VDDD, the first weak on purpose (failure C3). Static current under 0.1 nA per pair at 27 C,
@@ -312,7 +316,7 @@ figures are in the CI signoff run (README, Results).
   follower's held gate, sagged 41 mV for about a microsecond after each strobe, the last one
   ending as CAL fell. A 70u/7u pair also left the loop bench's operating point unsolved at tt.
 - **B19. With the latch's 4u/1u pair, two of ten mismatch samples at slow_cold ended at code 0
-  and 63.** Cause: that pair's offset has about 5 mV sigma (latch_offset, 30 samples a corner),
+  and 63.** Cause: that latch's offset has about 7 mV sigma (latch_offset, 30 samples a corner),
   and the swing of the CAL output stage at slow_cold was 9 mV: a sample with 10 mV of latch
   offset read one sign at every strobe. A swing of five sigmas (a 720 kOhm RX) moved the loop's
   operating points at tt out of reach of ngspice (the dac bench's code 63 failed in gmin,

@@ -160,16 +160,55 @@ remain.
      signoff/girder_vref_sequencing.toml, which `make signoff` runs beside the main
      configuration with two cores of its own (one on a machine of fewer than four).
 
+6. **A calibration of 29 cycles, shorter sampled runs, a cheaper dac bench (kept).** Estimated
+   before the change from run CI-0ca0c82's figures (a nominal run of 226 s, a mismatch sample
+   of 127 s, the dac bench about 9 minutes a corner in a scratch run of its sweeps):
+   - READY at 41 to 45 us instead of 76 to 80 us shortens the tight phase of every whole-IP run;
+     at about 220 time points a microsecond before READY and 52 after, a nominal run loses about
+     a quarter of its points: about 9 core-minutes over the 10 nominal runs.
+   - A mismatch sample serves offset_cal alone, read 10 to 15 us after READY, and now stops at
+     66 us instead of 112 us: about 28 core-minutes over 30 samples.
+   - The dac bench reads one closed-loop operating point a code instead of 12,000 points of
+     open-loop sweeps: about 25 core-minutes (50 s a corner against about 560 s).
+   - The 1 ms ramp takes trtol 7 from the start and ends at 850 us, and the dip and clock-stop
+     runs end at 200 us: about 6 core-minutes.
+   Together about 68 core-minutes off 204. Added in the same work: the latch's offset bench (90
+   runs of about 4 s) and benches that simulate the product's whole analog part instead of
+   retyped blocks (core_start, supply_trip, trim, sign), estimated at 25 to 35 core-minutes.
+
+   Measured in run CI-2010440 (`.ci/run` on a clean clone of commit 2010440, 8 cores): 2036 s and
+   13,671 s of CPU (227 core-minutes). Wall time of each bench's runs added up (each run on one
+   core, with about eight at once; a bound on its CPU time):
+
+   | Bench | Runs | Minutes | A run (s) |
+   |---|---|---|---|
+   | startup, mismatch samples | 30 | 53.1 | 106 |
+   | startup, nominal | 10 | 52.2 | 313 |
+   | sequencing (1 ms ramp, late VDD, dip, clock stop) | 4 | 37.9 | 568 |
+   | spread | 90 | 37.5 | 25 |
+   | core_start | 18 | 13.2 | 44 |
+   | drift | 30 | 13.1 | 26 |
+   | model | 3 | 9.6 | 193 |
+   | supply_trip | 9 | 9.5 | 63 |
+   | latch_offset | 90 | 6.3 | 4 |
+   | tc | 3 | 6.2 | 124 |
+   | sign | 2 | 5.0 | 150 |
+   | trim, dac, noise, psrr, flow, loop, rules, logic | 19 | 9.0 | |
+
+   The faults check took 377 s of wall time and the vref_core configuration about 2 minutes.
+   The start-up runs cost more than estimated: a nominal run took 313 s of wall time against the
+   174 s expected, and a sample 106 s against 70 s. The estimates scaled figures measured with
+   one to seven runs on the machine, while here about ten ran at once, and the CPU time of single
+   runs in CI was not measured. The budget stays open.
+
 ## What stays open
 
-Run CI-0ca0c82 (`.ci/run` on a clean clone of commit 0ca0c82, with attempts 1, 4 and 5) took
-1699 s on 8 cores, within the 30 minutes aimed at, and 12,240 s of CPU (204 core-minutes), over
-the 180 aimed at; the main configuration's spec check took 1499 s and its faults 171 s, and the
-sequencing configuration (two cores of its own) 1388 s beside it. Run CI-2fc8351 before took
-2890 s and 16,057 s. On a 2-core machine the run would take about 105 minutes. The largest parts
-left are the 40 locked start-up runs (about 105 core-minutes; their tight phase up to READY is
-most of it), the DC searches (about 45) and the 1 ms ramp (about 18). What is left to try: a
-start of the npn13G2 units that survives larger steps (the stalls of A3, T3, T16 and T17 recur
-with any change of the matrix), fewer devices evaluated per iteration (15 level shifters make
-about 40 % of the MOS), and a shorter settle count in the logic before the search (measured:
-14 cycles fewer save 5 % of a nominal run and 10 % of a sample).
+Run CI-2010440 took 2036 s on 8 cores and 13,671 s of CPU (227 core-minutes), over both the 30
+minutes and the 160 core-minutes aimed at; on a 2-core machine about 115 minutes by its CPU time.
+The largest parts are the 40 locked start-up runs (about 100 core-minutes), the sequencing cases
+(about 35), the DC searches (spread and drift, about 50) and the benches of the whole analog
+part. What is left to try: a start of the npn13G2 units that survives larger steps (the stalls
+of A3, T3, T16, T17, T20 and T21 recur with any change of the matrix), fewer devices evaluated
+per iteration (15 level shifters make about 40 % of the MOS), core_start on the core, start-up
+cell and trim alone as leaf cells of their own hierarchy level, and fewer time points after
+READY in the nominal runs.
