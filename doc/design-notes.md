@@ -48,8 +48,10 @@ figures are in the CI signoff run (README, Results).
   row); 0.26 uA at a strobe every 1 us. Its input offset is 6.9 to 7.6 mV sigma over 30 samples
   a corner (latch_offset at 1.6 V common mode, run CI-2010440): the pair gives about 5 mV, the
   reset PMOS about 3 mV (they are still on as the tail turns on), the cross pairs the rest
-  (samples with mismatch on one group at a time). The amplifier's open-loop swing in CAL, a volt
-  or more about VGR, covers it many times over.
+  (samples with mismatch on one group at a time). 200 draws at tt on seeds CI does not use
+  (`signoff sim signoff/girder_vref.toml latch_offset --corner tt --samples 200 --seed 5000`)
+  give 6.21 mV sigma and -19.3 to +14.7 mV. The amplifier's open-loop swing in CAL, a volt or
+  more about VGR, covers it many times over.
 - **ls_up / ls_down.** ls_up: a thin-oxide inverter on VDDD, hv NMOS pull-downs 2u/0.45u, hv
   cross-coupled PMOS 0.3u/2u, buffered true and complement outputs. ls_down: two hv inverters on
   VDDD, the first weak on purpose (failure C3). Static current under 0.1 nA per pair at 27 C,
