@@ -41,7 +41,10 @@ viu iu 0 0
 
 * ramp time as a node
 vramp rampref 0 {ramp_us}
-.param t_end={ramp_us*1u + 120u}
+* 60 us after the ramp: the core current's mean over the last 20 us equals that of a run to
+* 120 us to five digits at every corner and temperature of the 10 us ramp (scratch runs of this
+* deck at commit d82e035), and t_settle_us is equal within 0.04 us
+.param t_end={ramp_us*1u + 60u}
 * Keep the 20 ns step limit on the fast ramp: at 50 ns and above the npn13G2 units stall
 * ("timestep too small").
 * trtol 1 (default 7) and a step limit of 0.4 us on the 1 ms ramp, as in the supply_trip bench:

@@ -8,7 +8,9 @@ sign: sign of the calibration through the transistors
 .param offset_mv = 5
 .csparam offset_v = {offset_mv*1m}
 .param tramp = 10u
-.csparam tstop = 105u
+* the residual is read 10 to 15 us after READY (41 to 45 us at every corner): 66 us as the
+* start-up bench's mismatch samples
+.csparam tstop = 66u
 
 * klu: the same figures as the default solver, about 8 % sooner
 .option klu

@@ -8,7 +8,9 @@ startup: the whole ip from its supply ramps
 .param ramp_us = 10
 .csparam ramp_len_us = {ramp_us}
 .param vdd_delay_us = 0
-.param tstop_us = 200
+* 35 us after the latest READY (45.3 us, slow_cold): V_REF then equals its value at 200 us to
+* 0.1 uV at every corner and temperature (run CI-2010440)
+.param tstop_us = 80
 .param tramp = {ramp_us*1u}
 .param tramp_d = 10u
 .param tvdd0 = {vdd_delay_us*1u}
@@ -68,8 +70,8 @@ save v(VDD) v(VDDD) v(VREF) v(READY) v(CAL_SAT) v(RST_N) i(Vvdd) i(Vvddd)
 + v(xdut.xana.xblocks.strobe) v(xdut.xana.xblocks.cal) v(xdut.xana.xblocks.os5)
 + v(xdut.xana.xblocks.os4) v(xdut.xana.xblocks.os3) v(xdut.xana.xblocks.os2)
 + v(xdut.xana.xblocks.os1) v(xdut.xana.xblocks.os0) v(xdut.cmp_d) v(xdut.ok_d) v(xdut.good_d)
-* A mismatch sample serves only offset_cal, read 10 to 15 us after READY, so it stops at
-* tstop_mm_us. The load device's nonzero delvto shows the draw.
+* A mismatch sample serves only offset_cal, read 10 to 15 us after READY, so it stops 16 us
+* after READY, or at tstop_mm_us. The load device's nonzero delvto shows the draw.
 let trun = tstop
 let mm_draw = @n.xmload.nsg13_hv_pmos[delvto]
 if mm_draw ne 0
@@ -109,6 +111,10 @@ while tnow lt trun - 1n
     let phase = 1
     set xtrtol=7
     set nostepsizelimit
+    if mm_draw ne 0 & tnow + 16u lt trun
+      let trun = tnow + 16u
+      stop when time > $&trun
+    end
     if tdip_pre gt tnow & tdip_pre lt trun
       stop when time > $&tdip_pre
     end
