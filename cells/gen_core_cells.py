@@ -105,17 +105,18 @@ RH_W, RH_L = "0.5u", "100u"        # rppd unit of the high-value strings: 140 + 
 def vref_core():
     c = Cell("vref_core", [("VDD", "io"), ("VSS", "io"), ("VBP", "out"), ("VBPC", "out"), ("SU", "io"),
                            ("VBE3", "out"), ("RCT", "io"), ("VREF", "io")],
-             "vref_core: self-biased PTAT core (Q1:Q2 = 1:8 as 12 and 96 units, 1x side at twice the current), "
+             "vref_core: self-biased PTAT core (Q1:Q2 = 1:8 as 16 and 128 units, 1x side at four times the current), "
              "Q3 for the CTAT current, R_PTAT, R_CTAT, R_OUT")
-    k1, k2 = 12, 96
+    k1, k2 = 16, 128
     c.row("PMOS mirror (bulk VDD): the diode side (over R_PTAT and Q2) is one unit pair carrying I_U; the 1x side "
-          "carries 2 I_U, so dV_BE = V_T ln(8*2) = 71.7 mV at 27 C")
+          "carries 4 I_U, so dV_BE = V_T ln(8*4) = 89.6 mV at 27 C: a larger dV_BE divides the Is draws' share of "
+          "V_REF")
     c.mos("pmos", "MP2", "n2", "VBP", "VDD", UNIT_W, UNIT_L,
           "diode side: one unit 4u/20u,\nI_U = dV_BE / R_PTAT; a whole\nunit so VBP settles fast (gm 5 uS)")
     c.mos("pmos", "MC2", "VBP", "VBPC", "n2", CASC_W, CASC_L, "unit cascode; its drain\nis tied to VBP (diode)")
-    for s_ in "AB":
+    for s_ in "ABCD":
         c.mos("pmos", f"MP1{s_}", f"n1{s_.lower()}", "VBP", "VDD", UNIT_W, UNIT_L,
-              "1x-side mirror: unit 4u/20u,\ntwo of them give 2 I_U")
+              "1x-side mirror: unit 4u/20u,\nfour of them give 4 I_U")
         c.mos("pmos", f"MC1{s_}", "SU", "VBPC", f"n1{s_.lower()}", CASC_W, CASC_L, "unit cascode")
     c.mos("pmos", "MP3", "n3", "VBP", "VDD", UNIT_W, UNIT_L, "Q3 feed: one unit copy, I_U\n(CTAT npn budget 2 uA)")
     c.mos("pmos", "MC3", "VBE3", "VBPC", "n3", CASC_W, CASC_L, "unit cascode")
@@ -123,28 +124,31 @@ def vref_core():
           "cascode bias diode: W/L 1/8 of a unit at\n1/4 of I_U: Vov 1.4x a unit's, so each\n"
           "unit mirror keeps Vsd near 0.65 V (0.5 V cold)")
     c.row("NMOS forcing pair (bulk VSS): gates tied at SU, sources forced equal; fingers 30u/30u at 0.5 uA each "
-          "(weak inversion); MN2 3600 um2, MN1 7200 um2: pair offset 0.14 mV -> 0.8 mV on V_REF")
-    c.mos("nmos", "MN1", "SU", "SU", "e1", "240u", "30u",
-          "diode side over Q1: 8 fingers\n(2 I_U at the density of MN2)", ng=8)
+          "(weak inversion); MN2 3600 um2, MN1 14400 um2: pair offset 0.13 mV -> 0.6 mV on V_REF")
+    c.mos("nmos", "MN1", "SU", "SU", "e1", "480u", "30u",
+          "diode side over Q1: 16 fingers\n(4 I_U at the density of MN2)", ng=16)
     c.mos("nmos", "MN2", "VBP", "SU", "x", "120u", "30u", "over R_PTAT + Q2: 4 fingers", ng=4)
     c.mos("nmos", "MNS", "VBPC", "SU", "es", "30u", "30u",
           "cascode-bias sink: one finger\nover QS, about 0.5 uA into MPB")
-    c.row(f"Q1: {k1} unit npn13G2, diode-connected, 0.33 uA each; {SELFT}")
+    c.row(f"Q1: {k1} unit npn13G2, diode-connected, 0.51 uA each; {SELFT}")
     for i in range(k1):
         c.npn(f"Q1_{i + 1}", "e1", "Q1 unit (1x side)\n" + ("selft=0, reason above" if i == 0 else ""))
-    c.row(f"Q2: {k2} unit npn13G2 (8 x {k1}), diode-connected, 21 nA each; dV_BE sigma from the Is draws "
-          f"2.6 mV * sqrt(1/{k1} + 1/{k2}) = 0.80 mV -> 4.5 mV on V_REF (5.6 mV per mV of dV_BE); {SELFT}")
+    c.row(f"Q2: {k2} unit npn13G2 (8 x {k1}), diode-connected, 16 nA each; dV_BE sigma from the Is draws "
+          f"2.6 mV * sqrt(1/{k1} + 1/{k2}) = 0.69 mV -> 3.1 mV on V_REF (4.5 mV per mV of dV_BE; with 12 and 96 "
+          f"units at 2:1 current it was 0.80 mV -> 4.5 mV, the spread's largest term); {SELFT}")
     for i in range(k2):
         c.npn(f"Q2_{i + 1}", "e2", "Q2 unit (8x side)" if i == 0 else "")
     c.row(f"Q3 (8 units, 0.25 uA each, V_BE3 sigma 0.9 mV) and QS (cascode-bias branch); {SELFT}")
     for i in range(8):
         c.npn(f"Q3_{i + 1}", "VBE3", "Q3 unit: V_BE3 for the CTAT\ncurrent (8 average the Is draw)" if i == 0 else "")
     c.npn("QS", "es", "QS: one unit under MNS\n(cascode bias, not matched)")
-    c.row("R_PTAT = 7 units = 35 kOhm: I_U = 71.7 mV / 35k = 2.05 uA at 27 C. "
-          "All ratioed resistors are one rppd unit 2u x 38.3u = 5.0 kOhm, in series")
-    nodes = ["x"] + [f"rp{i}" for i in range(1, 7)] + ["e2"]
-    for i in range(7):
+    c.row("R_PTAT = 8.75 units = 43.75 kOhm (8 in series, then four in parallel): I_U = 89.6 mV / 43.75k = "
+          "2.05 uA at 27 C. All ratioed resistors are one rppd unit 2u x 38.3u = 5.0 kOhm")
+    nodes = ["x"] + [f"rp{i}" for i in range(1, 9)]
+    for i in range(8):
         c.res(f"RP{i + 1}", nodes[i], nodes[i + 1], RU_W, RU_L, "R_PTAT unit 5k" if i == 0 else "")
+    for i in range(4):
+        c.res(f"RP{9 + i}", "rp8", "e2", RU_W, RU_L, "quarter unit: four\nunits in parallel" if i == 0 else "")
     c.row("R_CTAT = 16.75 units = 83.75 kOhm (16 in series, then two in parallel, then four in parallel), RCT to "
           "VSS: I_CTAT = V_BE3 / R_CTAT (7.5 uA at 27 C); R_OUT / R_CTAT = 0.955 puts V_REF at the flattest trim "
           "code near 1.000 V (V_BE3 falls 1.46 mV/K at tt)")
