@@ -142,13 +142,15 @@ def vref_core():
     for i in range(8):
         c.npn(f"Q3_{i + 1}", "VBE3", "Q3 unit: V_BE3 for the CTAT\ncurrent (8 average the Is draw)" if i == 0 else "")
     c.npn("QS", "es", "QS: one unit under MNS\n(cascode bias, not matched)")
-    c.row("R_PTAT = 8.75 units = 43.75 kOhm (8 in series, then four in parallel): I_U = 89.6 mV / 43.75k = "
-          "2.05 uA at 27 C. All ratioed resistors are one rppd unit 2u x 38.3u = 5.0 kOhm")
-    nodes = ["x"] + [f"rp{i}" for i in range(1, 9)]
+    c.row("R_PTAT = 8.75 units = 43.75 kOhm (8 in series, then two in parallel, then four in parallel): "
+          "I_U = 89.6 mV / 43.75k = 2.05 uA at 27 C. All ratioed resistors are one rppd unit 2u x 38.3u = 5.0 kOhm")
+    nodes = ["x"] + [f"rp{i}" for i in range(1, 10)]
     for i in range(8):
         c.res(f"RP{i + 1}", nodes[i], nodes[i + 1], RU_W, RU_L, "R_PTAT unit 5k" if i == 0 else "")
+    for i in range(2):
+        c.res(f"RP{9 + i}", "rp8", "rp9", RU_W, RU_L, "half unit: two\nunits in parallel" if i == 0 else "")
     for i in range(4):
-        c.res(f"RP{9 + i}", "rp8", "e2", RU_W, RU_L, "quarter unit: four\nunits in parallel" if i == 0 else "")
+        c.res(f"RP{11 + i}", "rp9", "e2", RU_W, RU_L, "quarter unit: four\nunits in parallel" if i == 0 else "")
     c.row("R_CTAT = 16.75 units = 83.75 kOhm (16 in series, then two in parallel, then four in parallel), RCT to "
           "VSS: I_CTAT = V_BE3 / R_CTAT (7.5 uA at 27 C); R_OUT / R_CTAT = 0.955 puts V_REF at the flattest trim "
           "code near 1.000 V (V_BE3 falls 1.46 mV/K at tt)")
