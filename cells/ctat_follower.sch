@@ -27,14 +27,14 @@ Gate hold: TG1 (G - GI) conducts when CAL=0; TG2 (VGR - GI) when CAL=1, so I_CTA
 calibration, V_REF stays near its value, and the loop closes with no slew. Transmission gates,
 since an NMOS alone cannot pass 1.7 V at 2.7 V. Supply: 2 x I_CTAT + 2 x (I_CTAT/12 + I_U/5): 17.5 uA at tt, 27 C (amp_ol bench, schematic).} -1200 -1950 0 0 0.3 0.3 {}
 T {cascoded PMOS mirror, self-biased by RB} -60 -1150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 -1000 0 0 {name=MT1 l=10u w=96u ng=12 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 -1000 0 0 {name=MT1 l=20u w=96u ng=12 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -1030 0 0 {name=l1 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} -20 -1000 0 0 {name=l2 sig_type=std_logic lab=X}
 C {lab_pin.sym} 20 -970 0 0 {name=l3 sig_type=std_logic lab=t1}
 C {lab_pin.sym} 20 -1000 0 0 {name=l4 sig_type=std_logic lab=VDD}
-T {MT1=MT2: 96u/10u (12 x 8u): 960 um2, sigma Vt
-0.15 mV, Vov 0.3 V: copy sigma about 0.15%
-of I_CTAT (about 1 mV on V_REF)} 40 -960 0 0 0.15 0.15 {}
+T {MT1=MT2: 96u/20u (12 x 8u): 1920 um2, sigma Vt
+0.11 mV, Vov about 0.42 V: copy sigma about 0.07%
+of I_CTAT (about 0.5 mV on V_REF; at 10u it was 1 mV)} 40 -960 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 -700 0 0 {name=MC1 l=2u w=96u ng=12 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -730 0 0 {name=l5 sig_type=std_logic lab=t1}
 C {lab_pin.sym} -20 -700 0 0 {name=l6 sig_type=std_logic lab=Y}
@@ -43,13 +43,13 @@ C {lab_pin.sym} 20 -700 0 0 {name=l8 sig_type=std_logic lab=VDD}
 T {cascodes 96u/2u: Vsg below MT's,
 so MT keeps Vsd = I RB + Vsg(MT) - Vsg(MC)
 (0.38 V at 2.7 V, -40 C, ss)} 40 -660 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 100 -450 0 0 {name=RB w=1e-6 l=130e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 100 -450 0 0 {name=RB w=1e-6 l=190e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 100 -480 0 0 {name=l9 sig_type=std_logic lab=X}
 C {lab_pin.sym} 100 -420 0 0 {name=l10 sig_type=std_logic lab=Y}
-T {RB 1u x 130u = 34 kOhm:
-I RB 0.25-0.38 V; Y leaves MF
-0.55 V of Vds at 2.7 V, -40 C} 120 -440 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 300 -1000 0 0 {name=MT2 l=10u w=96u ng=12 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {RB 1u x 190u = 50 kOhm:
+I RB 0.3-0.55 V: the cascodes' self-bias
+gives MT1..MT4 that much more V_SD (H3)} 120 -440 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 300 -1000 0 0 {name=MT2 l=20u w=96u ng=12 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 -1030 0 0 {name=l11 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 280 -1000 0 0 {name=l12 sig_type=std_logic lab=X}
 C {lab_pin.sym} 320 -970 0 0 {name=l13 sig_type=std_logic lab=t2}
@@ -60,7 +60,7 @@ C {lab_pin.sym} 280 -700 0 0 {name=l16 sig_type=std_logic lab=Y}
 C {lab_pin.sym} 320 -670 0 0 {name=l17 sig_type=std_logic lab=ICTAT}
 C {lab_pin.sym} 320 -700 0 0 {name=l18 sig_type=std_logic lab=VDD}
 T {1:1 copy into VREF} 340 -660 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 600 -1000 0 0 {name=MT3 l=10u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 -1000 0 0 {name=MT3 l=20u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 -1030 0 0 {name=l19 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 580 -1000 0 0 {name=l20 sig_type=std_logic lab=X}
 C {lab_pin.sym} 620 -970 0 0 {name=l21 sig_type=std_logic lab=t3}
@@ -72,7 +72,7 @@ C {lab_pin.sym} 620 -730 0 0 {name=l23 sig_type=std_logic lab=t3}
 C {lab_pin.sym} 580 -700 0 0 {name=l24 sig_type=std_logic lab=Y}
 C {lab_pin.sym} 620 -670 0 0 {name=l25 sig_type=std_logic lab=IFLAT}
 C {lab_pin.sym} 620 -700 0 0 {name=l26 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 900 -1000 0 0 {name=MT4 l=10u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 900 -1000 0 0 {name=MT4 l=20u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 -1030 0 0 {name=l27 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 880 -1000 0 0 {name=l28 sig_type=std_logic lab=X}
 C {lab_pin.sym} 920 -970 0 0 {name=l29 sig_type=std_logic lab=t4}
