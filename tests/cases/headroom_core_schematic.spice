@@ -1,0 +1,15 @@
+* vref_core's MOS as xschem netlists them
+.subckt vref_core VDD VSS VBP VBPC SU VBE3 RCT VREF
+XMP2 n2 VBP VDD VDD sg13_hv_pmos w=4u l=20u ng=1 m=1
+XMC2 VBP VBPC n2 VDD sg13_hv_pmos w=4u l=2u ng=1 m=1
+XMP1A n1a VBP VDD VDD sg13_hv_pmos w=4u l=20u ng=1 m=1
+XMC1A SU VBPC n1a VDD sg13_hv_pmos w=4u l=2u ng=1 m=1
+XMP1B n1b VBP VDD VDD sg13_hv_pmos w=4u l=20u ng=1 m=1
+XMC1B SU VBPC n1b VDD sg13_hv_pmos w=4u l=2u ng=1 m=1
+XMP3 n3 VBP VDD VDD sg13_hv_pmos w=4u l=20u ng=1 m=1
+XMC3 VBE3 VBPC n3 VDD sg13_hv_pmos w=4u l=2u ng=1 m=1
+XMPB VBPC VBPC VDD VDD sg13_hv_pmos w=1u l=40u ng=1 m=1
+XMN1 SU SU e1 VSS sg13_hv_nmos w=240u l=30u ng=8 m=1
+XMN2 VBP SU x VSS sg13_hv_nmos w=120u l=30u ng=4 m=1
+XMNS VBPC SU es VSS sg13_hv_nmos w=30u l=30u ng=1 m=1
+.ends

@@ -58,6 +58,7 @@ AC and noise decks keep Sparse 1.3 (doc/attempts/ci-time.md, attempt 5).
 | startup | girder_vref with the logic in d_cosim. VDDD ramps in 10 us, RST_N is released and CLK (1 MHz) starts at the end of that ramp, and VDD ramps in ramp_us from vdd_delay_us. TRIM = 32. Deck parameters dip_at_us, dip_v, dip_us put a VDD dip in (1 us edges), clk_stop_us and clk_resume_us stop the clock, and tstop_us sets the run's length. A mismatch sample stops at 66 us, and a ramp slower than 100 us takes trtol 7 from the start. | benches/post/startup.py: vref (mean of the last 5 us of a run of 200 us or more), t_start_us, offset_mv (mean of 5 us taken 10 us after READY), idd_ua, code, t_ready_us, ready_vdd_low_us, logic_in_margin_mv, vref_min_after_cal_rel |
 | sign | girder_vref as in the start-up bench, with the threshold of the amplifier's non-inverting input transistor (xdut.xana.xblocks.xamp.xm1) shifted by offset_mv (delvto); VDD, VDDD and RST_N ramp in 10 us, CLK starts with RST_N's release. | benches/post/sign.py: corr_lsb, the code's move from 32, which must be -2 LSB a mV |
 | spread, tc, drift, psrr, noise | benches/dcsearch.py: vref_analog with the SAR search done by operating points, logic-side inputs from sources through 1 kOhm. | see below |
+| headroom | benches/headroom.py: the DC command benches' deck and search, then one operating point with CAL = 0 at the code found, TRIM = 32 | headroom_mv, headroom_index (see below) |
 | model | benches/model.py: block decks for the model's parameters, then the transistors' V_REF(T) at the model's best code (doc/model.md) | vref_err_mv, vref_27, tc_ppm, trim spans, the model's noise term |
 
 The DC command benches (benches/dcsearch.py) print:
@@ -72,6 +73,23 @@ The DC command benches (benches/dcsearch.py) print:
 
 The noise figures are an estimate: the clock and the latch are idle at this operating point, and
 ngspice has no periodic noise analysis.
+
+The headroom bench judges the mirror units, cascodes, current sources and sinks and bias diodes
+of the analog part by |V_DS| - V_DSsat, with the PSP model's own V_DSsat. headroom_mv is the
+least of them and headroom_index its row in headroom.txt, which the bench writes in its run
+folder with every device's V_DS, V_GS, V_DSsat and margin. In a series stack of units only the
+drain-end device saturates, so it alone is listed. Switches, logic, the level shifters, the latch,
+the input pairs and the devices on a node that a comparator has decided (startup's DET,
+supply_ok's OUT1, OUTK and BAD) are left out.
+
+The drawn core is simulated extracted, and its devices are renamed there. The bench finds each
+listed core device in the simulated netlist by the nets and size that its schematic gives, and
+fails when one is missing: the extraction keeps a net's name only where the layout labels it.
+The core's units (MP1A, MP1B, MP2, MP3) and cascodes take V_SD from their nets and V_DSsat from
+ptat_trim's unit MA1 and cascode MAC1, of the same size on the same VBP and VBPC. A unit's V_SG is
+its twin's exactly; a cascode's differs by its source voltage, a fraction of a millivolt, so the
+table also gives each one's own V_DSsat beside the twin's. MPB, MN1, MN2 and MNS take V_DS from
+their nets and V_DSsat from their own devices (the largest over their fingers).
 
 The start-up figures (benches/post/startup.py) are:
 
