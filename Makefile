@@ -17,7 +17,7 @@ MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
 .PHONY: all netlist rtl typ test unit rtl-test signoff crossings clean layout extracted \
-        model-sweeps datasheet-plots python-packages flow
+        model-sweeps datasheet-plots python-packages flow spread-long
 
 all: netlist rtl typ
 
@@ -148,6 +148,13 @@ crossings: netlist
 	@mkdir -p $(BUILD)
 	signoff sim $(CROSSINGS) $(CROSSING_BENCHES) -j 2 --out $(BUILD)/crossings \
 	  2>&1 | tee $(BUILD)/crossings.log; exit $${PIPESTATUS[0]}
+
+# the long spread record outside CI: 200 draws at tt, 100 at slow_cold and at fast_hot, on seeds
+# CI does not use; writes doc/spread-long.md with its commands (SPREAD_CORES cores at a time)
+SPREAD_CORES ?= 4
+spread-long: netlist rtl layout extracted python-packages
+	@rm -rf $(BUILD)/spread-long
+	$(PYTHON) benches/spread_long.py --out $(BUILD)/spread-long -j $(SPREAD_CORES)
 
 # the model's long records: the model bench at each corner, then CSV in build/model/sweeps/
 MODEL_CORNERS := tt slow_cold fast_hot

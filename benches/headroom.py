@@ -44,8 +44,9 @@ SCHEMATIC_DEVICES = {
 
 # the drawn core: units and cascodes with their twins in ptat_trim (on VBP and on VBPC)
 CORE_TWINS = {"MP2": "MA1", "MC2": "MAC1", "MP1A": "MA1", "MC1A": "MAC1",
-              "MP1B": "MA1", "MC1B": "MAC1", "MP3": "MA1", "MC3": "MAC1"}
-CORE_OWN = ("MPB", "MN1", "MN2", "MNS")
+              "MP1B": "MA1", "MC1B": "MAC1", "MP1C": "MA1", "MC1C": "MAC1",
+              "MP1D": "MA1", "MC1D": "MAC1", "MP3": "MA1", "MC3": "MAC1"}
+CORE_OWN = ("MPB", "MPU", "MNU", "MNK", "MN1", "MN2")
 
 
 @dataclass
@@ -171,6 +172,11 @@ def deck_node(net, ports, blocks_ports):
     return f"xa.xblocks.{outer}"
 
 
+def voltage(node):
+    """ngspice's expression of a node's voltage; ground is no vector."""
+    return "0" if node == "0" else f"v({node})"
+
+
 def subckt_ports(text, name):
     m = re.search(rf"(?mi)^\.subckt\s+{name}\s+(.*)$", joined(text))
     if not m:
@@ -239,7 +245,7 @@ def plan(root, netlist_text):
     found = match_core(drawn, subckt_mos(netlist_text, "vref_core"))
     for name, devices in found.items():
         mos = by_name(drawn, "x" + name.lower(), "vref_core schematic")
-        nets = {t: reads.add(("v", t), f"v({deck_node(t, core_ports, blocks_ports)})")
+        nets = {t: reads.add(("v", t), voltage(deck_node(t, core_ports, blocks_ports)))
                 for t in (mos.drain, mos.gate, mos.source)}
         own = [psp(INSTANCES["vref_core"], d, ("vdss",)) for d in devices]
         twin_keys = None

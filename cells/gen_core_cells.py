@@ -98,6 +98,7 @@ class Cell:
 # unit sizes shared by the cells
 UNIT_W, UNIT_L = "4u", "20u"       # PTAT mirror unit: I_U about 2 uA at tt 27 C (contract)
 CASC_W, CASC_L = "4u", "2u"        # its cascode (contract)
+MPB_W = "1.8u"                     # the cascode bias diode's width (L as a unit's)
 RU_W, RU_L = "2u", "38.3u"         # rppd unit of the ratioed array: 35 + 260*38.3/2.006 = 5.0 kOhm
 RH_W, RH_L = "0.5u", "100u"        # rppd unit of the high-value strings: 140 + 260*100/0.506 = 51.5 kOhm
 
@@ -120,16 +121,18 @@ def vref_core():
         c.mos("pmos", f"MC1{s_}", "SU", "VBPC", f"n1{s_.lower()}", CASC_W, CASC_L, "unit cascode")
     c.mos("pmos", "MP3", "n3", "VBP", "VDD", UNIT_W, UNIT_L, "Q3 feed: one unit copy, I_U\n(CTAT npn budget 2 uA)")
     c.mos("pmos", "MC3", "VBE3", "VBPC", "n3", CASC_W, CASC_L, "unit cascode")
-    c.mos("pmos", "MPB", "VBPC", "VBPC", "VDD", "1u", "40u",
-          "cascode bias diode: W/L 1/8 of a unit at\n1/4 of I_U: Vov 1.4x a unit's, so each\n"
-          "unit mirror keeps Vsd near 0.65 V (0.5 V cold)")
+    c.mos("pmos", "MPB", "VBPC", "VBPC", "VDD", MPB_W, UNIT_L,
+          f"cascode bias diode at I_U: W/L {MPB_W}/20u, Vov\nabout 1.5 x a unit's: the units keep 0.14 V\n"
+          "over V_DSsat at slow_cold and the 1x-side\ncascodes 0.11 V at fast_hot, both at 2.7 V")
+    c.mos("pmos", "MPU", "nbu", "VBP", "VDD", UNIT_W, UNIT_L, "bias copy: one unit, I_U")
+    c.mos("nmos", "MNU", "nbu", "nbu", "VSS", "10u", "2u", "bias mirror diode")
+    c.mos("nmos", "MNK", "VBPC", "nbu", "VSS", "10u", "2u",
+          "bias sink into MPB: V_DSsat about 0.15 V,\nfrom VSS, so VBPC may sit 0.4 V low")
     c.row("NMOS forcing pair (bulk VSS): gates tied at SU, sources forced equal; fingers 30u/30u at 0.5 uA each "
           "(weak inversion); MN2 3600 um2, MN1 14400 um2: pair offset 0.13 mV -> 0.6 mV on V_REF")
     c.mos("nmos", "MN1", "SU", "SU", "e1", "480u", "30u",
           "diode side over Q1: 16 fingers\n(4 I_U at the density of MN2)", ng=16)
     c.mos("nmos", "MN2", "VBP", "SU", "x", "120u", "30u", "over R_PTAT + Q2: 4 fingers", ng=4)
-    c.mos("nmos", "MNS", "VBPC", "SU", "es", "30u", "30u",
-          "cascode-bias sink: one finger\nover QS, about 0.5 uA into MPB")
     c.row(f"Q1: {k1} unit npn13G2, diode-connected, 0.51 uA each; {SELFT}")
     for i in range(k1):
         c.npn(f"Q1_{i + 1}", "e1", "Q1 unit (1x side)\n" + ("selft=0, reason above" if i == 0 else ""))
@@ -138,10 +141,9 @@ def vref_core():
           f"units at 2:1 current it was 0.80 mV -> 4.5 mV, the spread's largest term); {SELFT}")
     for i in range(k2):
         c.npn(f"Q2_{i + 1}", "e2", "Q2 unit (8x side)" if i == 0 else "")
-    c.row(f"Q3 (8 units, 0.25 uA each, V_BE3 sigma 0.9 mV) and QS (cascode-bias branch); {SELFT}")
+    c.row(f"Q3 (8 units, 0.25 uA each, V_BE3 sigma 0.9 mV); {SELFT}")
     for i in range(8):
         c.npn(f"Q3_{i + 1}", "VBE3", "Q3 unit: V_BE3 for the CTAT\ncurrent (8 average the Is draw)" if i == 0 else "")
-    c.npn("QS", "es", "QS: one unit under MNS\n(cascode bias, not matched)")
     c.row("R_PTAT = 8.75 units = 43.75 kOhm (8 in series, then two in parallel, then four in parallel): "
           "I_U = 89.6 mV / 43.75k = 2.05 uA at 27 C. All ratioed resistors are one rppd unit 2u x 38.3u = 5.0 kOhm")
     nodes = ["x"] + [f"rp{i}" for i in range(1, 10)]

@@ -21,7 +21,10 @@ def core(name):
 
 
 def labelled(text):
-    return text.replace("net_313_8_095", "n1a").replace("net_382_8_095", "n1b")
+    for net, name in (("net_313_8_095", "n1a"), ("net_382_8_095", "n1b"),
+                      ("net_451_8_095", "n1c"), ("net_520_8_095", "n1d")):
+        text = text.replace(net, name)
+    return text
 
 
 # margin arithmetic
@@ -66,10 +69,10 @@ def test_core_row_takes_the_twins_v_dssat_and_nets_v_sd():
 
 
 def test_core_row_without_a_twin_takes_the_largest_finger():
-    mos = headroom.by_name(core("headroom_core_schematic.spice"), "xmns", "case")
-    nets = {"vbpc": "d", "su": "g", "es": "s"}
+    mos = headroom.by_name(core("headroom_core_schematic.spice"), "xmn2", "case")
+    nets = {"vbp": "d", "su": "g", "x": "s"}
     values = {"d": 0.9, "g": 1.5, "s": 0.785, "f1": 0.18, "f2": 0.19}
-    row = headroom.core_row("MNS", mos, values, nets, [{"vdss": "f1"}, {"vdss": "f2"}], None)
+    row = headroom.core_row("MN2", mos, values, nets, [{"vdss": "f1"}, {"vdss": "f2"}], None)
     assert row.v_ds == pytest.approx(0.115) and row.v_dssat == 0.19
     assert headroom.margin_mv(row.pmos, row.v_ds, row.v_dssat) == pytest.approx(-75.0)
 
@@ -96,9 +99,9 @@ def test_unlabelled_unit_nets_fail():
         headroom.match_core(core("headroom_core_schematic.spice"),
                             core("headroom_core_extracted.spice"))
     text = str(e.value)
-    for name in ("MP1A", "MC1A", "MP1B", "MC1B"):
+    for name in ("MP1A", "MC1A", "MP1B", "MC1B", "MP1C", "MC1C", "MP1D", "MC1D"):
         assert name + " on" in text
-    for name in ("MP2 ", "MC2 ", "MP3 ", "MC3 ", "MNS "):
+    for name in ("MP2 ", "MC2 ", "MP3 ", "MC3 ", "MPB ", "MNK "):
         assert name not in text
 
 
@@ -106,14 +109,14 @@ def test_labelled_nets_find_every_device_and_finger():
     simulated = headroom.subckt_mos(labelled(case("headroom_core_extracted.spice")), "vref_core")
     found = headroom.match_core(core("headroom_core_schematic.spice"), simulated)
     assert set(found) == set(headroom.CORE_TWINS) | set(headroom.CORE_OWN)
-    assert [len(found[n]) for n in ("MN1", "MN2", "MNS", "MPB", "MP2")] == [8, 4, 1, 1, 1]
-    assert [d.name for d in found["MP2"]] == ["x73"]
+    assert [len(found[n]) for n in ("MN1", "MN2", "MNK", "MPB", "MP2")] == [16, 4, 1, 1, 1]
+    assert [d.name for d in found["MP2"]] == ["x31"]
 
 
 def test_a_core_device_of_another_size_fails():
     text = labelled(case("headroom_core_extracted.spice")).replace(
-        "X73 n2 VBP VDD VDD sg13_hv_pmos ad=1.36p pd=8.68u as=1.36p ps=8.68u w=4u l=20u",
-        "X73 n2 VBP VDD VDD sg13_hv_pmos ad=1.36p pd=8.68u as=1.36p ps=8.68u w=4u l=10u")
+        "X31 n2 VBP VDD VDD sg13_hv_pmos ad=1p pd=1u as=1p ps=1u w=4u l=20u",
+        "X31 n2 VBP VDD VDD sg13_hv_pmos ad=1p pd=1u as=1p ps=1u w=4u l=10u")
     with pytest.raises(BenchError, match="MP2 on .*not of its size"):
         headroom.match_core(core("headroom_core_schematic.spice"),
                             headroom.subckt_mos(text, "vref_core"))
@@ -121,7 +124,7 @@ def test_a_core_device_of_another_size_fails():
 
 def test_a_missing_finger_fails():
     text = labelled(case("headroom_core_extracted.spice"))
-    text = "\n".join(ln for ln in text.splitlines() if not ln.startswith("X75 "))
+    text = "\n".join(ln for ln in text.splitlines() if not ln.startswith("X15 "))
     with pytest.raises(BenchError, match="MN1 on"):
         headroom.match_core(core("headroom_core_schematic.spice"),
                             headroom.subckt_mos(text, "vref_core"))

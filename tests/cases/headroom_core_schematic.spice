@@ -1,4 +1,5 @@
-* vref_core's MOS as xschem netlists them
+* vref_core's MOS as xschem netlists them (MOS lines of the core's schematic, the 16:128 pair
+* with the unit-copy cascode bias)
 .subckt vref_core VDD VSS VBP VBPC SU VBE3 RCT VREF
 XMP2 n2 VBP VDD VDD sg13_hv_pmos w=4u l=20u ng=1 m=1
 XMC2 VBP VBPC n2 VDD sg13_hv_pmos w=4u l=2u ng=1 m=1
@@ -6,10 +7,16 @@ XMP1A n1a VBP VDD VDD sg13_hv_pmos w=4u l=20u ng=1 m=1
 XMC1A SU VBPC n1a VDD sg13_hv_pmos w=4u l=2u ng=1 m=1
 XMP1B n1b VBP VDD VDD sg13_hv_pmos w=4u l=20u ng=1 m=1
 XMC1B SU VBPC n1b VDD sg13_hv_pmos w=4u l=2u ng=1 m=1
+XMP1C n1c VBP VDD VDD sg13_hv_pmos w=4u l=20u ng=1 m=1
+XMC1C SU VBPC n1c VDD sg13_hv_pmos w=4u l=2u ng=1 m=1
+XMP1D n1d VBP VDD VDD sg13_hv_pmos w=4u l=20u ng=1 m=1
+XMC1D SU VBPC n1d VDD sg13_hv_pmos w=4u l=2u ng=1 m=1
 XMP3 n3 VBP VDD VDD sg13_hv_pmos w=4u l=20u ng=1 m=1
 XMC3 VBE3 VBPC n3 VDD sg13_hv_pmos w=4u l=2u ng=1 m=1
-XMPB VBPC VBPC VDD VDD sg13_hv_pmos w=1u l=40u ng=1 m=1
-XMN1 SU SU e1 VSS sg13_hv_nmos w=240u l=30u ng=8 m=1
+XMPB VBPC VBPC VDD VDD sg13_hv_pmos w=1.8u l=20u ng=1 m=1
+XMPU nbu VBP VDD VDD sg13_hv_pmos w=4u l=20u ng=1 m=1
+XMNU nbu nbu VSS VSS sg13_hv_nmos w=10u l=2u ng=1 m=1
+XMNK VBPC nbu VSS VSS sg13_hv_nmos w=10u l=2u ng=1 m=1
+XMN1 SU SU e1 VSS sg13_hv_nmos w=480u l=30u ng=16 m=1
 XMN2 VBP SU x VSS sg13_hv_nmos w=120u l=30u ng=4 m=1
-XMNS VBPC SU es VSS sg13_hv_nmos w=30u l=30u ng=1 m=1
 .ends
