@@ -145,6 +145,27 @@ figures are in the CI signoff run (README, Results).
    instead of about 64, so start-up takes about 41 to 46 us instead of 76 to 80 us. Each count
    rests on a measured settling ("Settling behind the logic's counts" below).
 
+18. **The 1x side at four times the current, Q1:Q2 = 16:128 units (replaces change 7).** The
+   spread's largest term was dV_BE's share of the Is draws: the kit draws a 10 % emitter-area
+   error for each npn13G2 instance whatever its Nx, so a unit's V_BE moves 2.6 mV (sigma) and
+   dV_BE moved 2.6 mV x sqrt(1/12 + 1/96) = 0.80 mV of 71.7 mV, 4.5 mV on V_REF. With p = 4 and
+   16:128 units dV_BE = V_T ln 32 = 89.6 mV and its sigma 0.69 mV, 3.1 mV on V_REF. R_PTAT
+   becomes 8.75 units (43.75 kOhm) so that I_U stays 2.1 uA, MN1 16 fingers (4 I_U at MN2's
+   density). The supply current rises by 2 I_U (about 4 uA), and the extracted core gains 35
+   npn13G2 and 14 MOS instances (about 7 % more CPU in every whole-IP time point, estimated from
+   the per-device figures of doc/attempts/ci-time.md).
+19. **The follower's copy MT1/MT2 at L 20u, RB 50 kOhm.** Doubling L halves the copy's current
+   sigma (sigma V_t down by sqrt 2, the overdrive up by sqrt 2): about 0.5 mV on V_REF instead of
+   1 mV. RB from 34 to 50 kOhm gives the self-biased cascodes' MT1 to MT4 more V_SD (H3).
+20. **VBPC from a unit copy (replaces the sink MNS over QS).** A unit copy MPU (4u/20u on VBP)
+   feeds an NMOS mirror (MNU, MNK, 10u/2u) that draws I_U from the bias diode MPB (1.8u/20u, a
+   unit's length). MPB's overdrive is then about 1.5 times a unit's at every corner, so VBPC
+   follows the units' own V_SG: the units keep 139 mV over V_DSsat at slow_cold 2.7 V (39 mV
+   before) and the 1x-side cascodes 114 mV at fast_hot 2.7 V, where MNS had left saturation
+   (-74 mV). MPB's width was chosen from three runs of the headroom bench (1.6, 2.0 and 2.4 um:
+   the least margin 40, 104 and 49 mV, set by the fast_hot cascodes, the slow_cold units and
+   the slow_cold units; 1.8 um: 114 mV).
+
 ## Design failures met (symptom, cause, fix)
 
 ### vref_core, startup, supply_ok, ptat_trim
@@ -210,6 +231,16 @@ figures are in the CI signoff run (README, Results).
   while BAD moves at 0.6 V/us). The npn units could not converge from the point it had
   accepted. Fix: `.option trtol=1` in benches/supply_trip.sp (a tighter truncation-error
   estimate), with the 0.4 us maximum step kept: all 16 runs go through, in 25 to 40 s each.
+- **A10. vref_spread read 0.0060 on CI's 30 draws with the drawn core, 0.0045 with the schematic
+  core** (run CI-a8d37fb and a scratch `--schematic` run on the same seeds). Cause: not the
+  extraction. ngspice deals the mismatch draws instance by instance, and the extracted core's
+  84 more instances (split fingers, dummies) deal all 30 samples anew; on other seeds the same
+  netlist read 0.0044, and a 1000-draw run of the core, trim and an ideal follower 0.0050 with
+  either core (design review, H1). The true figure was about 0.0050 to 0.0052, and 30 draws
+  scatter a sigma by about 13 %. Its terms: dV_BE from the npn13G2 Is draws (4.5 mV on V_REF,
+  the kit's 10 % emitter-area draw for each instance whatever its Nx), V_BE3 (0.9 mV), the
+  forcing pair (0.8 mV), the follower's copy (about 1 mV) and the PMOS copies. Fix: changes 18
+  and 19; a long record on seeds CI does not use (`make spread-long`, doc/spread-long.md).
 
 ### ctat_amp, ctat_follower
 
@@ -680,10 +711,6 @@ clock and keep their two flops.
   vref_close). The preset of change 13 mended it but broke the DC searches at fast_hot (T9); a
   preset whose idle devices leave o1 and d1 alone (switched off at their sources, not only at
   their gates) is the next try (doc/attempts/vref-close.md).
-- **The drawn core widens the spread**: vref_spread's sigma/mean is 0.0060 at tt with the
-  extracted core (run CI-a8d37fb) against 0.0045 with the schematic core on the same seeds
-  (`signoff sim --schematic signoff/girder_vref.toml spread --corner tt`, scratch); still under
-  0.00667, and the cause is not found yet.
 - **supply_ok draws 4.2 uA** at tt, 27 C (2.9 to 5.8 uA over the corners, supply_trip) against
   its 3 uA budget: the divider takes 1.3 uA at 3.3 V and the bandgap comparator 0.6 to 1.1 uA;
   doubling R1 and R2 would save about 0.4 uA for 20 more units of rppd.
