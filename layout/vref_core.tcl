@@ -1,10 +1,14 @@
 # device cells from the kit's generators
 set fet {nf 1 guard 0 viasrc 0 viadrn 0 viagate 0}
 set nunit [magic::gencell_makecell sg13g2::sg13_hv_nmos w 30 l 30 topc 1 botc 0 {*}$fet]
-set mirror [magic::gencell_makecell sg13g2::sg13_hv_pmos w 4 l 20 topc 0 botc 1 {*}$fet]
-set cascode [magic::gencell_makecell sg13g2::sg13_hv_pmos w 4 l 2 topc 1 botc 0 {*}$fet]
-set biasdiode [magic::gencell_makecell sg13g2::sg13_hv_pmos w 1 l 40 topc 0 botc 1 {*}$fet]
+set mirror [magic::gencell_makecell sg13g2::sg13_hv_pmos w 2 l 20 topc 0 botc 1 {*}$fet]
+set cascode [magic::gencell_makecell sg13g2::sg13_hv_pmos w 2 l 2 topc 1 botc 0 {*}$fet]
 set runit [magic::gencell_makecell sg13g2::rppd w 2 l 38.3 guard 0 bar 0 vias 0]
+
+# bias diode: its size may still change, so everything about it follows these two numbers
+set mpb_w 1
+set mpb_l 40
+set biasdiode [magic::gencell_makecell sg13g2::sg13_hv_pmos w $mpb_w l $mpb_l topc 0 botc 1 {*}$fet]
 
 # the kit's npn13G2 passes the DRC deck where Magic's generator does not; it is read after the
 # generators, which misdraw once the kit's GDS has changed the grid
@@ -36,15 +40,21 @@ proc stack {x y a b} {
     }
 }
 
-proc place {cell x y} {
+# Magic's orientation 270 turns a cell a quarter turn anticlockwise
+proc place {cell x y {orientation 0}} {
     box 0 0 0 0
-    getcell $cell child 0 0 parent [um $x] [um $y]
+    getcell $cell $orientation child 0 0 parent [um $x] [um $y]
 }
 
-proc port {name layer x1 y1 x2 y2} {
+proc name {text layer x y} {
+    box [um $x] [um $y] [um $x] [um $y]
+    label $text c $layer
+}
+
+proc port {text layer x1 y1 x2 y2} {
     rect $layer $x1 $y1 $x2 $y2
     box [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
-    label $name c $layer
+    label $text c $layer
 }
 
 # substrate or well tie ring on the centre line x1 y1 x2 y2: diffusion 0.8 wide, contacts
@@ -58,73 +68,367 @@ proc tie_ring {diffusion contact x1 y1 x2 y2} {
     }
 }
 
-# channel: one metal3 track per net between the NMOS row and the blocks below it
-set channel_top 110.0
-set tracks {VSS SU VBP VBPC e1 x es e2 VBE3}
-proc track_y {net} {
-    global channel_top tracks
-    return [expr {$channel_top - 1.2 * [lsearch $tracks $net]}]
-}
-set channel_left -18.0
-set channel_right 455.0
-foreach net $tracks {
-    set y [track_y $net]
-    rect metal3 $channel_left [expr {$y - 0.3}] $channel_right [expr {$y + 0.3}]
-}
-foreach net {VSS SU VBP VBPC VBE3} {
-    set y [track_y $net]
-    port $net metal3 $channel_left [expr {$y - 0.3}] [expr {$channel_left + 2}] [expr {$y + 0.3}]
+proc tie_row {diffusion contact x1 x2 y} {
+    foreach {half layer} [list 0.4 $diffusion 0.25 $contact 0.31 metal1] {
+        rect $layer [expr {$x1 - $half}] [expr {$y - $half}] [expr {$x2 + $half}] [expr {$y + $half}]
+    }
 }
 
-# metal4 riser from a block below up to its channel track
-proc riser {net x y} {
-    set yt [track_y $net]
-    rect metal4 [expr {$x - 0.3}] $y [expr {$x + 0.3}] [expr {$yt + 0.3}]
+# metal4 riser from a block up or down to a track at yt
+proc riser {x y yt} {
+    rect metal4 [expr {$x - 0.3}] $y [expr {$x + 0.3}] $yt
     via via3 $x $yt
 }
 
-# npn array: 13 x 13 units, the outer ring dummies, Q1 and Q3 point-symmetric about the centre
+# Floorplan: the NMOS forcing pair on top, the channel under it, then the PMOS block over the
+# resistor row on the left and the npn array on the right. The blocks start at x = 0; every port
+# leaves on the left edge, 0.3 um further out, past the thick-oxide marker that the GDS grows
+# 0.27 um round the NMOS ring's ties.
+set edge -0.3
+
+# NMOS forcing pair: three rows of 30u/30u fingers, whose width is the cell's. Inside the end
+# fingers (dummies, and MNS at the left of the middle row, where its size can change) the 3 x 7
+# fingers hold MN1 (A) and MN2 (B) point-symmetric about the centre finger, a dummy on e1 (d);
+# rows top first.
+set nmap {
+    DABAAABAD
+    SAAAdAAAD
+    DABAAABAD
+}
+set npitch 31.2
+set nx0 18.15
+set nlast [expr {[string length [lindex $nmap 0]] - 1}]
+set nring_left [expr {$nx0 - 17.75}]
+set nring_right [expr {$nx0 + $nlast * $npitch + 17.6}]
+set cell_right [expr {$nring_right + 0.4}]
+
+# PMOS columns: the mirror's half units at 4.5 um pitch, MPB lying flat right of them; the
+# resistor strings' risers pass right of the block
+set prow {D 1A 1A 2 1B 1B 3 3 1C 1C 2 1D 1D D}
+set ppitch 4.5
+set xp0 8.0
+proc xp {k} {
+    global xp0 ppitch
+    return [expr {$xp0 + $ppitch * $k}]
+}
+set plast [expr {[llength $prow] - 1}]
+set bend [expr {$mpb_l / 2.0 + 0.19}]
+set xb [expr {[xp $plast] + 6.0 + $mpb_l / 2.0}]
+set pring_left [expr {$xp0 - 5.5}]
+set pring_right [expr {$xb + $bend + 2.5}]
+set pmos_right [expr {$pring_right + 2.25}]
+
+# resistor row: 52 units in an order symmetric about the row's centre, so the three strings share
+# one centroid, and within each string the series units, the two in parallel and the four in
+# parallel are each symmetric too; two dummies at each end
+set rhalf COPCOPCOCPCOCPOCPCOCPOCPOC
+set order [split "$rhalf[string reverse $rhalf]" ""]
+set rpitch 3.0
+set rend 2
+set rlast [expr {[llength $order] + 2 * $rend - 1}]
+set ring_left 0.4
+set rx0 [expr {$ring_left + 3.0}]
+proc rx {k} {
+    global rx0 rpitch
+    return [expr {$rx0 + $rpitch * $k}]
+}
+set positions [dict create P {} C {} O {}]
+set k $rend
+foreach g $order {
+    dict lappend positions $g $k
+    incr k
+}
+
+# each unit's top and bottom nets; a string is wired in position order, its joints alternating
+# between the tracks above and below the row
+set rtop [dict create]
+set rbottom [dict create]
+foreach k [list 0 1 [expr {$rlast - 1}] $rlast] {
+    dict set rtop $k VSS
+    dict set rbottom $k VSS
+}
+proc chain {units nodes} {
+    global rtop rbottom
+    set i 0
+    foreach k $units {
+        set a [lindex $nodes $i]
+        set b [lindex $nodes [expr {$i + 1}]]
+        if {$i % 2 == 0} {
+            dict set rtop $k $a
+            dict set rbottom $k $b
+        } else {
+            dict set rbottom $k $a
+            dict set rtop $k $b
+        }
+        incr i
+    }
+}
+proc parallel {units top bottom} {
+    global rtop rbottom
+    foreach k $units {
+        dict set rtop $k $top
+        dict set rbottom $k $bottom
+    }
+}
+
+# R_PTAT and R_CTAT: the outer two pairs of a string are its four in parallel, the inner pair its
+# two in parallel, the rest the series part
+proc split_string {units} {
+    set n [llength $units]
+    set m [expr {$n / 2}]
+    set quad [list {*}[lrange $units 0 1] {*}[lrange $units end-1 end]]
+    set pair [lrange $units [expr {$m - 1}] $m]
+    set series [list {*}[lrange $units 2 [expr {$m - 2}]] {*}[lrange $units [expr {$m + 1}] end-2]]
+    return [list $series $pair $quad]
+}
+lassign [split_string [dict get $positions P]] series pair quad
+chain $series {x rp1 rp2 rp3 rp4 rp5 rp6 rp7 rp8}
+parallel $pair rp8 rp9
+parallel $quad e2 rp9
+lassign [split_string [dict get $positions C]] series pair quad
+chain $series {RCT rc1 rc2 rc3 rc4 rc5 rc6 rc7 rc8 rc9 rc10 rc11 rc12 rc13 rc14 rc15 rc16}
+parallel $pair rc16 rc17
+parallel $quad VSS rc17
+chain [dict get $positions O] {VREF ro1 ro2 ro3 ro4 ro5 ro6 ro7 ro8 ro9 ro10 ro11 ro12 ro13 ro14 ro15 VSS}
+
+# metal2 tracks above and below the row, assigned left edge first; VSS takes track 0. RCT and
+# VREF run on to the cell's left edge, x and e2 on to their risers, right of the PMOS block.
+set ring_right [expr {[rx $rlast] + 3.0}]
+set rriser [list x [expr {$pmos_right + 5.0}] e2 [expr {$pmos_right + 7.0}]]
+set reach [dict create RCT [expr {$edge + 0.3}] VREF [expr {$edge + 0.3}] {*}$rriser]
+foreach side {top bottom} {
+    set ends [expr {$side eq "top" ? $rtop : $rbottom}]
+    set span [dict create]
+    dict for {k net} $ends {
+        set x [rx $k]
+        set xs [list $x]
+        if {[dict exists $reach $net]} {lappend xs [dict get $reach $net]}
+        if {[dict exists $span $net]} {lappend xs {*}[dict get $span $net]}
+        dict set span $net [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
+    }
+    dict set span VSS [list $ring_left $ring_right]
+    set nets [lsort -command {apply {{a b} {
+        upvar span span
+        expr {[lindex [dict get $span $a] 0] < [lindex [dict get $span $b] 0] ? -1 : 1}
+    }}} [dict keys $span]]
+    set track_end [list 1e9]
+    set assigned($side) [dict create VSS 0]
+    foreach net $nets {
+        if {$net eq "VSS"} continue
+        lassign [dict get $span $net] lo hi
+        set t 1
+        while {$t < [llength $track_end] && [lindex $track_end $t] > $lo - 1.0} {incr t}
+        if {$t == [llength $track_end]} {lappend track_end $hi} else {lset track_end $t $hi}
+        dict set assigned($side) $net $t
+    }
+    set rspan($side) $span
+    set ntracks($side) [llength $track_end]
+}
+
+# the row sits so that its ring's bottom edge is the cell's bottom edge
+set ry [expr {0.4 + 1.5 + $ntracks(bottom) + 21.0}]
+for {set k 0} {$k <= $rlast} {incr k} {
+    place $runit [rx $k] $ry
+}
+foreach side {top bottom} sign {1 -1} {
+    set ends [expr {$side eq "top" ? $rtop : $rbottom}]
+    set base [expr {$ry + $sign * 21.0}]
+    dict for {net t} $assigned($side) {
+        lassign [dict get $rspan($side) $net] lo hi
+        set y [expr {$base + $sign * $t}]
+        if {$net eq "VSS"} {
+            rect metal2 $lo [expr {$y - 0.25}] $hi [expr {$y + 0.25}]
+            via via1 $ring_left $y
+            via via1 $ring_right $y
+        } else {
+            rect metal2 [expr {$lo - 0.3}] [expr {$y - 0.25}] [expr {$hi + 0.3}] [expr {$y + 0.25}]
+        }
+        set ytrack($side,$net) $y
+    }
+    set yring($side) [expr {$base + $sign * ($ntracks($side) + 1.5)}]
+    dict for {k net} $ends {
+        set x [rx $k]
+        set y [expr {$base + $sign * [dict get $assigned($side) $net]}]
+        rect metal1 [expr {$x - 0.25}] [expr {$ry + $sign * 19.43}] [expr {$x + 0.25}] [expr {$y + $sign * 0.2}]
+        via via1 $x $y
+    }
+}
+
+# substrate ring round the resistor row
+tie_ring psd psc $ring_left $yring(bottom) $ring_right $yring(top)
+foreach net {RCT VREF} {
+    port $net metal2 $edge [expr {$ytrack(top,$net) - 0.25}] 2.0 [expr {$ytrack(top,$net) + 0.25}]
+}
+set rtop_edge [expr {$yring(top) + 0.4}]
+
+# PMOS block over the resistor row, in one n-well. Mirror units stand upright (channel length
+# along y) side by side, each with its cascode above it. Every unit is a half unit (2u/20u,
+# cascode 2u/2u): MP1A..D two each, side by side, MP2 two placed symmetrically, MP3 two in the
+# middle, so that the three centroids fall on the row's centre, with a dummy at each end. Two 2u
+# halves carry 2% more current than one 4u unit at the same gate voltage in the kit's models,
+# which moved dV_BE and I_U of a first drawing that had halves for MP2 and MP3 alone. Each unit's
+# drain-to-cascode joint carries its name for the extraction.
+set punit {1A {n1a SU} 1B {n1b SU} 1C {n1c SU} 1D {n1d SU} 2 {n2 VBP} 3 {n3 VBE3} D {{} {}}}
+
+# the n-well's edge 2 um over the resistor ring: the well ring lies 12.4 um under the mirror row's
+# centre line, the well 2.25 um beyond it
+set ym [expr {$rtop_edge + 2.0 + 2.25 + 12.4}]
+set yc [expr {$ym + 13.4}]
+set pring_bottom [expr {$ym - 12.4}]
+set pring_top [expr {$yc + 6.6}]
+
+# tracks: the mirror gates' VBP under the row; joints of neighbouring halves on metal1 between
+# mirror and cascode, of MP2's halves on metal2; VBPC and the three outputs above the cascodes
+set ybus [expr {$ym - 11.0}]
+set yhop [expr {$ym + 11.6}]
+set yjoint [expr {$ym + 10.9}]
+set yout [dict create VBPC [expr {$yc + 2.6}] SU [expr {$yc + 3.5}] VBP [expr {$yc + 4.4}] VBE3 [expr {$yc + 5.3}]]
+
+set k 0
+foreach u $prow {
+    lassign [dict get $punit $u] joint out
+    set x [xp $k]
+    place $mirror $x $ym 270
+    place $cascode $x $yc 270
+
+    # mirror source down to the ring, drain up to the cascode's source
+    rect metal1 [expr {$x - 0.8}] $pring_bottom [expr {$x + 0.8}] [expr {$ym - 10.06}]
+    rect metal1 [expr {$x - 0.8}] [expr {$ym + 10.06}] [expr {$x + 0.8}] [expr {$yc - 1.06}]
+
+    if {$u eq "D"} {
+        # gate tied to both ends of each dummy
+        foreach y [list [expr {$ym - 10.32}] [expr {$ym + 9.9}]] {
+            rect metal1 [expr {$x + 0.7}] $y [expr {$x + 1.205}] [expr {$y + 0.42}]
+        }
+        foreach y [list [expr {$yc - 1.32}] [expr {$yc + 0.9}]] {
+            rect metal1 [expr {$x - 1.205}] $y [expr {$x - 0.7}] [expr {$y + 0.42}]
+        }
+    } else {
+        # gates leave past the channel's end, clear of it
+        set xg [expr {$x + 1.225}]
+        via via1 $xg [expr {$ym - 9.0}]
+        rect metal2 [expr {$xg - 0.15}] $ybus [expr {$xg + 0.15}] [expr {$ym - 9.0}]
+        set xg [expr {$x - 1.225}]
+        via via1 $xg [expr {$yc + 0.6}]
+        rect metal2 [expr {$xg - 0.15}] [expr {$yc + 0.6}] [expr {$xg + 0.15}] [dict get $yout VBPC]
+
+        name $joint metal1 $x [expr {$ym + 10.5}]
+        lappend joints($joint) $k
+
+        set yo [dict get $yout $out]
+        rect metal1 [expr {$x - 0.4}] [expr {$yc + 1.06}] [expr {$x + 0.4}] [expr {$yo + 0.2}]
+        via via1 $x $yo
+    }
+    incr k
+}
+foreach joint [array names joints] {
+    set ks [lsort -integer $joints($joint)]
+    set x1 [xp [lindex $ks 0]]
+    set x2 [xp [lindex $ks end]]
+    if {[lindex $ks end] - [lindex $ks 0] == [llength $ks] - 1} {
+        rect metal1 $x1 [expr {$yhop - 0.25}] $x2 [expr {$yhop + 0.25}]
+    } else {
+        foreach k $ks {
+            via via1 [xp $k] $yjoint
+        }
+        rect metal2 [expr {$x1 - 0.3}] [expr {$yjoint - 0.2}] [expr {$x2 + 0.3}] [expr {$yjoint + 0.2}]
+    }
+}
+
+# bias diode MPB between two dummies, right of the mirror, lying flat; its drain (right end) and
+# gate to VBPC, the sources and the dummies to the ring by the columns of their ends
+set bpitch [expr {$mpb_w + 3.0}]
+set j -1
+foreach u {D MPB D} {
+    set y [expr {$ym + $j * $bpitch}]
+    place $biasdiode $xb $y
+    set y1 [expr {$y - $mpb_w / 2.0 - 0.205}]
+    set y2 [expr {$y - $mpb_w / 2.0 + 0.3}]
+    rect metal1 [expr {$xb + $bend - 0.29}] $y1 [expr {$xb + $bend + 0.13}] $y2
+    if {$u eq "D"} {
+        rect metal1 [expr {$xb - $bend - 0.13}] $y1 [expr {$xb - $bend + 0.29}] $y2
+    } else {
+        via via1 [expr {$xb + $bend}] $y
+        rect metal2 [expr {$xb + $bend - 0.2}] $y [expr {$xb + $bend + 0.2}] [dict get $yout VBPC]
+    }
+    incr j
+}
+set xs [expr {$xb - $bend}]
+set xd [expr {$xb + $bend}]
+rect metal1 [expr {$xs - 0.13}] $ym [expr {$xs + 0.13}] $pring_top
+rect metal1 [expr {$xd - 0.13}] [expr {$ym + $bpitch}] [expr {$xd + 0.13}] $pring_top
+foreach x [list $xs $xd] {
+    rect metal1 [expr {$x - 0.13}] $pring_bottom [expr {$x + 0.13}] [expr {$ym - $bpitch}]
+}
+
+foreach {net y} $yout {
+    set hi [expr {$net eq "VBPC" ? $xd + 0.3 : [xp [expr {$plast - 1}]] + 0.3}]
+    rect metal2 [expr {$xp0 - 4.3}] [expr {$y - 0.2}] $hi [expr {$y + 0.2}]
+}
+rect metal2 [expr {$xp0 - 4.3}] [expr {$ybus - 0.2}] [expr {[xp $plast] + 3.3}] [expr {$ybus + 0.2}]
+
+tie_ring hvnsd hvnsc $pring_left $pring_bottom $pring_right $pring_top
+rect nwell [expr {$pring_left - 2.25}] [expr {$pring_bottom - 2.25}] $pmos_right [expr {$pring_top + 2.25}]
+via via1 $pring_left [expr {$ym - 4.0}]
+port VDD metal2 $edge [expr {$ym - 4.25}] $pring_left [expr {$ym - 3.75}]
+set ptop_edge [expr {$pring_top + 2.25}]
+
+# npn array: 15 x 14 units, the outer ring dummies; inside it (top row first) Q1 (1) on a 3 x 3
+# lattice, Q3 (3) in two columns, Q2 (2) filling the rest and QS (S) in a corner, all three
+# matched groups point-symmetric about the centre
+set qmap {
+    D22222222222D
+    2122122212212
+    2223222223222
+    2222222222222
+    2122122212212
+    2223222223222
+    2223222223222
+    2122122212212
+    2222222222222
+    2223222223222
+    2122122212212
+    S22222222222D
+}
+set qnet {1 e1 2 e2 3 VBE3 S es D dummy}
 set px 6.7
 set py 7.11
+set qcols [expr {[string length [lindex $qmap 0]] + 2}]
+set qrows [expr {[llength $qmap] + 2}]
+set qlast_c [expr {$qcols - 1}]
+set qlast_r [expr {$qrows - 1}]
+set qx0 [expr {$cell_right - 3.35 - $qlast_c * $px}]
+set qy0 3.33
 set npn_net [dict create]
-for {set r 0} {$r < 13} {incr r} {
-    for {set c 0} {$c < 13} {incr c} {
-        if {$r == 0 || $r == 12 || $c == 0 || $c == 12} {
+for {set r 0} {$r < $qrows} {incr r} {
+    for {set c 0} {$c < $qcols} {incr c} {
+        if {$r == 0 || $r == $qlast_r || $c == 0 || $c == $qlast_c} {
             dict set npn_net $c,$r dummy
         } else {
-            dict set npn_net $c,$r e2
+            set g [string index [lindex $qmap [expr {$qlast_r - 1 - $r}]] [expr {$c - 1}]]
+            dict set npn_net $c,$r [dict get $qnet $g]
         }
     }
 }
-foreach {net offsets} {
-    e1   {{1 1} {1 -1} {3 0} {0 3} {4 4} {4 -4}}
-    VBE3 {{2 0} {0 2} {3 3} {3 -3}}
-    dummy {{5 5} {5 -5}}
-} {
-    foreach o $offsets {
-        lassign $o dx dy
-        dict set npn_net [expr {6 + $dx}],[expr {6 + $dy}] $net
-        dict set npn_net [expr {6 - $dx}],[expr {6 - $dy}] $net
-    }
-}
-dict set npn_net 6,6 es
 
+# one metal3 track per net along each used row, so that every unit has the same metal over it
 set npn_track {e2 -1.6 e1 -0.5 VBE3 0.6 es 1.7}
-for {set r 0} {$r < 13} {incr r} {
-    set y0 [expr {$r * $py}]
+set qright [expr {$qx0 + $qlast_c * $px}]
+for {set r 0} {$r < $qrows} {incr r} {
+    set y0 [expr {$qy0 + $r * $py}]
 
     # substrate tie row in the gap between this row's rings and the row's below (their pSD
     # abut), its contacts kept 0.3 um off the emitter windows' TRANS
     if {$r > 0} {
-        rect psd -3.15 [expr {$y0 - $py + 3.08}] [expr {12 * $px + 3.15}] [expr {$y0 - 2.63}]
-        rect psc -3.0 [expr {$y0 - $py + 3.18}] [expr {12 * $px + 3.0}] [expr {$y0 - 2.73}]
-        rect metal1 -3.15 [expr {$y0 - $py + 3.12}] [expr {12 * $px + 3.15}] [expr {$y0 - 2.67}]
+        rect psd [expr {$qx0 - 3.15}] [expr {$y0 - $py + 3.08}] [expr {$qright + 3.15}] [expr {$y0 - 2.63}]
+        rect psc [expr {$qx0 - 3.0}] [expr {$y0 - $py + 3.18}] [expr {$qright + 3.0}] [expr {$y0 - 2.73}]
+        rect metal1 [expr {$qx0 - 3.15}] [expr {$y0 - $py + 3.12}] [expr {$qright + 3.15}] [expr {$y0 - 2.67}]
     } else {
-        rect metal1 -3.15 [expr {$y0 - 3.13}] [expr {12 * $px + 3.15}] [expr {$y0 - 2.67}]
+        rect metal1 [expr {$qx0 - 3.15}] [expr {$y0 - 3.13}] [expr {$qright + 3.15}] [expr {$y0 - 2.67}]
     }
 
-    for {set c 0} {$c < 13} {incr c} {
-        set x0 [expr {$c * $px}]
+    for {set c 0} {$c < $qcols} {incr c} {
+        set x0 [expr {$qx0 + $c * $px}]
         place npn13G2 $x0 $y0
 
         # emitter down to the tie row
@@ -145,283 +449,169 @@ for {set r 0} {$r < 13} {incr r} {
         }
     }
 
-    # one metal3 track per net along each used row
-    if {$r > 0 && $r < 12} {
+    if {$r > 0 && $r < $qlast_r} {
         foreach {net dy} $npn_track {
             set y [expr {$y0 + $dy}]
-            rect metal3 -3.3 [expr {$y - 0.25}] 94.6 [expr {$y + 0.25}]
+            rect metal3 [expr {$qx0 - 3.3}] [expr {$y - 0.25}] [expr {$qright + 3.3}] [expr {$y + 0.25}]
         }
     }
 }
-rect metal1 -3.15 -3.13 -2.65 [expr {12 * $py - 2.67}]
-rect metal1 [expr {12 * $px + 2.65}] -3.13 [expr {12 * $px + 3.15}] [expr {12 * $py - 2.67}]
+rect metal1 [expr {$qx0 - 3.15}] [expr {$qy0 - 3.13}] [expr {$qx0 - 2.65}] [expr {$qy0 + $qlast_r * $py - 2.67}]
+rect metal1 [expr {$qright + 2.65}] [expr {$qy0 - 3.13}] [expr {$qright + 3.15}] [expr {$qy0 + $qlast_r * $py - 2.67}]
+set qtop_edge [expr {$qy0 + $qlast_r * $py + 3.78}]
 
-# npn nets gathered by metal4 straps at the array's right side
-set strap_x {e1 89.5 e2 91.0 VBE3 92.5 es 94.0}
-foreach {net x} $strap_x {
-    set dy [dict get $npn_track $net]
-    for {set r 1} {$r < 12} {incr r} {
-        via via3 $x [expr {$r * $py + $dy}]
-    }
-    riser $net $x [expr {$py + $dy - 0.3}]
-}
-stack 42.0 [expr {12 * $py - 3.33}] 1 4
-riser VSS 42.0 [expr {12 * $py - 3.63}]
+# NMOS forcing pair (columns set in the floorplan above)
+set nnets {A {SU e1} B {VBP x} S {VBPC es} d {e1 e1}}
+set nrows [llength $nmap]
 
-# resistor row: 45 units interleaved about the centre unit, two dummies at each end
-set order [split "OCPCOCOCCOPCOCOCCPOCOCPCOCOPCCOCOCPOCCOCOCPCO" ""]
-set rx0 105.0
-set rpitch 3.0
-set ry 50.0
-set positions [dict create P {} C {} O {}]
-set k 2
-foreach g $order {
-    dict lappend positions $g $k
-    incr k
+# ties between the rows at the distances of the single row's ring, 17.25 um under a row's centre
+# line and 17.05 um over it
+set nrow_pitch 34.3
+
+# channel: one metal3 track per net between the NMOS rows and the blocks below them
+set channel {VSS SU VBP VBPC e1 x es e2 VBE3}
+set bottom_top [tcl::mathfunc::max $ptop_edge $qtop_edge]
+set ny0 [expr {$bottom_top + 0.6 + 1.2 * ([llength $channel] - 1) + 19.0}]
+proc track_y {net} {
+    global channel ny0
+    return [expr {$ny0 - 19.0 - 1.2 * [lsearch $channel $net]}]
+}
+foreach net $channel {
+    set y [track_y $net]
+    rect metal3 $edge [expr {$y - 0.3}] $nring_right [expr {$y + 0.3}]
+}
+foreach net {VSS SU VBP VBPC VBE3} {
+    set y [track_y $net]
+    port $net metal3 $edge [expr {$y - 0.3}] 2.0 [expr {$y + 0.3}]
 }
 
-# each unit: its top and bottom nets, strings wired in position order, ends alternating
-set rtop [dict create]
-set rbottom [dict create]
-foreach k {0 1 47 48} {
-    dict set rtop $k VSS
-    dict set rbottom $k VSS
+# the inner nets between blocks carry their names too: the matching check tells the npn groups
+# and the forcing pair's devices apart by them
+foreach net {e1 x es e2} {
+    name $net metal3 1.0 [track_y $net]
 }
-proc chain {units nodes} {
-    global rtop rbottom
+
+# each row: gates on a metal1 strap above it, every used source and drain down to the row's
+# own metal3 tracks below it. MN1's drain meets its gate at the finger's corner, outside the
+# channel, so that no finger has metal over its gate.
+set row_track {e1 -15.7 x -16.9 es -16.9 VBP -18.1 VBPC -18.1}
+set xvert [dict create]
+foreach net {e1 x VBP es VBPC SU} dx {-9.0 -6.6 -4.2 -1.8 0.6 3.0} {
+    dict set xvert $net [expr {$nx0 + $nlast * $npitch + $dx}]
+}
+for {set r 0} {$r < $nrows} {incr r} {
+    set ny [expr {$ny0 + $r * $nrow_pitch}]
+    set pattern [split [lindex $nmap [expr {$nrows - 1 - $r}]] ""]
+    set used {}
     set i 0
-    foreach k $units {
-        set a [lindex $nodes $i]
-        set b [lindex $nodes [expr {$i + 1}]]
-        if {$i % 2 == 0} {
-            dict set rtop $k $a
-            dict set rbottom $k $b
+    foreach g $pattern {
+        set c [expr {$nx0 + $i * $npitch}]
+        place $nunit $c $ny
+        set xd [expr {$c - 15.19}]
+        set xs [expr {$c + 15.19}]
+        if {$g eq "D" || $g eq "d"} {
+            rect metal1 [expr {$c - 15.32}] [expr {$ny + 14.6}] [expr {$c - 14.9}] [expr {$ny + 15.205}]
+            rect metal1 [expr {$c + 14.9}] [expr {$ny + 14.6}] [expr {$c + 15.32}] [expr {$ny + 15.205}]
+        }
+        if {$g eq "D"} {
+            set xo [expr {$i == 0 ? $xd : $xs}]
+            set xr [expr {$i == 0 ? $nring_left : $nring_right}]
+            rect metal1 $xo [expr {$ny - 0.2}] $xr [expr {$ny + 0.2}]
         } else {
-            dict set rbottom $k $a
-            dict set rtop $k $b
+            if {$g ne "d"} {
+                rect metal1 [expr {$c - 1.0}] [expr {$ny + 15.045}] [expr {$c + 1.0}] [expr {$ny + 15.9}]
+                lappend used $c
+            }
+            if {$g eq "A"} {
+                rect metal1 [expr {$c - 15.32}] [expr {$ny + 14.8}] [expr {$c - 15.06}] [expr {$ny + 15.205}]
+                rect metal1 [expr {$c - 15.32}] [expr {$ny + 15.045}] [expr {$c - 14.98}] [expr {$ny + 15.205}]
+            }
+            foreach x [list $xd $xs] net [dict get $nnets $g] {
+                if {$net eq "SU"} continue
+                set yv [expr {$ny - 15.5}]
+                rect metal1 [expr {$x - 0.13}] $yv [expr {$x + 0.13}] [expr {$ny - 14.9}]
+                via via1 $x $yv
+                set yt [expr {$ny + [dict get $row_track $net]}]
+                rect metal2 [expr {$x - 0.2}] [expr {$yt - 0.2}] [expr {$x + 0.2}] $yv
+                via via2 $x $yt
+                lappend row_x($r,$net) $x
+            }
         }
         incr i
     }
-}
-chain [dict get $positions P] {x rp1 rp2 rp3 rp4 rp5 rp6 e2}
-chain [dict get $positions O] {VREF ro1 ro2 ro3 ro4 ro5 ro6 ro7 ro8 ro9 ro10 ro11 ro12 ro13 ro14 ro15 VSS}
 
-# R_CTAT: the outer two pairs are the four in parallel, the inner pair the two in parallel
-set ctat [dict get $positions C]
-set quarter [list {*}[lrange $ctat 0 1] {*}[lrange $ctat 20 21]]
-set half [lrange $ctat 10 11]
-set series [list {*}[lrange $ctat 2 9] {*}[lrange $ctat 12 19]]
-chain $series {RCT rc1 rc2 rc3 rc4 rc5 rc6 rc7 rc8 rc9 rc10 rc11 rc12 rc13 rc14 rc15 rc16}
-foreach k $half {
-    dict set rtop $k rc16
-    dict set rbottom $k rc17
-}
-foreach k $quarter {
-    dict set rtop $k VSS
-    dict set rbottom $k rc17
-}
+    # the strap runs on over the right-hand dummy to SU's vertical
+    set xsu [dict get $xvert SU]
+    rect metal1 [expr {[lindex $used 0] - 1.0}] [expr {$ny + 15.6}] [expr {$xsu + 0.2}] [expr {$ny + 15.9}]
+    stack $xsu [expr {$ny + 15.75}] 1 4
+    lappend vert_y(SU) [expr {$ny + 15.75}]
 
-proc rx {k} {
-    global rx0 rpitch
-    return [expr {$rx0 + $rpitch * $k}]
-}
-for {set k 0} {$k < 49} {incr k} {
-    place $runit [rx $k] $ry
-}
+    foreach net {e1 x VBP es VBPC} {
+        if {![info exists row_x($r,$net)]} continue
+        set yt [expr {$ny + [dict get $row_track $net]}]
+        set xv [dict get $xvert $net]
+        rect metal3 [expr {[tcl::mathfunc::min {*}$row_x($r,$net)] - 0.3}] [expr {$yt - 0.3}] [expr {$xv + 0.3}] [expr {$yt + 0.3}]
+        via via3 $xv $yt
+        lappend vert_y($net) $yt
+    }
 
-# metal2 tracks above and below the row, assigned left edge first; VSS takes track 0
-set external {x e2 RCT VREF}
-set ring_left [expr {[rx 0] - 3.0}]
-set ring_right [expr {[rx 48] + 3.0}]
-foreach side {top bottom} sign {1 -1} {
-    set ends [expr {$side eq "top" ? $rtop : $rbottom}]
-    set span [dict create]
-    dict for {k net} $ends {
-        if {$net in $external} continue
-        set x [rx $k]
-        if {[dict exists $span $net]} {
-            lassign [dict get $span $net] lo hi
-            dict set span $net [list [expr {min($lo, $x)}] [expr {max($hi, $x)}]]
-        } else {
-            dict set span $net [list $x $x]
-        }
-    }
-    dict set span VSS [list $ring_left $ring_right]
-    set nets [lsort -command {apply {{a b} {
-        upvar span span
-        expr {[lindex [dict get $span $a] 0] < [lindex [dict get $span $b] 0] ? -1 : 1}
-    }}} [dict keys $span]]
-    set track_end {}
-    set assigned [dict create VSS 0]
-    lappend track_end 1e9
-    foreach net $nets {
-        if {$net eq "VSS"} continue
-        lassign [dict get $span $net] lo hi
-        set t 1
-        while {$t < [llength $track_end] && [lindex $track_end $t] > $lo - 1.0} {incr t}
-        if {$t == [llength $track_end]} {lappend track_end $hi} else {lset track_end $t $hi}
-        dict set assigned $net $t
-    }
-    set ntracks [llength $track_end]
-    set base [expr {$ry + $sign * 21.0}]
-    dict for {net t} $assigned {
-        lassign [dict get $span $net] lo hi
-        set y [expr {$base + $sign * $t}]
-        if {$net eq "VSS"} {
-            rect metal2 $lo [expr {$y - 0.25}] $hi [expr {$y + 0.25}]
-            via via1 [expr {$ring_left}] $y
-            via via1 [expr {$ring_right}] $y
-        } else {
-            rect metal2 [expr {$lo - 0.3}] [expr {$y - 0.25}] [expr {$hi + 0.3}] [expr {$y + 0.25}]
-        }
-    }
-    set yend [expr {$base + $sign * $ntracks}]
-    set yring($side) [expr {$yend + $sign * 1.5}]
-    dict for {k net} $ends {
-        set x [rx $k]
-        set yterm [expr {$ry + $sign * 19.43}]
-        if {$net in $external} {
-            rect metal1 [expr {$x - 0.25}] $yterm [expr {$x + 0.25}] [expr {$yend + $sign * 0.2}]
-            set ypad $yend
-            if {$net in {x e2}} {
-                stack $x $ypad 1 4
-                riser $net $x [expr {$ypad - 0.3}]
-            } else {
-                port $net metal1 [expr {$x - 0.25}] [expr {$ypad - 0.2}] [expr {$x + 0.25}] [expr {$ypad + 0.2}]
-            }
-        } else {
-            set y [expr {$base + $sign * [dict get $assigned $net]}]
-            rect metal1 [expr {$x - 0.25}] $yterm [expr {$x + 0.25}] [expr {$y + $sign * 0.2}]
-            via via1 $x $y
-        }
+    # substrate tie row under each row (the ring's bottom side under the first)
+    if {$r > 0} {
+        tie_row hvpsd hvpsc $nring_left $nring_right [expr {$ny - 17.25}]
     }
 }
-
-# substrate ring round the resistor row
-set rb $yring(bottom)
-set rt $yring(top)
-tie_ring psd psc $ring_left $rb $ring_right $rt
-stack [expr {$ring_left + 1.0}] $rt 1 4
-riser VSS [expr {$ring_left + 1.0}] $rt
-
-# NMOS forcing pair: one row of 30u/30u fingers, MN1 (A) and MN2 (B) in mirror order about MNS
-set ny 129.0
-set npitch 31.2
-set nrow [split "DABAABASABAABAD" ""]
-set nnets {A {SU e1} B {VBP x} S {VBPC es}}
-set nlast [expr {[llength $nrow] - 1}]
-set nring_bottom 111.75
-set nring_top [expr {$ny + 17.05}]
-set nring_left -17.75
-set nring_right [expr {$nlast * $npitch + 17.6}]
-set i 0
-foreach g $nrow {
-    set c [expr {$i * $npitch}]
-    place $nunit $c $ny
-    set xd [expr {$c - 15.19}]
-    set xs [expr {$c + 15.19}]
-    if {$g eq "D"} {
-        rect metal1 [expr {$c - 15.32}] [expr {$ny + 14.6}] [expr {$c - 14.9}] [expr {$ny + 15.205}]
-        rect metal1 [expr {$c + 14.9}] [expr {$ny + 14.6}] [expr {$c + 15.32}] [expr {$ny + 15.205}]
-        foreach x [list $xd $xs] {
-            rect metal1 [expr {$x - 0.13}] $nring_bottom [expr {$x + 0.13}] [expr {$ny - 14.9}]
-        }
-    } else {
-        rect metal1 [expr {$c - 1.0}] [expr {$ny + 15.045}] [expr {$c + 1.0}] [expr {$ny + 15.9}]
-        foreach x [list $xd $xs] net [dict get $nnets $g] {
-            set yv [expr {$ny - 15.5}]
-            rect metal1 [expr {$x - 0.13}] $yv [expr {$x + 0.13}] [expr {$ny - 14.9}]
-            via via1 $x $yv
-            set yt [track_y $net]
-            rect metal2 [expr {$x - 0.2}] [expr {$yt - 0.2}] [expr {$x + 0.2}] $yv
-            via via2 $x $yt
-        }
-    }
-    incr i
-}
-rect metal1 [expr {$npitch - 1.0}] [expr {$ny + 15.6}] [expr {($nlast - 1) * $npitch + 1.0}] [expr {$ny + 15.9}]
-
-# gates to the SU track over the centre finger
-set xsu [expr {7 * $npitch}]
-via via1 $xsu [expr {$ny + 15.75}]
-rect metal2 [expr {$xsu - 0.2}] [expr {[track_y SU] - 0.2}] [expr {$xsu + 0.2}] [expr {$ny + 15.75}]
-via via2 $xsu [track_y SU]
-
-# substrate ring round the NMOS row, tied to the VSS track
+set nring_bottom [expr {$ny0 - 17.25}]
+set nring_top [expr {$ny0 + ($nrows - 1) * $nrow_pitch + 17.05}]
 tie_ring hvpsd hvpsc $nring_left $nring_bottom $nring_right $nring_top
-foreach x [list $npitch [expr {($nlast - 1) * $npitch}]] {
+
+# verticals over the right-hand dummies down to the channel
+dict for {net x} $xvert {
+    set yt [track_y $net]
+    rect metal4 [expr {$x - 0.3}] [expr {$yt - 0.3}] [expr {$x + 0.3}] [expr {[tcl::mathfunc::max {*}$vert_y($net)] + 0.3}]
+    via via3 $x $yt
+}
+
+# ring to the VSS track beside the first and last fingers
+foreach x [list [expr {$nx0 - 16.5}] [expr {$nx0 + $nlast * $npitch + 16.5}]] {
     via via1 $x $nring_bottom
     rect metal2 [expr {$x - 0.2}] [expr {[track_y VSS] - 0.2}] [expr {$x + 0.2}] $nring_bottom
     via via2 $x [track_y VSS]
 }
 
-# PMOS: mirror row (VBP), cascode row above it (VBPC), the bias diode row on top, one n-well
-set ym 10.0
-set yc 18.0
-set yb 28.0
-set mpitch 23.0
-set mx0 280.0
-set prow {dummy MP1A MP2 MP3 MP1B dummy}
-set pout {dummy SU VBP VBE3 SU dummy}
-set pring_left 267.75
-set pring_right 410.05
-set pring_bottom 4.25
-set pring_top 31.75
-rect nwell 265.5 2.0 412.3 34.0
-set m 0
-foreach name $prow out $pout {
-    set xm [expr {$mx0 + $m * $mpitch}]
-    set xc [expr {$xm + 11.38}]
-    place $mirror $xm $ym
-    place $cascode $xc $yc
-
-    # source to the well tie below
-    via via1 [expr {$xm - 10.19}] $ym
-    via via1 [expr {$xm - 10.19}] $pring_bottom
-    rect metal2 [expr {$xm - 10.39}] $pring_bottom [expr {$xm - 9.99}] $ym
-
-    # mirror drain up to the cascode source
-    rect metal1 [expr {$xm + 10.06}] [expr {$ym + 1.9}] [expr {$xm + 10.32}] [expr {$yc - 1.9}]
-
-    if {$name eq "dummy"} {
-        rect metal1 [expr {$xm - 10.32}] [expr {$ym - 2.205}] [expr {$xm - 9.9}] [expr {$ym - 1.7}]
-        rect metal1 [expr {$xm + 9.9}] [expr {$ym - 2.205}] [expr {$xm + 10.32}] [expr {$ym - 1.7}]
-        rect metal1 [expr {$xc - 1.32}] [expr {$yc + 1.7}] [expr {$xc - 0.9}] [expr {$yc + 2.205}]
-        rect metal1 [expr {$xc + 0.9}] [expr {$yc + 1.7}] [expr {$xc + 1.32}] [expr {$yc + 2.205}]
-    } else {
-        rect metal1 [expr {$xm - 1.0}] 7.0 [expr {$xm + 1.0}] [expr {$ym - 2.045}]
-        rect metal1 [expr {$xc - 0.98}] [expr {$yc + 2.045}] [expr {$xc + 0.98}] 21.0
-        stack [expr {$xc + 1.19}] [expr {$yc - 0.1}] 1 4
-        riser $out [expr {$xc + 1.19}] [expr {$yc - 0.4}]
-    }
-    incr m
+# the blocks below up to the channel: PMOS tracks, the mirror gates' bus at the row's right end,
+# resistor string ends, npn straps over the array's right-hand dummies, VSS of each ring
+set k 0
+foreach net {VBPC SU VBP VBE3} {
+    set x [expr {$xp0 - 3.7 + 0.9 * $k}]
+    set y [dict get $yout $net]
+    stack $x $y 2 4
+    riser $x $y [track_y $net]
+    incr k
 }
-rect metal1 [expr {$mx0 + $mpitch - 1.0}] 7.0 [expr {$mx0 + 4 * $mpitch + 1.0}] 7.3
-rect metal1 [expr {$mx0 + $mpitch + 10.4}] 20.7 [expr {$mx0 + 4 * $mpitch + 12.4}] 21.0
-stack 326.0 7.15 1 4
-riser VBP 326.0 6.85
-stack 350.0 20.85 1 4
-riser VBPC 350.0 20.55
+set x [expr {[xp $plast] + 3.0}]
+stack $x $ybus 2 4
+riser $x $ybus [track_y VBP]
 
-# cascode bias diode MPB between two dummies
-set j 0
-foreach name {dummy MPB dummy} {
-    set xb [expr {337.5 + ($j - 1) * 43.0}]
-    place $biasdiode $xb $yb
-    rect metal1 [expr {$xb - 20.32}] [expr {$yb + 0.4}] [expr {$xb - 20.06}] $pring_top
-    if {$name eq "dummy"} {
-        rect metal1 [expr {$xb - 20.32}] [expr {$yb - 0.705}] [expr {$xb - 19.9}] [expr {$yb - 0.2}]
-        rect metal1 [expr {$xb + 19.9}] [expr {$yb - 0.705}] [expr {$xb + 20.32}] [expr {$yb - 0.2}]
-    } else {
-        rect metal1 [expr {$xb + 19.9}] [expr {$yb - 0.705}] [expr {$xb + 20.32}] [expr {$yb - 0.2}]
-        rect metal1 [expr {$xb - 0.3}] 20.7 [expr {$xb + 0.3}] [expr {$yb - 0.545}]
-    }
-    incr j
+dict for {net x} $rriser {
+    stack $x $ytrack(top,$net) 2 4
+    riser $x $ytrack(top,$net) [track_y $net]
 }
+stack [expr {$ring_right - 1.0}] $yring(top) 1 4
+riser [expr {$ring_right - 1.0}] $yring(top) [track_y VSS]
 
-# n-well tie ring (VDD)
-tie_ring hvnsd hvnsc $pring_left $pring_bottom $pring_right $pring_top
-port VDD metal1 $pring_left [expr {$pring_top - 0.25}] [expr {$pring_left + 2.0}] [expr {$pring_top + 0.25}]
+set strap_x {e1 -2.1 e2 -0.7 VBE3 0.7 es 2.1}
+foreach {net dx} $strap_x {
+    set x [expr {$qright + $dx}]
+    set dy [dict get $npn_track $net]
+    for {set r 1} {$r < $qlast_r} {incr r} {
+        via via3 $x [expr {$qy0 + $r * $py + $dy}]
+    }
+    riser $x [expr {$qy0 + $py + $dy - 0.3}] [track_y $net]
+}
+set x [expr {$qx0 + 6.5 * $px}]
+set y [expr {$qy0 + $qlast_r * $py - 2.9}]
+stack $x $y 1 4
+riser $x $y [track_y VSS]
 
 select top cell
 units microns
