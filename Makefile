@@ -51,8 +51,10 @@ $(BUILD)/extracted/vref_core_selft0.spice: $(BUILD)/layout/vref_core.gds $(BUILD
 	signoff extract -j 1 -D own_extraction= signoff/vref_core.toml vref_core
 	$(PYTHON) layout/selft0.py $(BUILD)/extracted/vref_core.spice $@
 
-doc/vref_core_layout.png: $(BUILD)/layout/vref_core.gds layout/plot_layout.py
-	$(KLAYOUT_PYTHON) layout/plot_layout.py $< $@
+# the core's picture names each unit by its device, from the matching check's assignment
+doc/vref_core_layout.png: $(BUILD)/layout/vref_core.gds $(BUILD)/xschem/vref_core.spice \
+    layout/plot_layout.py layout/match_check.py
+	$(KLAYOUT_PYTHON) layout/plot_layout.py $< $@ 1800 $(BUILD)/xschem/vref_core.spice
 
 # calibration logic: Icarus image for d_cosim, Yosys netlist, OpenSTA power
 rtl: $(BUILD)/rtl/vref_cal.vvp $(BUILD)/rtl/vref_cal_power.txt

@@ -194,7 +194,7 @@ the pending list, signoff/pending, which CI prints. `.ci/run` installs what the 
 | Path | Contents |
 |---|---|
 | cells/ | leaf cells, xschem schematics with the reasons for their sizes beside the devices; gen_core_cells.py types out the four regular ones |
-| layout/ | vref_core.tcl (Magic), the EXTBlock and selft=0 steps, the rule check (LU.b, wide metal), the layout plot |
+| layout/ | vref_core.tcl (Magic), the EXTBlock and selft=0 steps, the rule check (LU.b, wide metal), the matching check (centroids and metal over the units of each matched group), the layout plot |
 | spice/ | hand-written SPICE above the leaves: vref_analog (its blocks in vref_blocks, whose ports carry the benches' test points), girder_vref, vref_cal_dig (d_cosim) |
 | model/ | the Python model of V_REF (girder_vref.py) and its long records (sweeps.py) |
 | rtl/ | vref_cal.sv (SAR logic), synth.ys (Yosys), power.tcl (OpenSTA power) |

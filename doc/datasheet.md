@@ -146,8 +146,8 @@ Box TC against the trim code (model).
 
 ![Layout of vref_core](vref_core_layout.png)
 
-The drawn core, vref_core: 473 x 150 um (71,047 um2), with the npn array, the resistor row and
-the MOS rows.
+The drawn core, vref_core: 286 x 215 um (61,585 um2), with the NMOS forcing pair on top, the PMOS
+block over the resistor row and the npn array below it; every unit is named by its device.
 
 ## Limitations
 

@@ -434,6 +434,43 @@ is no file build/extracted/vref_core_selft0.spice". Cause: signoff checks the co
 own extraction before it extracts. Fix: the path is the [vars] entry own_extraction, which
 `make extracted` empties with -D.
 
+**Half units moved dV_BE and I_U.** Symptom: the redrawn core with 2u halves for MP2 and MP3
+(and their cascodes) beside 4u units of MP1 gave core_dvbe 3.5266, 3.4817 and 3.5934 (tt,
+slow_cold, fast_hot) against 3.5475, 3.5082 and 3.6090 on the schematic, and the bench's 4u copy
+of VBP read I_U 2.025 uA against 2.106 uA (tt, 27 C). Cause: in the kit's models two 2u/20u
+halves carry 2% more current than one 4u/20u unit at the same gate voltage; a copy of the
+schematic with those four devices split into halves gave the extraction's figures to five
+digits. Fix: every mirror and cascode unit is a half unit, so the core's own ratios are the
+schematic's again (core_dvbe equal to five digits). Not mended: the 4u/20u copies of VBP outside
+the core now carry 2.0% less than on the schematic (I_U 2.063 uA against 2.106 uA at tt, 27 C).
+Mirror units drawn as 2u pairs in the schematic too, or copies built from 2u pairs, would make
+schematic and extraction agree.
+
+**The matching check could not tell the npn groups apart.** Symptom: the first run of
+layout/match_check.py stopped with "units at 235.50, 3.56 could be an unmatched device or Q1 or
+Q2". Cause: e1, e2, es and x carried no label, so VSS was the only named net of every npn unit.
+Fix: the layout labels e1, x, es and e2 on their channel tracks.
+
+**The matching bench was refused in the core's own configuration.** Symptom: `signoff sim
+signoff/vref_core.toml matching` gave no value ("the command of bench matching never read
+$SIGNOFF_NETLIST"). Cause: signoff takes a command bench in a configuration of kind analog only
+when it reads the extracted netlist, and a check of the GDS has none to read. Fix: the bench,
+its rows and the fault q1_q2_swap sit in the configuration with the locked rows
+(signoff/parts/bench_matching.toml, signoff/girder_vref.toml), beside the rules bench.
+
+**1 ms start-ups stop with the new core.** Symptom: core_start at slow_cold, 27 C, 1 ms ramp
+stopped at 232 us ("timestep too small ... xa.xcore.x114", a Q2 unit), with VDD at 0.63 V and the
+core still off. The schematic runs that case through but stops at fast_hot, -40 C (xq1_1 at
+175 us), which the extraction runs through; the case at tt, -40 C stopped at 234 us with the
+drawing that had halves for MP2 and MP3 alone, and runs with the final one. On a copy of the deck
+the run went through with all the extracted wiring capacitors taken out, but not with either half
+of them taken out, and it went through with method=gear (27 s against 8 s). Cause: the kit's VBIC npn near zero current
+(A3, T3, T20); the stall turns on the netlist's last digits. Not mended.
+
+**The planted resistor fault no longer applied.** Symptom: the patch of rctat_dummy_strapped named
+lines of the first script. Fix: made again against the new one, with the inner end dummy at the
+right strapped into R_CTAT's four units in parallel; LVS catches it as before.
+
 - **T6. The tc bench's sweeps lost their -40 C point.** read_sweep skipped the first line as
   a header, but wrdata writes none without wr_vecnames, so tc_ppm and the best code were taken
   from -35 to 125 C. Fix: a first line is skipped only when it is not numeric. tc_ppm at tt went

@@ -1,75 +1,131 @@
 # vref_core layout notes
 
 The PTAT core vref_core (cells/vref_core.sch, typed out by cells/gen_core_cells.py) is drawn by
-layout/vref_core.tcl, a Magic Tcl script that places the kit's devices by loops and joins them with
-straight straps. `make layout` runs it and writes build/layout/vref_core.gds, and
-`make extracted` writes the extraction that every bench simulates. Nothing built is committed.
-The script was written for this cell alone, and doc/vref_core_layout.png (made by
-layout/plot_layout.py) shows the result.
+layout/vref_core.tcl, a Magic Tcl script that places the kit's devices by loops over one pattern
+for each matched group and joins them with straight straps. `make layout` runs it and writes
+build/layout/vref_core.gds, and `make extracted` writes the extraction that every bench simulates
+(about 6 s for both). Nothing built is committed. `make doc/vref_core_layout.png`
+(layout/plot_layout.py) draws the picture below, in which every unit is named by its device in
+the circuit (d for a dummy) and every port at the left edge.
 
 ![vref_core layout](vref_core_layout.png)
 
 ## Floorplan
 
-The cell is 473.2 um by 149.7 um (71,047 um2, figure vref_core.area_um2 of
-`signoff run signoff/vref_core.toml`). The NMOS forcing pair is one row along the top. The npn
-array, the resistor row and the PMOS block sit in a row along the bottom. A channel of nine
-Metal3 tracks runs between the two rows, one track for each net that joins the blocks (VSS, SU,
-VBP, VBPC, e1, x, es, e2, VBE3). The NMOS row reaches the channel with Metal2 stubs, and the
-blocks below reach it with Metal4 risers.
+The cell is 286.3 um by 215.1 um (61,585 um2, figure vref_core.area_um2 of
+`signoff run signoff/vref_core.toml`), an aspect ratio of 1.33. The NMOS forcing pair fills the
+top in three rows. Under it a channel of nine Metal3 tracks (VSS, SU, VBP, VBPC, e1, x, es, e2,
+VBE3) joins the blocks. Below the channel the PMOS block sits over the resistor row on the left,
+and the npn array takes the right. The NMOS rows reach the channel through Metal4 verticals over
+their right-hand dummies, and the blocks below reach it through Metal4 risers, none of which
+crosses a matched unit.
 
 | Block | Placement | Ties |
 |---|---|---|
-| npn13G2 array | 13 x 13 units of the kit's fixed cell (sg13g2_pr.gds) at 6.7 um x 7.11 um, so that the units' pSD abut | a contacted substrate tie row between each two rows of units |
-| rppd row | 49 units (2u x 38.3u, bar 0) at 3 um pitch | substrate ring |
-| NMOS row | 15 fingers of 30u/30u at 31.2 um pitch | substrate ring (ThickGateOx ties) |
-| PMOS block | mirror row, cascode row above it, bias diode row on top, in one n-well | n-well tie ring to VDD |
+| NMOS forcing pair | 3 rows of 9 fingers of 30u/30u at 31.2 um pitch, rows 34.3 um apart | substrate ring, and a tie row between each two rows (ThickGateOx ties) |
+| PMOS block | 14 upright half units at 4.5 um pitch (mirror 2u/20u, cascode 2u/2u above it); MPB 1u/40u and two dummies lying flat beside them | n-well tie ring to VDD |
+| rppd row | 56 units (2u x 38.3u, bar 0) at 3 um pitch | substrate ring |
+| npn13G2 array | 15 x 14 units of the kit's fixed cell (sg13g2_pr.gds) at 6.7 um x 7.11 um, so that the units' pSD abut | a contacted substrate tie row between each two rows of units |
 
-Ports are labelled in the top cell: VSS, SU, VBP, VBPC and VBE3 on their channel tracks (Metal3),
-RCT and VREF on the Metal1 ends of their resistor strings, and VDD on the n-well ring (Metal1).
+Every port is labelled in the top cell and reaches the cell's left edge, 0.3 um past the
+thick-oxide marker that the GDS grows round the NMOS ring:
+
+| Port | Layer |
+|---|---|
+| VSS, SU, VBP, VBPC, VBE3 | Metal3, the channel's tracks |
+| RCT, VREF | Metal2, tracks above the resistor row |
+| VDD | Metal2, from the n-well ring |
+
+The inner nets e1, x, es and e2 are labelled on their channel tracks, and each mirror unit's
+joint to its cascode carries its net's name (n1a, n1b, n1c, n1d, n2, n3). The extraction keeps
+these names, and the matching check tells the devices apart by them.
 
 ## Matching
 
-The npn array uses 11 x 11 positions inside a ring of dummy units. Q1 (12 units) and Q3 (8 units)
-are placed in point-symmetric pairs about the centre unit, which is QS. Four more dummies fill the
-corners of the inner 11 x 11 and Q2 takes the other 96 positions, so the centroids of Q1, Q2 and
-Q3 coincide at the centre. Every dummy has its emitter, base, collector and substrate on VSS.
-Each used row carries four Metal3 tracks (e1, e2, VBE3, es), and each unit reaches its own track
-through a Metal2 stub and a Via2. Four Metal4 straps at the right edge gather the tracks.
+**npn array.** Inside a ring of dummy units, 13 x 12 units hold Q1 (16) on a lattice of every
+third unit, Q3 (8) in two columns, Q2 (128) in the rest, and QS with three dummies at the
+corners. Q1, Q2 and Q3 are each point-symmetric about the array's centre. Every used row carries
+the same four Metal3 tracks (e1, e2, VBE3, es) over all its units, and each unit reaches its own
+track through a Metal2 stub, so every unit has the same metal over it. Four Metal4 straps over
+the right-hand column of dummies gather the tracks. Every dummy has its emitter, base, collector
+and substrate on VSS.
 
-The resistor row holds 45 units between two dummies at each end, in the order
-OCPCOCOCCOPCOCOCCPOCOCPCOCOPCCOCOCPOCCOCOCPCO (P for R_PTAT, C for R_CTAT, O for R_OUT). The order
-is symmetric about the centre unit, so the three strings share one centroid. Within R_CTAT the
-inner pair of C units forms the two units in parallel and the two outer pairs form the four in
-parallel. Each string is wired in position order, its joints alternating between the Metal2 tracks
-above and below the row, and the tracks are assigned left edge first.
+**Resistor row.** The 52 units lie in the order COPCOPCOCPCOCPOCPCOCPOCPOC followed by its
+mirror image (P for R_PTAT, C for R_CTAT, O for R_OUT), with two dummies on VSS at each end.
+Within R_PTAT and R_CTAT the outer two pairs of units form the four in parallel and the inner
+pair the two in parallel, so each part of each string is symmetric about the row's centre. The
+strings are wired in position order on Metal2 tracks above and below the row, assigned left edge
+first, and no metal crosses a unit. RCT and VREF run on to the left edge, and x and e2 rise to
+the channel right of the PMOS block.
 
-The NMOS row reads D A B A A B A S A B A A B A D (A for a finger of MN1, B for MN2, S for MNS, D
-for a dummy), mirror-symmetric about MNS. The PMOS mirror row reads dummy, MP1A, MP2, MP3, MP1B,
-dummy, so MP1 (two units) is centred on the row. Each cascode sits above its mirror unit with the
-same order, and MPB lies between two dummies. Dummy MOS have gate, source and drain tied to their
-bulk net.
+**PMOS block.** The mirror row reads dummy, MP1A, MP1A, MP2, MP1B, MP1B, MP3, MP3, MP1C, MP1C,
+MP2, MP1D, MP1D, dummy, each cascode standing above its mirror unit. Every unit is a half unit,
+since two 2u halves carry 2% more current than one 4u unit at the same gate voltage in the kit's
+models (design notes, vref_core layout). Gates leave past the ends of the channels: mirror gates
+down to a Metal2 VBP bus under the row, cascode gates up to the VBPC track, drains up to the SU,
+VBP and VBE3 tracks. Neighbouring halves of one device share a Metal1 joint, and MP2's two halves
+are joined on Metal2. MPB lies flat between two dummies at the block's right end; the script sets
+its size in one place and places it from that size. Dummies have gate, source and drain on VDD.
+
+**NMOS forcing pair.** The rows read, top first, D A B A A A B A D, S A A A d A A A D and
+D A B A A A B A D (A a finger of MN1, B of MN2, S is MNS, D a dummy on VSS, d the centre dummy with
+every terminal on e1). MN1 and MN2 are point-symmetric about the centre finger. MNS ends the
+middle row, where its size can change without moving the pair. Each row's gates are strapped
+above it, MN1's drain meets its gate at the finger's corner outside the channel, and sources and
+drains drop to the row's own tracks below it, so no finger has metal over its gate.
+
+## Matching check (layout/match_check.py)
+
+The check reads the GDS and the schematic's netlist (build/xschem/vref_core.spice). It flattens
+the cell, joins its conductors into nets with KLayout and names the nets by the top cell's
+labels. A unit is a MOS channel (GatPoly over Activ), a resistor body (PolyRes) or an npn13G2
+(TRANS), with the nets of its terminals. A unit belongs to the schematic device whose terminals
+carry the same named nets, and units in series through unlabelled nets (the resistor strings)
+count as one device with the named nets at its ends. A unit that could belong to two devices, or
+a device whose drawn gate or body area (its unit count for an npn13G2) differs from the
+schematic's by more than 1%, stops the check. For each matched group it prints the largest
+distance between the area-weighted centroids of its members and the largest difference, on any
+one metal, between the metal areas over two of its units; for each member it prints the unit
+count, the centroid and the least and greatest metal area over one unit. It takes about 1.5 s.
+
+The bench matching and its rows are in signoff/parts/bench_matching.toml, included by
+signoff/girder_vref.toml beside the rules bench, since signoff takes a command bench in the core's
+own configuration (kind analog) only when it reads the extracted netlist. The rows hold each
+centroid distance to 0.05 um and each metal difference to 0.01 um2.
+
+| Group | Centroid distance (um) | Metal difference (um2) |
+|---|---|---|
+| Q1:Q2:Q3 | 0 | 0 |
+| R_PTAT:R_CTAT:R_OUT | 0 | 0 |
+| MP1:MP2:MP3 | 0 | 0 |
+| MC1:MC2:MC3 | 0 | 0 |
+| MN1:MN2 | 0 | 0 |
+
+The npn units each have 18.35 um2 of metal over them, the other units none. Measured the same
+way, with the inner nets labelled in a copy, the drawing that this one replaced read 22.98 um2
+for the resistors (Metal4 of e2 over one R_PTAT unit), 23.0 um and 2.40 um2 for the mirror
+(Metal4 of VBP over MP2's gate), 23.0 um for the cascodes and 0 for the rest.
 
 ## Rules measured on the drawn core
 
 The kit's DRC deck finds no violation (`signoff run signoff/vref_core.toml`, drc). The project's
-own measure of LU.b and of the wide-metal spaces (layout/check_rules.py, bench rules, rows lu_b
-and metal_wide in signoff/girder_vref.toml) finds no violation: every N+ area outside a well lies
-within 16.75 um of a substrate tie, the least space beside wide Metal1 is 0.27 um and beside wide
-Metal2 0.42 um, and no metal is wider than 10 um (`signoff sim signoff/girder_vref.toml rules
---corner tt`).
+own measure of LU.b and of the wide-metal spaces (layout/check_rules.py, bench rules) finds no
+violation: every N+ area outside a well lies within 16.75 um of a substrate tie, the least space
+beside wide Metal1 is 0.27 um and beside wide Metal3 and Metal4 0.30 um, and no metal is wider
+than 10 um.
 
 ## Extraction and selft
 
 signoff's extraction writes each npn13G2 with nx alone, so the kit's default selft=1 returns on
-all 169 units and dummies. layout/selft0.py writes build/extracted/vref_core_selft0.spice from
-build/extracted/vref_core.spice, adding selft=0 to every npn13G2 instance, leaving out the 52
+all 210 units and dummies. layout/selft0.py writes build/extracted/vref_core_selft0.spice from
+build/extracted/vref_core.spice, adding selft=0 to every npn13G2 instance, leaving out the 57
 dummy units whose four terminals are all on VSS (design notes, failure T10), and changing no
-other line. It refuses an input with no .subckt, no .ends or no npn13G2, and it refuses to write an
-output in which any npn lacks selft=0 (tests/test_selft0.py). Both signoff/vref_core.toml and
-the vref_core entry of signoff/girder_vref.toml simulate this file. `make extracted` runs
-`signoff extract` with the own_extraction entry emptied, since signoff refuses to extract while
-the file that it names does not exist yet.
+other line. The simulated core thus holds the schematic's 153 npn13G2 instances. The script
+refuses an input with no .subckt, no .ends or no npn13G2, and it refuses to write an output in
+which any npn lacks selft=0 (tests/test_selft0.py). Both signoff/vref_core.toml and the vref_core
+entry of signoff/girder_vref.toml simulate this file. `make extracted` runs `signoff extract`
+with the own_extraction entry emptied, since signoff refuses to extract while the file that it
+names does not exist yet.
 
 ## Results
 
@@ -77,34 +133,47 @@ All figures below come from the extracted core (build/extracted/vref_core_selft0
 marked schematic.
 
 `signoff run -j 2 signoff/vref_core.toml` ends in SIGNOFF PASS: DRC with no violation, LVS with
-174 devices and 8 ports matching, 2823 fF of wiring, and the planted fault caught.
+221 devices and 8 ports matching, 3992 fF of wiring, and the planted fault caught.
 
 | Row | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
-| core_dvbe: dV_BE / V_T of Q1:Q2, core and start-up cell (core_alone) | 2.70 to 2.95 | 2.838 | 2.806 | 2.887 |
+| core_dvbe: dV_BE / V_T of Q1:Q2, core and start-up cell (core_alone) | 3.38 to 3.69 | 3.5475 | 3.5082 | 3.6090 |
 
-The schematic gives the same three values to four digits (`signoff sim signoff/vref_core.toml
-core_alone --corner CORNER --samples 0 --schematic`). The ideal value is ln 16 = 2.773.
+The schematic gives the same three values to five digits (`signoff sim signoff/vref_core.toml
+core_alone --corner CORNER --samples 0 --schematic`). The bench's own 4u/20u copy of VBP reads
+I_U 2.063 uA on the extracted core against 2.106 uA on the schematic (tt, 27 C), since the core's
+mirror units are 2u halves.
 
-The whole-IP bench core_start was run on the extracted core and on the schematic
-(`signoff sim -j 2 signoff/girder_vref.toml core_start --corner tt --samples 0`, the same with
-`--schematic`, and at slow_cold with `--at temp=-40`). No run stalled at -40 C.
+The whole-IP bench core_start was run at its 18 cases on the extracted core and on the schematic
+(`signoff sim -j 2 signoff/girder_vref.toml core_start --samples 0`, the same with
+`--schematic`). I_U is read by the bench's own 4u/20u copy of VBP.
 
-| Corner, temperature | t_settle_us, 10 us ramp, extracted | schematic | I_U (uA), both |
-|---|---|---|---|
-| tt, -40 C | 10.57 | 10.07 | 1.633 |
-| tt, 27 C | 9.51 | 9.03 | 2.106 |
-| tt, 125 C | 7.69 | 7.31 | 2.787 |
-| slow_cold, -40 C | 12.87 | 11.81 | 1.480 |
+| Corner, temperature | t_settle_us, 10 us ramp, extracted | schematic | I_U (uA), extracted | schematic |
+|---|---|---|---|---|
+| tt, -40 C | 14.41 | 13.88 | 1.591 | 1.633 |
+| tt, 27 C | 2.73 | 2.61 | 2.063 | 2.106 |
+| tt, 125 C | 15.72 | 15.28 | 2.746 | 2.787 |
+| slow_cold, -40 C | 4.87 | 4.69 | 1.442 | 1.480 |
+| slow_cold, 27 C | 17.07 | 16.55 | 1.873 | 1.911 |
+| slow_cold, 125 C | 21.24 | 20.52 | 2.493 | 2.530 |
+| fast_hot, -40 C | 14.05 | 13.59 | 1.769 | 1.815 |
+| fast_hot, 27 C | 8.96 | 8.18 | 2.293 | 2.340 |
+| fast_hot, 125 C | 13.43 | 13.13 | 3.050 | 3.096 |
 
-The extracted core, with its wiring and dummies, starts 5 to 9% later. The settled currents agree
-to four digits,
-and t_settle_us is 0 after the 1 ms ramp in every case.
+With the 1 ms ramp every run settles before the ramp ends (t_settle_us 0), except one on each
+netlist that stops while the core is still off: slow_cold at 27 C on the extracted core, fast_hot
+at -40 C on the schematic (design notes, vref_core layout). At slow_cold and 125 C the schematic
+itself misses the 20 us limit, and the drawing adds 0.7 us. The drawn core starts 2 to 10% later
+than the schematic.
 
-## Planted fault
+## Planted faults
 
-tests/faults/rctat_dummy_strapped.patch straps the end dummy resistor at position 47 into R_CTAT's
-group of four in parallel. R_CTAT then ends in five units in parallel and I_CTAT rises by 0.3%,
-a shift too small for any bench row to see. LVS catches it (`XRC19 is rppd W=8 L=38.3 in the
-schematic and W=10 L=38.3 in the layout`), as the [[fault]] entry in signoff/vref_core.toml
-expects.
+tests/faults/rctat_dummy_strapped.patch straps the inner end dummy at the right of the resistor
+row into R_CTAT's four units in parallel. R_CTAT then ends in five units in parallel and I_CTAT
+rises by 0.3%, a shift too small for any bench row to see. LVS catches it (`XRC19 is rppd W=8
+L=38.3 in the schematic and W=10 L=38.3 in the layout`), as the [[fault]] entry in
+signoff/vref_core.toml expects.
+
+tests/faults/q1_q2_swap.patch exchanges one Q1 unit with the Q2 unit beside it, every connection
+kept, so LVS still matches. The matching row match_npn_centroid catches it: Q1's centroid moves
+0.42 um and lies 0.47 um from Q2's (the [[fault]] entry in signoff/girder_vref.toml).
