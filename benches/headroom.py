@@ -42,11 +42,14 @@ SCHEMATIC_DEVICES = {
     "ctat_follower": "MT1 MC1 MT2 MC2 MT3 MC3 MT4 MC4 MF MR MP5 MP6 MQ5 MQ6",
 }
 
-# the drawn core: units and cascodes with their twins in ptat_trim (on VBP and on VBPC)
-CORE_TWINS = {"MP2": "MA1", "MC2": "MAC1", "MP1A": "MA1", "MC1A": "MAC1",
-              "MP1B": "MA1", "MC1B": "MAC1", "MP1C": "MA1", "MC1C": "MAC1",
-              "MP1D": "MA1", "MC1D": "MAC1", "MP3": "MA1", "MC3": "MAC1"}
-CORE_OWN = ("MPB", "MPU", "MNU", "MNK", "MN1", "MN2")
+# the drawn core, found in the simulated netlist by each device's nets and size (signoff renumbers
+# the extraction's devices). A twin in ptat_trim of the same size on the same gate net may give
+# V_DSsat (CORE_TWINS); the core's mirror units and cascodes are drawn as 2u halves, which no
+# schematic block has, so every core device reads its own V_DSsat from the extraction's devices.
+# One half stands for its unit: both halves share its nets and size, so both are found.
+CORE_TWINS = {}
+CORE_OWN = ("MP2_1", "MC2_1", "MP1A_1", "MC1A_1", "MP1B_1", "MC1B_1", "MP1C_1", "MC1C_1",
+            "MP1D_1", "MC1D_1", "MP3_1", "MC3_1", "MPB", "MPU", "MNU", "MNK", "MN1", "MN2")
 
 
 @dataclass

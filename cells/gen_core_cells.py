@@ -99,6 +99,7 @@ class Cell:
 UNIT_W, UNIT_L = "4u", "20u"       # PTAT mirror unit: I_U about 2 uA at tt 27 C (contract)
 CASC_W, CASC_L = "4u", "2u"        # its cascode (contract)
 MPB_W = "1.8u"                     # the cascode bias diode's width (L as a unit's)
+HALF_W = "2u"                      # the drawn core's half unit and half cascode
 RU_W, RU_L = "2u", "38.3u"         # rppd unit of the ratioed array: 35 + 260*38.3/2.006 = 5.0 kOhm
 RH_W, RH_L = "0.5u", "100u"        # rppd unit of the high-value strings: 140 + 260*100/0.506 = 51.5 kOhm
 
@@ -111,16 +112,23 @@ def vref_core():
     k1, k2 = 16, 128
     c.row("PMOS mirror (bulk VDD): the diode side (over R_PTAT and Q2) is one unit pair carrying I_U; the 1x side "
           "carries 4 I_U, so dV_BE = V_T ln(8*4) = 89.6 mV at 27 C: a larger dV_BE divides the Is draws' share of "
-          "V_REF")
-    c.mos("pmos", "MP2", "n2", "VBP", "VDD", UNIT_W, UNIT_L,
-          "diode side: one unit 4u/20u,\nI_U = dV_BE / R_PTAT; a whole\nunit so VBP settles fast (gm 5 uS)")
-    c.mos("pmos", "MC2", "VBP", "VBPC", "n2", CASC_W, CASC_L, "unit cascode; its drain\nis tied to VBP (diode)")
+          "V_REF. Every unit and cascode is drawn as two halves (2u wide) in a common-centroid row, so MP2 and MP3 "
+          "share MP1's centroid; two halves carry 2 % more than one 4u device (narrow-width effect), so the "
+          "schematic has the halves too")
+
+    def unit(name, drain, gate, source, w, l, note):
+        for half in (1, 2):
+            c.mos("pmos", f"{name}_{half}", drain, gate, source, w, l, note if half == 1 else "")
+
+    unit("MP2", "n2", "VBP", "VDD", HALF_W, UNIT_L,
+         "diode side: one unit as two\n2u/20u halves, I_U = dV_BE / R_PTAT;\na whole unit so VBP settles fast")
+    unit("MC2", "VBP", "VBPC", "n2", HALF_W, CASC_L, "unit cascode (two halves); its\ndrain is tied to VBP (diode)")
     for s_ in "ABCD":
-        c.mos("pmos", f"MP1{s_}", f"n1{s_.lower()}", "VBP", "VDD", UNIT_W, UNIT_L,
-              "1x-side mirror: unit 4u/20u,\nfour of them give 4 I_U")
-        c.mos("pmos", f"MC1{s_}", "SU", "VBPC", f"n1{s_.lower()}", CASC_W, CASC_L, "unit cascode")
-    c.mos("pmos", "MP3", "n3", "VBP", "VDD", UNIT_W, UNIT_L, "Q3 feed: one unit copy, I_U\n(CTAT npn budget 2 uA)")
-    c.mos("pmos", "MC3", "VBE3", "VBPC", "n3", CASC_W, CASC_L, "unit cascode")
+        unit(f"MP1{s_}", f"n1{s_.lower()}", "VBP", "VDD", HALF_W, UNIT_L,
+             "1x-side mirror: a unit as two\nhalves, four units give 4 I_U")
+        unit(f"MC1{s_}", "SU", "VBPC", f"n1{s_.lower()}", HALF_W, CASC_L, "unit cascode (two halves)")
+    unit("MP3", "n3", "VBP", "VDD", HALF_W, UNIT_L, "Q3 feed: one unit copy (two\nhalves), I_U (CTAT npn budget 2 uA)")
+    unit("MC3", "VBE3", "VBPC", "n3", HALF_W, CASC_L, "unit cascode (two halves)")
     c.mos("pmos", "MPB", "VBPC", "VBPC", "VDD", MPB_W, UNIT_L,
           f"cascode bias diode at I_U: W/L {MPB_W}/20u, Vov\nabout 1.5 x a unit's: the units keep 0.14 V\n"
           "over V_DSsat at slow_cold and the 1x-side\ncascodes 0.11 V at fast_hot, both at 2.7 V")
