@@ -2,9 +2,9 @@
 """Command bench: the least headroom |V_DS| - V_DSsat of the analog part's mirror, cascode and
 bias devices at the DC command benches' calibrated operating point, and the device that sets it.
 
-The drawn core is simulated extracted, where only labelled nets keep their names: its units and
-cascodes take V_SD from those nets and V_DSsat from a twin of the same size on the same gate net
-in ptat_trim, and its other devices are found in the simulated netlist by their nets.
+The drawn core is simulated extracted, where signoff renumbers the devices and only labelled nets
+keep their names: each listed core device is found in the simulated netlist by its schematic's
+nets and size, takes V_DS from those nets and V_DSsat from its own devices' PSP vdss.
 """
 import argparse
 import os
@@ -43,12 +43,11 @@ SCHEMATIC_DEVICES = {
 }
 
 # the drawn core, found in the simulated netlist by each device's nets and size (signoff renumbers
-# the extraction's devices). A twin in ptat_trim of the same size on the same gate net may give
-# V_DSsat (CORE_TWINS); the core's mirror units and cascodes are drawn as 2u halves, which no
-# schematic block has, so every core device reads its own V_DSsat from the extraction's devices.
-# One half stands for its unit: both halves share its nets and size, so both are found.
-CORE_TWINS = {}
-CORE_OWN = ("MP2_1", "MC2_1", "MP1A_1", "MC1A_1", "MP1B_1", "MC1B_1", "MP1C_1", "MC1C_1",
+# the extraction's devices, but keeps the nets that the layout labels). Each reads V_DS from its
+# nets and V_DSsat from PSP's own vdss of the devices found (the largest of a unit's halves or a
+# pair's fingers): the mirror units and cascodes are drawn as 2u halves, which no block simulated
+# from its schematic has. One half stands for its unit: both halves share its nets and size.
+CORE_DEVICES = ("MP2_1", "MC2_1", "MP1A_1", "MC1A_1", "MP1B_1", "MC1B_1", "MP1C_1", "MC1C_1",
             "MP1D_1", "MC1D_1", "MP3_1", "MC3_1", "MPB", "MPU", "MNU", "MNK", "MN1", "MN2")
 
 
@@ -125,18 +124,22 @@ def by_name(devices, name, where):
     raise BenchError(f"{where}: no device {name} in the simulated netlist")
 
 
-def matching(devices, drawn):
-    """The simulated devices that stand for the drawn device `drawn`: same model, gate and
-    drain-source nets (either way round, as the extraction writes them), same finger size, and
-    fingers adding up to its width."""
-    found = [d for d in devices
-             if d.model == drawn.model and d.gate == drawn.gate
-             and {d.drain, d.source} == {drawn.drain, drawn.source}]
+def same_nets(a, b):
+    """Same model, gate and drain-source nets (either way round, as the extraction writes them)."""
+    return a.model == b.model and a.gate == b.gate and {a.drain, a.source} == {b.drain, b.source}
+
+
+def matching(devices, drawn, schematic=()):
+    """The simulated devices that stand for the drawn device `drawn`: on its nets, of its finger
+    size, and adding up to the width of every schematic device on those nets (the halves of a
+    unit are two schematic devices on the same nets)."""
+    found = [d for d in devices if same_nets(d, drawn)]
     if not found:
         return found, "no such device"
+    width = sum(d.w for d in schematic if same_nets(d, drawn)) or drawn.w
     finger = drawn.w / drawn.ng
     same = [d for d in found if close(d.w / d.ng, finger) and close(d.l, drawn.l)]
-    if len(same) != len(found) or not close(sum(d.w for d in same), drawn.w):
+    if len(same) != len(found) or not close(sum(d.w for d in same), width):
         return [], "devices on these nets, but not of its size"
     return same, ""
 
@@ -220,7 +223,6 @@ def plan(root, netlist_text):
     """What the deck must read, and a maker for each listed device's row from the values."""
     reads = Reads()
     core_makers, makers = [], []
-    trim = subckt_mos(netlist_text, "ptat_trim")
 
     def psp(instance, mos, wanted=("vds", "vdss", "vgs", "sdint")):
         path = psp_path(instance, mos)
@@ -228,7 +230,7 @@ def plan(root, netlist_text):
 
     # blocks from their schematics
     for block, names in SCHEMATIC_DEVICES.items():
-        devices = trim if block == "ptat_trim" else subckt_mos(netlist_text, block)
+        devices = subckt_mos(netlist_text, block)
         for name in names.split():
             mos = by_name(devices, "x" + name.lower(), block)
             keys = psp(INSTANCES[block], mos)
@@ -243,7 +245,6 @@ def plan(root, netlist_text):
     except OSError as e:
         raise BenchError(f"cannot read the product's netlist: {e} (make netlist)") from e
     core_ports = instance_ports(analog, "xcore", subckt_ports(netlist_text, "vref_core"))
-    trim_ports = instance_ports(analog, "xtrim", subckt_ports(netlist_text, "ptat_trim"))
     blocks_ports = subckt_ports(analog, "vref_blocks")
     found = match_core(drawn, subckt_mos(netlist_text, "vref_core"))
     for name, devices in found.items():
@@ -251,17 +252,7 @@ def plan(root, netlist_text):
         nets = {t: reads.add(("v", t), voltage(deck_node(t, core_ports, blocks_ports)))
                 for t in (mos.drain, mos.gate, mos.source)}
         own = [psp(INSTANCES["vref_core"], d, ("vdss",)) for d in devices]
-        twin_keys = None
-        if name in CORE_TWINS:
-            twin = by_name(trim, "x" + CORE_TWINS[name].lower(), "ptat_trim")
-            if not (twin.model == mos.model and close(twin.w / twin.ng, mos.w / mos.ng)
-                    and close(twin.l, mos.l)
-                    and trim_ports.get(twin.gate) == core_ports.get(mos.gate)):
-                raise BenchError(f"vref_core {name} and its twin ptat_trim {CORE_TWINS[name]} "
-                                 "differ in model, size or gate net")
-            twin_keys = psp(INSTANCES["ptat_trim"], twin, ("vdss",))
-        core_makers.append(lambda v, n=name, m=mos, nt=nets, o=own, t=twin_keys:
-                           core_row(n, m, v, nt, o, t))
+        core_makers.append(lambda v, n=name, m=mos, nt=nets, o=own: core_row(n, m, v, nt, o))
     return reads, core_makers + makers
 
 
@@ -269,9 +260,9 @@ def match_core(drawn, simulated):
     """The simulated devices of each listed core device, found by its schematic's nets and size;
     every one must be there."""
     found, missing = {}, []
-    for name in list(CORE_TWINS) + list(CORE_OWN):
+    for name in CORE_DEVICES:
         mos = by_name(drawn, "x" + name.lower(), "vref_core schematic")
-        devices, why = matching(simulated, mos)
+        devices, why = matching(simulated, mos, drawn)
         if devices:
             found[name] = devices
         else:
@@ -301,17 +292,13 @@ def psp_row(block, name, mos, values, keys):
                sign * values[keys["vgs"]], values[keys["vdss"]], "own")
 
 
-def core_row(name, mos, values, nets, own, twin):
-    """A core device: V_DS and V_GS from its nets; V_DSsat from its twin where it has one, else
-    the largest of its fingers' own."""
+def core_row(name, mos, values, nets, own):
+    """A core device: V_DS and V_GS from its nets, V_DSsat the largest of its halves' or
+    fingers' own."""
     v = {t: values[k] for t, k in nets.items()}
-    own_dssat = max(values[k["vdss"]] for k in own)
-    if twin is None:
-        dssat, source, shown = own_dssat, "own", None
-    else:
-        dssat, source, shown = values[twin["vdss"]], f"ptat_trim.{CORE_TWINS[name]}", own_dssat
+    dssat = max(values[k["vdss"]] for k in own)
     return Row("vref_core", name, mos.model.endswith("pmos"), v[mos.drain] - v[mos.source],
-               v[mos.gate] - v[mos.source], dssat, source, shown)
+               v[mos.gate] - v[mos.source], dssat, "own")
 
 
 def least(margins):

@@ -57,22 +57,23 @@ def test_psp_row_known_answer():
     assert headroom.margin_mv(row.pmos, row.v_ds, row.v_dssat) == pytest.approx(39.0)
 
 
-def test_core_row_takes_the_twins_v_dssat_and_nets_v_sd():
-    mos = headroom.by_name(core("headroom_core_schematic.spice"), "xmp2", "case")
+def test_core_row_takes_its_nets_v_sd_and_the_largest_halfs_v_dssat():
+    mos = headroom.by_name(core("headroom_core_schematic.spice"), "xmp2_1", "case")
     nets = {"n2": "vn2", "vbp": "vvbp", "vdd": "vvdd"}
-    values = {"vvdd": 2.7, "vn2": 2.235, "vvbp": 1.251, "own": 0.430, "twin": 0.426}
-    row = headroom.core_row("MP2", mos, values, nets, [{"vdss": "own"}], {"vdss": "twin"})
+    values = {"vvdd": 2.7, "vn2": 2.235, "vvbp": 1.251, "h1": 0.426, "h2": 0.424}
+    row = headroom.core_row("MP2_1", mos, values, nets, [{"vdss": "h1"}, {"vdss": "h2"}])
     assert row.v_ds == pytest.approx(-0.465) and row.v_gs == pytest.approx(-1.449)
-    assert row.v_dssat == 0.426 and row.own_v_dssat == 0.430
-    assert row.dssat_from == "ptat_trim.MA1"
+    assert row.v_dssat == 0.426 and row.dssat_from == "own"
     assert headroom.margin_mv(row.pmos, row.v_ds, row.v_dssat) == pytest.approx(39.0)
+    row = headroom.core_row("MP2_1", mos, values, nets, [{"vdss": "h2"}, {"vdss": "h1"}])
+    assert row.v_dssat == 0.426
 
 
-def test_core_row_without_a_twin_takes_the_largest_finger():
+def test_core_row_of_an_nmos_pair_takes_the_largest_finger():
     mos = headroom.by_name(core("headroom_core_schematic.spice"), "xmn2", "case")
     nets = {"vbp": "d", "su": "g", "x": "s"}
     values = {"d": 0.9, "g": 1.5, "s": 0.785, "f1": 0.18, "f2": 0.19}
-    row = headroom.core_row("MN2", mos, values, nets, [{"vdss": "f1"}, {"vdss": "f2"}], None)
+    row = headroom.core_row("MN2", mos, values, nets, [{"vdss": "f1"}, {"vdss": "f2"}])
     assert row.v_ds == pytest.approx(0.115) and row.v_dssat == 0.19
     assert headroom.margin_mv(row.pmos, row.v_ds, row.v_dssat) == pytest.approx(-75.0)
 
@@ -99,32 +100,32 @@ def test_unlabelled_unit_nets_fail():
         headroom.match_core(core("headroom_core_schematic.spice"),
                             core("headroom_core_extracted.spice"))
     text = str(e.value)
-    for name in ("MP1A", "MC1A", "MP1B", "MC1B", "MP1C", "MC1C", "MP1D", "MC1D"):
+    for name in ("MP1A_1", "MC1A_1", "MP1B_1", "MC1B_1", "MP1C_1", "MC1C_1", "MP1D_1", "MC1D_1"):
         assert name + " on" in text
-    for name in ("MP2 ", "MC2 ", "MP3 ", "MC3 ", "MPB ", "MNK "):
+    for name in ("MP2_1 ", "MC2_1 ", "MP3_1 ", "MC3_1 ", "MPB ", "MNK "):
         assert name not in text
 
 
 def test_labelled_nets_find_every_device_and_finger():
     simulated = headroom.subckt_mos(labelled(case("headroom_core_extracted.spice")), "vref_core")
     found = headroom.match_core(core("headroom_core_schematic.spice"), simulated)
-    assert set(found) == set(headroom.CORE_TWINS) | set(headroom.CORE_OWN)
-    assert [len(found[n]) for n in ("MN1", "MN2", "MNK", "MPB", "MP2")] == [16, 4, 1, 1, 1]
-    assert [d.name for d in found["MP2"]] == ["x31"]
+    assert set(found) == set(headroom.CORE_DEVICES)
+    assert [len(found[n]) for n in ("MN1", "MN2", "MNK", "MPB", "MP2_1")] == [16, 4, 1, 1, 2]
+    assert sorted(d.name for d in found["MP2_1"]) == ["x16", "x59"]
 
 
 def test_a_core_device_of_another_size_fails():
     text = labelled(case("headroom_core_extracted.spice")).replace(
-        "X31 n2 VBP VDD VDD sg13_hv_pmos ad=1p pd=1u as=1p ps=1u w=4u l=20u",
-        "X31 n2 VBP VDD VDD sg13_hv_pmos ad=1p pd=1u as=1p ps=1u w=4u l=10u")
-    with pytest.raises(BenchError, match="MP2 on .*not of its size"):
+        "X16 n2 VBP VDD VDD sg13_hv_pmos ad=1p pd=1u as=1p ps=1u w=2u l=20u",
+        "X16 n2 VBP VDD VDD sg13_hv_pmos ad=1p pd=1u as=1p ps=1u w=2u l=10u")
+    with pytest.raises(BenchError, match="MP2_1 on .*not of its size"):
         headroom.match_core(core("headroom_core_schematic.spice"),
                             headroom.subckt_mos(text, "vref_core"))
 
 
 def test_a_missing_finger_fails():
     text = labelled(case("headroom_core_extracted.spice"))
-    text = "\n".join(ln for ln in text.splitlines() if not ln.startswith("X15 "))
+    text = "\n".join(ln for ln in text.splitlines() if not ln.startswith("X8 "))
     with pytest.raises(BenchError, match="MN1 on"):
         headroom.match_core(core("headroom_core_schematic.spice"),
                             headroom.subckt_mos(text, "vref_core"))

@@ -1,18 +1,30 @@
-* vref_core's MOS as xschem netlists them (MOS lines of the core's schematic, the 16:128 pair
-* with the unit-copy cascode bias)
+* vref_core's MOS as xschem netlists them (MOS lines of the core's schematic: the 16:128 pair,
+* mirror units and cascodes as 2u halves, the unit-copy cascode bias)
 .subckt vref_core VDD VSS VBP VBPC SU VBE3 RCT VREF
-XMP2 n2 VBP VDD VDD sg13_hv_pmos w=4u l=20u ng=1 m=1
-XMC2 VBP VBPC n2 VDD sg13_hv_pmos w=4u l=2u ng=1 m=1
-XMP1A n1a VBP VDD VDD sg13_hv_pmos w=4u l=20u ng=1 m=1
-XMC1A SU VBPC n1a VDD sg13_hv_pmos w=4u l=2u ng=1 m=1
-XMP1B n1b VBP VDD VDD sg13_hv_pmos w=4u l=20u ng=1 m=1
-XMC1B SU VBPC n1b VDD sg13_hv_pmos w=4u l=2u ng=1 m=1
-XMP1C n1c VBP VDD VDD sg13_hv_pmos w=4u l=20u ng=1 m=1
-XMC1C SU VBPC n1c VDD sg13_hv_pmos w=4u l=2u ng=1 m=1
-XMP1D n1d VBP VDD VDD sg13_hv_pmos w=4u l=20u ng=1 m=1
-XMC1D SU VBPC n1d VDD sg13_hv_pmos w=4u l=2u ng=1 m=1
-XMP3 n3 VBP VDD VDD sg13_hv_pmos w=4u l=20u ng=1 m=1
-XMC3 VBE3 VBPC n3 VDD sg13_hv_pmos w=4u l=2u ng=1 m=1
+XMP2_1 n2 VBP VDD VDD sg13_hv_pmos w=2u l=20u ng=1 m=1
+XMP2_2 n2 VBP VDD VDD sg13_hv_pmos w=2u l=20u ng=1 m=1
+XMC2_1 VBP VBPC n2 VDD sg13_hv_pmos w=2u l=2u ng=1 m=1
+XMC2_2 VBP VBPC n2 VDD sg13_hv_pmos w=2u l=2u ng=1 m=1
+XMP1A_1 n1a VBP VDD VDD sg13_hv_pmos w=2u l=20u ng=1 m=1
+XMP1A_2 n1a VBP VDD VDD sg13_hv_pmos w=2u l=20u ng=1 m=1
+XMC1A_1 SU VBPC n1a VDD sg13_hv_pmos w=2u l=2u ng=1 m=1
+XMC1A_2 SU VBPC n1a VDD sg13_hv_pmos w=2u l=2u ng=1 m=1
+XMP1B_1 n1b VBP VDD VDD sg13_hv_pmos w=2u l=20u ng=1 m=1
+XMP1B_2 n1b VBP VDD VDD sg13_hv_pmos w=2u l=20u ng=1 m=1
+XMC1B_1 SU VBPC n1b VDD sg13_hv_pmos w=2u l=2u ng=1 m=1
+XMC1B_2 SU VBPC n1b VDD sg13_hv_pmos w=2u l=2u ng=1 m=1
+XMP1C_1 n1c VBP VDD VDD sg13_hv_pmos w=2u l=20u ng=1 m=1
+XMP1C_2 n1c VBP VDD VDD sg13_hv_pmos w=2u l=20u ng=1 m=1
+XMC1C_1 SU VBPC n1c VDD sg13_hv_pmos w=2u l=2u ng=1 m=1
+XMC1C_2 SU VBPC n1c VDD sg13_hv_pmos w=2u l=2u ng=1 m=1
+XMP1D_1 n1d VBP VDD VDD sg13_hv_pmos w=2u l=20u ng=1 m=1
+XMP1D_2 n1d VBP VDD VDD sg13_hv_pmos w=2u l=20u ng=1 m=1
+XMC1D_1 SU VBPC n1d VDD sg13_hv_pmos w=2u l=2u ng=1 m=1
+XMC1D_2 SU VBPC n1d VDD sg13_hv_pmos w=2u l=2u ng=1 m=1
+XMP3_1 n3 VBP VDD VDD sg13_hv_pmos w=2u l=20u ng=1 m=1
+XMP3_2 n3 VBP VDD VDD sg13_hv_pmos w=2u l=20u ng=1 m=1
+XMC3_1 VBE3 VBPC n3 VDD sg13_hv_pmos w=2u l=2u ng=1 m=1
+XMC3_2 VBE3 VBPC n3 VDD sg13_hv_pmos w=2u l=2u ng=1 m=1
 XMPB VBPC VBPC VDD VDD sg13_hv_pmos w=1.8u l=20u ng=1 m=1
 XMPU nbu VBP VDD VDD sg13_hv_pmos w=4u l=20u ng=1 m=1
 XMNU nbu nbu VSS VSS sg13_hv_nmos w=10u l=2u ng=1 m=1
