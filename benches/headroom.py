@@ -36,7 +36,7 @@ DECK_NODES = {"vdd": "VDD", "vss": "0"}
 # replica MR are listed with the rest.
 SCHEMATIC_DEVICES = {
     "supply_ok": "MR MK MB MNB MNTK MCA MLD MLDK",
-    "ptat_trim": "MA1 MAC1 MA2 MAC2 MS4 MSC MT8 MTC MLB5 MLB4 MLB3 MLB2 MLB1 MLB0 MLTB",
+    "ptat_trim": "MA1_1 MAC1_1 MA2_1 MAC2_1 MS4 MSC MT8 MTC MLB5 MLB4 MLB3 MLB2 MLB1 MLB0 MLTB",
     "ctat_amp": "MU1 MU2 MB1 MB2 MB3 MP0 MT1 MT2 MT3 MT4 M3 M4 M5 ML1 ML2 ML3 ML4 "
                 "MD MD5 MD4 MD3 MD2 MD1 MD0 MDHA MDF1 MDF2A",
     "ctat_follower": "MT1 MC1 MT2 MC2 MT3 MC3 MT4 MC4 MF MR MP5 MP6 MQ5 MQ6",

@@ -300,8 +300,13 @@ def ptat_trim():
           "plus the ladder's terminating LSB: I_PTAT,out = (269 + code) I_U/128; at code 32 about 0.38 V on R_OUT, "
           "and the flattest code near 32")
     for i in range(N_ON_UNITS):
-        c.mos("pmos", f"MA{i + 1}", f"na{i + 1}", "VBP", "VDD", UNIT_W, UNIT_L, "always-on unit pair:\nI_U" if i == 0 else "")
-        c.mos("pmos", f"MAC{i + 1}", "VREF", "VBPC", f"na{i + 1}", CASC_W, CASC_L, "unit cascode" if i == 0 else "")
+        for half in (1, 2):
+            first = i == 0 and half == 1
+            c.mos("pmos", f"MA{i + 1}_{half}", f"na{i + 1}", "VBP", "VDD", HALF_W, UNIT_L,
+                  "always-on unit pair: I_U, as two\n2u halves like the core's units\n(two halves carry "
+                  "2 % more than\none 4u device)" if first else "")
+            c.mos("pmos", f"MAC{i + 1}_{half}", "VREF", "VBPC", f"na{i + 1}", HALF_W, CASC_L,
+                  "unit cascode (two halves)" if first else "")
     sixteenth = ["VDD", "ns1", "ns2", "ns3", "ns4"]
     for i in range(4):
         c.mos("pmos", f"MS{i + 1}", sixteenth[i + 1], "VBP", sixteenth[i], "1u", UNIT_L,
