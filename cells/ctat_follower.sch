@@ -43,12 +43,13 @@ C {lab_pin.sym} 20 -700 0 0 {name=l8 sig_type=std_logic lab=VDD}
 T {cascodes 96u/2u: Vsg below MT's,
 so MT keeps Vsd = I RB + Vsg(MT) - Vsg(MC)
 (0.38 V at 2.7 V, -40 C, ss)} 40 -660 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 100 -450 0 0 {name=RB w=1e-6 l=190e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 100 -450 0 0 {name=RB w=1e-6 l=260e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 100 -480 0 0 {name=l9 sig_type=std_logic lab=X}
 C {lab_pin.sym} 100 -420 0 0 {name=l10 sig_type=std_logic lab=Y}
-T {RB 1u x 190u = 50 kOhm:
-I RB 0.3-0.55 V: the cascodes' self-bias
-gives MT1..MT4 that much more V_SD (H3)} 120 -440 0 0 0.15 0.15 {}
+T {RB 1u x 260u = 67 kOhm:
+I RB 0.4-0.7 V: the cascodes' self-bias
+gives MT1..MT4 that much more V_SD (H3),
+and the copy follows VDD less at fast_hot} 120 -440 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 300 -1000 0 0 {name=MT2 l=20u w=96u ng=12 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 -1030 0 0 {name=l11 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 280 -1000 0 0 {name=l12 sig_type=std_logic lab=X}
