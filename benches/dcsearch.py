@@ -295,6 +295,41 @@ def mode_tc(root, header, netlist, work):
             ("vref_min", float(np.min(vc))), ("vref_max", float(np.max(vc)))]
 
 
+LINE_VDD = (2.7, 3.6)
+LINE_STEP_V = 0.05
+LINE_FILE = "line_reg.dat"
+
+
+def line_regulation(vdd, vref):
+    """From a sweep of V_REF over VDD: (line regulation in mV/V as a magnitude, V_REF at the low
+    end, V_REF at the high end). The sweep must span LINE_VDD exactly, end to end."""
+    low, high = LINE_VDD
+    if abs(vdd[0] - low) > 1e-6 or abs(vdd[-1] - high) > 1e-6 or np.any(np.diff(vdd) <= 0):
+        raise BenchError(f"the sweep runs from {vdd[0]:g} to {vdd[-1]:g} V, not {low:g} to "
+                         f"{high:g} V upwards")
+    if np.min(vref) <= 0:
+        raise BenchError("V_REF is zero or negative in the sweep")
+    return abs(vref[-1] - vref[0]) / (high - low) * 1e3, float(vref[0]), float(vref[-1])
+
+
+def mode_line_reg(root, header, netlist, work):
+    # the search at the corner's own VDD, then the code held and VDD swept from end to end
+    low, high = LINE_VDD
+    ctl = (sar_control("op") +
+           f"\ndc Vvdd {low} {high} {LINE_STEP_V}\n"
+           "let vbe = v(xa.xblocks.vbe3)\nlet last = length(vbe) - 1\n"
+           "let vb_lo = vbe[0]\nlet vb_hi = vbe[last]\n"
+           'echo "vbe3_lo_v = $&vb_lo"\necho "vbe3_hi_v = $&vb_hi"\n'
+           f"wrdata {LINE_FILE} v(VREF)")
+    out = run_ngspice(deck_text(root, header, netlist, ctl), work, "line_reg")
+    f = parse_figures(out, ["sar_code", "vbe3_lo_v", "vbe3_hi_v"])
+    check_core({"vbe3_v": f["vbe3_lo_v"]})
+    check_core({"vbe3_v": f["vbe3_hi_v"]})
+    slope, vref_lo, vref_hi = line_regulation(*read_sweep(os.path.join(work, LINE_FILE)))
+    return [("line_reg_mv_v", slope), ("vref_2v7", vref_lo), ("vref_3v6", vref_hi),
+            ("code", f["sar_code"])]
+
+
 def offsets(values):
     """Input offsets in mV at the cold and hot ends, signed, and the larger magnitude."""
     cold, hot = values["offset_cold_mv"], values["offset_hot_mv"]
@@ -480,7 +515,7 @@ def check_core(f):
 
 
 MODES = {"spread": mode_spread, "tc": mode_tc, "psrr": mode_psrr, "drift": mode_drift,
-         "noise": mode_noise}
+         "noise": mode_noise, "line_reg": mode_line_reg}
 
 
 def main(argv=None):

@@ -13,6 +13,7 @@ import dcsearch  # noqa: E402
 from dcsearch import BenchError  # noqa: E402
 
 T = np.arange(-40.0, 126.0, 5.0)
+CASES = os.path.join(os.path.dirname(os.path.abspath(__file__)), "cases")
 
 
 def test_box_tc_known_answer():
@@ -229,3 +230,76 @@ def test_a_failed_search_is_tried_with_the_deck_options_before_another_gmin(monk
         dcsearch.run_ngspice(deck, str(tmp_path), "r")
     assert seen == [True, False] * len(dcsearch.GMINS)
     assert (tmp_path / "r.gmin1e-13.plain.log").exists()
+
+
+VDD = np.arange(2.7, 3.6001, 0.05)
+
+
+def test_line_regulation_known_answer_in_both_signs():
+    slope, low, high = dcsearch.line_regulation(VDD, 1.0 + 1.5e-3 * (VDD - 2.7))
+    assert slope == pytest.approx(1.5) and low == pytest.approx(1.0)
+    assert high == pytest.approx(1.00135)
+    slope, low, high = dcsearch.line_regulation(VDD, 1.0 - 0.4e-3 * (VDD - 2.7))
+    assert slope == pytest.approx(0.4) and high < low
+
+
+def test_line_regulation_of_a_recorded_sweep():
+    # the typical corner's sweep as the bench wrote it: 1.0004835 V at 2.7 V, 1.0021405 V at 3.6 V
+    vdd, vref = dcsearch.read_sweep(os.path.join(CASES, "line_reg_tt.dat"))
+    slope, low, high = dcsearch.line_regulation(vdd, vref)
+    assert slope == pytest.approx((1.0021404899 - 1.0004834683) / 0.9 * 1e3, rel=1e-6)
+    assert low == pytest.approx(1.0004834683) and high == pytest.approx(1.0021404899)
+
+
+def test_line_regulation_refuses_a_short_or_reversed_sweep():
+    with pytest.raises(BenchError):
+        dcsearch.line_regulation(VDD[:-2], 1.0 + 0 * VDD[:-2])              # stopped at 3.5 V
+    with pytest.raises(BenchError):
+        dcsearch.line_regulation(VDD[::-1], 1.0 + 0 * VDD)                  # downwards
+    with pytest.raises(BenchError):
+        dcsearch.line_regulation(VDD, 0 * VDD)                              # no reference
+
+
+def test_line_reg_garbled_sweep_fails():
+    with pytest.raises(BenchError):
+        dcsearch.read_sweep(os.path.join(CASES, "line_reg_garbled.dat"))
+
+
+def fake_line_run(monkeypatch, text, sweep_file):
+    decks = []
+
+    def run(deck, work, name):
+        decks.append(deck)
+        with open(sweep_file) as src, open(os.path.join(work, dcsearch.LINE_FILE), "w") as dst:
+            dst.write(src.read())
+        return text
+    monkeypatch.setattr(dcsearch, "run_ngspice", run)
+    return decks
+
+
+def test_line_reg_holds_the_code_and_sweeps_vdd(monkeypatch, tmp_path):
+    decks = fake_line_run(monkeypatch, "sar_code = 31\nvbe3_lo_v = 0.6299\nvbe3_hi_v = 0.6301\n",
+                          os.path.join(CASES, "line_reg_tt.dat"))
+    f = dict(dcsearch.mode_line_reg("/r", "h.spice", "n.spice", str(tmp_path)))
+    assert f["line_reg_mv_v"] == pytest.approx(1.84113, rel=1e-4) and f["code"] == 31
+    assert f["vref_2v7"] == pytest.approx(1.0004835) and f["vref_3v6"] == pytest.approx(1.0021405)
+    deck = decks[0]
+    assert len(decks) == 1 and deck.count("while bit > 0.5") == 1
+    assert deck.index("alterparam cal = 0") < deck.index("reset") < deck.index(
+        "dc Vvdd 2.7 3.6 0.05")
+    assert "Vvdd vdd_src 0 DC {vdd}" in deck and ".param code=32 cal=1 trim=32" in deck
+
+
+def test_line_reg_refuses_garbled_output(monkeypatch, tmp_path):
+    fake_line_run(monkeypatch, "sar_code = 31\nvbe3_lo_v = 0.6299\n",
+                  os.path.join(CASES, "line_reg_tt.dat"))
+    with pytest.raises(BenchError):
+        dcsearch.mode_line_reg("/r", "h.spice", "n.spice", str(tmp_path))     # one end missing
+    fake_line_run(monkeypatch, "sar_code = 31\nvbe3_lo_v = 0.6299\nvbe3_hi_v = 0.02\n",
+                  os.path.join(CASES, "line_reg_tt.dat"))
+    with pytest.raises(BenchError):
+        dcsearch.mode_line_reg("/r", "h.spice", "n.spice", str(tmp_path))     # core stopped
+    fake_line_run(monkeypatch, "sar_code = 31\nvbe3_lo_v = 0.6299\nvbe3_hi_v = 0.6301\n",
+                  os.path.join(CASES, "line_reg_garbled.dat"))
+    with pytest.raises(BenchError):
+        dcsearch.mode_line_reg("/r", "h.spice", "n.spice", str(tmp_path))     # garbled sweep

@@ -57,7 +57,7 @@ AC and noise decks keep Sparse 1.3 (doc/attempts/ci-time.md, attempt 5).
 |---|---|---|
 | startup | girder_vref with the logic in d_cosim. VDDD ramps in 10 us, RST_N is released and CLK (1 MHz) starts at the end of that ramp, and VDD ramps in ramp_us from vdd_delay_us. TRIM = 32. Deck parameters dip_at_us, dip_v, dip_us put a VDD dip in (1 us edges), clk_stop_us and clk_resume_us stop the clock, and tstop_us sets the run's length. A mismatch sample stops at 66 us, and a ramp slower than 100 us takes trtol 7 from the start. | benches/post/startup.py: vref (mean of the last 5 us of a run of 200 us or more), t_start_us, offset_mv (mean of 5 us taken 10 us after READY), idd_ua, code, t_ready_us, ready_vdd_low_us, logic_in_margin_mv, vref_min_after_cal_rel |
 | sign | girder_vref as in the start-up bench, with the threshold of the amplifier's non-inverting input transistor (xdut.xana.xblocks.xamp.xm1) shifted by offset_mv (delvto); VDD, VDDD and RST_N ramp in 10 us, CLK starts with RST_N's release. | benches/post/sign.py: corr_lsb, the code's move from 32, which must be -2 LSB a mV |
-| spread, tc, drift, psrr, noise | benches/dcsearch.py: vref_analog with the SAR search done by operating points, logic-side inputs from sources through 1 kOhm. | see below |
+| spread, tc, drift, psrr, noise, line_reg | benches/dcsearch.py: vref_analog with the SAR search done by operating points, logic-side inputs from sources through 1 kOhm. | see below |
 | model | benches/model.py: block decks for the model's parameters, then the transistors' V_REF(T) at the model's best code (doc/model.md) | vref_err_mv, vref_27, tc_ppm, trim spans, the model's noise term |
 
 The DC command benches (benches/dcsearch.py) print:
@@ -68,6 +68,7 @@ The DC command benches (benches/dcsearch.py) print:
 | tc | the search once at 27 C and the code held, V_REF from -40 to 125 C at TRIM 16 and 48; V_REF is linear in the code, so the best code follows from the two sweeps, and a check sweep at it gives the figures | tc_ppm, best_code, vref_best (V_REF at that code at 27 C) |
 | drift | the search at 27 C, the code held, the loop closed, the input offset V(VBE3) - V(RCT) at -40 and 125 C | offset_drift_mv, the larger magnitude |
 | psrr | the search, the loop closed, AC from VDD; the sweep goes to psrr_ac.dat | psrr_db = -20 log10 \|v(VREF) / v(VDD)\| at 1 kHz |
+| line_reg | the search at the corner's own VDD, the code held, the loop closed, VDD swept from 2.7 to 3.6 V in 50 mV steps (the row asks 27 C); the sweep goes to line_reg.dat | line_reg_mv_v = \|V_REF(3.6 V) - V_REF(2.7 V)\| / 0.9 V in mV/V, vref_2v7, vref_3v6 |
 | noise | the search, the loop closed, .noise of V(VREF) from 0.01 Hz to 1 MHz; the density goes to noise_density.dat | densities at 10 Hz, 1 kHz and 100 kHz, rms noise from 0.1 to 10 Hz and from 10 Hz to 100 kHz, the rppd, npn and MOS shares |
 
 The noise figures are an estimate: the clock and the latch are idle at this operating point, and
