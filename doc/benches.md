@@ -59,6 +59,7 @@ AC and noise decks keep Sparse 1.3 (doc/attempts/ci-time.md, attempt 5).
 | sign | girder_vref as in the start-up bench, with the threshold of the amplifier's non-inverting input transistor (xdut.xana.xblocks.xamp.xm1) shifted by offset_mv (delvto); VDD, VDDD and RST_N ramp in 10 us, CLK starts with RST_N's release. | benches/post/sign.py: corr_lsb, the code's move from 32, which must be -2 LSB a mV |
 | spread, tc, drift, psrr, noise | benches/dcsearch.py: vref_analog with the SAR search done by operating points, logic-side inputs from sources through 1 kOhm. | see below |
 | headroom | benches/headroom.py: the DC command benches' deck and search, then one operating point with CAL = 0 at the code found, TRIM = 32 | headroom_mv, headroom_index (see below) |
+| spread, tc, drift, psrr, noise, line_reg | benches/dcsearch.py: vref_analog with the SAR search done by operating points, logic-side inputs from sources through 1 kOhm. | see below |
 | model | benches/model.py: block decks for the model's parameters, then the transistors' V_REF(T) at the model's best code (doc/model.md) | vref_err_mv, vref_27, tc_ppm, trim spans, the model's noise term |
 
 The DC command benches (benches/dcsearch.py) print:
@@ -69,6 +70,7 @@ The DC command benches (benches/dcsearch.py) print:
 | tc | the search once at 27 C and the code held, V_REF from -40 to 125 C at TRIM 16 and 48; V_REF is linear in the code, so the best code follows from the two sweeps, and a check sweep at it gives the figures | tc_ppm, best_code, vref_best (V_REF at that code at 27 C) |
 | drift | the search at 27 C, the code held, the loop closed, the input offset V(VBE3) - V(RCT) at -40 and 125 C | offset_drift_mv, the larger magnitude |
 | psrr | the search, the loop closed, AC from VDD; the sweep goes to psrr_ac.dat | psrr_db = -20 log10 \|v(VREF) / v(VDD)\| at 1 kHz |
+| line_reg | the search at the corner's own VDD, the code held, the loop closed, VDD swept from 2.7 to 3.6 V in 50 mV steps (the row asks 27 C); the sweep goes to line_reg.dat | line_reg_mv_v = \|V_REF(3.6 V) - V_REF(2.7 V)\| / 0.9 V in mV/V, vref_2v7, vref_3v6 |
 | noise | the search, the loop closed, .noise of V(VREF) from 0.01 Hz to 1 MHz; the density goes to noise_density.dat | densities at 10 Hz, 1 kHz and 100 kHz, rms noise from 0.1 to 10 Hz and from 10 Hz to 100 kHz, the rppd, npn and MOS shares |
 
 The noise figures are an estimate: the clock and the latch are idle at this operating point, and
