@@ -57,7 +57,6 @@ AC and noise decks keep Sparse 1.3 (doc/attempts/ci-time.md, attempt 5).
 |---|---|---|
 | startup | girder_vref with the logic in d_cosim. VDDD ramps in 10 us, RST_N is released and CLK (1 MHz) starts at the end of that ramp, and VDD ramps in ramp_us from vdd_delay_us. TRIM = 32. Deck parameters dip_at_us, dip_v, dip_us put a VDD dip in (1 us edges), clk_stop_us and clk_resume_us stop the clock, and tstop_us sets the run's length. A mismatch sample stops at 66 us, and a ramp slower than 100 us takes trtol 7 from the start. | benches/post/startup.py: vref (mean of the last 5 us of a run of 200 us or more), t_start_us, offset_mv (mean of 5 us taken 10 us after READY), idd_ua, code, t_ready_us, ready_vdd_low_us, logic_in_margin_mv, vref_min_after_cal_rel |
 | sign | girder_vref as in the start-up bench, with the threshold of the amplifier's non-inverting input transistor (xdut.xana.xblocks.xamp.xm1) shifted by offset_mv (delvto); VDD, VDDD and RST_N ramp in 10 us, CLK starts with RST_N's release. | benches/post/sign.py: corr_lsb, the code's move from 32, which must be -2 LSB a mV |
-| spread, tc, drift, psrr, noise | benches/dcsearch.py: vref_analog with the SAR search done by operating points, logic-side inputs from sources through 1 kOhm. | see below |
 | headroom | benches/headroom.py: the DC command benches' deck and search, then one operating point with CAL = 0 at the code found, TRIM = 32 | headroom_mv, headroom_index (see below) |
 | spread, tc, drift, psrr, noise, line_reg | benches/dcsearch.py: vref_analog with the SAR search done by operating points, logic-side inputs from sources through 1 kOhm. | see below |
 | model | benches/model.py: block decks for the model's parameters, then the transistors' V_REF(T) at the model's best code (doc/model.md) | vref_err_mv, vref_27, tc_ppm, trim spans, the model's noise term |
