@@ -48,8 +48,7 @@ SCHEMATIC_DEVICES = {
 # pair's fingers): the mirror units and cascodes are drawn as 2u halves, which no block simulated
 # from its schematic has. One half stands for its unit: both halves share its nets and size.
 CORE_DEVICES = ("MP2_1", "MC2_1", "MP1A_1", "MC1A_1", "MP1B_1", "MC1B_1", "MP1C_1", "MC1C_1",
-            "MP1D_1", "MC1D_1", "MP3_1", "MC3_1", "MPB", "MPU", "MNU", "MNK", "MN1", "MN2",
-            "MNC2")
+            "MP1D_1", "MC1D_1", "MP3_1", "MC3_1", "MPB", "MPU", "MNU", "MNK", "MN1", "MN2")
 
 
 @dataclass

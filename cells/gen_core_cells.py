@@ -126,8 +126,7 @@ def vref_core():
     for s_ in "ABCD":
         unit(f"MP1{s_}", f"n1{s_.lower()}", "VBP", "VDD", HALF_W, UNIT_L,
              "1x-side mirror: a unit as two\nhalves, four units give 4 I_U")
-        unit(f"MC1{s_}", "GC" if s_ == "D" else "SU", "VBPC", f"n1{s_.lower()}", HALF_W, CASC_L,
-             "unit cascode (two halves); MC1D's\nI_U reaches SU through RG" if s_ == "D" else "unit cascode (two halves)")
+        unit(f"MC1{s_}", "SU", "VBPC", f"n1{s_.lower()}", HALF_W, CASC_L, "unit cascode (two halves)")
     unit("MP3", "n3", "VBP", "VDD", HALF_W, UNIT_L, "Q3 feed: one unit copy (two\nhalves), I_U (CTAT npn budget 2 uA)")
     unit("MC3", "VBE3", "VBPC", "n3", HALF_W, CASC_L, "unit cascode (two halves)")
     c.mos("pmos", "MPB", "VBPC", "VBPC", "VDD", MPB_W, UNIT_L,
@@ -142,14 +141,7 @@ def vref_core():
           "at 1 uA each (weak inversion); MN2 1800 um2, MN1 7200 um2: pair offset 0.19 mV -> 0.85 mV on V_REF; fewer fingers keep SU's gate load (the core's start-up) as it was with 12 and 96 units")
     c.mos("nmos", "MN1", "SU", "SU", "e1", "240u", "30u",
           "diode side over Q1: 8 fingers\n(4 I_U at the density of MN2)", ng=8)
-    c.mos("nmos", "MN2", "m2", "SU", "x", "60u", "30u", "over R_PTAT + Q2: 2 fingers", ng=2)
-    c.row("MN2's cascode: with its drain on VBP, MN2's drain conductance carried 98.5 to 98.8 % of the core's "
-          "supply path (1.5 to 2.9 mV/V on V_REF); MNC2 holds MN2's V_DS at about RG x I_U = 0.2 V whatever VDD")
-    c.mos("nmos", "MNC2", "VBP", "GC", "m2", "40u", "4u",
-          "cascode of MN2: gate at SU + 0.2 V;\nwith the core off GC sits at SU,\nso the core still starts")
-    for i in range(2):
-        c.res(f"RG{i + 1}", ["GC", "rg1"][i], ["rg1", "SU"][i], RH_W, RH_L,
-              "RG = two 51.5k units = 103k:\nMC1D's I_U makes GC = SU + 0.2 V" if i == 0 else "")
+    c.mos("nmos", "MN2", "VBP", "SU", "x", "60u", "30u", "over R_PTAT + Q2: 2 fingers", ng=2)
     c.row(f"Q1: {k1} unit npn13G2, diode-connected, 0.51 uA each; {SELFT}")
     for i in range(k1):
         c.npn(f"Q1_{i + 1}", "e1", "Q1 unit (1x side)\n" + ("selft=0, reason above" if i == 0 else ""))

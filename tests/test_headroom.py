@@ -71,7 +71,7 @@ def test_core_row_takes_its_nets_v_sd_and_the_largest_halfs_v_dssat():
 
 def test_core_row_of_an_nmos_pair_takes_the_largest_finger():
     mos = headroom.by_name(core("headroom_core_schematic.spice"), "xmn2", "case")
-    nets = {"m2": "d", "su": "g", "x": "s"}
+    nets = {"vbp": "d", "su": "g", "x": "s"}
     values = {"d": 0.9, "g": 1.5, "s": 0.785, "f1": 0.18, "f2": 0.19}
     row = headroom.core_row("MN2", mos, values, nets, [{"vdss": "f1"}, {"vdss": "f2"}])
     assert row.v_ds == pytest.approx(0.115) and row.v_dssat == 0.19
@@ -111,7 +111,7 @@ def test_labelled_nets_find_every_device_and_finger():
     found = headroom.match_core(core("headroom_core_schematic.spice"), simulated)
     assert set(found) == set(headroom.CORE_DEVICES)
     assert [len(found[n]) for n in ("MN1", "MN2", "MNK", "MPB", "MP2_1")] == [8, 2, 1, 1, 2]
-    assert sorted(d.name for d in found["MP2_1"]) == ["x31", "x54"]
+    assert sorted(d.name for d in found["MP2_1"]) == ["x31", "x52"]
 
 
 def test_a_core_device_of_another_size_fails():
@@ -125,7 +125,7 @@ def test_a_core_device_of_another_size_fails():
 
 def test_a_missing_finger_fails():
     text = labelled(case("headroom_core_extracted.spice"))
-    text = "\n".join(ln for ln in text.splitlines() if not ln.startswith("X18 "))
+    text = "\n".join(ln for ln in text.splitlines() if not ln.startswith("X3 "))
     with pytest.raises(BenchError, match="MN1 on"):
         headroom.match_core(core("headroom_core_schematic.spice"),
                             headroom.subckt_mos(text, "vref_core"))

@@ -1,5 +1,5 @@
 * vref_core's MOS as xschem netlists them (MOS lines of the core's schematic: the 16:128 pair,
-* mirror units and cascodes as 2u halves, the unit-copy cascode bias, MN2's cascode)
+* mirror units and cascodes as 2u halves, the unit-copy cascode bias)
 .subckt vref_core VDD VSS VBP VBPC SU VBE3 RCT VREF
 XMP2_1 n2 VBP VDD VDD sg13_hv_pmos w=2u l=20u ng=1 m=1
 XMP2_2 n2 VBP VDD VDD sg13_hv_pmos w=2u l=20u ng=1 m=1
@@ -19,8 +19,8 @@ XMC1C_1 SU VBPC n1c VDD sg13_hv_pmos w=2u l=2u ng=1 m=1
 XMC1C_2 SU VBPC n1c VDD sg13_hv_pmos w=2u l=2u ng=1 m=1
 XMP1D_1 n1d VBP VDD VDD sg13_hv_pmos w=2u l=20u ng=1 m=1
 XMP1D_2 n1d VBP VDD VDD sg13_hv_pmos w=2u l=20u ng=1 m=1
-XMC1D_1 GC VBPC n1d VDD sg13_hv_pmos w=2u l=2u ng=1 m=1
-XMC1D_2 GC VBPC n1d VDD sg13_hv_pmos w=2u l=2u ng=1 m=1
+XMC1D_1 SU VBPC n1d VDD sg13_hv_pmos w=2u l=2u ng=1 m=1
+XMC1D_2 SU VBPC n1d VDD sg13_hv_pmos w=2u l=2u ng=1 m=1
 XMP3_1 n3 VBP VDD VDD sg13_hv_pmos w=2u l=20u ng=1 m=1
 XMP3_2 n3 VBP VDD VDD sg13_hv_pmos w=2u l=20u ng=1 m=1
 XMC3_1 VBE3 VBPC n3 VDD sg13_hv_pmos w=2u l=2u ng=1 m=1
@@ -30,6 +30,5 @@ XMPU nbu VBP VDD VDD sg13_hv_pmos w=1u l=20u ng=1 m=1
 XMNU nbu nbu VSS VSS sg13_hv_nmos w=2.5u l=2u ng=1 m=1
 XMNK VBPC nbu VSS VSS sg13_hv_nmos w=10u l=2u ng=1 m=1
 XMN1 SU SU e1 VSS sg13_hv_nmos w=240u l=30u ng=8 m=1
-XMN2 m2 SU x VSS sg13_hv_nmos w=60u l=30u ng=2 m=1
-XMNC2 VBP GC m2 VSS sg13_hv_nmos w=40u l=4u ng=1 m=1
+XMN2 VBP SU x VSS sg13_hv_nmos w=60u l=30u ng=2 m=1
 .ends
