@@ -106,34 +106,16 @@ below VDD - 0.3 V at 2.7 V, -40 C} 40 -190 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cpara.sym} -200 -100 0 0 {name=CWG model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} -200 -130 0 0 {name=l43 sig_type=std_logic lab=GI}
 C {lab_pin.sym} -200 -70 0 0 {name=l44 sig_type=std_logic lab=VSS}
-T {pTAT part of IFLAT: five unit tops in series = I_U/5, unit cascode} 1240 -1150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1300 -1000 0 0 {name=MP1 l=20u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {pTAT part of IFLAT: I_U/5, unit cascode} 1240 -1150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1300 -1000 0 0 {name=MP1 l=50u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1320 -1030 0 0 {name=l45 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1280 -1000 0 0 {name=l46 sig_type=std_logic lab=VBP}
-C {lab_pin.sym} 1320 -970 0 0 {name=l47 sig_type=std_logic lab=p1}
+C {lab_pin.sym} 1320 -970 0 0 {name=l47 sig_type=std_logic lab=p5}
 C {lab_pin.sym} 1320 -1000 0 0 {name=l48 sig_type=std_logic lab=VDD}
-T {MP1..MP5: units (4u/20u) in series act as
-one 4u/100u: I_U/5 at a unit's Vov} 1340 -960 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1300 -850 0 0 {name=MP2 l=20u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1320 -880 0 0 {name=l49 sig_type=std_logic lab=p1}
-C {lab_pin.sym} 1280 -850 0 0 {name=l50 sig_type=std_logic lab=VBP}
-C {lab_pin.sym} 1320 -820 0 0 {name=l51 sig_type=std_logic lab=p2}
-C {lab_pin.sym} 1320 -850 0 0 {name=l52 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1300 -700 0 0 {name=MP3 l=20u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1320 -730 0 0 {name=l53 sig_type=std_logic lab=p2}
-C {lab_pin.sym} 1280 -700 0 0 {name=l54 sig_type=std_logic lab=VBP}
-C {lab_pin.sym} 1320 -670 0 0 {name=l55 sig_type=std_logic lab=p3}
-C {lab_pin.sym} 1320 -700 0 0 {name=l56 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1300 -550 0 0 {name=MP4 l=20u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1320 -580 0 0 {name=l57 sig_type=std_logic lab=p3}
-C {lab_pin.sym} 1280 -550 0 0 {name=l58 sig_type=std_logic lab=VBP}
-C {lab_pin.sym} 1320 -520 0 0 {name=l59 sig_type=std_logic lab=p4}
-C {lab_pin.sym} 1320 -550 0 0 {name=l60 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1300 -400 0 0 {name=MP5 l=20u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1320 -430 0 0 {name=l61 sig_type=std_logic lab=p4}
-C {lab_pin.sym} 1280 -400 0 0 {name=l62 sig_type=std_logic lab=VBP}
-C {lab_pin.sym} 1320 -370 0 0 {name=l63 sig_type=std_logic lab=p5}
-C {lab_pin.sym} 1320 -400 0 0 {name=l64 sig_type=std_logic lab=VDD}
+T {MP1 2u/50u: W/L a fifth of a unit's, I_U/5 at a
+unit's Vov; 2u wide like the core's halves, and a
+quarter of five units' gate area on VBP (whose
+load sets the core's start-up)} 1340 -960 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1300 -250 0 0 {name=MP6 l=2u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1320 -280 0 0 {name=l65 sig_type=std_logic lab=p5}
 C {lab_pin.sym} 1280 -250 0 0 {name=l66 sig_type=std_logic lab=VBPC}
@@ -175,36 +157,16 @@ C {lab_pin.sym} 1120 30 0 0 {name=l107 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1120 0 0 0 {name=l108 sig_type=std_logic lab=VSS}
 T {QR1..QR4 diode-connected: (I_CTAT/12 + I_U/5)/4 = 0.26 uA each at 27 C, Q3's 0.25 uA per unit.
 selft=0: self-heating under 20 mK at these currents, and the kit's thermal node stalls cold} 860 60 0 0 0.15 0.15 {}
-T {pTAT kick of the replica: five unit tops in series = I_U/5 into VGR} 1840 -1150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1900 -1000 0 0 {name=MQ1 l=20u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {pTAT kick of the replica: MQ1 2u/50u as MP1 = I_U/5 into VGR} 1840 -1150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1900 -1000 0 0 {name=MQ1 l=50u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1920 -1030 0 0 {name=l109 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1880 -1000 0 0 {name=l110 sig_type=std_logic lab=VBP}
-C {lab_pin.sym} 1920 -970 0 0 {name=l111 sig_type=std_logic lab=q1}
+C {lab_pin.sym} 1920 -970 0 0 {name=l111 sig_type=std_logic lab=q5}
 C {lab_pin.sym} 1920 -1000 0 0 {name=l112 sig_type=std_logic lab=VDD}
 T {without it, VGR fed by the follower's own current has a stable
 off state in CAL (follower off -> no replica current -> VGR low):
 a power-up in CAL could hold I_CTAT at 0, and the operating point
 of the CAL-held loop did not converge} 1940 -960 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1900 -850 0 0 {name=MQ2 l=20u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1920 -880 0 0 {name=l113 sig_type=std_logic lab=q1}
-C {lab_pin.sym} 1880 -850 0 0 {name=l114 sig_type=std_logic lab=VBP}
-C {lab_pin.sym} 1920 -820 0 0 {name=l115 sig_type=std_logic lab=q2}
-C {lab_pin.sym} 1920 -850 0 0 {name=l116 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1900 -700 0 0 {name=MQ3 l=20u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1920 -730 0 0 {name=l117 sig_type=std_logic lab=q2}
-C {lab_pin.sym} 1880 -700 0 0 {name=l118 sig_type=std_logic lab=VBP}
-C {lab_pin.sym} 1920 -670 0 0 {name=l119 sig_type=std_logic lab=q3}
-C {lab_pin.sym} 1920 -700 0 0 {name=l120 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1900 -550 0 0 {name=MQ4 l=20u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1920 -580 0 0 {name=l121 sig_type=std_logic lab=q3}
-C {lab_pin.sym} 1880 -550 0 0 {name=l122 sig_type=std_logic lab=VBP}
-C {lab_pin.sym} 1920 -520 0 0 {name=l123 sig_type=std_logic lab=q4}
-C {lab_pin.sym} 1920 -550 0 0 {name=l124 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1900 -400 0 0 {name=MQ5 l=20u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1920 -430 0 0 {name=l125 sig_type=std_logic lab=q4}
-C {lab_pin.sym} 1880 -400 0 0 {name=l126 sig_type=std_logic lab=VBP}
-C {lab_pin.sym} 1920 -370 0 0 {name=l127 sig_type=std_logic lab=q5}
-C {lab_pin.sym} 1920 -400 0 0 {name=l128 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1900 -250 0 0 {name=MQ6 l=2u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1920 -280 0 0 {name=l129 sig_type=std_logic lab=q5}
 C {lab_pin.sym} 1880 -250 0 0 {name=l130 sig_type=std_logic lab=VBPC}

@@ -98,7 +98,7 @@ class Cell:
 # unit sizes shared by the cells
 UNIT_W, UNIT_L = "4u", "20u"       # PTAT mirror unit: I_U about 2 uA at tt 27 C (contract)
 CASC_W, CASC_L = "4u", "2u"        # its cascode (contract)
-MPB_W = "1.8u"                     # the cascode bias diode's width (L as a unit's)
+MPB_W = "1.85u"                     # the cascode bias diode's width (L as a unit's)
 HALF_W = "2u"                      # the drawn core's half unit and half cascode
 RU_W, RU_L = "2u", "38.3u"         # rppd unit of the ratioed array: 35 + 260*38.3/2.006 = 5.0 kOhm
 RH_W, RH_L = "0.5u", "100u"        # rppd unit of the high-value strings: 140 + 260*100/0.506 = 51.5 kOhm
@@ -130,18 +130,17 @@ def vref_core():
     unit("MP3", "n3", "VBP", "VDD", HALF_W, UNIT_L, "Q3 feed: one unit copy (two\nhalves), I_U (CTAT npn budget 2 uA)")
     unit("MC3", "VBE3", "VBPC", "n3", HALF_W, CASC_L, "unit cascode (two halves)")
     c.mos("pmos", "MPB", "VBPC", "VBPC", "VDD", MPB_W, UNIT_L,
-          f"cascode bias diode at I_U: W/L {MPB_W}/20u, Vov\nabout 1.5 x a unit's: the units keep 0.14 V\n"
-          "over V_DSsat at slow_cold and the 1x-side\ncascodes 0.11 V at fast_hot, both at 2.7 V")
-    c.mos("pmos", "MPU", "nbu", "VBP", "VDD", "1u", UNIT_L,
-          "bias copy: a quarter unit, I_U/4\n(a light load on VBP, whose\nsettling sets the core's start-up)")
-    c.mos("nmos", "MNU", "nbu", "nbu", "VSS", "2.5u", "2u", "bias mirror diode")
+          f"cascode bias diode at I_U: W/L {MPB_W}/20u, Vov\nabout 1.5 x a unit's: the units keep 0.13 V\n"
+          "over V_DSsat at slow_cold and the 1x-side\ncascodes 0.14 V at fast_hot, both at 2.7 V")
+    c.mos("pmos", "MPU", "nbu", "VBP", "VDD", UNIT_W, UNIT_L, "bias copy: one unit, I_U")
+    c.mos("nmos", "MNU", "nbu", "nbu", "VSS", "10u", "2u", "bias mirror diode")
     c.mos("nmos", "MNK", "VBPC", "nbu", "VSS", "10u", "2u",
-          "bias sink into MPB, 4 x MNU: I_U;\nV_DSsat about 0.15 V, from VSS,\nso VBPC may sit 0.4 V low")
+          "bias sink into MPB: V_DSsat about 0.15 V,\nfrom VSS, so VBPC may sit 0.4 V low")
     c.row("NMOS forcing pair (bulk VSS): gates tied at SU, sources forced equal; fingers 30u/30u "
-          "at 1 uA each (weak inversion); MN2 1800 um2, MN1 7200 um2: pair offset 0.19 mV -> 0.85 mV on V_REF; fewer fingers keep SU's gate load (the core's start-up) as it was with 12 and 96 units")
-    c.mos("nmos", "MN1", "SU", "SU", "e1", "240u", "30u",
-          "diode side over Q1: 8 fingers\n(4 I_U at the density of MN2)", ng=8)
-    c.mos("nmos", "MN2", "VBP", "SU", "x", "60u", "30u", "over R_PTAT + Q2: 2 fingers", ng=2)
+          "at 0.5 uA each (weak inversion); MN2 3600 um2, MN1 14400 um2: pair offset 0.13 mV -> 0.6 mV on V_REF")
+    c.mos("nmos", "MN1", "SU", "SU", "e1", "480u", "30u",
+          "diode side over Q1: 16 fingers\n(4 I_U at the density of MN2)", ng=16)
+    c.mos("nmos", "MN2", "VBP", "SU", "x", "120u", "30u", "over R_PTAT + Q2: 4 fingers", ng=4)
     c.row(f"Q1: {k1} unit npn13G2, diode-connected, 0.51 uA each; {SELFT}")
     for i in range(k1):
         c.npn(f"Q1_{i + 1}", "e1", "Q1 unit (1x side)\n" + ("selft=0, reason above" if i == 0 else ""))

@@ -110,14 +110,14 @@ def test_labelled_nets_find_every_device_and_finger():
     simulated = headroom.subckt_mos(labelled(case("headroom_core_extracted.spice")), "vref_core")
     found = headroom.match_core(core("headroom_core_schematic.spice"), simulated)
     assert set(found) == set(headroom.CORE_DEVICES)
-    assert [len(found[n]) for n in ("MN1", "MN2", "MNK", "MPB", "MP2_1")] == [8, 2, 1, 1, 2]
-    assert sorted(d.name for d in found["MP2_1"]) == ["x31", "x52"]
+    assert [len(found[n]) for n in ("MN1", "MN2", "MNK", "MPB", "MP2_1")] == [16, 4, 1, 1, 2]
+    assert sorted(d.name for d in found["MP2_1"]) == ["x16", "x59"]
 
 
 def test_a_core_device_of_another_size_fails():
     text = labelled(case("headroom_core_extracted.spice")).replace(
-        "X31 n2 VBP VDD VDD sg13_hv_pmos ad=1p pd=1u as=1p ps=1u w=2u l=20u",
-        "X31 n2 VBP VDD VDD sg13_hv_pmos ad=1p pd=1u as=1p ps=1u w=2u l=10u")
+        "X16 n2 VBP VDD VDD sg13_hv_pmos ad=1p pd=1u as=1p ps=1u w=2u l=20u",
+        "X16 n2 VBP VDD VDD sg13_hv_pmos ad=1p pd=1u as=1p ps=1u w=2u l=10u")
     with pytest.raises(BenchError, match="MP2_1 on .*not of its size"):
         headroom.match_core(core("headroom_core_schematic.spice"),
                             headroom.subckt_mos(text, "vref_core"))
@@ -125,7 +125,7 @@ def test_a_core_device_of_another_size_fails():
 
 def test_a_missing_finger_fails():
     text = labelled(case("headroom_core_extracted.spice"))
-    text = "\n".join(ln for ln in text.splitlines() if not ln.startswith("X3 "))
+    text = "\n".join(ln for ln in text.splitlines() if not ln.startswith("X8 "))
     with pytest.raises(BenchError, match="MN1 on"):
         headroom.match_core(core("headroom_core_schematic.spice"),
                             headroom.subckt_mos(text, "vref_core"))

@@ -25,10 +25,10 @@ XMP3_1 n3 VBP VDD VDD sg13_hv_pmos w=2u l=20u ng=1 m=1
 XMP3_2 n3 VBP VDD VDD sg13_hv_pmos w=2u l=20u ng=1 m=1
 XMC3_1 VBE3 VBPC n3 VDD sg13_hv_pmos w=2u l=2u ng=1 m=1
 XMC3_2 VBE3 VBPC n3 VDD sg13_hv_pmos w=2u l=2u ng=1 m=1
-XMPB VBPC VBPC VDD VDD sg13_hv_pmos w=1.8u l=20u ng=1 m=1
-XMPU nbu VBP VDD VDD sg13_hv_pmos w=1u l=20u ng=1 m=1
-XMNU nbu nbu VSS VSS sg13_hv_nmos w=2.5u l=2u ng=1 m=1
+XMPB VBPC VBPC VDD VDD sg13_hv_pmos w=1.85u l=20u ng=1 m=1
+XMPU nbu VBP VDD VDD sg13_hv_pmos w=4u l=20u ng=1 m=1
+XMNU nbu nbu VSS VSS sg13_hv_nmos w=10u l=2u ng=1 m=1
 XMNK VBPC nbu VSS VSS sg13_hv_nmos w=10u l=2u ng=1 m=1
-XMN1 SU SU e1 VSS sg13_hv_nmos w=240u l=30u ng=8 m=1
-XMN2 VBP SU x VSS sg13_hv_nmos w=60u l=30u ng=2 m=1
+XMN1 SU SU e1 VSS sg13_hv_nmos w=480u l=30u ng=16 m=1
+XMN2 VBP SU x VSS sg13_hv_nmos w=120u l=30u ng=4 m=1
 .ends
