@@ -4,11 +4,15 @@ set nunit [magic::gencell_makecell sg13g2::sg13_hv_nmos w 30 l 30 topc 1 botc 0 
 set mirror [magic::gencell_makecell sg13g2::sg13_hv_pmos w 2 l 20 topc 0 botc 1 {*}$fet]
 set cascode [magic::gencell_makecell sg13g2::sg13_hv_pmos w 2 l 2 topc 1 botc 0 {*}$fet]
 set runit [magic::gencell_makecell sg13g2::rppd w 2 l 38.3 guard 0 bar 0 vias 0]
+set nbias [magic::gencell_makecell sg13g2::sg13_hv_nmos w 10 l 2 topc 1 botc 0 {*}$fet]
 
-# bias diode: its size may still change, so everything about it follows these two numbers
-set mpb_w 1
-set mpb_l 40
+# bias diode MPB and the unit copy MPU: their sizes may still change, so everything about them
+# follows these numbers; both have a unit's length, so their ends line up
+set mpb_w 1.8
+set mpu_w 4
+set mpb_l 20
 set biasdiode [magic::gencell_makecell sg13g2::sg13_hv_pmos w $mpb_w l $mpb_l topc 0 botc 1 {*}$fet]
+set biascopy [magic::gencell_makecell sg13g2::sg13_hv_pmos w $mpu_w l $mpb_l topc 0 botc 1 {*}$fet]
 
 # the kit's npn13G2 passes the DRC deck where Magic's generator does not; it is read after the
 # generators, which misdraw once the kit's GDS has changed the grid
@@ -87,12 +91,12 @@ proc riser {x y yt} {
 set edge -0.3
 
 # NMOS forcing pair: three rows of 30u/30u fingers, whose width is the cell's. Inside the end
-# fingers (dummies, and MNS at the left of the middle row, where its size can change) the 3 x 7
-# fingers hold MN1 (A) and MN2 (B) point-symmetric about the centre finger, a dummy on e1 (d);
-# rows top first.
+# fingers (dummies, and the bias mirror MNU and MNK in the slot at the left of the middle row) the
+# 3 x 7 fingers hold MN1 (A) and MN2 (B) point-symmetric about the centre finger, a dummy on e1
+# (d); rows top first.
 set nmap {
     DABAAABAD
-    SAAAdAAAD
+    UAAAdAAAD
     DABAAABAD
 }
 set npitch 31.2
@@ -102,8 +106,8 @@ set nring_left [expr {$nx0 - 17.75}]
 set nring_right [expr {$nx0 + $nlast * $npitch + 17.6}]
 set cell_right [expr {$nring_right + 0.4}]
 
-# PMOS columns: the mirror's half units at 4.5 um pitch, MPB lying flat right of them; the
-# resistor strings' risers pass right of the block
+# PMOS columns: the mirror's half units at 4.5 um pitch, MPB and MPU lying flat right of them;
+# the resistor strings' risers pass right of the block
 set prow {D 1A 1A 2 1B 1B 3 3 1C 1C 2 1D 1D D}
 set ppitch 4.5
 set xp0 8.0
@@ -335,37 +339,46 @@ foreach joint [array names joints] {
     }
 }
 
-# bias diode MPB between two dummies, right of the mirror, lying flat; its drain (right end) and
-# gate to VBPC, the sources and the dummies to the ring by the columns of their ends
+# bias column right of the mirror, lying flat, bottom up: dummy, MPB, dummy, MPU. MPB's drain
+# (right end) and gate go to VBPC, MPU's gate to the VBP bus and its drain to the nbu riser. Every
+# left end reaches a VDD column clear of the gates' contact strips below the devices.
 set bpitch [expr {$mpb_w + 3.0}]
+set xs [expr {$xb - $bend}]
+set xd [expr {$xb + $bend}]
+set xvdd [expr {$xs - 0.9}]
+set xvbp [expr {$xs - 1.9}]
+set ympu [expr {$ym + $bpitch + $mpb_w / 2.0 + 3.0 + $mpu_w / 2.0}]
 set j -1
 foreach u {D MPB D} {
     set y [expr {$ym + $j * $bpitch}]
     place $biasdiode $xb $y
     set y1 [expr {$y - $mpb_w / 2.0 - 0.205}]
     set y2 [expr {$y - $mpb_w / 2.0 + 0.3}]
-    rect metal1 [expr {$xb + $bend - 0.29}] $y1 [expr {$xb + $bend + 0.13}] $y2
+    rect metal1 [expr {$xd - 0.29}] $y1 [expr {$xd + 0.13}] $y2
     if {$u eq "D"} {
-        rect metal1 [expr {$xb - $bend - 0.13}] $y1 [expr {$xb - $bend + 0.29}] $y2
+        rect metal1 [expr {$xs - 0.13}] $y1 [expr {$xs + 0.29}] $y2
     } else {
-        via via1 [expr {$xb + $bend}] $y
-        rect metal2 [expr {$xb + $bend - 0.2}] $y [expr {$xb + $bend + 0.2}] [dict get $yout VBPC]
+        via via1 $xd $y
+        rect metal2 [expr {$xd - 0.2}] $y [expr {$xd + 0.2}] [dict get $yout VBPC]
     }
+    rect metal1 [expr {$xvdd - 0.15}] [expr {$y - 0.2}] $xs [expr {$y + 0.2}]
     incr j
 }
-set xs [expr {$xb - $bend}]
-set xd [expr {$xb + $bend}]
-rect metal1 [expr {$xs - 0.13}] $ym [expr {$xs + 0.13}] $pring_top
-rect metal1 [expr {$xd - 0.13}] [expr {$ym + $bpitch}] [expr {$xd + 0.13}] $pring_top
-foreach x [list $xs $xd] {
-    rect metal1 [expr {$x - 0.13}] $pring_bottom [expr {$x + 0.13}] [expr {$ym - $bpitch}]
-}
+place $biascopy $xb $ympu
+rect metal1 [expr {$xvdd - 0.15}] [expr {$ympu - 0.2}] $xs [expr {$ympu + 0.2}]
+rect metal1 [expr {$xvdd - 0.15}] $pring_bottom [expr {$xvdd + 0.15}] $pring_top
+set ygate [expr {$ympu - $mpu_w / 2.0 - 0.125}]
+via via1 [expr {$xb - 9.5}] $ygate
+rect metal2 [expr {$xvbp - 0.15}] [expr {$ygate - 0.2}] [expr {$xb - 9.3}] [expr {$ygate + 0.2}]
+rect metal2 [expr {$xvbp - 0.15}] [expr {$ybus - 0.2}] [expr {$xvbp + 0.15}] [expr {$ygate + 0.2}]
+set xnbu_riser [expr {$xd + 1.5}]
+rect metal1 [expr {$xd - 0.13}] [expr {$ympu - 0.2}] [expr {$xnbu_riser + 0.2}] [expr {$ympu + 0.2}]
 
 foreach {net y} $yout {
     set hi [expr {$net eq "VBPC" ? $xd + 0.3 : [xp [expr {$plast - 1}]] + 0.3}]
     rect metal2 [expr {$xp0 - 4.3}] [expr {$y - 0.2}] $hi [expr {$y + 0.2}]
 }
-rect metal2 [expr {$xp0 - 4.3}] [expr {$ybus - 0.2}] [expr {[xp $plast] + 3.3}] [expr {$ybus + 0.2}]
+rect metal2 [expr {$xp0 - 4.3}] [expr {$ybus - 0.2}] [expr {$xvbp + 0.15}] [expr {$ybus + 0.2}]
 
 tie_ring hvnsd hvnsc $pring_left $pring_bottom $pring_right $pring_top
 rect nwell [expr {$pring_left - 2.25}] [expr {$pring_bottom - 2.25}] $pmos_right [expr {$pring_top + 2.25}]
@@ -374,7 +387,7 @@ port VDD metal2 $edge [expr {$ym - 4.25}] $pring_left [expr {$ym - 3.75}]
 set ptop_edge [expr {$pring_top + 2.25}]
 
 # npn array: 15 x 14 units, the outer ring dummies; inside it (top row first) Q1 (1) on a 3 x 3
-# lattice, Q3 (3) in two columns, Q2 (2) filling the rest and QS (S) in a corner, all three
+# lattice, Q3 (3) in two columns, Q2 (2) filling the rest and dummies in two corners, all three
 # matched groups point-symmetric about the centre
 set qmap {
     D22222222222D
@@ -388,9 +401,9 @@ set qmap {
     2222222222222
     2223222223222
     2122122212212
-    S22222222222D
+    D22222222222D
 }
-set qnet {1 e1 2 e2 3 VBE3 S es D dummy}
+set qnet {1 e1 2 e2 3 VBE3 D dummy}
 set px 6.7
 set py 7.11
 set qcols [expr {[string length [lindex $qmap 0]] + 2}]
@@ -412,7 +425,7 @@ for {set r 0} {$r < $qrows} {incr r} {
 }
 
 # one metal3 track per net along each used row, so that every unit has the same metal over it
-set npn_track {e2 -1.6 e1 -0.5 VBE3 0.6 es 1.7}
+set npn_track {e2 -1.6 e1 -0.5 VBE3 0.6}
 set qright [expr {$qx0 + $qlast_c * $px}]
 for {set r 0} {$r < $qrows} {incr r} {
     set y0 [expr {$qy0 + $r * $py}]
@@ -461,7 +474,7 @@ rect metal1 [expr {$qright + 2.65}] [expr {$qy0 - 3.13}] [expr {$qright + 3.15}]
 set qtop_edge [expr {$qy0 + $qlast_r * $py + 3.78}]
 
 # NMOS forcing pair (columns set in the floorplan above)
-set nnets {A {SU e1} B {VBP x} S {VBPC es} d {e1 e1}}
+set nnets {A {SU e1} B {VBP x} d {e1 e1}}
 set nrows [llength $nmap]
 
 # ties between the rows at the distances of the single row's ring, 17.25 um under a row's centre
@@ -469,7 +482,7 @@ set nrows [llength $nmap]
 set nrow_pitch 34.3
 
 # channel: one metal3 track per net between the NMOS rows and the blocks below them
-set channel {VSS SU VBP VBPC e1 x es e2 VBE3}
+set channel {VSS SU VBP VBPC e1 x nbu e2 VBE3}
 set bottom_top [tcl::mathfunc::max $ptop_edge $qtop_edge]
 set ny0 [expr {$bottom_top + 0.6 + 1.2 * ([llength $channel] - 1) + 19.0}]
 proc track_y {net} {
@@ -486,17 +499,24 @@ foreach net {VSS SU VBP VBPC VBE3} {
 }
 
 # the inner nets between blocks carry their names too: the matching check tells the npn groups
-# and the forcing pair's devices apart by them
-foreach net {e1 x es e2} {
+# and the forcing pair's devices apart by them, and the headroom bench finds the bias devices on nbu
+foreach net {e1 x nbu e2} {
     name $net metal3 1.0 [track_y $net]
 }
 
 # each row: gates on a metal1 strap above it, every used source and drain down to the row's
 # own metal3 tracks below it. MN1's drain meets its gate at the finger's corner, outside the
 # channel, so that no finger has metal over its gate.
-set row_track {e1 -15.7 x -16.9 es -16.9 VBP -18.1 VBPC -18.1}
+set row_track {e1 -15.7 x -16.9 VBP -18.1 VBPC -18.1}
+
+# the bias mirror's slot: MNU and MNK side by side, their gates strapped above them and on to
+# nbu's Metal4 vertical at the slot's left, which runs down over the bottom row's end dummy to the
+# channel; sources down to the tie row under them, MNK's drain to the row's VBPC track
+set bias_dx {MNU -3.0 MNK 3.0}
+set xnbu [expr {$nx0 - 9.0}]
+
 set xvert [dict create]
-foreach net {e1 x VBP es VBPC SU} dx {-9.0 -6.6 -4.2 -1.8 0.6 3.0} {
+foreach net {e1 x VBP VBPC SU} dx {-9.0 -6.6 -4.2 0.6 3.0} {
     dict set xvert $net [expr {$nx0 + $nlast * $npitch + $dx}]
 }
 for {set r 0} {$r < $nrows} {incr r} {
@@ -506,6 +526,32 @@ for {set r 0} {$r < $nrows} {incr r} {
     set i 0
     foreach g $pattern {
         set c [expr {$nx0 + $i * $npitch}]
+        if {$g eq "U"} {
+            set ynbu [expr {$ny + 5.75}]
+            foreach {device dx} $bias_dx {
+                set x [expr {$c + $dx}]
+                place $nbias $x $ny
+                rect metal1 [expr {$x - 0.5}] [expr {$ny + 5.045}] [expr {$x + 0.5}] [expr {$ynbu + 0.15}]
+                rect metal1 [expr {$x + 1.06}] [expr {$ny - 17.25}] [expr {$x + 1.32}] [expr {$ny - 4.9}]
+                if {$device eq "MNU"} {
+                    rect metal1 [expr {$x - 1.32}] [expr {$ny + 4.6}] [expr {$x - 1.06}] [expr {$ny + 5.205}]
+                    rect metal1 [expr {$x - 1.32}] [expr {$ny + 5.045}] [expr {$x - 0.98}] [expr {$ny + 5.205}]
+                } else {
+                    set xk [expr {$x - 1.19}]
+                    set yv [expr {$ny - 15.5}]
+                    set yt [expr {$ny + [dict get $row_track VBPC]}]
+                    rect metal1 [expr {$xk - 0.13}] $yv [expr {$xk + 0.13}] [expr {$ny - 4.9}]
+                    via via1 $xk $yv
+                    rect metal2 [expr {$xk - 0.2}] [expr {$yt - 0.2}] [expr {$xk + 0.2}] $yv
+                    via via2 $xk $yt
+                    lappend row_x($r,VBPC) $xk
+                }
+            }
+            rect metal1 [expr {$xnbu - 0.3}] [expr {$ynbu - 0.15}] [expr {$x + 0.5}] [expr {$ynbu + 0.15}]
+            stack $xnbu $ynbu 1 4
+            incr i
+            continue
+        }
         place $nunit $c $ny
         set xd [expr {$c - 15.19}]
         set xs [expr {$c + 15.19}]
@@ -546,7 +592,7 @@ for {set r 0} {$r < $nrows} {incr r} {
     stack $xsu [expr {$ny + 15.75}] 1 4
     lappend vert_y(SU) [expr {$ny + 15.75}]
 
-    foreach net {e1 x VBP es VBPC} {
+    foreach net {e1 x VBP VBPC} {
         if {![info exists row_x($r,$net)]} continue
         set yt [expr {$ny + [dict get $row_track $net]}]
         set xv [dict get $xvert $net]
@@ -564,12 +610,13 @@ set nring_bottom [expr {$ny0 - 17.25}]
 set nring_top [expr {$ny0 + ($nrows - 1) * $nrow_pitch + 17.05}]
 tie_ring hvpsd hvpsc $nring_left $nring_bottom $nring_right $nring_top
 
-# verticals over the right-hand dummies down to the channel
+# verticals over the right-hand dummies down to the channel, and nbu's over the left-hand one
 dict for {net x} $xvert {
     set yt [track_y $net]
     rect metal4 [expr {$x - 0.3}] [expr {$yt - 0.3}] [expr {$x + 0.3}] [expr {[tcl::mathfunc::max {*}$vert_y($net)] + 0.3}]
     via via3 $x $yt
 }
+riser $xnbu $ynbu [track_y nbu]
 
 # ring to the VSS track beside the first and last fingers
 foreach x [list [expr {$nx0 - 16.5}] [expr {$nx0 + $nlast * $npitch + 16.5}]] {
@@ -579,7 +626,8 @@ foreach x [list [expr {$nx0 - 16.5}] [expr {$nx0 + $nlast * $npitch + 16.5}]] {
 }
 
 # the blocks below up to the channel: PMOS tracks, the mirror gates' bus at the row's right end,
-# resistor string ends, npn straps over the array's right-hand dummies, VSS of each ring
+# MPU's drain, resistor string ends, npn straps over the array's right-hand dummies, VSS of each
+# ring
 set k 0
 foreach net {VBPC SU VBP VBE3} {
     set x [expr {$xp0 - 3.7 + 0.9 * $k}]
@@ -591,6 +639,8 @@ foreach net {VBPC SU VBP VBE3} {
 set x [expr {[xp $plast] + 3.0}]
 stack $x $ybus 2 4
 riser $x $ybus [track_y VBP]
+stack $xnbu_riser $ympu 1 4
+riser $xnbu_riser $ympu [track_y nbu]
 
 dict for {net x} $rriser {
     stack $x $ytrack(top,$net) 2 4
@@ -599,7 +649,7 @@ dict for {net x} $rriser {
 stack [expr {$ring_right - 1.0}] $yring(top) 1 4
 riser [expr {$ring_right - 1.0}] $yring(top) [track_y VSS]
 
-set strap_x {e1 -2.1 e2 -0.7 VBE3 0.7 es 2.1}
+set strap_x {e1 -2.1 e2 -0.7 VBE3 0.7}
 foreach {net dx} $strap_x {
     set x [expr {$qright + $dx}]
     set dy [dict get $npn_track $net]
