@@ -34,16 +34,17 @@ METALS = [
 TEXT_DATATYPE = 25
 
 # matched groups: each member's figure name, its name in the circuit, and the schematic's
-# instance names (without the leading X) that make it up
+# instance names (without the leading X) that make it up; a MOS unit drawn as halves is named
+# with the half's index (MP1A_1, MP1A_2)
 GROUPS = [
     ("npn", [("q1", "Q1", r"Q1_\d+"), ("q2", "Q2", r"Q2_\d+"), ("q3", "Q3", r"Q3_\d+")]),
     ("resistors", [("r_ptat", "R_PTAT", r"RP\d+"), ("r_ctat", "R_CTAT", r"RC\d+"),
                    ("r_out", "R_OUT", r"RO\d+")]),
-    ("mirror", [("mp1", "MP1", r"MP1[A-Z]?"), ("mp2", "MP2", r"MP2[A-Z]?"),
-                ("mp3", "MP3", r"MP3[A-Z]?")]),
-    ("cascode", [("mc1", "MC1", r"MC1[A-Z]?"), ("mc2", "MC2", r"MC2[A-Z]?"),
-                 ("mc3", "MC3", r"MC3[A-Z]?")]),
-    ("nmos", [("mn1", "MN1", r"MN1[A-Z]?"), ("mn2", "MN2", r"MN2[A-Z]?")]),
+    ("mirror", [("mp1", "MP1", r"MP1[A-Z]?(_\d+)?"), ("mp2", "MP2", r"MP2[A-Z]?(_\d+)?"),
+                ("mp3", "MP3", r"MP3[A-Z]?(_\d+)?")]),
+    ("cascode", [("mc1", "MC1", r"MC1[A-Z]?(_\d+)?"), ("mc2", "MC2", r"MC2[A-Z]?(_\d+)?"),
+                 ("mc3", "MC3", r"MC3[A-Z]?(_\d+)?")]),
+    ("nmos", [("mn1", "MN1", r"MN1[A-Z]?(_\d+)?"), ("mn2", "MN2", r"MN2[A-Z]?(_\d+)?")]),
 ]
 
 # schematic models: kind and the terminals compared (bulk, body and substrate are not drawn apart)

@@ -126,6 +126,22 @@ def test_centroid_weighs_units_by_gate_area(tmp_path):
     assert figures["nmos_centroid_um"] == pytest.approx(0, abs=1e-4)
 
 
+
+def halves(mp2=(10, 20)):
+    """MP1A halves at x = 0 and 30, MP3 halves at 5 and 25, MP2 halves at the given x."""
+    drawing = Drawing("halves")
+    for x, net in ((0, "n1a"), (30, "n1a"), (5, "n3"), (25, "n3"), (mp2[0], "n2"), (mp2[1], "n2")):
+        drawing.mos(x, 0, 2, 1, "VBP", net, "VDD", pmos=True)
+    return drawing
+
+
+def test_halves_named_by_their_unit(tmp_path):
+    figures = measure(tmp_path, halves(), "match_halves.spice")
+    assert (figures["mp1_units"], figures["mp2_units"], figures["mp3_units"]) == (2, 2, 2)
+    assert figures["mirror_centroid_um"] == pytest.approx(0, abs=1e-4)
+    assert measure(tmp_path, halves((12, 22)), "match_halves.spice")["mirror_centroid_um"] == \
+        pytest.approx(2, abs=1e-4)
+
 def array(q1=(0, 30), q2=(10, 20), q3=(15, 0)):
     """Q1 and Q2 units on y = 0 at the given x, Q3 at a point, QS and a dummy on y = -10."""
     drawing = Drawing("array")
