@@ -475,12 +475,26 @@ digits. Fix: every mirror and cascode unit is a half unit, so the core's own rat
 schematic's again (core_dvbe equal to five digits). Not mended: the 4u/20u copies of VBP outside
 the core now carry 2.0% less than on the schematic (I_U 2.063 uA against 2.106 uA at tt, 27 C).
 Mirror units drawn as 2u pairs in the schematic too, or copies built from 2u pairs, would make
-schematic and extraction agree.
+schematic and extraction agree. Now that the schematic has the halves too, the bench's copy
+reads I_U 2.0631 uA at tt on both.
 
 **The matching check could not tell the npn groups apart.** Symptom: the first run of
 layout/match_check.py stopped with "units at 235.50, 3.56 could be an unmatched device or Q1 or
 Q2". Cause: e1, e2, es and x carried no label, so VSS was the only named net of every npn unit.
 Fix: the layout labels e1, x, es and e2 on their channel tracks.
+
+**The matching check lost the mirror and the cascodes.** Symptom: once the schematic named its
+half units MP1A_1, MP1A_2 and so on, layout/match_check.py printed no figure for the mirror and
+cascode groups and still exited 0, so their four rows would have found no figure. Cause: the
+groups' name patterns (MP1[A-Z]?) did not allow a half's index, so the halves fell outside every
+group. Fix: the patterns take an optional _N, with a test on a mirror drawn as halves.
+
+**The bias copy in the drawn core.** MPU lies flat above MPB in the PMOS block's right-hand
+column, and MNU and MNK take the slot of the middle NMOS row that MNS had; the npn array's QS
+position became a dummy and its es track went. MPU's gate contact strip lies below it, between it
+and MPB's upper dummy, so the VDD column that joined the column's left ends would have passed
+0.08 um from that strip. The left ends reach a VDD column 0.9 um to the left instead, and MPU's
+gate reaches the VBP bus on Metal2 past that column. Every matching figure stayed 0.
 
 **The matching bench was refused in the core's own configuration.** Symptom: `signoff sim
 signoff/vref_core.toml matching` gave no value ("the command of bench matching never read

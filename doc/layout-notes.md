@@ -12,18 +12,19 @@ the circuit (d for a dummy) and every port at the left edge.
 
 ## Floorplan
 
-The cell is 286.3 um by 215.1 um (61,585 um2, figure vref_core.area_um2 of
-`signoff run signoff/vref_core.toml`), an aspect ratio of 1.33. The NMOS forcing pair fills the
-top in three rows. Under it a channel of nine Metal3 tracks (VSS, SU, VBP, VBPC, e1, x, es, e2,
-VBE3) joins the blocks. Below the channel the PMOS block sits over the resistor row on the left,
-and the npn array takes the right. The NMOS rows reach the channel through Metal4 verticals over
-their right-hand dummies, and the blocks below reach it through Metal4 risers, none of which
+The cell is 286.3 um by 215.1 um (61,585 um2, figure vref_core.area_um2 of `signoff run
+signoff/vref_core.toml`), an aspect ratio of 1.33. The NMOS forcing pair fills the top in three
+rows, with the bias mirror MNU and MNK in the slot at the left end of the middle row. Under it a
+channel of nine Metal3 tracks (VSS, SU, VBP, VBPC, e1, x, nbu, e2, VBE3) joins the blocks. Below the
+channel the PMOS block sits over the resistor row on the left, and the npn array takes the right.
+The NMOS rows reach the channel through Metal4 verticals over their right-hand dummies (nbu over the
+bottom row's left-hand one), and the blocks below reach it through Metal4 risers, none of which
 crosses a matched unit.
 
 | Block | Placement | Ties |
 |---|---|---|
-| NMOS forcing pair | 3 rows of 9 fingers of 30u/30u at 31.2 um pitch, rows 34.3 um apart | substrate ring, and a tie row between each two rows (ThickGateOx ties) |
-| PMOS block | 14 upright half units at 4.5 um pitch (mirror 2u/20u, cascode 2u/2u above it); MPB 1u/40u and two dummies lying flat beside them | n-well tie ring to VDD |
+| NMOS forcing pair | 3 rows of 9 fingers of 30u/30u at 31.2 um pitch, rows 34.3 um apart; MNU and MNK (10u/2u) in the first slot of the middle row | substrate ring, and a tie row between each two rows (ThickGateOx ties) |
+| PMOS block | 14 upright half units at 4.5 um pitch (mirror 2u/20u, cascode 2u/2u above it); MPB 1.8u/20u, MPU 4u/20u and two dummies lying flat beside them | n-well tie ring to VDD |
 | rppd row | 56 units (2u x 38.3u, bar 0) at 3 um pitch | substrate ring |
 | npn13G2 array | 15 x 14 units of the kit's fixed cell (sg13g2_pr.gds) at 6.7 um x 7.11 um, so that the units' pSD abut | a contacted substrate tie row between each two rows of units |
 
@@ -36,18 +37,19 @@ thick-oxide marker that the GDS grows round the NMOS ring:
 | RCT, VREF | Metal2, tracks above the resistor row |
 | VDD | Metal2, from the n-well ring |
 
-The inner nets e1, x, es and e2 are labelled on their channel tracks, and each mirror unit's
+The inner nets e1, x, nbu and e2 are labelled on their channel tracks, and each mirror unit's
 joint to its cascode carries its net's name (n1a, n1b, n1c, n1d, n2, n3). The extraction keeps
-these names, and the matching check tells the devices apart by them.
+these names: the matching check tells the devices apart by them, and the headroom bench finds
+MPU, MNU and MNK on nbu.
 
 ## Matching
 
 **npn array.** Inside a ring of dummy units, 13 x 12 units hold Q1 (16) on a lattice of every
-third unit, Q3 (8) in two columns, Q2 (128) in the rest, and QS with three dummies at the
-corners. Q1, Q2 and Q3 are each point-symmetric about the array's centre. Every used row carries
-the same four Metal3 tracks (e1, e2, VBE3, es) over all its units, and each unit reaches its own
-track through a Metal2 stub, so every unit has the same metal over it. Four Metal4 straps over
-the right-hand column of dummies gather the tracks. Every dummy has its emitter, base, collector
+third unit, Q3 (8) in two columns, Q2 (128) in the rest, and dummies at the four corners. Q1,
+Q2 and Q3 are each point-symmetric about the array's centre. Every used row carries the same
+three Metal3 tracks (e1, e2, VBE3) over all its units, and each unit reaches its own track
+through a Metal2 stub, so every unit has the same metal over it. Three Metal4 straps over the
+right-hand column of dummies gather the tracks. Every dummy has its emitter, base, collector
 and substrate on VSS.
 
 **Resistor row.** The 52 units lie in the order COPCOPCOCPCOCPOCPCOCPOCPOC followed by its
@@ -64,15 +66,20 @@ since two 2u halves carry 2% more current than one 4u unit at the same gate volt
 models (design notes, vref_core layout). Gates leave past the ends of the channels: mirror gates
 down to a Metal2 VBP bus under the row, cascode gates up to the VBPC track, drains up to the SU,
 VBP and VBE3 tracks. Neighbouring halves of one device share a Metal1 joint, and MP2's two halves
-are joined on Metal2. MPB lies flat between two dummies at the block's right end; the script sets
-its size in one place and places it from that size. Dummies have gate, source and drain on VDD.
+are joined on Metal2. At the block's right end a column of flat devices reads, bottom up, dummy,
+MPB, dummy, MPU; the script sets their sizes in one place and places them from those sizes. Their
+left ends reach a VDD column beside them, MPU's gate reaches the VBP bus on Metal2 and its drain
+rises to nbu's channel track on Metal4. Dummies have gate, source and drain on VDD.
 
-**NMOS forcing pair.** The rows read, top first, D A B A A A B A D, S A A A d A A A D and
-D A B A A A B A D (A a finger of MN1, B of MN2, S is MNS, D a dummy on VSS, d the centre dummy with
-every terminal on e1). MN1 and MN2 are point-symmetric about the centre finger. MNS ends the
-middle row, where its size can change without moving the pair. Each row's gates are strapped
-above it, MN1's drain meets its gate at the finger's corner outside the channel, and sources and
-drains drop to the row's own tracks below it, so no finger has metal over its gate.
+**NMOS forcing pair.** The rows read, top first, D A B A A A B A D, U A A A d A A A D and
+D A B A A A B A D (A a finger of MN1, B of MN2, U the slot of the bias mirror, D a dummy on VSS, d
+the centre dummy with every terminal on e1). MN1 and MN2 are point-symmetric about the centre
+finger. MNU and MNK stand side by side in the slot, where their sizes can change without moving
+the pair. Their gates are strapped above them and taken to nbu's Metal4 vertical, which runs down
+over the bottom row's left-hand dummy to the channel. Their sources drop to the tie row under the
+middle row, and MNK's drain to the row's VBPC track. Each row's gates are strapped above it, MN1's
+drain meets its gate at the finger's corner outside the channel, and sources and drains drop to
+the row's own tracks below it, so no finger has metal over its gate.
 
 ## Matching check (layout/match_check.py)
 
@@ -101,26 +108,27 @@ centroid distance to 0.05 um and each metal difference to 0.01 um2.
 | MC1:MC2:MC3 | 0 | 0 |
 | MN1:MN2 | 0 | 0 |
 
-The npn units each have 18.35 um2 of metal over them, the other units none. Measured the same
+The npn units each have 15.90 um2 of metal over them, the other units none. Measured the same
 way, with the inner nets labelled in a copy, the drawing that this one replaced read 22.98 um2
 for the resistors (Metal4 of e2 over one R_PTAT unit), 23.0 um and 2.40 um2 for the mirror
 (Metal4 of VBP over MP2's gate), 23.0 um for the cascodes and 0 for the rest.
 
 ## Rules measured on the drawn core
 
-The kit's DRC deck finds no violation (`signoff run signoff/vref_core.toml`, drc). The project's
-own measure of LU.b and of the wide-metal spaces (layout/check_rules.py, bench rules) finds no
-violation: every N+ area outside a well lies within 16.75 um of a substrate tie, the least space
-beside wide Metal1 is 0.27 um and beside wide Metal3 and Metal4 0.30 um, and no metal is wider
-than 10 um.
+The kit's DRC deck finds no violation (`signoff run signoff/vref_core.toml`, drc). The project's own
+measure of LU.b and of the wide-metal spaces (layout/check_rules.py, bench rules) finds no
+violation: every N+ area outside a well (28 of them) lies within 16.75 um of a substrate tie, the
+least space beside wide Metal1 is 0.27 um and beside wide Metal3 and Metal4 0.30 um, and no metal is
+wider than 10 um.
 
 ## Extraction and selft
 
 signoff's extraction writes each npn13G2 with nx alone, so the kit's default selft=1 returns on
 all 210 units and dummies. layout/selft0.py writes build/extracted/vref_core_selft0.spice from
-build/extracted/vref_core.spice, adding selft=0 to every npn13G2 instance, leaving out the 57
+build/extracted/vref_core.spice, adding selft=0 to every npn13G2 instance, leaving out the 58
 dummy units whose four terminals are all on VSS (design notes, failure T10), and changing no
-other line. The simulated core thus holds the schematic's 153 npn13G2 instances. The script
+other line. The simulated core thus holds the schematic's 152 npn13G2 instances, beside 60 MOS
+instances (32 sg13_hv_pmos and 28 sg13_hv_nmos, dummies included) and 56 rppd units. The script
 refuses an input with no .subckt, no .ends or no npn13G2, and it refuses to write an output in
 which any npn lacks selft=0 (tests/test_selft0.py). Both signoff/vref_core.toml and the vref_core
 entry of signoff/girder_vref.toml simulate this file. `make extracted` runs `signoff extract`
@@ -133,20 +141,21 @@ All figures below come from the extracted core (build/extracted/vref_core_selft0
 marked schematic.
 
 `signoff run -j 2 signoff/vref_core.toml` ends in SIGNOFF PASS: DRC with no violation, LVS with
-221 devices and 8 ports matching, 3992 fF of wiring, and the planted fault caught.
+234 devices and 8 ports matching, 3764 fF of wiring, and the planted fault caught.
 
 | Row | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
 | core_dvbe: dV_BE / V_T of Q1:Q2, core and start-up cell (core_alone) | 3.38 to 3.69 | 3.5475 | 3.5082 | 3.6090 |
 
 The schematic gives the same three values to five digits (`signoff sim signoff/vref_core.toml
-core_alone --corner CORNER --samples 0 --schematic`). The bench's own 4u/20u copy of VBP reads
-I_U 2.063 uA on the extracted core against 2.106 uA on the schematic (tt, 27 C), since the core's
-mirror units are 2u halves.
+core_alone --corner CORNER --samples 0 --schematic`), and the bench's own copy of VBP reads I_U
+2.0631 uA on both (tt, 27 C), since the schematic's units are 2u halves too.
 
 The whole-IP bench core_start was run at its 18 cases on the extracted core and on the schematic
 (`signoff sim -j 2 signoff/girder_vref.toml core_start --samples 0`, the same with
-`--schematic`). I_U is read by the bench's own 4u/20u copy of VBP.
+`--schematic`), on the drawing and schematic that still had MNS over QS and 4u units in the
+schematic; it was not run again for the present ones. I_U is read by the bench's own 4u/20u copy
+of VBP.
 
 | Corner, temperature | t_settle_us, 10 us ramp, extracted | schematic | I_U (uA), extracted | schematic |
 |---|---|---|---|---|
