@@ -8,7 +8,7 @@ set nbias [magic::gencell_makecell sg13g2::sg13_hv_nmos w 10 l 2 topc 1 botc 0 {
 
 # bias diode MPB and the unit copy MPU: their sizes may still change, so everything about them
 # follows these numbers; both have a unit's length, so their ends line up
-set mpb_w 1.8
+set mpb_w 1.85
 set mpu_w 4
 set mpb_l 20
 set biasdiode [magic::gencell_makecell sg13g2::sg13_hv_pmos w $mpb_w l $mpb_l topc 0 botc 1 {*}$fet]
