@@ -8,9 +8,8 @@ startup: the whole ip from its supply ramps
 .param ramp_us = 10
 .csparam ramp_len_us = {ramp_us}
 .param vdd_delay_us = 0
-* 35 us after the latest READY (45.3 us, slow_cold): V_REF then equals its value at 200 us to
-* 0.1 uV at every corner and temperature (run CI-2010440)
-.param tstop_us = 80
+* the locked start-up rows take V_REF's final value over the last 5 us of a run of 200 us or more
+.param tstop_us = 200
 .param tramp = {ramp_us*1u}
 .param tramp_d = 10u
 .param tvdd0 = {vdd_delay_us*1u}

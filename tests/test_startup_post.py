@@ -129,18 +129,18 @@ def test_logic_power_report(tmp_path):
 
 
 def test_short_run_gives_offset_but_no_final_value():
-    f, notes = as_dict(made_up_run(t_ready=50.0, t_end=79.0))
+    f, notes = as_dict(made_up_run(t_end=105.0))
     assert "vref" not in f and "t_start_us" not in f and "vref_min_after_cal_rel" not in f
-    assert any("before 80 us" in n for n in notes)
+    assert any("before 200 us" in n for n in notes)
     assert f["offset_mv"] == pytest.approx(0.4, abs=1e-6)
-    assert f["t_ready_us"] == pytest.approx(50.0, abs=0.02)
+    assert f["t_ready_us"] == pytest.approx(70.0, abs=0.02)
     assert f["code"] == 30
 
 
-def test_run_of_80_us_gives_the_final_value():
-    f, _ = as_dict(made_up_run(t_ready=50.0, t_end=80.0))
+def test_run_of_200_us_gives_the_final_value():
+    f, _ = as_dict(made_up_run(t_end=200.0))
     assert f["vref"] == pytest.approx(1.0, abs=1e-9)
-    assert f["t_start_us"] == pytest.approx(50.0, abs=0.02)
+    assert "t_start_us" in f
 
 
 def test_vref_dip_after_cal_known_answer():

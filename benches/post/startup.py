@@ -16,7 +16,7 @@ NEEDED = ["time", "vdd", "vddd", "vref", "ready", "calsat", "rstn", "vinp", "vin
 
 US = 1e-6
 VDD_LOW = 2.3     # V: below the lowest falling trip that supply_ok may have
-MIN_FULL_RUN = 80 * US
+MIN_FULL_RUN = 200 * US
 
 
 def read_logic_ua(path):

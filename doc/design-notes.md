@@ -576,6 +576,15 @@ own extraction before it extracts. Fix: the path is the [vars] entry own_extract
   to the printed digit (sigma/mean 0.005953; `signoff sim signoff/girder_vref.toml spread
   --corner fast_hot -j 2`, extracted core).
 
+- **T22. Start-up runs cut below the locked definition of their final value.** Commit 16b5e03
+  ended the nominal start-up runs at 80 us, and the late-supply and dip cases at 130 and 185 us,
+  to save CPU (run CI-16b5e03: green, 192 core-minutes, every figure equal to run CI-2010440's).
+  Cause: the locked start-up rows take V_REF's final value over the last 5 us of a run of 200 us
+  or more (design review G2); equal figures on a shorter run judge another definition. Fix: the
+  runs are back at 200 us and the post script again refuses shorter ones; only the mismatch
+  samples (offset_mv alone), the sign bench and core_start end sooner (doc/attempts/ci-time.md,
+  attempt 7).
+
 ### The Python model and its bench
 
 - **M1. The first composition of the block tables missed the transistors by 0.62 to 1.08 V**

@@ -1,6 +1,6 @@
 # CI time
 
-The aim is `.ci/run` within 30 minutes on 8 cores and within 180 core-minutes of CPU. The
+The aim is `.ci/run` within 30 minutes on 8 cores and within 160 core-minutes of CPU. The
 whole-IP start-up runs dominate it: one run of 200 us at tt took 434 s of CPU on the schematic
 core and 479 s on the extracted core, and slow_cold at -40 C took 498 s (extracted). A
 configuration that meets every row still asks for about 45 of them: 30 mismatch samples for
@@ -201,14 +201,76 @@ remain.
    one to seven runs on the machine, while here about ten ran at once, and the CPU time of single
    runs in CI was not measured. The budget stays open.
 
+7. **Runs that end once their figures are read, where no locked definition fixes their length
+   (partly kept).** Measured on commit d82e035's decks in scratch runs, each `rusage all` or user
+   seconds of ngspice:
+
+   - A start-up run at tt, 27 C: 242 s to 200 us (14,851 accepted time points, 76,340 Newton
+     iterations, 194 s of it loading the matrix) and 142 s to 100 us (9,491 points). The 5,360
+     points after READY cost as much each as those before it, as every clock edge restarts the
+     step. In run CI-2010440 V_REF's mean over 95 to 100 us, and over 25 to 30 us after READY,
+     equals that over 195 to 200 us within 0.1 uV at every corner and temperature. The start-up
+     runs were cut to 80 us, and the late-supply and dip cases to 130 and 185 us, in commit
+     16b5e03 (run CI-16b5e03 below). **Taken out again**: the locked start-up rows take V_REF's
+     final value over the last 5 us of a run of 200 us or more (design review G2), and the
+     sequencing rows read the same figure; a run that ends sooner judges another definition,
+     however equal its figures. The post script again gives vref and t_start_us only from runs
+     of 200 us or more.
+   - Kept: a mismatch sample stops 16 us after READY instead of at 66 us (8 to 10 us sooner at
+     tt and fast_hot); it gives offset_mv alone, which no locked definition ties to a run's
+     length. Three slow_cold samples gave offset_mv, code and t_ready_us equal to run
+     CI-2010440; idd_analog_ua, which no row reads from a sample, now covers the calibration
+     alone, since the 20 us window after READY is cut. Estimate: 4 core-minutes.
+   - Kept: the sign bench ends at 66 us instead of 105 us (its figures are the code and the
+     residual offset 10 to 15 us after READY). Estimate: 1 core-minute.
+   - Kept: core_start ends 60 us after its ramp instead of 120 us: over the nine 10 us ramps
+     (three corners, three temperatures) the core current's mean over the last 20 us equals that
+     of the 120 us run to five digits, and t_settle_us is equal within 0.04 us (17.024 and
+     16.984 us at slow_cold, 125 C). Estimate: 3 core-minutes.
+   - Not kept: the 1 ms ramp without the 20 ns step limit from the start, and with a 200 ns
+     limit, both stopped with "timestep too small" at Q1's unit at 4.19 us (VDDD's ramp, VDD at
+     14 mV); with the 20 ns limit until 20 us and none after, it stopped at 784 us, after READY,
+     after 12 minutes ("trouble with node vdd"). KLU in a spread sample: 21.8 s against 19.2 s
+     with Sparse 1.3. Source stepping alone (`gminsteps=0`) in the search's trials: V_REF came
+     out as NaN and the sample ran for 10 minutes. A DC sweep of the code as the search (again,
+     as in attempt 4): gmin stepping at nearly every code, 131 s for a sample.
+
+   Measured in run CI-16b5e03 (`.ci/run` on a clean clone of commit 16b5e03, 8 cores, with the
+   nominal start-up runs at 80 us): 1799 s and 11,558 s of CPU (192 core-minutes), 35 fewer than
+   run CI-2010440, every figure equal to that run's but core_start (16.98 instead of 17.02 us at
+   slow_cold, 125 C). Wall time of each bench's runs added up, from each run's command and log
+   files:
+
+   | Bench | Runs | Minutes | A run (s) |
+   |---|---|---|---|
+   | startup, mismatch samples | 30 | 51.6 | 103 |
+   | spread | 90 | 41.9 | 28 |
+   | sequencing (1 ms ramp 1181 s, dip 360 s, clock stop 333 s, late VDD 249 s) | 4 | 35.4 | 531 |
+   | startup, nominal (80 us) | 10 | 24.3 | 146 |
+   | drift | 30 | 12.6 | 25 |
+   | supply_trip | 9 | 11.4 | 76 |
+   | model | 3 | 11.2 | 223 |
+   | core_start | 18 | 9.3 | 31 |
+   | latch_offset | 90 | 5.7 | 4 |
+   | tc | 3 | 5.2 | 105 |
+   | sign | 2 | 4.6 | 137 |
+   | trim, dac, psrr, noise, loop, flow, rules, logic | 19 | 10.0 | |
+
+   A nominal run fell from 313 s to 146 s; a sample barely moved (106 to 103 s). With the
+   nominal runs and the two sequencing cases back at 200 us, the estimate for the kept measures
+   is about 210 core-minutes, against 227 in run CI-2010440. The 1 ms ramp, run beside the main
+   configuration on cores of its own, is the longest single run at 20 minutes.
+
 ## What stays open
 
-Run CI-2010440 took 2036 s on 8 cores and 13,671 s of CPU (227 core-minutes), over both the 30
-minutes and the 160 core-minutes aimed at; on a 2-core machine about 115 minutes by its CPU time.
-The largest parts are the 40 locked start-up runs (about 100 core-minutes), the sequencing cases
-(about 35), the DC searches (spread and drift, about 50) and the benches of the whole analog
-part. What is left to try: a start of the npn13G2 units that survives larger steps (the stalls
-of A3, T3, T16, T17, T20 and T21 recur with any change of the matrix), fewer devices evaluated
-per iteration (15 level shifters make about 40 % of the MOS), core_start on the core, start-up
-cell and trim alone as leaf cells of their own hierarchy level, and fewer time points after
-READY in the nominal runs.
+Run CI-16b5e03 took 1799 s on 8 cores and 11,558 s of CPU (192 core-minutes) with start-up runs
+shorter than the locked definition allows; with them back at 200 us, about 210 core-minutes are
+expected, over the 160 aimed at (about 105 minutes on a 2-core machine by CPU time). The largest
+parts are the 40 locked start-up runs (about 75 core-minutes), the DC searches (spread and
+drift, about 55), the sequencing cases (about 38) and the benches of the whole analog part. What
+is left to try: a start of the npn13G2 units that survives larger steps (the stalls of A3, T3,
+T16, T17, T20 and T21, and attempt 7's slow ramp, recur with any change of the matrix), fewer
+devices evaluated per iteration (the 14 up-shifters, 3 down-shifters and 15 kit buffers at the
+logic's pins make about 45 % of the MOS), and a search whose trials start from the last
+operating point (ngspice starts every operating point from nothing, and a DC sweep of the code
+fell back to gmin stepping at nearly every code).
