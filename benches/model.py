@@ -21,9 +21,9 @@ HOLD_VREF = 1.0
 BIT_CODES = (1, 2, 4, 8, 16, 32)
 DAC_ENDS = (0, 63)
 
-# R_PTAT and R_OUT are 7 and 16 units of one rppd unit in vref_core's array; R_PTAT has no
-# port, so its value is R_OUT's times 7/16, and the core's own excess goes into ptat_gain
-R_PTAT_OVER_R_OUT = 7 / 16
+# R_PTAT and R_OUT are 8.75 and 16 units of one rppd unit in vref_core's array; R_PTAT has no
+# port, so its value is R_OUT's times 8.75/16, and the core's own excess goes into ptat_gain
+R_PTAT_OVER_R_OUT = 8.75 / 16
 
 
 def pins(name, param, count=6):
@@ -75,9 +75,11 @@ vtrim vtrim 0 {HOLD_VREF}
 {pins("os_d", "32")}
 Rcal cal_d 0 1k
 
-* unit copy of I_U, drain at VREF's level
-xmu nu xa.vbp vdd vdd sg13_hv_pmos w=4u l=20u ng=1 m=1
-xmuc iu xa.vbpc nu vdd sg13_hv_pmos w=4u l=2u ng=1 m=1
+* unit copy of I_U, drain at VREF's level: two 2u halves and their cascodes, as the core's units
+xmu_1 nu xa.vbp vdd vdd sg13_hv_pmos w=2u l=20u ng=1 m=1
+xmu_2 nu xa.vbp vdd vdd sg13_hv_pmos w=2u l=20u ng=1 m=1
+xmuc_1 iu xa.vbpc nu vdd sg13_hv_pmos w=2u l=2u ng=1 m=1
+xmuc_2 iu xa.vbpc nu vdd sg13_hv_pmos w=2u l=2u ng=1 m=1
 viu iu 0 {HOLD_VREF}"""
 
 

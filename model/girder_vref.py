@@ -39,12 +39,12 @@ class Params:
     # rppd: R(T) = R(27 C) (1 + tc1 dT + tc2 dT^2), one unit for all three resistors
     r_out: float = 80e3
     r_ctat: float = 83.75e3
-    r_ptat: float = 35e3
+    r_ptat: float = 43.75e3
     res_tc: tuple = (1.7e-4, 0.0)
 
     # core: I_U = g(T) V_T ln(n p) / R_PTAT; g is dV_BE's excess and the unit copy's ratio
     emitter_ratio: float = 8.0
-    current_ratio: float = 2.0
+    current_ratio: float = 4.0
     ptat_gain: tuple = (1.0,)
 
     # trim: I_PTAT = m(code) I_U, m = (w_on + sum of b_i w_i) / 128, weights in I_U / 128
@@ -241,11 +241,11 @@ class Mismatch:
     """Sigma of each mismatch term (doc/model.md has where each comes from)."""
 
     q3_is: float = 0.10 / math.sqrt(8)
-    core_is: float = 0.10 * math.sqrt(1 / 12 + 1 / 96)
-    forcing_pair_mv: float = 0.143
+    core_is: float = 0.10 * math.sqrt(1 / 16 + 1 / 128)
+    forcing_pair_mv: float = 0.130
     ctat_ratio: float = 0.0017 * math.sqrt(1 / 16 + 1 / 16.75)
-    ptat_ratio: float = 0.0017 * math.sqrt(1 / 16 + 1 / 7)
-    ctat_copy: float = 0.0014
+    ptat_ratio: float = 0.0017 * math.sqrt(1 / 16 + 1 / 8.75)
+    ctat_copy: float = 0.0007
     ptat_copy: float = 0.0014
     amp_offset_mv: float = 0.73
 

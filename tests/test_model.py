@@ -27,6 +27,7 @@ BOLTZMANN_LN16 = 1.380649e-23 / 1.602176634e-19 * math.log(16)
 def simple(**changes):
     """Round numbers: no curvature, no resistor TC, ideal copies, binary trim weights."""
     p = model.Params(vg0=1.2, vbe3_27=0.63, xti=3.0, r_out=80e3, r_ctat=84e3, r_ptat=35e3,
+                     emitter_ratio=8.0, current_ratio=2.0,
                      res_tc=(0.0, 0.0), ptat_gain=(1.0,), weight_on=(269.0,),
                      weight_bits=tuple((2.0 ** b,) for b in range(6)), ctat_copy=(1.0,),
                      loop_gain=1e12, offset_zero_mv=(0.0,), dac_step_mv=(0.5,), vdd=3.3,

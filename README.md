@@ -7,8 +7,8 @@ on resistor and mirror ratios:
 
     V_REF = R_OUT * ( (V_BE3 + V_os) / R_CTAT  +  (269 + TRIM) / 128 * V_T ln(8p) / R_PTAT )
 
-with p = 2 (the 1x side of the core runs at twice the current), R_OUT / R_CTAT = 0.955 and
-R_OUT / R_PTAT = 16/7. The CTAT amplifier's offset V_os is calibrated at every power-up: a
+with p = 4 (the 1x side of the core runs at four times the current, so V_T ln(8p) = V_T ln 32),
+R_OUT / R_CTAT = 0.955 and R_OUT / R_PTAT = 16/8.75. The CTAT amplifier's offset V_os is calibrated at every power-up: a
 StrongARM latch reads the amplifier, run open loop with both input gates on V_BE3, and a
 SystemVerilog SAR sets a 6-bit offset DAC (0.5 mV steps, +-16 mV), closes the loop, holds the
 code and raises READY.
@@ -24,7 +24,7 @@ off; the items still open are in signoff/pending.
            |                                                              |
  +---------+---------+   VBP,VBPC   +------------------------------+       |
  | startup  (OK)     |--- SU ------>| vref_core (drawn)            |       |
- +-------------------+              |  Q1:Q2 npn 12:96, NMOS       |       |
+ +-------------------+              |  Q1:Q2 npn 16:128, NMOS      |       |
  | supply_ok (GOOD)  |<-- VBP ------|  forcing pair, cascoded PMOS |       |
  +-------------------+              |  mirror, R_PTAT, Q3 (V_BE3), |       |
       OK   GOOD                     |  R_CTAT, R_OUT, dummies      |       |
@@ -178,6 +178,8 @@ attempt 6). Run CI-0ca0c82 before took 28 minutes and 204 core-minutes.
     make crossings    # the block benches at the crossings of the ranges (doc/crossings.md)
     make model-sweeps # the model bench at each corner, then the model's long records as CSV
                       # in build/model/sweeps/ (doc/model.md)
+    make spread-long  # V_REF's spread over 400 mismatch draws on seeds CI does not use
+                      # (200 at tt, 100 at slow_cold and fast_hot), written to doc/spread-long.md
     make datasheet-plots RUN=build/signoff/girder_vref   # doc/img/*.png from a finished run
                       # and the model's sweeps in build/model/sweeps (PLOTS=psrr,noise picks some)
     make flow         # the calibration logic through the kit's stock OpenROAD flow into build/flow

@@ -164,7 +164,22 @@ figures are in the CI signoff run (README, Results).
    before) and the 1x-side cascodes 114 mV at fast_hot 2.7 V, where MNS had left saturation
    (-74 mV). MPB's width was chosen from three runs of the headroom bench (1.6, 2.0 and 2.4 um:
    the least margin 40, 104 and 49 mV, set by the fast_hot cascodes, the slow_cold units and
-   the slow_cold units; 1.8 um: 114 mV).
+   the slow_cold units; 1.8 um: 114 mV). Since 1.85u (change 21).
+21. **The bias column and VBP's load after MN2's cascode came out again (A11).** MPU is a whole
+   unit (4u/20u), MPB 1.85u/20u: the headroom bench's least margin is then 128 mV at slow_cold
+   and 142 mV at fast_hot, both at VDD 2.7 V (`signoff sim signoff/girder_vref.toml headroom
+   --corner C --schematic`), with the 1x-side cascodes and the units close to it. MN1 and MN2 are
+   16 and 4 fingers of 30u/30u again (4 I_U and I_U at one density). In the follower, MP1 and MQ1
+   (the PTAT kicks on VBP) are single 2u/50u devices instead of five units in series: VBP's load
+   falls by about 7.5 unit gates and core_start at slow_cold, 125 C falls from 20.4 to 14.6 us
+   (core_start, schematic). RB is 67 kOhm (rppd 1u/260u) so that the follower's self-biased
+   cascodes keep their margin at fast_hot (H3).
+22. **Mirror units as two 2u/20u halves.** The drawing puts each mirror unit and cascode as two
+   2u halves; a 4u device and two 2u halves of the same length do not carry the same current
+   (narrow-width effect: the halves carry about 2 % more at the same V_SG). The schematic now
+   draws every core unit, cascode and ptat_trim's always-on units as halves (MP1A_1, MP1A_2, ...),
+   so the ratios between the core's units and their copies in other blocks stay those of equal
+   devices.
 
 ## Design failures met (symptom, cause, fix)
 
@@ -241,6 +256,16 @@ figures are in the CI signoff run (README, Results).
   the kit's 10 % emitter-area draw for each instance whatever its Nx), V_BE3 (0.9 mV), the
   forcing pair (0.8 mV), the follower's copy (about 1 mV) and the PMOS copies. Fix: changes 18
   and 19; a long record on seeds CI does not use (`make spread-long`, doc/spread-long.md).
+- **A11. With an NMOS cascode on MN2 the core had no headroom at 2.7 V and 125 C.** MNC2
+  (gate at SU + R_G I_U) took V_REF's supply path out of the core (line_reg about 0.1 mV/V,
+  doc/supply-paths.md), but the units' V_SG (1.75 V at fast_hot: 2u/20u halves at 2.7 uA run
+  at about 0.8 V of V_DSsat) leaves VBP at 0.95 V at VDD 2.7 V, and MN2 (V_DSsat 0.19 V) and a
+  cascode over it need 0.58 V above MN2's source with 0.1 V of margin each, against 0.45 V.
+  Fix: the cascode taken out again (change 21); line_reg stays pending (doc/attempts/line-reg.md).
+- **A12. The drawn core's units did not match the schematic's 4u/20u units.** The layout draws
+  each unit as two 2u/20u halves, and the kit's PMOS model gives a narrow device more current per
+  width: at V_SG 1.7 V and V_SD 1.0 V (tt, 27 C, one ngspice operating point of sg13_hv_pmos
+  alone) two halves carry 2.896 uA and one 4u device 2.837 uA, 2.1 % less. Fix: change 22.
 
 ### ctat_amp, ctat_follower
 

@@ -24,7 +24,7 @@ crosses a matched unit.
 | Block | Placement | Ties |
 |---|---|---|
 | NMOS forcing pair | 3 rows of 9 fingers of 30u/30u at 31.2 um pitch, rows 34.3 um apart; MNU and MNK (10u/2u) in the first slot of the middle row | substrate ring, and a tie row between each two rows (ThickGateOx ties) |
-| PMOS block | 14 upright half units at 4.5 um pitch (mirror 2u/20u, cascode 2u/2u above it); MPB 1.8u/20u, MPU 4u/20u and two dummies lying flat beside them | n-well tie ring to VDD |
+| PMOS block | 14 upright half units at 4.5 um pitch (mirror 2u/20u, cascode 2u/2u above it); MPB 1.85u/20u, MPU 4u/20u and two dummies lying flat beside them | n-well tie ring to VDD |
 | rppd row | 56 units (2u x 38.3u, bar 0) at 3 um pitch | substrate ring |
 | npn13G2 array | 15 x 14 units of the kit's fixed cell (sg13g2_pr.gds) at 6.7 um x 7.11 um, so that the units' pSD abut | a contacted substrate tie row between each two rows of units |
 

@@ -17,8 +17,8 @@ A CTAT current and a PTAT current are summed into R_OUT:
     V_BE3  = V_G0 - (V_G0 - V_BE3(27 C)) T / T27 - XTI V_T ln(T / T27)
     R(T)   = R(27 C) (1 + tc1 dT + tc2 dT^2)
 
-c is the follower's copy ratio into VREF, G the CTAT loop's DC gain, p = 2 the current ratio of
-the core's two sides, and s_VDD the supply's share at DC. The resistors share one rppd unit, so
+c is the follower's copy ratio into VREF, G the CTAT loop's DC gain, p = 4 the current ratio of
+the core's two sides (8 p = 32), and s_VDD the supply's share at DC. The resistors share one rppd unit, so
 their temperature coefficient cancels in R_OUT / R_CTAT and R_OUT / R_PTAT.
 
 V_os is V(RCT) - V(VBE3) after calibration. The amplifier's input offset at DAC code k is
@@ -41,8 +41,8 @@ and runs itself. The transistors' V_REF(T) sweep is never used for a fit.
 |---|---|---|---|
 | V_G0, V_BE3(27 C), XTI | core (vref_core and startup), -40 to 125 C in 5 C steps | V(VBE3) | least squares, linear in all three |
 | R_OUT, R_CTAT, tc1, tc2 | core, VREF held at 1.0 V and RCT at 0.6 V | held voltage over current | quadratic, one tc pair for both |
-| R_PTAT | none (no port) | 7/16 of R_OUT, the unit counts | |
-| g(T) | core, a unit copy (4u/20u, cascode 4u/2u) into 1.0 V | I_U R_PTAT / (V_T ln 16) | cubic |
+| R_PTAT | none (no port) | 8.75/16 of R_OUT, the unit counts | |
+| g(T) | core, a unit copy (two 2u/20u halves, cascode halves 2u/2u) into 1.0 V | I_U R_PTAT / (V_T ln 32) | cubic |
 | w_on(T), w_i(T) | core and ptat_trim into 1.0 V, codes 0, 1, 2, 4, 8, 16, 32 | output over the unit copy, times 128 | quadratic |
 | c(T) | the closed CTAT loop as in use (trim at 32, VREF loaded) | ICTAT over the follower's source current | quadratic |
 | Z(T) | closed loop at DAC code 32 | V(VBE3) - V(RCT) | cubic |
@@ -122,12 +122,12 @@ applied to the device sizes of the schematics; the sensitivities are the model's
 | Term | Sigma | Taken from |
 |---|---|---|
 | Q3's saturation current | 10 % / sqrt(8) = 3.5 % | npn13G2 draws qarea = agauss(1, 0.1) per instance; 8 units. V_BE3 moves by V_T ln(1 + draw), 0.91 mV at 27 C |
-| Core's Q1 and Q2 arrays | 10 % sqrt(1/12 + 1/96) = 3.1 % | 12 and 96 units; dV_BE moves by V_T ln(1 + draw), 0.79 mV |
-| Forcing pair | 0.143 mV on dV_BE | 7 mV um / sqrt(WL) of sg13_hv_nmos: MN1 7200 um2 (0.082 mV) and MN2 3600 um2 (0.117 mV) |
+| Core's Q1 and Q2 arrays | 10 % sqrt(1/16 + 1/128) = 2.65 % | 16 and 128 units; dV_BE moves by V_T ln(1 + draw), 0.68 mV of 89.6 mV |
+| Forcing pair | 0.130 mV on dV_BE | 7 mV um / sqrt(WL) of sg13_hv_nmos: MN1 14400 um2 (0.058 mV) and MN2 3600 um2 (0.117 mV) |
 | R_OUT / R_CTAT | 0.17 % sqrt(1/16 + 1/16.75) = 0.059 % | rppd 1.5 % um / sqrt(WL), unit 2 x 38.3 um: 0.17 % a unit |
-| R_OUT / R_PTAT | 0.17 % sqrt(1/16 + 1/7) = 0.077 % | as above, 7 units |
-| Follower's copy into VREF | 0.14 % | 4.5 mV um / sqrt(WL) of sg13_hv_pmos: MT1 and MT2 960 um2 each, 0.10 % each at 0.3 V overdrive |
-| PTAT copies into VREF | 0.14 % on every trim weight | unit 4u/20u (0.50 mV, 0.11 % at 0.9 V overdrive), the diode and the copies |
+| R_OUT / R_PTAT | 0.17 % sqrt(1/16 + 1/8.75) = 0.071 % | as above, 8.75 units |
+| Follower's copy into VREF | 0.07 % | 4.5 mV um / sqrt(WL) of sg13_hv_pmos: MT1 and MT2 96u/20u, 1920 um2 each, 0.05 % each at about 0.42 V overdrive |
+| PTAT copies into VREF | 0.14 % on every trim weight | unit of two 2u/20u halves (0.50 mV, 0.11 % at 0.9 V overdrive), the diode and the copies |
 | Amplifier's raw offset | 0.73 mV | the dac bench's zero over 10 mismatch samples at tt (design notes, ctat_amp) |
 
 With these terms the model's sigma/mean of V_REF at 27 C is 0.00465 at tt (0.00463 slow_cold,

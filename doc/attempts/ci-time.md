@@ -261,6 +261,20 @@ remain.
    is about 210 core-minutes, against 227 in run CI-2010440. The 1 ms ramp, run beside the main
    configuration on cores of its own, is the longest single run at 20 minutes.
 
+## CPU added by the margin work
+
+The margin work (the core at Q1:Q2 = 16:128 with the 1x side at 4 I_U, the cascode bias from a
+unit copy, mirror units drawn and simulated as 2u halves, the follower's longer copy) adds
+instances to every whole-IP time point. Counted in the netlists that signoff simulated (the
+subcircuit definitions of the whole IP, the drawn core as extracted): 35 more npn13G2, 13 more
+sg13_hv_pmos, 13 more sg13_hv_nmos and 7 more rppd. Measured before it landed, as the user
+seconds of `signoff sim signoff/girder_vref.toml startup --corner tt --samples 0 --at temp=27
+-j 1` (one nominal start-up run of 200 us at tt, 27 C, extracted core, both while other runs
+shared the 8 cores): 251 s on commit 35b67bf and 304 s on commit 97fe392, 21 % more, three times
+the 7 % that the per-device figures above predicted for the npn units alone. Applied to the whole-IP
+runs, which are most of CI's CPU, this adds about 35 to 40 core-minutes to attempt 7's estimate of
+210. Run CI-RUNID below gives the measured total.
+
 ## What stays open
 
 Run CI-16b5e03 took 1799 s on 8 cores and 11,558 s of CPU (192 core-minutes) with start-up runs
