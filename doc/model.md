@@ -80,24 +80,23 @@ about 70 s of CPU before the noise term was connected, and 93 s after it at tt.
 
 | Figure | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| vref_err_mv | 0.119 | 0.116 | 0.122 |
-| vref_27 (V) | 1.0005 | 0.9986 | 1.0019 |
-| tc_ppm | 8.14 | 8.04 | 7.80 |
-| trim_span_lo_mv / trim_span_hi_mv | -45.5 / +44.3 | -45.3 / +44.1 | -45.6 / +44.3 |
-| best_code / cal_code / sar_code | 31 / 32 / 32 | 27 / 32 / 32 | 34 / 32 / 32 |
-| tc_transistors_ppm | 7.74 | 7.69 | 7.24 |
-| loop_gain_db / psrr_dc_db | 102.5 / 56.3 | 104.4 / 50.6 | 94.3 / 53.6 |
+| vref_err_mv | 0.111 | 0.109 | 0.117 |
+| vref_27 (V) | 0.9989 | 0.9989 | 1.0002 |
+| tc_ppm | 8.10 | 8.32 | 7.59 |
+| trim_span_lo_mv / trim_span_hi_mv | -44.4 / +43.2 | -44.3 / +43.1 | -44.5 / +43.3 |
+| best_code / cal_code / sar_code | 31 / 32 / 32 | 28 / 32 / 32 | 34 / 32 / 32 |
+| tc_transistors_ppm | 7.70 | 7.71 | 6.91 |
+| loop_gain_db / psrr_dc_db | 102.5 / 58.4 | 104.4 / 52.6 | 94.4 / 58.4 |
 
-The remaining error is mostly the fit of V_BE3 (within 0.07 mV of the core's sweep) and a small
+These are from `make model-sweeps` on commit 435f372 (the core of 16:128 units, extracted). The remaining error is mostly the fit of V_BE3 (within 0.07 mV of the core's sweep) and a small
 step near 70 C in the core's sweeps (in V_BE3 and I_U alike), which the polynomials smooth over. The planted fault
 ictat_copy_finger (one finger fewer in the follower's copy into VREF) moves vref_27 to 0.915,
 0.914 and 0.916 V (best codes 6, 3 and 9 at tt, slow_cold and fast_hot), while vref_err_mv stays
 0.12 to 0.14 mV (same command on a patched copy of the project).
 
-The model's noise term gives 27.1 uV rms from 0.1 to 10 Hz and 61.0 uV rms from 10 Hz to
-100 kHz at tt, with its 1/f corner at 7.1 kHz, where the noise bench integrates its own curve to
-34.4 and 71.9 uV (`signoff sim signoff/girder_vref.toml model --corner tt --samples 0`, after the
-noise term was connected; extracted core). The density has more shape than white plus 1/f, so
+The model's noise term gives 22.7 uV rms from 0.1 to 10 Hz and 56.0 uV rms from 10 Hz to
+100 kHz at tt, with its 1/f corner at 5.3 kHz (same run); on the core before, the noise bench
+integrated its own curve to 34.4 and 71.9 uV where the model gave 27.1 and 61.0 uV. The density has more shape than white plus 1/f, so
 the two-term fit through three points reads 15 to 21% low; the noise rows judge the bench's own
 integrals, and the model's term serves sweeps only.
 
@@ -130,8 +129,10 @@ applied to the device sizes of the schematics; the sensitivities are the model's
 | PTAT copies into VREF | 0.14 % on every trim weight | unit of two 2u/20u halves (0.50 mV, 0.11 % at 0.9 V overdrive), the diode and the copies |
 | Amplifier's raw offset | 0.73 mV | the dac bench's zero over 10 mismatch samples at tt (design notes, ctat_amp) |
 
-With these terms the model's sigma/mean of V_REF at 27 C is 0.00465 at tt (0.00463 slow_cold,
-0.00466 fast_hot), against 0.0045 from the spread bench on the schematic core and 0.0060 on the
-extracted core (30 samples each, README). The model has no term for the extracted core's extra
-spread, whose cause is still open (design notes). The offset after calibration spans -0.25 to
+With these terms the model's sigma/mean of V_REF at 27 C is 0.00330 at tt (0.00329 slow_cold,
+0.00331 fast_hot; `make model-sweeps` on commit 435f372). The transistors' own long record on
+seeds CI does not use is in doc/spread-long.md. The extracted core's higher figure on CI's 30
+draws before (0.0060 against 0.0045 on the schematic) was the draw itself, not the extraction:
+ngspice deals the draws instance by instance, and the extracted core's extra instances dealt
+all 30 samples anew (design notes, A10). The offset after calibration spans -0.25 to
 +0.25 mV in the draws: the SAR's rounding alone, since the model has no latch offset or injection.
