@@ -87,6 +87,12 @@ def main(argv=None):
     ap.add_argument("--read-only", action="store_true", help="read finished runs, run nothing")
     args = ap.parse_args(argv)
     commands, results = [], []
+    # the state that is simulated: taken before the runs, since a run takes the better part of
+    # an hour and the checkout may move on meanwhile
+    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True,
+                            text=True).stdout.strip() or "unknown"
+    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"],
+                           capture_output=True, text=True).stdout.strip()
     for corner, n, seed in PLAN:
         run_dir = os.path.join(args.out, corner)
         cmd = ["signoff", "sim", CONFIG, "spread", "--corner", corner, "--samples", str(n),
@@ -103,10 +109,6 @@ def main(argv=None):
             print(f"spread-long: {e}", file=sys.stderr)
             return 1
         results.append((corner, n, seed, mean, ratio))
-    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True,
-                            text=True).stdout.strip() or "unknown"
-    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"],
-                           capture_output=True, text=True).stdout.strip()
     text = f"""# The long spread record
 
 Written by benches/spread_long.py (`make spread-long`), outside CI, on {datetime.date.today()}

@@ -266,6 +266,21 @@ figures are in the CI signoff run (README, Results).
   each unit as two 2u/20u halves, and the kit's PMOS model gives a narrow device more current per
   width: at V_SG 1.7 V and V_SD 1.0 V (tt, 27 C, one ngspice operating point of sg13_hv_pmos
   alone) two halves carry 2.896 uA and one 4u device 2.837 uA, 2.1 % less. Fix: change 22.
+- **A13. The long spread record missed 0.0045 at fast_hot** (0.00452 over 100 draws, extracted
+  core; 0.00406 at tt over 200 and 0.00400 at slow_cold over 100; doc/spread-long.md). The terms,
+  from a paired experiment on the schematic at fast_hot (the spread bench, 30 draws of seed 3001,
+  0.00358 in all), each group's share being the sigma of the change in V_REF when its mismatch is
+  switched off (the kit's mm_ok=0 on the group's instances; the other draws stay on the same
+  devices, correlation 0.5 to 0.99 with the full run) or its devices drawn at four times the area
+  (half the mismatch): Q1 and Q2 3.1 mV (the model's 2.9 mV), Q3 1.8 mV (the model's 0.9 mV), the
+  core's resistors 1.3 mV, ptat_trim 1.1 mV, the amplifier and its calibration 0.8 mV, the
+  follower 0.6 mV, the core's PMOS units and cascodes about 1.4 mV, the forcing pair about
+  0.4 mV. ptat_trim, the amplifier, the follower and the two area runs are from 16 to 19 draws
+  (stopped to free the machine); with mm_ok=0 on every core MOS at once the draws of the other
+  devices moved (correlation -0.4), so that run is not used. Cause: dV_BE of Q1:Q2 is still the
+  largest term, and Q3 and the copies add more than the model's terms. Not mended here: a larger
+  dV_BE (p = 8: ln 64 against ln 32, 17 % less of the largest term) or Q1:Q2 of 24:192 (18 %
+  less), each with the core redrawn and the CPU it adds to every whole-IP time point.
 
 ### ctat_amp, ctat_follower
 
