@@ -12,6 +12,9 @@ from collections import defaultdict
 
 import klayout.db as db
 
+# the GDS reader and its error are the rule check's, beside this script
+from check_rules import InputError, load
+
 # GDS numbers from the kit's layer map (libs.tech/klayout/tech/sg13g2.map)
 ACTIV = (1, 0)
 GATPOLY = (5, 0)
@@ -60,10 +63,6 @@ SIZE_TOLERANCE = 0.01
 
 SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12,
           "f": 1e-15}
-
-
-class InputError(Exception):
-    pass
 
 
 def spice_number(text):
@@ -136,18 +135,6 @@ def subckt_pins(path, cell):
     except OSError as error:
         raise InputError(f"cannot read {path}: {error.strerror}")
     raise InputError(f"{path}: no subcircuit {cell}")
-
-
-def load(path, top_name):
-    layout = db.Layout()
-    try:
-        layout.read(path)
-    except RuntimeError as error:
-        raise InputError(f"cannot read {path}: {error}")
-    top = layout.cell(top_name)
-    if top is None:
-        raise InputError(f"{path} has no cell {top_name}")
-    return layout, top
 
 
 def top_labels(layout, top):

@@ -159,7 +159,7 @@ attempt 6). Run CI-0ca0c82 before took 28 minutes and 204 core-minutes.
 
 | Block | Schematic | Benches in CI | Whole-IP simulation | Layout | DRC | LVS | Extraction |
 |---|---|---|---|---|---|---|---|
-| vref_core | yes | core_alone, core_start, trim | yes (extracted) | layout/vref_core.tcl (Magic) | clean | match | C only, selft=0 (layout/selft0.py) |
+| vref_core | yes | core_alone, core_start, trim, headroom, line_reg, matching (the drawn GDS) | yes (extracted) | layout/vref_core.tcl (Magic) | clean | match | C only, selft=0 (layout/selft0.py) |
 | startup, supply_ok, ptat_trim | yes | core_start, supply_trip, trim | yes | not yet | - | - | - |
 | ctat_amp, ctat_follower | yes | loop, dac, drift (amp_ol in `make crossings` only) | yes | not yet | - | - | - |
 | latch, ls_up, ls_down | yes | latch_offset (latch and levels in `make crossings` only) | yes | not yet | - | - | - |

@@ -86,12 +86,11 @@ supply_ok's OUT1, OUTK and BAD) are left out.
 The drawn core is simulated extracted, and its devices are renamed there. The bench finds each
 listed core device in the simulated netlist by the nets and size that its schematic gives, and
 fails when one is missing: the extraction keeps a net's name only where the layout labels it.
-The core's units (the halves of MP1A to MP1D, MP2 and MP3) and cascodes take V_SD from their nets
-and V_DSsat from ptat_trim's unit half MA1_1 and cascode half MAC1_1, of the same size on the same
-VBP and VBPC. A unit's V_SG is
-its twin's exactly; a cascode's differs by its source voltage, a fraction of a millivolt, so the
-table also gives each one's own V_DSsat beside the twin's. MPB, MPU, MNU, MNK, MN1 and MN2 take
-V_DS from their nets and V_DSsat from their own devices (the largest over their fingers).
+Every listed core device (the halves of MP1A to MP1D, MP2 and MP3, their cascodes, MPB, MPU, MNU,
+MNK, MN1 and MN2) takes V_DS from its nets and V_DSsat from PSP's own vdss of the devices found,
+the largest over a unit's halves or a pair's fingers. ptat_trim's unit half MA1_1 and cascode
+half MAC1_1, of the same size on the same VBP and VBPC and simulated from their schematic, are
+listed beside them, and give the same V_DSsat as the core's units to a fraction of a millivolt.
 
 The start-up figures (benches/post/startup.py) are:
 

@@ -1,5 +1,10 @@
 ## Where VDD reaches V_REF
 
+This analysis was made at commit 16b5e03, on the core of Q1:Q2 = 12:96 units with the cascode
+bias from MNS. The core of 16:128 units keeps the same path (MN2's drain on VBP) and reads 1.44 /
+1.46 / 1.43 mV/V and 55.7 / 51.5 / 56.0 dB at tt / slow_cold / fast_hot (README, Results); the
+attempts at mending it are in doc/attempts/line-reg.md.
+
 V_REF is R_OUT times the sum of two currents into VREF: ptat_trim's copies of the core's unit
 current I_U (5.01 uA at TRIM 32, tt, 27 C) and the follower's copy of V_BE3 / R_CTAT (7.55 uA).
 The supply reaches V_REF wherever one of those currents, or V_BE3 itself, depends on VDD. The line
