@@ -49,11 +49,13 @@ vramp rampref 0 {ramp_us}
 * ("timestep too small").
 * trtol 1 (default 7) and a step limit of 0.4 us on the 1 ms ramp, as in the supply_trip bench:
 * with 0.2 us, and with trtol 7, the npn13G2 units stalled as GOOD switched
-.option trtol=1
+.option trtol=1 method=gear
 .tran 20n {t_end} 0 {min(0.4u, ramp_us*1u/500)}
 
 .control
-* Trapezoidal integration: gear stalled at Q1 ("timestep too small") while the core switched on.
+* Gear integration: with trapezoidal integration the core of 16:128 units stalled at fast_hot,
+* 27 C ("timestep too small" at a Q2 unit, 1.8 us); gear gives every case, t_settle_us within
+* 0.2 us of the trapezoidal runs that pass (design notes, T23). An older core had stalled with gear.
 run
 let t_ramp = v(rampref)[0] * 1e-6
 let t_stop = time[length(time) - 1]

@@ -84,11 +84,15 @@ end
 * READY rises, over every edge of the logic, the latch and the level shifters, and again from
 * 2 us before a VDD dip until READY is back. After READY only the clock moves: trtol 7 and a
 * step limit of a fiftieth of the run. A mismatch sample's figure is a mean of static nodes
-* after READY, so it takes trtol 7 from the start. ngspice prints the first pause with the
-* message its operating point left ("Too many iterations without convergence"); the run goes on.
-* A run that stopped on an error makes no progress on resume, so the loop ends there.
+* after READY, so it takes trtol 7 from the start, with a step limit of 10 ns until READY: at
+* 20 ns 5 of 30 samples stopped at the core's npn13G2 units (design notes, T23). ngspice prints
+* the first pause with the message its operating point left ("Too many iterations without
+* convergence"); the run goes on. A run that stopped on an error makes no progress on resume,
+* so the loop ends there.
+let tstep1 = 20n
 if mm_draw ne 0
   set xtrtol=7
+  let tstep1 = 10n
 end
 * A slow ramp's figures are the final V_REF and code alone (no logic input row), and trtol 7
 * from the start gave them to every digit in 78 % of the CPU time.
@@ -97,7 +101,7 @@ if ramp_len_us gt 100
 end
 let phase = 0
 stop when v(READY) > 0.5
-tran 20n $&trun
+tran $&tstep1 $&trun
 let tnow = time[length(time)-1]
 let tprev = -1
 while tnow lt trun - 1n
