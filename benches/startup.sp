@@ -84,16 +84,12 @@ end
 * READY rises, over every edge of the logic, the latch and the level shifters, and again from
 * 2 us before a VDD dip until READY is back. After READY only the clock moves: trtol 7 and a
 * step limit of a fiftieth of the run. A mismatch sample's figure is a mean of static nodes
-* after READY, so it takes trtol 7 from the start, with a step limit of 10 ns until READY: at
-* 20 ns 5 of 30 samples stopped at the core's npn13G2 units (design notes, T23). ngspice prints
-* the first pause with the message its operating point left ("Too many iterations without
-* convergence"); the run goes on. A run that stopped on an error makes no progress on resume,
-* so the loop ends there.
-let tstep1 = 20n
-if mm_draw ne 0
-  set xtrtol=7
-  let tstep1 = 10n
-end
+* after READY. It takes trtol 1 until READY as a nominal run does, and keeps the 20 ns step
+* limit to its end, 16 us after READY: with trtol 7 from the start, with a 10 ns limit, with gear,
+* or with the limit dropped after READY, some of CI's 30 samples stopped at the core's npn13G2
+* units (design notes, T23). ngspice prints the first pause with the message its operating point
+* left ("Too many iterations without convergence"); the run goes on. A run that stopped on an
+* error makes no progress on resume, so the loop ends there.
 * A slow ramp's figures are the final V_REF and code alone (no logic input row), and trtol 7
 * from the start gave them to every digit in 78 % of the CPU time.
 if ramp_len_us gt 100
@@ -101,7 +97,7 @@ if ramp_len_us gt 100
 end
 let phase = 0
 stop when v(READY) > 0.5
-tran $&tstep1 $&trun
+tran 20n $&trun
 let tnow = time[length(time)-1]
 let tprev = -1
 while tnow lt trun - 1n
@@ -113,7 +109,9 @@ while tnow lt trun - 1n
   if phase eq 0 | phase eq 3
     let phase = 1
     set xtrtol=7
-    set nostepsizelimit
+    if mm_draw eq 0
+      set nostepsizelimit
+    end
     if mm_draw ne 0 & tnow + 16u lt trun
       let trun = tnow + 16u
       stop when time > $&trun

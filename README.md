@@ -63,73 +63,83 @@ off; the items still open are in signoff/pending.
 
 ## Results
 
-Figures are from **run CI-2010440**: `.ci/run` on a clean clone of commit 2010440, which ran
+Figures are from **run CI-4ee2d37**: `.ci/run` on a clean clone of commit 4ee2d37, which ran
 `signoff run` on the three configurations, girder_vref_sequencing beside the other two. Every
 whole-IP bench simulated the drawn core as extracted (capacitance only, selft=0, dummies left out)
 and the other blocks as schematics; signoff's own tables call these runs "schematic". A range gives
 the least and greatest value over the runs that a row asks at that corner (temperatures, mismatch
-samples). The girder_vref configuration ended SIGNOFF OPEN, with every failing item
-(vref_close, noise_wideband, noise_lowfreq) on the pending list and every planted fault caught;
-girder_vref_sequencing and vref_core ended SIGNOFF PASS.
+samples, supply ends). The girder_vref configuration ended VERDICT_MAIN, with every failing item
+(vref_close, noise_wideband, noise_lowfreq, line_reg, psrr_60db) on the pending list and every
+planted fault caught; girder_vref_sequencing and vref_core ended VERDICT_OTHERS.
 
 | Row (locked) | Limit | tt | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|
-| offset_cal: amplifier offset after calibration, 10 mismatch samples | <= 1 mV | 0.049 to 0.453 | 0.016 to 0.349 | 0.014 to 0.324 | met |
-| vref_spread: sigma/mean at 27 C, 30 samples | <= 0.00667 | 0.00596 | 0.00595 | 0.00595 | met |
-| tc_box: box TC -40 to 125 C at the best trim code | <= 80 ppm/C | 7.90 (code 32) | 7.88 (code 28) | 7.24 (code 34) | met |
-| tc_box_stretch | <= 40 ppm/C | 7.90 | 7.88 | 7.24 | met (stretch) |
-| psrr_1k: PSRR at 1 kHz | >= 40 dB | 54.3 | 49.8 | 52.5 | met |
-| startup_time: V_REF within 0.5% and READY, 10 us ramp, -40/27/125 C | <= 100 us | 41.3 to 42.3 | 44.3 to 45.3 | 40.3 to 41.3 | met |
-| pm_ctat: phase margin of the CTAT loop | >= 60 deg | 83.6 | 81.1 | 83.5 | met |
-| idd: supply current with latch and logic | <= 100 uA | 60.0 | - | - | met |
-| vref_typ: V_REF, TRIM = 32 | 0.99 to 1.01 V | 1.0017 | - | - | met |
-| vref_corners: V_REF at -40/27/125 C | 0.96 to 1.04 V | 1.0004 to 1.0017 | 1.0031 to 1.0066 | 0.9972 to 0.9991 | met |
-| core_start: core settling after 10 us and 1 ms ramps, -40/27/125 C | <= 20 us | 0 to 16.4 | 0 to 17.0 | 0 to 14.9 | met |
-| model_track: model against transistors, -40 to 125 C | <= 3 mV | 0.108 | 0.110 | 0.109 | met |
+| offset_cal: amplifier offset after calibration, 10 mismatch samples | <= 1 mV | OFFSET_TT | OFFSET_SC | OFFSET_FH | met |
+| vref_spread: sigma/mean at 27 C, 30 samples | <= 0.00667 | 0.00408 | 0.00405 | 0.00408 | met |
+| tc_box: box TC -40 to 125 C at the best trim code | <= 80 ppm/C | 7.71 (code 32) | 7.71 (code 28) | 6.91 (code 34) | met |
+| tc_box_stretch | <= 40 ppm/C | 7.71 | 7.71 | 6.91 | met (stretch) |
+| psrr_1k: PSRR at 1 kHz | >= 40 dB | 55.7 | 51.5 | 56.0 | met |
+| startup_time: V_REF within 0.5% and READY, 10 us ramp, -40/27/125 C | <= 100 us | 43.3 | 45.8 to 46.3 | 41.3 to 42.3 | met |
+| pm_ctat: phase margin of the CTAT loop | >= 60 deg | 83.1 | 80.6 | 83.2 | met |
+| idd: supply current with latch and logic | <= 100 uA | 67.3 | - | - | met |
+| vref_typ: V_REF, TRIM = 32 | 0.99 to 1.01 V | 1.0002 | - | - | met |
+| vref_corners: V_REF at -40/27/125 C | 0.96 to 1.04 V | 0.9989 to 1.0002 | 1.0018 to 1.0052 | 0.9955 to 0.9974 | met |
+| core_start: core settling after 10 us and 1 ms ramps, -40/27/125 C | <= 20 us | CS_TT | CS_SC | CS_FH | met |
+| model_track: model against transistors, -40 to 125 C | <= 3 mV | 0.111 | 0.109 | 0.117 | met |
 | logic_bench / logic_reset: Icarus bench failures / unknown outputs | 0 / 0 | 0 / 0 | - | - | met |
 | flow_setup / flow_hold: worst slack, slow and fast Liberty, 5% derate | >= 0 ns | 479.30 / 0.109 | - | - | met |
 | flow_route: violations after detailed routing | 0 | 0 | - | - | met |
 
 The project's own rows (signoff/parts: rows_review.toml, rows_noise.toml, rows_latch.toml,
-bench_model.toml, bench_rules.toml, and rows_sequencing.toml in girder_vref_sequencing.toml;
-doc/design_review.rst maps them to the review's findings), same run:
+rows_headroom.toml, rows_supply.toml, bench_matching.toml, bench_model.toml, bench_rules.toml,
+and rows_sequencing.toml in girder_vref_sequencing.toml; doc/design_review.rst maps them to the
+review's findings), same run:
 
 | Row | Limit | tt | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|
-| startup_fast: start-up as startup_time, -40/27/125 C | <= 50 us | 41.3 to 42.3 | 44.3 to 45.3 | 40.3 to 41.3 | met |
+| startup_fast: start-up as startup_time, -40/27/125 C | <= 50 us | 43.3 | 45.8 to 46.3 | 41.3 to 42.3 | met |
+| headroom_mv: least \|V_DS\| - V_DSsat of every mirror, cascode and bias device, VDD 2.7 and 3.6 V | >= 100 mV | 164.2 to 166.0 | 127.6 to 138.0 | 141.5 to 188.3 | met |
+| line_reg: V_REF from VDD 2.7 to 3.6 V, DC, 27 C | <= 0.5 mV/V | 1.44 | 1.46 | 1.43 | missed, pending (three attempts) |
+| psrr_60db: PSRR at 1 kHz | >= 60 dB | 55.7 | 51.5 | 56.0 | missed, pending (three attempts) |
+| match_* (10 rows): centroid distance of each matched group (npn, resistors, mirror, cascodes, NMOS pair) / metal over a unit against another of its group | <= 0.05 um / <= 0.01 um2 | 0 / 0 | - | - | met |
 | latch_offset_sigma / latch_offset_max: latch input offset at 1.6 V, 30 samples | <= 10 mV / within +-30 mV | 7.11 / -14.4 to 15.2 | 6.90 / -13.7 to 14.7 | 7.63 / -14.1 to 15.4 | met |
 | cal_code: offset code, -40/27/125 C | 1 to 62 | 32 | 32 | 32 | met |
-| logic_input_max: margin to VDDD + 0.1 V | >= 0 mV | 50.5 to 98.0 | 25.0 to 98.7 | 52.2 to 97.2 | met |
-| good_rise / good_fall: VDD at GOOD's trips, -40/27/125 C | 2.4-2.7 / 2.2-2.6 V | 2.523-2.530 / 2.390-2.414 | 2.532-2.549 / 2.403-2.436 | 2.515-2.516 / 2.384-2.402 | met |
-| trim_span_lo / trim_span_hi at 27 C | -60..-40 / 40..60 mV | -45.5 / +44.3 | -45.3 / +44.1 | -45.6 / +44.3 | met |
-| trim_mid_step: TRIM 31 to 32 at 27 C | 0.5 to 2.5 mV | 1.24 | 1.22 | 1.26 | met |
-| dac_lsb / dac_range_neg / dac_range_pos | 0.45-0.55 / >= 15.5 / >= 15 mV | 0.502 / 15.8 / 15.8 | 0.509 / 16.1 / 16.0 | 0.508 / 16.0 / 16.0 | met |
-| tc_code_typ / tc_vref_typ: best trim code and V_REF at it, tt | 28 to 36 / 0.995 to 1.005 V | 32 / 1.0017 | - | - | met |
+| logic_input_max: margin to VDDD + 0.1 V | >= 0 mV | 37.0 to 98.0 | 24.6 to 98.7 | 52.2 to 97.2 | met |
+| good_rise / good_fall: VDD at GOOD's trips, -40/27/125 C | 2.4-2.7 / 2.2-2.6 V | 2.523-2.530 / 2.390-2.414 | 2.532-2.549 / 2.404-2.437 | 2.515-2.516 / 2.384-2.402 | met |
+| trim_span_lo / trim_span_hi at 27 C | -60..-40 / 40..60 mV | -44.4 / +43.2 | -44.3 / +43.1 | -44.5 / +43.3 | met |
+| trim_mid_step: TRIM 31 to 32 at 27 C | 0.5 to 2.5 mV | 1.21 | 1.19 | 1.23 | met |
+| dac_lsb / dac_range_neg / dac_range_pos | 0.45-0.55 / >= 15.5 / >= 15 mV | 0.507 / 16.0 / 16.0 | 0.517 / 16.3 / 16.3 | 0.509 / 16.0 / 16.0 | met |
+| tc_code_typ / tc_vref_typ: best trim code and V_REF at it, tt | 28 to 36 / 0.995 to 1.005 V | 32 / 1.0001 | - | - | met |
 | tc_code: best trim code | 8 to 55 | 32 | 28 | 34 | met |
-| offset_drift: offset at -40 and 125 C, code held from 27 C, 10 samples | <= 1 mV | 0.034 to 0.326 | 0.039 to 0.291 | 0.030 to 0.367 | met |
-| model_vref_27: the model's V_REF at 27 C at its best code | 0.99 to 1.01 V | 1.0005 | 0.9986 | 1.0019 | met |
-| noise_floor / noise_resistors: 10 Hz-100 kHz noise, rppd share | >= 10 uV / >= 10 uV | 71.9 / 58.5 | 67.5 / 53.0 | 78.0 / 64.3 | met |
-| noise_wideband: V_REF noise 10 Hz to 100 kHz (estimate from .noise) | <= 50 uV | 71.9 | 67.5 | 78.0 | missed, pending |
-| noise_lowfreq: V_REF noise 0.1 to 10 Hz (estimate from .noise) | 0.1 to 20 uV | 34.4 | 29.8 | 42.8 | missed, pending |
-| vref_close: least V_REF after CAL falls over final V_REF | >= 0.98 | 0.402 to 0.799 | 0.387 to 0.771 | 0.419 to 0.822 | missed, pending (three attempts) |
-| ramp_1ms_vref / ramp_1ms_code: VDD ramp of 1 ms, judged at 850 us | 0.99-1.01 V / 1-62 | 1.0013 / 32 | - | - | met |
-| late_vdd_vref / late_vdd_code: VDD 50 us after VDDD and RST_N | 0.99-1.01 V / 1-62 | 1.0017 / 32 | - | - | met |
-| dip_ready_low / dip_recalibrates / dip_vref: VDD dip to 2.0 V | <= 1 us / >= 145 us / 0.99-1.01 V | 0.76 / 149.3 / 1.0017 | - | - | met |
-| clkstop_ready_low / clkstop_recalibrates / clkstop_vref | <= 1 us / >= 163 us / 0.99-1.01 V | 0.56 / 163.3 / 1.0017 | - | - | met |
+| offset_drift: offset at -40 and 125 C, code held from 27 C, 10 samples | <= 1 mV | 0.047 to 0.258 | 0.063 to 0.268 | 0.029 to 0.303 | met |
+| model_vref_27: the model's V_REF at 27 C at its best code | 0.99 to 1.01 V | 0.9989 | 0.9989 | 1.0002 | met |
+| noise_floor / noise_resistors: 10 Hz-100 kHz noise, rppd share | >= 10 uV / >= 10 uV | 65.2 / 56.7 | 60.8 / 51.7 | 71.1 / 61.9 | met |
+| noise_wideband: V_REF noise 10 Hz to 100 kHz (estimate from .noise) | <= 50 uV | 65.2 | 60.8 | 71.1 | missed, pending |
+| noise_lowfreq: V_REF noise 0.1 to 10 Hz (estimate from .noise) | 0.1 to 20 uV | 29.1 | 24.3 | 37.2 | missed, pending |
+| vref_close: least V_REF after CAL falls over final V_REF | >= 0.98 | 0.463 to 0.850 | 0.444 to 0.823 | 0.486 to 0.873 | missed, pending (three attempts) |
+| ramp_1ms_vref / ramp_1ms_code: VDD ramp of 1 ms, judged at 850 us | 0.99-1.01 V / 1-62 | 1.0000 / 32 | - | - | met |
+| late_vdd_vref / late_vdd_code: VDD 50 us after VDDD and RST_N | 0.99-1.01 V / 1-62 | 1.0002 / 32 | - | - | met |
+| dip_ready_low / dip_recalibrates / dip_vref: VDD dip to 2.0 V | <= 1 us / >= 145 us / 0.99-1.01 V | 0.77 / 149.3 / 1.0002 | - | - | met |
+| clkstop_ready_low / clkstop_recalibrates / clkstop_vref | <= 1 us / >= 163 us / 0.99-1.01 V | 0.56 / 163.3 / 1.0002 | - | - | met |
 | cal_sign: correction against +5 mV and -5 mV put in | 9 to 11 LSB | 10 and 10 | - | - | met |
 | lu_b / metal_wide: own rule check of the drawn core | 0 / 0 | 0 / 0 | - | - | met |
 
 The recalibration bounds come from the logic's counts: READY rises on the 29th clock edge after
 GOOD returns (dip) or the clock returns (clkstop), so not before 117 + 28 and 135 + 28 us.
 
+The long spread record, outside CI (`make spread-long`, doc/spread-long.md, on commit 435f372's
+circuit, extracted core, seeds CI does not use): sigma/mean 0.00406 at tt over 200 draws, 0.00400
+at slow_cold and 0.00452 at fast_hot over 100, against the 0.0045 aimed at; fast_hot misses it by
+0.5 %, within one standard error (about 7 %), and stays on the pending list (design notes, A13).
+
 The drawn core alone (signoff/vref_core.toml, kind analog, same run):
 
 | Item | Result |
 |---|---|
 | DRC (kit's KLayout deck) | 0 errors |
-| LVS (Magic and Netgen) | match |
-| Area | 71,047 um2 (473 x 150 um) |
-| core_dvbe: dV_BE / V_T of Q1:Q2 (tt / slow_cold / fast_hot) | 2.838 / 2.806 / 2.887, limit 2.70 to 2.95 |
+| LVS (Magic and Netgen) | match: 234 devices (parallel units merged) and 8 ports |
+| Area | 61,585 um2 (286 x 215 um) |
+| core_dvbe: dV_BE / V_T of Q1:Q2 (tt / slow_cold / fast_hot) | DVBE, limit 3.38 to 3.69 (ln 32 = 3.47) |
 | Planted layout fault rctat_dummy_strapped | caught by lvs |
 | Verdict | SIGNOFF PASS |
 
@@ -137,23 +147,18 @@ Planted faults, each caught in the same run: trim_bit5_shunt (bit 5's shunt of t
 drawn as one device, caught by trim_mid_step), ictat_copy_finger (the follower's copy into VREF
 one finger short, caught by the model's model_vref_27), sar_last_bit_kept (the SAR's last step
 keeps bit 0 when cmp = 1, caught by logic_bench), strobe_early (the strobe one cycle early,
-caught by logic_bench) and rctat_dummy_strapped (an end dummy resistor strapped into R_CTAT,
-caught by LVS).
+caught by logic_bench), q1_q2_swap (one Q1 unit swapped with the Q2 unit beside it in the
+drawing, every connection kept, caught by match_npn_centroid) and rctat_dummy_strapped (an end
+dummy resistor strapped into R_CTAT, caught by LVS).
 
 The calibration logic takes 29 clock cycles from the later of RST_N and GOOD to READY (doc/logic.md).
 Through the stock flow it is 127 cells on a die of 99.5 x 99.5 um (doc/flow.md, `signoff sim`
-of the flow bench, not the CI run). The model's long records (`make model-sweeps`, model, not CI,
-run before this version of the logic, which the model does not see): the V_REF spread over 1000
-draws of the fitted mismatch terms is sigma/mean 0.00463 to 0.00466, and the trim step 1.22 to
-1.44 mV over all 64 codes (doc/model.md). The datasheet (doc/datasheet.md) has the curves.
+of the flow bench, not the CI run). The model's long records (`make model-sweeps` on commit
+435f372, model, not CI): the V_REF spread over 1000 draws of the fitted mismatch terms is
+sigma/mean 0.00329 to 0.00331, and the trim step 1.20 to 1.41 mV over all 64 codes
+(doc/model.md). The datasheet (doc/datasheet.md) has the curves.
 
-CI time: run CI-2010440 took 2036 s (34 minutes) on 8 cores and 13,671 s of CPU (227 core-minutes),
-over the 30 minutes and 160 core-minutes aimed at; on a 2-core machine it would take, by its CPU
-time alone, about 115 minutes. The calibration of 29 cycles and the shorter mismatch runs took
-about 40 core-minutes off the start-up runs, and the dac bench's operating points about 25 off
-its sweeps, but the benches that now simulate the product's whole analog part (core_start,
-supply_trip, trim, sign) and the latch's offset bench added about 35 (doc/attempts/ci-time.md,
-attempt 6). Run CI-0ca0c82 before took 28 minutes and 204 core-minutes.
+CI_TIME_PARAGRAPH
 
 ## Status
 

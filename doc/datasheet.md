@@ -61,50 +61,54 @@ Absolute maximum ratings are those of the kit's sg13_hv devices and are not char
 
 ## Electrical characteristics
 
-Figures are from run CI-0ca0c82 (`.ci/run` on a clean clone, which runs `signoff run` on every
-configuration) unless the source says otherwise. Min and max are taken over the corners tt
-(typical, 3.3 V, 27 C), slow_cold (ss, 2.7 V, -40 C, resistors, capacitors and npn at wcs) and
-fast_hot (ff, 3.6 V, 125 C, bcs), over -40, 27 and 125 C where the row asks them, and over the
-mismatch samples where there are any. Typ is the tt figure. Every whole-IP figure simulates the
-drawn core as extracted (capacitance only) with the other blocks as schematics; TRIM is 32 unless
-the condition names the best code.
+Figures are from run CI-4ee2d37 (`.ci/run` on a clean clone of commit 4ee2d37, which runs
+`signoff run` on every configuration) unless the source says otherwise. Min and max are taken
+over the corners tt (typical, 3.3 V, 27 C), slow_cold (ss, 2.7 V, -40 C, resistors, capacitors
+and npn at wcs) and fast_hot (ff, 3.6 V, 125 C, bcs), over -40, 27 and 125 C where the row asks
+them, and over the mismatch samples where there are any. Typ is the tt figure. Every whole-IP
+figure simulates the drawn core as extracted (capacitance only) with the other blocks as
+schematics; TRIM is 32 unless the condition names the best code.
 
 | Parameter | Condition | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|---|
-| V_REF | tt, 27 C, after READY | | 1.0017 | | V | whole IP, extracted |
-| V_REF | every corner, -40, 27 and 125 C | 0.9972 | | 1.0066 | V | whole IP, extracted |
-| V_REF spread, 3 sigma / mean | 27 C, 30 mismatch samples a corner, before trim | | 1.79 | 1.79 | % | DC search, extracted |
-| Box TC at the best trim code | -40 to 125 C | 7.24 | 7.90 | 7.90 | ppm/C | DC sweep, extracted |
+| V_REF | tt, 27 C, after READY | | 1.0002 | | V | whole IP, extracted |
+| V_REF | every corner, -40, 27 and 125 C | 0.9955 | | 1.0052 | V | whole IP, extracted |
+| V_REF spread, 3 sigma / mean | 27 C, 30 mismatch samples a corner, before trim | | 1.22 | 1.22 | % | DC search, extracted |
+| V_REF spread, 3 sigma / mean | 27 C, 200 draws at tt, 100 at slow_cold and fast_hot, seeds CI does not use (`make spread-long`, commit 435f372's circuit) | 1.20 | 1.22 | 1.36 | % | DC search, extracted |
+| Box TC at the best trim code | -40 to 125 C | 6.91 | 7.71 | 7.71 | ppm/C | DC sweep, extracted |
 | Best trim code | | 28 | 32 | 34 | | DC sweep, extracted |
-| V_REF at the best trim code | 27 C | | 1.0017 | | V | DC sweep, extracted |
-| Trim range, TRIM 0 and 63 against 32 | 27 C | -45.6 | | +44.3 | mV | trim bench, extracted core |
-| Trim step at the major carry (31 to 32) | 27 C | 1.23 | 1.25 | 1.26 | mV | trim bench, extracted core |
-| Trim step, all 64 codes | 27 C | 1.22 | | 1.44 | mV | model (`make model-sweeps`) |
-| PSRR | 1 kHz, VREF loaded | 49.8 | 54.3 | | dB | AC, extracted |
-| Supply current, VDD and VDDD with the logic | tt, run CI-2010440 | | 60.0 | | uA | whole IP, extracted, with OpenSTA's logic power |
-| Start-up time, V_REF within 0.5% and READY | 10 us supply ramp, run CI-2010440 | 40.3 | 41.3 | 45.3 | us | whole IP, extracted |
-| Amplifier offset after calibration | 10 mismatch samples a corner | 0.014 | | 0.453 | mV | whole IP, extracted |
-| Offset drift, code held from 27 C | -40 and 125 C, 10 samples a corner | 0.030 | | 0.367 | mV | DC, extracted |
-| Offset DAC step | run CI-2010440 | 0.502 | | 0.509 | mV | dac bench (closed loop), extracted core |
-| Offset DAC range | run CI-2010440 | -15.8 | | +15.8 | mV | dac bench (closed loop), extracted core |
+| V_REF at the best trim code | 27 C | | 1.0001 | | V | DC sweep, extracted |
+| Trim range, TRIM 0 and 63 against 32 | 27 C | -44.5 | | +43.3 | mV | trim bench, extracted core |
+| Trim step at the major carry (31 to 32) | 27 C | 1.19 | 1.21 | 1.23 | mV | trim bench, extracted core |
+| Trim step, all 64 codes | 27 C, `make model-sweeps` on commit 435f372 | 1.20 | | 1.41 | mV | model |
+| Line regulation | VDD 2.7 to 3.6 V, 27 C | | 1.44 | 1.46 | mV/V | DC, extracted |
+| PSRR | 1 kHz, VREF loaded | 51.5 | 55.7 | | dB | AC, extracted |
+| Supply current, VDD and VDDD with the logic | tt | | 67.3 | | uA | whole IP, extracted, with OpenSTA's logic power |
+| Start-up time, V_REF within 0.5% and READY | 10 us supply ramp | 41.3 | 43.3 | 46.3 | us | whole IP, extracted |
+| Amplifier offset after calibration | 10 mismatch samples a corner | OFFMIN | | OFFMAX | mV | whole IP, extracted |
+| Offset drift, code held from 27 C | -40 and 125 C, 10 samples a corner | 0.029 | | 0.303 | mV | DC, extracted |
+| Offset DAC step | | 0.507 | | 0.517 | mV | dac bench (closed loop), extracted core |
+| Offset DAC range | | -15.97 | | +15.95 | mV | dac bench (closed loop), extracted core |
 | GOOD rising threshold | -40 to 125 C | 2.515 | | 2.549 | V | supply_trip, extracted core |
-| GOOD falling threshold | -40 to 125 C | 2.384 | | 2.436 | V | supply_trip, extracted core |
-| Phase margin of the CTAT loop | | 81.2 | 83.6 | | deg | loop bench, extracted core |
-| Noise density | 10 Hz | 3.69 | 4.25 | 5.29 | uV/sqrt(Hz) | .noise, extracted (estimate) |
-| Noise density | 1 kHz | 368 | 406 | 474 | nV/sqrt(Hz) | .noise, extracted (estimate) |
-| Noise density | 100 kHz | 152 | 157 | 159 | nV/sqrt(Hz) | .noise, extracted (estimate) |
-| Integrated noise | 0.1 to 10 Hz | 29.8 | 34.4 | 42.8 | uV rms | .noise, extracted (estimate) |
-| Integrated noise | 10 Hz to 100 kHz | 67.5 | 71.9 | 78.0 | uV rms | .noise, extracted (estimate) |
+| GOOD falling threshold | -40 to 125 C | 2.384 | | 2.437 | V | supply_trip, extracted core |
+| Phase margin of the CTAT loop | | 80.6 | 83.1 | | deg | loop bench, extracted core |
+| Noise density | 10 Hz | 3.01 | 3.60 | 4.59 | uV/sqrt(Hz) | .noise, extracted (estimate) |
+| Noise density | 1 kHz | 306 | 345 | 409 | nV/sqrt(Hz) | .noise, extracted (estimate) |
+| Noise density | 100 kHz | 144 | 151 | 156 | nV/sqrt(Hz) | .noise, extracted (estimate) |
+| Integrated noise | 0.1 to 10 Hz | 24.3 | 29.1 | 37.2 | uV rms | .noise, extracted (estimate) |
+| Integrated noise | 10 Hz to 100 kHz | 60.8 | 65.2 | 71.1 | uV rms | .noise, extracted (estimate) |
 
 The noise figures are an estimate from .noise at the operating point after READY, with the clock
 and the latch idle: ngspice has no periodic noise analysis, and the reference is clocked only
-during calibration. The spread row reads sigma/mean 0.00595 to 0.00596 (run CI-0ca0c82). Over 1000
-draws of the model's fitted mismatch terms it is 0.00463 to 0.00466 (`make model-sweeps`, model),
-close to the schematic core's 0.0045, not to the extracted core's figure; the cause of the
-difference is not found.
+during calibration. The spread rows read sigma/mean 0.00405 to 0.00408 on CI's 30 draws a corner,
+and 0.00406, 0.00400 and 0.00452 at tt, slow_cold and fast_hot on the long record
+(doc/spread-long.md). Over 1000 draws of the model's fitted mismatch terms it is 0.00329 to
+0.00331 (`make model-sweeps` on commit 435f372, model): the model's terms miss about 2.5 mV of
+the transistors' spread, which a paired run at fast_hot puts on Q3, the copies and the resistors
+(design notes, A13).
 
 The model (doc/model.md) tracks the transistors' V_REF(T) within 0.12 mV at every corner (row
-model_track, run CI-0ca0c82); its sweeps give the trim transfer, the TC at every code and the spread
+model_track, run CI-4ee2d37); its sweeps give the trim transfer, the TC at every code and the spread
 curves below.
 
 ## Typical characteristics
@@ -112,37 +116,37 @@ curves below.
 ![V_REF against temperature](img/vref_temp.png)
 
 V_REF against temperature at the best trim code, from the tc bench's check sweep (extracted core,
-run CI-0ca0c82), with the model's curve (dashed, `make model-sweeps`).
+run CI-4ee2d37), with the model's curve (dashed, `make model-sweeps` on commit 435f372).
 
 ![PSRR](img/psrr.png)
 
-PSRR against frequency (extracted core, run CI-0ca0c82).
+PSRR against frequency (extracted core, run CI-4ee2d37).
 
 ![Start-up](img/startup.png)
 
-Start-up and calibration at tt, 27 C (whole IP, extracted core, run CI-2010440). The dip of V_REF when
+Start-up and calibration at tt, 27 C (whole IP, extracted core, run CI-4ee2d37). The dip of V_REF when
 CAL falls is described under Limitations.
 
 ![Trim transfer](img/trim_transfer.png)
 
-V_REF against the trim code at 27 C (solid), -40 C (dotted) and 125 C (dashed) at the three corners (model).
+V_REF against the trim code at 27 C (solid), -40 C (dotted) and 125 C (dashed) at the three corners (model, `make model-sweeps` on commit 435f372).
 
 ![Offset after calibration](img/offset_cal.png)
 
 Amplifier offset after calibration, 10 mismatch samples at each corner (whole IP, extracted core,
-run CI-2010440).
+run CI-4ee2d37).
 
 ![Noise density](img/noise.png)
 
-V_REF noise density after READY (extracted core, run CI-0ca0c82, an estimate from .noise).
+V_REF noise density after READY (extracted core, run CI-4ee2d37, an estimate from .noise).
 
 ![V_REF spread](img/vref_spread.png)
 
-V_REF at 27 C over 1000 draws of the model's fitted mismatch terms at each corner (model).
+V_REF at 27 C over 1000 draws of the model's fitted mismatch terms at each corner (model, same sweeps). The transistors spread more (Electrical characteristics).
 
 ![TC against trim code](img/tc_by_code.png)
 
-Box TC against the trim code (model).
+Box TC against the trim code (model, same sweeps).
 
 ![Layout of vref_core](vref_core_layout.png)
 
@@ -151,12 +155,17 @@ block over the resistor row and the npn array below it; every unit is named by i
 
 ## Limitations
 
-- V_REF falls to 0.39 to 0.82 of its final value for about 2 us when CAL falls at the end of
-  the calibration, because the amplifier leaves its open-loop state at a rail (run CI-2010440;
+- V_REF falls to 0.44 to 0.87 of its final value for about 2 us when CAL falls at the end of
+  the calibration, because the amplifier leaves its open-loop state at a rail (run CI-4ee2d37;
   doc/attempts/vref-close.md, three attempts). READY comes 3 cycles later, after V_REF is back
-  within 0.5 % (1.8 to 2.9 us after CAL falls).
+  within 0.5 % (1.8 to 2.9 us after CAL falls in run CI-2010440, on the core before).
 - The noise is above the project's design targets of 50 uV rms (10 Hz to 100 kHz) and 20 uV rms
   (0.1 to 10 Hz). The core's diode-side mirror PMOS and the follower's mirror pair dominate it.
+- V_REF follows VDD by about 1.45 mV/V (the project aims at 0.5 mV/V) and PSRR at 1 kHz is 51.5
+  to 56 dB (aim 60 dB): the core's forcing pair sees VDD on MN2's drain. A cascoded pair that
+  meets both on the schematic needs the core redrawn (doc/attempts/line-reg.md).
+- V_REF's spread before trim is 0.0045 sigma/mean at fast_hot on the long record, at the edge of
+  the 0.0045 aimed at (doc/spread-long.md).
 - Only vref_core is drawn; the other analog blocks are schematics with estimated wire loads, and
   the logic's layout comes from the stock OpenROAD flow (doc/flow.md), not yet joined to the
   analog part.

@@ -595,18 +595,27 @@ right strapped into R_CTAT's four units in parallel; LVS catches it as before.
   stopped run then gave trim_step_mid_mv 1.2566, as with trtol 1); 50 s a run.
 - **T23. CI-a1171b3 ended SIGNOFF FAIL: 5 of 30 start-up mismatch samples and one core_start
   run gave no value** ("timestep too small" at the extracted core's npn13G2 x116, a Q2 unit: tt
-  sample 9 at 2.4 us, fast_hot sample 8 at 10.7 us, slow_cold samples 1, 4 and 6 at 13.3 to
-  45 us; core_start at fast_hot, 27 C, 10 us ramp, at 1.8 us). Cause: the core of 16:128 units
-  (A3, T16, T20 again): the samples ran with trtol 7 and a 20 ns step limit from the start, and
-  core_start with trapezoidal integration. Copies of the stopped runs with
-  SPICE_USERINIT_DIR as signoff sets it: tt sample 9 and slow_cold sample 6 went through with
-  trtol 1 until READY, and with a 10 ns limit, with the same offset_mv, code and t_ready_us to
-  every printed digit (0.0452 mV, code 34; 0.2387 mV, code 36); gear went through in four of the
-  five and stalled in slow_cold sample 6, also with 10 ns. The 30 samples again with the 10 ns
-  limit: SU30. core_start with gear gave all 18
-  cases (`signoff sim signoff/girder_vref.toml core_start`, 15.54 us the largest), within 0.2 us
-  of the trapezoidal runs that passed. Fix: the samples take a 10 ns step limit until READY
-  (147 s of CPU against 164 s with trtol 1, slow_cold sample 6), core_start takes gear.
+  sample 9 at 2.4 us, fast_hot sample 8 at 10.7 us, slow_cold samples 1 and 6 at 13.3 us and
+  slow_cold sample 4 at 45.4 us, just after READY; core_start at fast_hot, 27 C, 10 us ramp, at
+  1.8 us). Cause: the core of 16:128 units meets the stalls of A3, T16 and T20 again. The samples
+  ran with trtol 7 from the start (nominal runs take trtol 1 until READY), and core_start with
+  trapezoidal integration. Tried on copies of the stopped runs, with SPICE_USERINIT_DIR as
+  signoff sets it:
+  - a 10 ns step limit until READY: tt 9 and slow_cold 6 went through, and it was committed
+    (4ee2d37). In CI-4ee2d37 slow_cold samples 3 and 4 then stopped at 13.3 us, and that run was
+    stopped.
+  - gear: four of the five went through; slow_cold 6 stopped, also with 10 ns.
+  - trtol 1 until READY: every one but slow_cold 4 went through; slow_cold 4 stopped at 45.4 us,
+    after READY, once the step limit was dropped.
+  - gear with trtol 1: slow_cold 3 stopped.
+  - trtol 1 until READY and the 20 ns limit kept to the sample's end (16 us after READY):
+    slow_cold 1, 3, 4 and 6, fast_hot 8 and tt 9 all went through, with 160 to 167 s of CPU
+    each. The same offset_mv, code and t_ready_us came out wherever two settings both ran
+    (tt 9: 0.0452 mV, code 34; slow_cold 6: 0.2387 mV, code 36).
+
+  core_start with gear gave all 18 cases (`signoff sim signoff/girder_vref.toml core_start`,
+  15.54 us the largest), within 0.2 us of the trapezoidal runs that passed. Fix: the samples take
+  the last setting above, and core_start takes gear.
 - **T8. Operating points of fast_hot mismatch samples stop in the search** ("timestep too
   small ... xcore.xq1_1" at 27 C after gmin, source and transient stepping; 6 of 10 drift
   samples in a first run). The same samples stop in the deck with every block (vref_analog).
