@@ -610,12 +610,21 @@ right strapped into R_CTAT's four units in parallel; LVS catches it as before.
   - gear with trtol 1: slow_cold 3 stopped.
   - trtol 1 until READY and the 20 ns limit kept to the sample's end (16 us after READY):
     slow_cold 1, 3, 4 and 6, fast_hot 8 and tt 9 all went through, with 160 to 167 s of CPU
-    each. The same offset_mv, code and t_ready_us came out wherever two settings both ran
-    (tt 9: 0.0452 mV, code 34; slow_cold 6: 0.2387 mV, code 36).
+    each, and it was committed (92818bd). In CI-92818bd slow_cold sample 9 then stopped at
+    4.0 us at the follower's VGR replica npn (xfol.xqr1), and that run was stopped. A second
+    run with gear inside the same deck after the stop does not serve: the d_cosim logic does
+    not start again (code 0, no READY).
+  - the same with gmin 1e-15 (default 1e-12): all seven samples that had stopped under some
+    setting went through (tt 9, fast_hot 8, slow_cold 1, 3, 4, 6 and 9), set as a netlist
+    option, and slow_cold 3, 4 and 9 again with gmin set in the control section for the samples
+    alone.
 
-  core_start with gear gave all 18 cases (`signoff sim signoff/girder_vref.toml core_start`,
-  15.54 us the largest), within 0.2 us of the trapezoidal runs that passed. Fix: the samples take
-  the last setting above, and core_start takes gear.
+  The same offset_mv, code and t_ready_us came out wherever two settings both ran (tt 9:
+  0.0452 mV, code 34; slow_cold 6: 0.2387 mV, code 36). core_start with gear gave all 18 cases
+  (`signoff sim signoff/girder_vref.toml core_start`, 15.54 us the largest), within 0.2 us of the
+  trapezoidal runs that passed. Fix: the samples take the last setting above, and core_start
+  takes gear. The stall moves with any change of the matrix, so a later change can bring it
+  back; the nominal runs keep their settings, under which none has stopped.
 - **T8. Operating points of fast_hot mismatch samples stop in the search** ("timestep too
   small ... xcore.xq1_1" at 27 C after gmin, source and transient stepping; 6 of 10 drift
   samples in a first run). The same samples stop in the deck with every block (vref_analog).
