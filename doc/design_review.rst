@@ -5,8 +5,8 @@ Each finding of the plan's reviews (F1 to F10, G1 to G5), each case of the secon
 R2.2), each repair from the review of the first cut (R3.1 to R3.4), the model's and the noise
 estimate's own hazards, and the findings of the review of the built IP (H1 to H12, I1 to I5) have
 one line here. The
-status names the run that shows it; CI-92818bd is the clean-clone CI run named in the README
-(a row whose status names an earlier run keeps that run's figure; CI-92818bd ran it again), whose
+status names the run that shows it; CI-6fb9fbf is the clean-clone CI run named in the README
+(a row whose status names an earlier run keeps that run's figure; CI-6fb9fbf ran it again), whose
 whole-IP benches simulate the drawn core as extracted (capacitance only, selft=0 on every
 npn13G2) and the other blocks as schematics. Rows are in signoff/girder_vref.limits.toml (locked)
 or signoff/parts/rows_review.toml and rows_sequencing.toml (the project's own). Longer reasons are in the design notes.
@@ -200,37 +200,37 @@ or signoff/parts/rows_review.toml and rows_sequencing.toml (the project's own). 
      - high
      - Q1:Q2 of 16:128 units with the 1x side at 4 I_U (dV_BE = V_T ln 32, its sigma from the kit's per-instance emitter-area draw 0.69 mV of 89.6 mV instead of 0.80 of 71.7); the follower's copy MT1/MT2 at L 20u (half the current sigma); the cause of the old extracted-core figure written down (design notes A10); the terms now measured at fast_hot (A13)
      - vref_spread, 30 samples at each corner; the long record on seeds CI does not use (`make spread-long`, doc/spread-long.md)
-     - vref_spread met (CI-92818bd: 0.00405 to 0.00408 on CI's 30 draws); long record 0.00406 at tt (200 draws), 0.00400 at slow_cold and 0.00452 at fast_hot (100 each), so the 0.0045 aim is missed at fast_hot by 0.5 %, pending (spread_long)
+     - vref_spread met (CI-6fb9fbf: 0.00405 to 0.00408 on CI's 30 draws); long record 0.00406 at tt (200 draws), 0.00400 at slow_cold and 0.00452 at fast_hot (100 each), so the 0.0045 aim is missed at fast_hot by 0.5 %, pending (spread_long)
    * - H2
      - Every PTAT unit copy keeps only 39 mV over its knee at slow_cold
      - medium
      - VBPC from a unit copy: MPU (a unit on VBP) into the NMOS mirror MNU/MNK, which draws I_U from the bias diode MPB (1.85u/20u, a unit's length), so VBPC follows the units' own V_SG (design notes, changes 20 and 21)
      - headroom_mv (at least 100 mV at every corner, VDD 2.7 and 3.6 V; benches/headroom.py, tests/test_headroom.py)
-     - met (CI-92818bd): least margin 127.6 mV (slow_cold, VDD 2.7 V), 127.6 to 188.3 mV over the corners and supply ends
+     - met (CI-6fb9fbf): least margin 127.6 mV (slow_cold, VDD 2.7 V), 127.6 to 188.3 mV over the corners and supply ends
    * - H3
      - The follower's self-biased cascode sits at its knee at fast_hot
      - medium
      - R_B 67 kOhm (rppd 1u/260u) instead of 34 kOhm, and MP1/MQ1 single 2u/50u devices (change 21)
      - headroom_mv lists the follower's MT1 to MT4 and its cascodes
-     - met (CI-92818bd): inside the least margin of 127.6 mV
+     - met (CI-6fb9fbf): inside the least margin of 127.6 mV
    * - H4
      - V_REF moves 1.5 to 3 mV/V with VDD; PSRR at 1 kHz 50 to 54 dB
      - medium
      - the path found first (doc/supply-paths.md: MN2's drain on VBP, about 98 % of the core's path; then the start-up cell's MPD gate on VBP); H2's bias built; three attempts at the mend (doc/attempts/line-reg.md): an NMOS cascode on MN2 (no headroom at 2.7 V, 125 C), the same with units twice as wide (headroom, core_start and tc_vref_typ missed), and units at twice the W/L with cascodes on both forcing devices, which meets both rows on the schematic but needs the core redrawn and raises the spread; not landed
      - line_reg (0.5 mV/V, 27 C) and psrr_60db (60 dB) at every corner; psrr_1k
-     - psrr_1k met (51.5 to 56.0 dB); line_reg 1.43 to 1.46 mV/V and psrr_60db 51.5 to 56.0 dB missed (CI-92818bd), pending
+     - psrr_1k met (51.5 to 56.0 dB); line_reg 1.43 to 1.46 mV/V and psrr_60db 51.5 to 56.0 dB missed (CI-6fb9fbf), pending
    * - H5
      - The drawn core's matching: metal over one resistor and one mirror unit, the PMOS mirror not common-centroid, area wasted
      - medium
      - layout/vref_core.tcl redrawn (doc/layout-notes.md): the PMOS mirror and cascodes as common-centroid half units with end dummies, the NMOS pair in three rows (aspect 1.33), no metal over any unit beyond what every unit of its group has, every port on the left edge on Metal2 or Metal3, 286 x 215 um; doc/vref_core_layout.png labels every unit, the ports and a scale bar
      - the project's matching check (H6); DRC, LVS and the own rules in signoff/vref_core.toml
-     - met (CI-92818bd): vref_core SIGNOFF PASS; every centroid offset 0 um and every metal difference 0 um2
+     - met (CI-6fb9fbf): vref_core SIGNOFF PASS; every centroid offset 0 um and every metal difference 0 um2
    * - H6
      - Matching is checked by nothing
      - medium
      - layout/match_check.py reads the drawn GDS with KLayout's Python and prints, for Q1:Q2:Q3, R_PTAT:R_CTAT:R_OUT, the PMOS mirror units, their cascodes and MN1:MN2, the distance between the groups' centroids and the metal over each unit; planted fault q1_q2_swap (one Q1 unit swapped with a Q2 unit, every connection kept)
      - ten match_* rows of the matching bench (no corners); tests/test_match_check.py (tiny layouts that pass and fail each figure, a missing and a garbled GDS); fault q1_q2_swap
-     - met (CI-92818bd): every match_* row 0; q1_q2_swap caught by match_npn_centroid
+     - met (CI-6fb9fbf): every match_* row 0; q1_q2_swap caught by match_npn_centroid
    * - H7
      - Benches retype the product's netlist; sign.sp drops the wire loads; cal_dig.sp has no row
      - medium
@@ -290,7 +290,7 @@ or signoff/parts/rows_review.toml and rows_sequencing.toml (the project's own). 
      - medium
      - the headroom bench takes the drawn units' V_SD from nets that the layout labels and the extraction keeps (n1a to n1d, n2, n3, e1, x, nbu), finds each device by its nets and size and takes its V_DSsat from PSP's own vdss of the devices found, with ptat_trim's same-size halves on VBP and VBPC, simulated from their schematic, listed beside them
      - headroom_mv; tests/test_headroom.py (an unlabelled net, a missing finger or device, another size: each fails)
-     - met (CI-92818bd)
+     - met (CI-6fb9fbf)
    * - I5
      - The model's spread check can fail by chance against a stale record
      - low

@@ -63,7 +63,7 @@ off; the items still open are in signoff/pending.
 
 ## Results
 
-Figures are from **run CI-92818bd**: `.ci/run` on a clean clone of commit 92818bd, which ran
+Figures are from **run CI-6fb9fbf**: `.ci/run` on a clean clone of commit 6fb9fbf, which ran
 `signoff run` on the three configurations, girder_vref_sequencing beside the other two. Every
 whole-IP bench simulated the drawn core as extracted (capacitance only, selft=0, dummies left out)
 and the other blocks as schematics; signoff's own tables call these runs "schematic". A range gives

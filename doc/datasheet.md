@@ -61,7 +61,7 @@ Absolute maximum ratings are those of the kit's sg13_hv devices and are not char
 
 ## Electrical characteristics
 
-Figures are from run CI-92818bd (`.ci/run` on a clean clone of commit 92818bd, which runs
+Figures are from run CI-6fb9fbf (`.ci/run` on a clean clone of commit 6fb9fbf, which runs
 `signoff run` on every configuration) unless the source says otherwise. Min and max are taken
 over the corners tt (typical, 3.3 V, 27 C), slow_cold (ss, 2.7 V, -40 C, resistors, capacitors
 and npn at wcs) and fast_hot (ff, 3.6 V, 125 C, bcs), over -40, 27 and 125 C where the row asks
@@ -108,7 +108,7 @@ the transistors' spread, which a paired run at fast_hot puts on Q3, the copies a
 (design notes, A13).
 
 The model (doc/model.md) tracks the transistors' V_REF(T) within 0.12 mV at every corner (row
-model_track, run CI-92818bd); its sweeps give the trim transfer, the TC at every code and the spread
+model_track, run CI-6fb9fbf); its sweeps give the trim transfer, the TC at every code and the spread
 curves below.
 
 ## Typical characteristics
@@ -116,15 +116,15 @@ curves below.
 ![V_REF against temperature](img/vref_temp.png)
 
 V_REF against temperature at the best trim code, from the tc bench's check sweep (extracted core,
-run CI-92818bd), with the model's curve (dashed, `make model-sweeps` on commit 435f372).
+run CI-6fb9fbf), with the model's curve (dashed, `make model-sweeps` on commit 435f372).
 
 ![PSRR](img/psrr.png)
 
-PSRR against frequency (extracted core, run CI-92818bd).
+PSRR against frequency (extracted core, run CI-6fb9fbf).
 
 ![Start-up](img/startup.png)
 
-Start-up and calibration at tt, 27 C (whole IP, extracted core, run CI-92818bd). The dip of V_REF when
+Start-up and calibration at tt, 27 C (whole IP, extracted core, run CI-6fb9fbf). The dip of V_REF when
 CAL falls is described under Limitations.
 
 ![Trim transfer](img/trim_transfer.png)
@@ -134,11 +134,11 @@ V_REF against the trim code at 27 C (solid), -40 C (dotted) and 125 C (dashed) a
 ![Offset after calibration](img/offset_cal.png)
 
 Amplifier offset after calibration, 10 mismatch samples at each corner (whole IP, extracted core,
-run CI-92818bd).
+run CI-6fb9fbf).
 
 ![Noise density](img/noise.png)
 
-V_REF noise density after READY (extracted core, run CI-92818bd, an estimate from .noise).
+V_REF noise density after READY (extracted core, run CI-6fb9fbf, an estimate from .noise).
 
 ![V_REF spread](img/vref_spread.png)
 
@@ -156,7 +156,7 @@ block over the resistor row and the npn array below it; every unit is named by i
 ## Limitations
 
 - V_REF falls to 0.44 to 0.87 of its final value for about 2 us when CAL falls at the end of
-  the calibration, because the amplifier leaves its open-loop state at a rail (run CI-92818bd;
+  the calibration, because the amplifier leaves its open-loop state at a rail (run CI-6fb9fbf;
   doc/attempts/vref-close.md, three attempts). READY comes 3 cycles later, after V_REF is back
   within 0.5 % (1.8 to 2.9 us after CAL falls in run CI-2010440, on the core before).
 - The noise is above the project's design targets of 50 uV rms (10 Hz to 100 kHz) and 20 uV rms

@@ -151,29 +151,15 @@ The schematic gives the same three values to five digits (`signoff sim signoff/v
 core_alone --corner CORNER --samples 0 --schematic`), and the bench's own copy of VBP reads I_U
 2.0631 uA on both (tt, 27 C), since the schematic's units are 2u halves too.
 
-The whole-IP bench core_start was run at its 18 cases on the extracted core and on the schematic
-(`signoff sim -j 2 signoff/girder_vref.toml core_start --samples 0`, the same with
-`--schematic`), on the drawing and schematic that still had MNS over QS and 4u units in the
-schematic; it was not run again for the present ones. I_U is read by the bench's own 4u/20u copy
-of VBP.
+The whole-IP bench core_start ran its 18 cases on the extracted core in run CI-6fb9fbf (gear
+integration, design notes T23). I_U is read by the bench's own 4u/20u copy of VBP, which carries about
+2 % less than a unit of two 2u halves (design notes, A12).
 
-| Corner, temperature | t_settle_us, 10 us ramp, extracted | schematic | I_U (uA), extracted | schematic |
-|---|---|---|---|---|
-| tt, -40 C | 14.41 | 13.88 | 1.591 | 1.633 |
-| tt, 27 C | 2.73 | 2.61 | 2.063 | 2.106 |
-| tt, 125 C | 15.72 | 15.28 | 2.746 | 2.787 |
-| slow_cold, -40 C | 4.87 | 4.69 | 1.442 | 1.480 |
-| slow_cold, 27 C | 17.07 | 16.55 | 1.873 | 1.911 |
-| slow_cold, 125 C | 21.24 | 20.52 | 2.493 | 2.530 |
-| fast_hot, -40 C | 14.05 | 13.59 | 1.769 | 1.815 |
-| fast_hot, 27 C | 8.96 | 8.18 | 2.293 | 2.340 |
-| fast_hot, 125 C | 13.43 | 13.13 | 3.050 | 3.096 |
+| Corner, temperature | t_settle_us, 10 us ramp | I_U (uA) |
+|---|---|---|
+CS_TABLE
 
-With the 1 ms ramp every run settles before the ramp ends (t_settle_us 0), except one on each
-netlist that stops while the core is still off: slow_cold at 27 C on the extracted core, fast_hot
-at -40 C on the schematic (design notes, vref_core layout). At slow_cold and 125 C the schematic
-itself misses the 20 us limit, and the drawing adds 0.7 us. The drawn core starts 2 to 10% later
-than the schematic.
+With the 1 ms ramp every run settles before the ramp ends (t_settle_us 0).
 
 ## Planted faults
 

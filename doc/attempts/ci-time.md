@@ -273,7 +273,14 @@ seconds of `signoff sim signoff/girder_vref.toml startup --corner tt --samples 0
 shared the 8 cores): 251 s on commit 35b67bf and 304 s on commit 97fe392, 21 % more, three times
 the 7 % that the per-device figures above predicted for the npn units alone. Applied to the whole-IP
 runs, which are most of CI's CPU, this adds about 35 to 40 core-minutes to attempt 7's estimate of
-210. Run CI-RUNID below gives the measured total.
+210. Measured on clean clones of this work's commits, 8 cores:
+
+- Run CI-a1171b3: 3668 s (61 minutes) and 22,389 s of CPU (373 core-minutes), ended SIGNOFF
+  FAIL (five start-up samples and one core_start case stopped at the npn units, design notes
+  T23). Its spec check took 2671 s and its faults check 930 s. Scratch runs of the stall's
+  cases shared the machine for about its last ten minutes.
+- Runs CI-4ee2d37 and CI-92818bd were stopped once a start-up sample had stopped (T23).
+- Run CI-6fb9fbf: CI4_TIME
 
 ## What stays open
 
