@@ -68,13 +68,13 @@ Figures are from **run CI-6fb9fbf**: `.ci/run` on a clean clone of commit 6fb9fb
 whole-IP bench simulated the drawn core as extracted (capacitance only, selft=0, dummies left out)
 and the other blocks as schematics; signoff's own tables call these runs "schematic". A range gives
 the least and greatest value over the runs that a row asks at that corner (temperatures, mismatch
-samples, supply ends). The girder_vref configuration ended VERDICT_MAIN, with every failing item
+samples, supply ends). The girder_vref configuration ended SIGNOFF OPEN, with every failing item
 (vref_close, noise_wideband, noise_lowfreq, line_reg, psrr_60db) on the pending list and every
-planted fault caught; girder_vref_sequencing and vref_core ended VERDICT_OTHERS.
+planted fault caught; girder_vref_sequencing and vref_core ended SIGNOFF PASS.
 
 | Row (locked) | Limit | tt | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|
-| offset_cal: amplifier offset after calibration, 10 mismatch samples | <= 1 mV | OFFSET_TT | OFFSET_SC | OFFSET_FH | met |
+| offset_cal: amplifier offset after calibration, 10 mismatch samples | <= 1 mV | 0.040 to 0.414 | 0.002 to 0.575 | 0.008 to 0.313 | met |
 | vref_spread: sigma/mean at 27 C, 30 samples | <= 0.00667 | 0.00408 | 0.00405 | 0.00408 | met |
 | tc_box: box TC -40 to 125 C at the best trim code | <= 80 ppm/C | 7.71 (code 32) | 7.71 (code 28) | 6.91 (code 34) | met |
 | tc_box_stretch | <= 40 ppm/C | 7.71 | 7.71 | 6.91 | met (stretch) |
@@ -84,7 +84,7 @@ planted fault caught; girder_vref_sequencing and vref_core ended VERDICT_OTHERS.
 | idd: supply current with latch and logic | <= 100 uA | 67.3 | - | - | met |
 | vref_typ: V_REF, TRIM = 32 | 0.99 to 1.01 V | 1.0002 | - | - | met |
 | vref_corners: V_REF at -40/27/125 C | 0.96 to 1.04 V | 0.9989 to 1.0002 | 1.0018 to 1.0052 | 0.9955 to 0.9974 | met |
-| core_start: core settling after 10 us and 1 ms ramps, -40/27/125 C | <= 20 us | CS_TT | CS_SC | CS_FH | met |
+| core_start: core settling after 10 us and 1 ms ramps, -40/27/125 C | <= 20 us | 0 to 12.2 | 0 to 15.5 | 0 to 11.4 | met |
 | model_track: model against transistors, -40 to 125 C | <= 3 mV | 0.111 | 0.109 | 0.117 | met |
 | logic_bench / logic_reset: Icarus bench failures / unknown outputs | 0 / 0 | 0 / 0 | - | - | met |
 | flow_setup / flow_hold: worst slack, slow and fast Liberty, 5% derate | >= 0 ns | 479.30 / 0.109 | - | - | met |
@@ -139,7 +139,7 @@ The drawn core alone (signoff/vref_core.toml, kind analog, same run):
 | DRC (kit's KLayout deck) | 0 errors |
 | LVS (Magic and Netgen) | match: 234 devices (parallel units merged) and 8 ports |
 | Area | 61,585 um2 (286 x 215 um) |
-| core_dvbe: dV_BE / V_T of Q1:Q2 (tt / slow_cold / fast_hot) | DVBE, limit 3.38 to 3.69 (ln 32 = 3.47) |
+| core_dvbe: dV_BE / V_T of Q1:Q2 (tt / slow_cold / fast_hot) | 3.548 / 3.508 / 3.609, limit 3.38 to 3.69 (ln 32 = 3.47) |
 | Planted layout fault rctat_dummy_strapped | caught by lvs |
 | Verdict | SIGNOFF PASS |
 

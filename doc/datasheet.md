@@ -85,7 +85,7 @@ schematics; TRIM is 32 unless the condition names the best code.
 | PSRR | 1 kHz, VREF loaded | 51.5 | 55.7 | | dB | AC, extracted |
 | Supply current, VDD and VDDD with the logic | tt | | 67.3 | | uA | whole IP, extracted, with OpenSTA's logic power |
 | Start-up time, V_REF within 0.5% and READY | 10 us supply ramp | 41.3 | 43.3 | 46.3 | us | whole IP, extracted |
-| Amplifier offset after calibration | 10 mismatch samples a corner | OFFMIN | | OFFMAX | mV | whole IP, extracted |
+| Amplifier offset after calibration | 10 mismatch samples a corner | 0.002 | | 0.575 | mV | whole IP, extracted |
 | Offset drift, code held from 27 C | -40 and 125 C, 10 samples a corner | 0.029 | | 0.303 | mV | DC, extracted |
 | Offset DAC step | | 0.507 | | 0.517 | mV | dac bench (closed loop), extracted core |
 | Offset DAC range | | -15.97 | | +15.95 | mV | dac bench (closed loop), extracted core |

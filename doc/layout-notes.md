@@ -157,7 +157,15 @@ integration, design notes T23). I_U is read by the bench's own 4u/20u copy of VB
 
 | Corner, temperature | t_settle_us, 10 us ramp | I_U (uA) |
 |---|---|---|
-CS_TABLE
+| tt, -40 C | 12.24 | 1.591 |
+| tt, 27 C | 9.39 | 2.063 |
+| tt, 125 C | 10.33 | 2.746 |
+| slow_cold, -40 C | 11.91 | 1.442 |
+| slow_cold, 27 C | 10.23 | 1.872 |
+| slow_cold, 125 C | 15.54 | 2.493 |
+| fast_hot, -40 C | 11.38 | 1.768 |
+| fast_hot, 27 C | 9.09 | 2.293 |
+| fast_hot, 125 C | 8.04 | 3.050 |
 
 With the 1 ms ramp every run settles before the ramp ends (t_settle_us 0).
 
