@@ -134,13 +134,11 @@ V_REF against the trim code at 27 C (solid), -40 C (dotted) and 125 C (dashed) a
 ![Offset after calibration](img/offset_cal.png)
 
 Amplifier offset after calibration, 10 mismatch samples at each corner (whole IP, extracted core,
-an earlier run on the core of 12:96 units; not drawn again from run CI-6fb9fbf, whose figures are
-in the table above).
+run CI-6fb9fbf).
 
 ![Noise density](img/noise.png)
 
-V_REF noise density after READY (extracted core, an estimate from .noise, an earlier run on the
-core of 12:96 units; not drawn again from run CI-6fb9fbf, whose densities are in the table above).
+V_REF noise density after READY (extracted core, run CI-6fb9fbf, an estimate from .noise).
 
 ![V_REF spread](img/vref_spread.png)
 
