@@ -158,7 +158,7 @@ of the flow bench, not the CI run). The model's long records (`make model-sweeps
 sigma/mean 0.00329 to 0.00331, and the trim step 1.20 to 1.41 mV over all 64 codes
 (doc/model.md). The datasheet (doc/datasheet.md) has the curves.
 
-CI_TIME_PARAGRAPH
+CI time: run CI-6fb9fbf took 3588 s (60 minutes) on 8 cores and 23,990 s of CPU (400 core-minutes), over the 30 minutes and 160 core-minutes aimed at; on a 2-core machine it would take, by its CPU time alone, about 200 minutes. The core of 16:128 units with its halves adds about 21 % to every whole-IP time point, and the start-up samples now run with trtol 1 until READY and core_start with gear against the npn13G2 stalls (design notes, T23; doc/attempts/ci-time.md).
 
 ## Status
 

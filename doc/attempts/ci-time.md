@@ -280,7 +280,7 @@ runs, which are most of CI's CPU, this adds about 35 to 40 core-minutes to attem
   T23). Its spec check took 2671 s and its faults check 930 s. Scratch runs of the stall's
   cases shared the machine for about its last ten minutes.
 - Runs CI-4ee2d37 and CI-92818bd were stopped once a start-up sample had stopped (T23).
-- Run CI-6fb9fbf: CI4_TIME
+- Run CI-6fb9fbf: 3588 s (60 minutes) and 23,990 s of CPU (400 core-minutes), exit 0: girder_vref SIGNOFF OPEN with every failing item pending and every planted fault caught, vref_core and girder_vref_sequencing SIGNOFF PASS.
 
 ## What stays open
 
