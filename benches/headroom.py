@@ -31,11 +31,11 @@ DECK_NODES = {"vdd": "VDD", "vss": "0"}
 # the drain-end device is listed (ptat_trim MS4, MT8, MLB*, MLTB; ctat_amp MDHA, MDF2A;
 # ctat_follower: none, each a single device). Left out: switches, inverters and the comparators' input pairs, and
 # devices on a node that a comparator has decided (startup's detector MD and MPD on DET, supply_ok's
-# output sides MCB and MLO on OUT1, MLOK on OUTK, and the sink MNQ on BAD), which sit at a rail
-# by design once the core runs. The amplifier's second stage M5, the follower MF and the VGR
+# output sides MNO on OUTN, MNC and MLC on OUT1 and MLOK on OUTK, and the sink MNQ on BAD), which sit
+# at a rail by design once the core runs. The amplifier's second stage M5, the follower MF and the VGR
 # replica MR are listed with the rest.
 SCHEMATIC_DEVICES = {
-    "supply_ok": "MR MK MB MNB MNTK MCA MLD MLDK",
+    "supply_ok": "MR MK MB MNB MNTK MTA MNL MLDK",
     "ptat_trim": "MA1_1 MAC1_1 MA2_1 MAC2_1 MS4 MSC MT8 MTC MLB5 MLB4 MLB3 MLB2 MLB1 MLB0 MLTB",
     "ctat_amp": "MU1 MU2 MB1 MB2 MB3 MP0 MT1 MT2 MT3 MT4 M3 M4 M5 ML1 ML2 ML3 ML4 "
                 "MD MD5 MD4 MD3 MD2 MD1 MD0 MDHA MDF1 MDF2A",

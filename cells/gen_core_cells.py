@@ -2,8 +2,8 @@
 """Types out the xschem schematics of vref_core, startup, supply_ok and ptat_trim.
 
 The .sch files are this script's output: edit the device lists here and run
-`python3 cells/gen_core_cells.py` from the project's root. PMOS bulks are VDD; NMOS bulks, npn
-substrates and rppd bodies are VSS.
+`python3 cells/gen_core_cells.py` from the project's root. PMOS bulks are VDD unless a device names its own;
+NMOS bulks, npn substrates and rppd bodies are VSS.
 """
 import sys
 from pathlib import Path
@@ -38,8 +38,8 @@ class Cell:
     def row(self, caption):
         self.rows.append((caption, []))
 
-    def mos(self, kind, name, d, g, s, w, l, note="", ng=1):
-        bulk = "VDD" if kind == "pmos" else "VSS"
+    def mos(self, kind, name, d, g, s, w, l, note="", ng=1, bulk=None):
+        bulk = bulk or ("VDD" if kind == "pmos" else "VSS")
         attrs = f"name={name}\nl={l}\nw={w}\nng={ng}\nm=1\nmodel=sg13_hv_{kind}\nspiceprefix=X\n"
         self.rows[-1][1].append((kind, {"D": d, "G": g, "S": s, "B": bulk}, attrs, note))
 
@@ -47,11 +47,6 @@ class Cell:
         attrs = (f"name={name}\nmodel=npn13G2\nspiceprefix=X\nNx=1\nselft=0\n"
                  'format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"\n')
         self.rows[-1][1].append(("npn", {"C": node, "B": node, "E": "VSS", "S": "VSS"}, attrs, note))
-
-    def bjt(self, name, collector, base, emitter, note=""):
-        attrs = (f"name={name}\nmodel=npn13G2\nspiceprefix=X\nNx=1\nselft=0\n"
-                 'format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"\n')
-        self.rows[-1][1].append(("npn", {"C": collector, "B": base, "E": emitter, "S": "VSS"}, attrs, note))
 
     def res(self, name, p, m, w, l, note=""):
         attrs = f"name={name}\nw={w}\nl={l}\nmodel=rppd\nbody=VSS\nspiceprefix=X\nb=0\nm=1\n"
@@ -205,48 +200,56 @@ def startup():
 
 def supply_ok():
     c = Cell("supply_ok", [("VDD", "io"), ("VSS", "io"), ("VBP", "in"), ("GOOD", "out")],
-             "supply_ok: GOOD = VDD above 2.5 V (falls below 2.4 V) with the core's current near its nominal; "
-             "a bandgap comparator of its own reads the divided VDD, so the trip does not follow the core")
-    c.row("Divider VDD -> 2.58 MOhm -> VSS (0.97 uA at 2.5 V): DIV = VDD * 21/50 rising, 21/48 once GOOD "
-          "(RT2 shorted): trips about 2.53 V up, 2.42 V down with a threshold of 1.06 V")
+             "supply_ok: GOOD = VDD above 2.55 V (falls below 2.42 V) with the core's current near its nominal; "
+             "a bandgap threshold of its own, made from the divided VDD, so the trip does not follow the core")
+    c.row("Divider VDD -> RT2 + RT1 (29 units) -> DIV -> RB (20 units) -> VSS, with the two threshold branches "
+          "from DIV beside RB; RT2 shorted once GOOD is high: trips about 2.55 V up, 2.42 V down")
     top = ["VDD", "dt1", "dh"]
     for i in range(2):
         c.res(f"RT2_{i + 1}", top[i], top[i + 1], RH_W, RH_L, "RT2: hysteresis,\nshorted by MH" if i == 0 else "")
     nodes = ["dh"] + [f"dt{i}" for i in range(2, 28)] + ["DIV"]
     for i in range(27):
         c.res(f"RT1_{i + 1}", nodes[i], nodes[i + 1], RH_W, RH_L, "RT1 = 27 units" if i == 0 else "")
-    nodes = ["DIV"] + [f"db{i}" for i in range(1, 21)] + ["VSS"]
-    for i in range(21):
-        c.res(f"RB{i + 1}", nodes[i], nodes[i + 1], RH_W, RH_L, "RB = 21 units" if i == 0 else "")
+    nodes = ["DIV"] + [f"db{i}" for i in range(1, 20)] + ["VSS"]
+    for i in range(20):
+        c.res(f"RB{i + 1}", nodes[i], nodes[i + 1], RH_W, RH_L, "RB = 20 units" if i == 0 else "")
     c.mos("pmos", "MH", "dh", "GOODB", "VDD", "1u", "1u", "hysteresis switch:\non when GOOD is high")
-    c.mim("CF", "DIV", "VSS", "12u", "12u", "DIV filter, about 0.2 pF: 0.1 us\nwith the divider; smooths the\n"
-          "hysteresis step at the npn bases")
-    c.row("Bandgap comparator (Brokaw): both bases on DIV, QA 4 units, QB 32 units over R1; the equal-current "
-          "point is DIV = V_BE(QA) + 2 (R2/R1) V_T ln 8, about 1.06 V, flat, whatever the core carries; OUT1 high above it. "
-          "The core's copies sag at low VDD (ss, 125 C: V_SG of a unit near 1.9 V), so a threshold made from them "
-          "sagged with it. The V_BE draws (2.6 mV a unit) reach the threshold times 2 R2/R1 = 8.25, so both sides "
-          "average several units: 1.4 mV of dV_BE, about 12 mV of threshold (sigma); " + SELFT)
+    c.mim("CF", "DIV", "VSS", "12u", "12u", "DIV filter, about 0.2 pF: 50 ns\nwith the divider; smooths the\n"
+          "hysteresis step at the branches")
+    c.row("Threshold branches from DIV, every npn diode-connected: RLA (14 units) into QA (4 units) makes TA; RLB "
+          "(28 units) and RP (10.5 units) into QB (32 units) make TB. TA = TB only where both sides meet "
+          "V_BE(QA) - V_BE(QB) = V_T ln 16 across RP (QB at 8 times the area and half the current), which "
+          "puts VDD at about 2.45 (V_BE(QA) + 0.45 V of PTAT), flat over temperature whatever the core carries; "
+          "TA < TB above it. The V_BE draws (2.6 mV a unit) reach VDD about 18 times: 1.4 mV, 25 mV (sigma); "
+          + SELFT)
+    nodes = ["DIV"] + [f"ta{i}" for i in range(1, 14)] + ["TA"]
+    for i in range(14):
+        c.res(f"RLA{i + 1}", nodes[i], nodes[i + 1], RH_W, RH_L,
+              "RLA = 14 units: 0.26 uA\ninto QA at the trip" if i == 0 else "")
     for i in range(4):
-        c.bjt(f"QA{i + 1}", "qa", "DIV", "ee", "QA: 4 units, 0.26 uA\nin all at the trip" if i == 0 else "")
-    for i in range(32):
-        c.bjt(f"QB{i + 1}", "qb", "DIV", "eb",
-              "QB: 32 units; at equal currents\nV_BE(QA) - V_BE(QB) = V_T ln 8" if i == 0 else "")
-    nodes = ["eb", "ra1", "ra2", "ra3", "ee"]
-    for i in range(4):
-        c.res(f"R1_{i + 1}", nodes[i], nodes[i + 1], RH_W, RH_L,
-              "R1 = 4 units = 206k:\nV_T ln 8 / R1 = 0.26 uA\nin each side at the trip" if i == 0 else "")
-    nodes = ["ee"] + [f"rb{i}" for i in range(1, 17)]
-    for i in range(16):
-        c.res(f"R2_{i + 1}", nodes[i], nodes[i + 1], RH_W, RH_L,
-              "R2 = 16.5 units: 2 R2/R1 = 8.25\ngives +1.48 mV/K against V_BE's\n-1.5 mV/K at 65 nA a unit" if i == 0 else "")
+        c.npn(f"QA{i + 1}", "TA", "QA: 4 units" if i == 0 else "")
+    nodes = ["DIV"] + [f"tb{i}" for i in range(1, 28)] + ["TB"]
+    for i in range(28):
+        c.res(f"RLB{i + 1}", nodes[i], nodes[i + 1], RH_W, RH_L,
+              "RLB = 2 RLA: half the\ncurrent at the trip" if i == 0 else "")
+    nodes = ["TB"] + [f"rp{i}" for i in range(1, 11)]
+    for i in range(10):
+        c.res(f"RP{i + 1}", nodes[i], nodes[i + 1], RH_W, RH_L,
+              "RP = 10.5 units = 540k:\nV_T ln 16 / RP = 0.13 uA" if i == 0 else "")
     for i in range(2):
-        c.res(f"R2_{17 + i}", "rb16", "VSS", RH_W, RH_L, "half unit: two\nin parallel" if i == 0 else "")
-    c.mos("nmos", "MCA", "ca", "dt11", "qa", "4u", "1u",
-          "collector cascode, gate on the\ndivider at 0.76 VDD: V_CE 1.0 V\nat 3.6 V (the npn's limit 1.6 V)")
-    c.mos("nmos", "MCB", "OUT1", "dt11", "qb", "4u", "1u", "collector cascode of QB")
-    c.mos("pmos", "MLD", "ca", "ca", "VDD", "8u", "8u", "mirror load, diode on QA's side;\n"
-          "64 um2: 1.7 % of current (sigma),\n4 mV of threshold")
-    c.mos("pmos", "MLO", "OUT1", "ca", "VDD", "8u", "8u", "mirror load, output on QB:\nOUT1 low while QB wins")
+        c.res(f"RP{11 + i}", "rp10", "eb", RH_W, RH_L, "half unit: two\nin parallel" if i == 0 else "")
+    for i in range(32):
+        c.npn(f"QB{i + 1}", "eb", "QB: 32 units" if i == 0 else "")
+    c.row("Threshold comparator, a PMOS pair (bulk on its tail) on a 0.5 uA PTAT tail with an NMOS mirror load, "
+          "and a second stage: OUTN low and OUT1 high once TA < TB")
+    c.mos("pmos", "MTA", "tail1", "VBP", "VDD", "1u", UNIT_L, "tail copy: a quarter of a\nunit's W/L = I_U/4")
+    c.mos("pmos", "MPA", "lda", "TA", "tail1", "20u", "10u",
+          "pair in weak inversion;\n200 um2: 0.3 mV (sigma),\n10 mV of trip", bulk="tail1")
+    c.mos("pmos", "MPB", "OUTN", "TB", "tail1", "20u", "10u", "pair (TB side)", bulk="tail1")
+    c.mos("nmos", "MNL", "lda", "lda", "VSS", "8u", "20u", "mirror load, diode on\nthe TA side; 160 um2")
+    c.mos("nmos", "MNO", "OUTN", "lda", "VSS", "8u", "20u", "mirror load: OUTN low\nwhile TA is below TB")
+    c.mos("nmos", "MNC", "OUT1", "OUTN", "VSS", "1u", "2u", "second stage")
+    c.mos("pmos", "MLC", "OUT1", "VBP", "VDD", "1u", UNIT_L, "its load: I_U/4")
     c.row("Core-current check: VCK = V_BE(QK, 8 units) + I_U/4 * (R_REF + 3 units) against "
           "VTH = V_BE(QR) + I_U/4 * R_REF: VCK > VTH once I_U/4 * 154k > V_T ln 8, i.e. once the core carries 2/3 "
           "of its nominal current (a ratio, flat over temperature); " + SELFT)
@@ -283,7 +286,7 @@ def supply_ok():
     c.mos("pmos", "MPI2", "GOODB", "GOOD", "VDD", "1u", "1u", "inverter 2: GOODB")
     c.mos("nmos", "MNI2", "GOODB", "GOOD", "VSS", "1u", "1u", "inverter 2")
     c.row("Wire loads")
-    for net in ["DIV", "VTH", "VCK", "OUT1", "OUTK"]:
+    for net in ["DIV", "TA", "TB", "OUTN", "OUT1", "VTH", "VCK", "OUTK"]:
         c.wire_cap(f"CW_{net}", net, "3f", f"wire load {net}")
     return c
 
