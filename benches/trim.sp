@@ -42,7 +42,8 @@ cgood good_d 0 5f
 * max step 20 ns while the core starts (the kit's VBIC npn stalls on larger steps)
 * gear: with trapezoidal integration the run at fast_hot, 27 C stopped with "timestep too small"
 * as the code stepped from 0 to 63 (design notes, T21)
-.option method=gear
+* gmin 1e-15: with the default the runs at tt and fast_hot stopped there at a code step (T24)
+.option method=gear gmin=1e-15
 .tran 10n 120u 0 20n
 
 .control

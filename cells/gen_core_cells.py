@@ -240,14 +240,22 @@ def supply_ok():
         c.res(f"RP{11 + i}", "rp10", "eb", RH_W, RH_L, "half unit: two\nin parallel" if i == 0 else "")
     for i in range(32):
         c.npn(f"QB{i + 1}", "eb", "QB: 32 units" if i == 0 else "")
-    c.row("Threshold comparator, a PMOS pair (bulk on its tail) on a 0.5 uA PTAT tail with an NMOS mirror load, "
-          "and a second stage: OUTN low and OUT1 high once TA < TB")
-    c.mos("pmos", "MTA", "tail1", "VBP", "VDD", "1u", UNIT_L, "tail copy: a quarter of a\nunit's W/L = I_U/4")
-    c.mos("pmos", "MPA", "lda", "TA", "tail1", "20u", "10u",
-          "pair in weak inversion;\n200 um2: 0.3 mV (sigma),\n10 mV of trip", bulk="tail1")
-    c.mos("pmos", "MPB", "OUTN", "TB", "tail1", "20u", "10u", "pair (TB side)", bulk="tail1")
-    c.mos("nmos", "MNL", "lda", "lda", "VSS", "8u", "20u", "mirror load, diode on\nthe TA side; 160 um2")
-    c.mos("nmos", "MNO", "OUTN", "lda", "VSS", "8u", "20u", "mirror load: OUTN low\nwhile TA is below TB")
+    c.row("Threshold comparator, a PMOS pair (bulk on its tail) on a 1 uA PTAT tail with a degenerated NMOS "
+          "mirror load, and a second stage: OUTN low and OUT1 high once TA < TB. Small gates keep GOOD's fall "
+          "within 0.7 us of a 1.3 V/us supply drop, since the pair's gates load TA and TB and the mirror's gates lda")
+    c.mos("pmos", "MTA", "tail1", "VBP", "VDD", "2u", UNIT_L, "tail copy: half a unit's\nW/L = I_U/2")
+    c.mos("pmos", "MPA", "lda", "TA", "tail1", "10u", "8u",
+          "pair: 80 um2, 0.5 mV (sigma),\n11 mV of trip; L = 8u, since\nat 4u its output conductance\n"
+          "put 0.1 V on the trip at 125 C", bulk="tail1")
+    c.mos("pmos", "MPB", "OUTN", "TB", "tail1", "10u", "8u", "pair (TB side)", bulk="tail1")
+    c.mos("nmos", "MNL", "lda", "lda", "sl", "2u", "4u", "mirror load, diode on\nthe TA side")
+    c.mos("nmos", "MNO", "OUTN", "lda", "so", "2u", "4u", "mirror load: OUTN low\nwhile TA is below TB")
+    for side in ("l", "o"):
+        nodes = ["s" + side] + [f"s{side}{i}" for i in range(1, 5)] + ["VSS"]
+        for i in range(5):
+            c.res(f"RD{side.upper()}{i + 1}", nodes[i], nodes[i + 1], RH_W, RH_L,
+                  "degeneration, 5 units:\nabout 4 / gm, so the\nmirror's 2.5 mV of V_th\n"
+                  "reach TA - TB as 0.5 mV" if side == "l" and i == 0 else "")
     c.mos("nmos", "MNC", "OUT1", "OUTN", "VSS", "1u", "2u", "second stage")
     c.mos("pmos", "MLC", "OUT1", "VBP", "VDD", "1u", UNIT_L, "its load: I_U/4")
     c.row("Core-current check: VCK = V_BE(QK, 8 units) + I_U/4 * (R_REF + 3 units) against "
