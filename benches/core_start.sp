@@ -47,10 +47,11 @@ vramp rampref 0 {ramp_us}
 .param t_end={ramp_us*1u + 60u}
 * Keep the 20 ns step limit on the fast ramp: at 50 ns and above the npn13G2 units stall
 * ("timestep too small").
-* trtol 1 (default 7) and a step limit of 0.4 us on the 1 ms ramp, as in the supply_trip bench:
-* with 0.2 us, and with trtol 7, the npn13G2 units stalled as GOOD switched
-.option trtol=1 method=gear
-.tran 20n {t_end} 0 {min(0.4u, ramp_us*1u/500)}
+* trtol 1 (default 7) and a step limit of 0.3 us on the 1 ms ramp: with 0.2 us, and with trtol 7,
+* the npn13G2 units stalled as GOOD switched, and with 0.4 us at fast_hot, -40 C as VDD passed 0.5 V.
+* gmin 1e-15: with the default the 1 ms ramp at tt, 27 C stalled as VDD passed 0.5 V (T24)
+.option trtol=1 method=gear gmin=1e-15
+.tran 20n {t_end} 0 {min(0.3u, ramp_us*1u/500)}
 
 .control
 * Gear integration: with trapezoidal integration the core of 16:128 units stalled at fast_hot,

@@ -85,19 +85,18 @@ end
 * 2 us before a VDD dip until READY is back. After READY only the clock moves: trtol 7 and a
 * step limit of a fiftieth of the run. A mismatch sample's figure is a mean of static nodes
 * after READY. It takes trtol 1 until READY as a nominal run does, keeps the 20 ns step limit to
-* its end, 16 us after READY, and takes gmin 1e-15 and gear: with trtol 7 from the start, with a
-* 10 ns limit, with the limit dropped after READY, with the default gmin, or with trapezoidal
-* steps, some of CI's 30 samples stopped at the npn13G2 units (design notes, T23 and T24).
-* ngspice prints the first pause with the message its operating point left ("Too many iterations
-* without convergence"); the run goes on. A run that stopped on an error makes no progress on
-* resume, so the loop ends there. A slow ramp's figures are the final V_REF and code alone (no
-* logic input row), and trtol 7 from the start gave them to every digit in 78 % of the CPU time.
+* its end, 16 us after READY, and takes gmin 1e-15: with trtol 7 from the start, with a 10 ns
+* limit, with gear, with the limit dropped after READY, or with the default gmin, some of CI's
+* 30 samples stopped at the npn13G2 units (design notes, T23). ngspice prints the first pause
+* with the message its operating point left ("Too many iterations without convergence"); the run
+* goes on. A run that stopped on an error makes no progress on resume, so the loop ends there.
+* A slow ramp's figures are the final V_REF and code alone (no logic input row), and trtol 7
+* from the start gave them to every digit in 78 % of the CPU time.
 if ramp_len_us gt 100
   set xtrtol=7
 end
 if mm_draw ne 0
   option gmin=1e-15
-  option method=gear
 end
 let phase = 0
 stop when v(READY) > 0.5
