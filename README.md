@@ -54,16 +54,16 @@ off; the items still open are in signoff/pending.
 |---|---|---|---|
 | VDD, VSS | supply | 2.7 to 3.6 V | analog supply and ground (VSS shared by the logic) |
 | VDDD | supply | 1.08 to 1.32 V | logic supply |
-| CLK | in | VDDD | 1 MHz calibration clock. It may be stopped after READY: GOOD low (VDD below about 2.4 V) clears READY without it, and the next calibration runs when CLK is back |
+| CLK | in | VDDD | 1 MHz calibration clock. It may be stopped after READY: GOOD low (VDD below about 2.45 V) clears READY without it, and the next calibration runs when CLK is back |
 | RST_N | in | VDDD | from the chip's power-on reset; each release starts a calibration |
 | TRIM[5:0] | in | VDDD | PTAT trim code, static; 32 = untrimmed; about 1.25 mV a step at 27 C |
 | VREF | out | analog | 1.0 V; source resistance about R_OUT (80 kOhm): drives gates only |
-| READY | out | VDDD | high once the offset code is held and the loop has settled |
+| READY | out | VDDD | asserted once the offset code is held and the loop is closed; V_REF can still be settling (datasheet, Limitations) |
 | CAL_SAT | out | VDDD | high if the calibration ended at code 0 or 63 (offset out of range) |
 
 ## Results
 
-Figures are from **run CI-6fb9fbf**: `.ci/run` on a clean clone of commit 6fb9fbf, which ran
+Figures are from **run CI-018c25b**: `.ci/run` on a clean clone of commit 018c25b, which ran
 `signoff run` on the three configurations, girder_vref_sequencing beside the other two. Every
 whole-IP bench simulated the drawn core as extracted (capacitance only, selft=0, dummies left out)
 and the other blocks as schematics; signoff's own tables call these runs "schematic". A range gives
@@ -74,55 +74,56 @@ planted fault caught; girder_vref_sequencing and vref_core ended SIGNOFF PASS.
 
 | Row (locked) | Limit | tt | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|
-| offset_cal: amplifier offset after calibration, 10 mismatch samples | <= 1 mV | 0.040 to 0.414 | 0.002 to 0.575 | 0.008 to 0.313 | met |
-| vref_spread: sigma/mean at 27 C, 30 samples | <= 0.00667 | 0.00408 | 0.00405 | 0.00408 | met |
+| offset_cal: amplifier offset after calibration, 10 mismatch samples | <= 1 mV | 0.002 to 0.350 | 0.057 to 0.541 | 0.095 to 0.337 | met |
+| vref_spread: sigma/mean at 27 C, 30 samples | <= 0.00667 | 0.00398 | 0.00396 | 0.00400 | met |
 | tc_box: box TC -40 to 125 C at the best trim code | <= 80 ppm/C | 7.71 (code 32) | 7.71 (code 28) | 6.91 (code 34) | met |
 | tc_box_stretch | <= 40 ppm/C | 7.71 | 7.71 | 6.91 | met (stretch) |
 | psrr_1k: PSRR at 1 kHz | >= 40 dB | 55.7 | 51.5 | 56.0 | met |
-| startup_time: V_REF within 0.5% and READY, 10 us ramp, -40/27/125 C | <= 100 us | 43.3 | 45.8 to 46.3 | 41.3 to 42.3 | met |
+| startup_time: V_REF within 0.5% and READY, 10 us ramp, -40/27/125 C | <= 100 us | 43.3 | 46.3 to 47.3 | 41.3 to 42.3 | met |
 | pm_ctat: phase margin of the CTAT loop | >= 60 deg | 83.1 | 80.6 | 83.2 | met |
-| idd: supply current with latch and logic | <= 100 uA | 67.3 | - | - | met |
+| idd: supply current with latch and logic, including the benches' VREF load device biased from VDD | <= 100 uA | 67.7 | - | - | met |
 | vref_typ: V_REF, TRIM = 32 | 0.99 to 1.01 V | 1.0002 | - | - | met |
 | vref_corners: V_REF at -40/27/125 C | 0.96 to 1.04 V | 0.9989 to 1.0002 | 1.0018 to 1.0052 | 0.9955 to 0.9974 | met |
-| core_start: core settling after 10 us and 1 ms ramps, -40/27/125 C | <= 20 us | 0 to 12.2 | 0 to 15.5 | 0 to 11.4 | met |
-| model_track: model against transistors, -40 to 125 C | <= 3 mV | 0.111 | 0.109 | 0.117 | met |
+| core_start: core settling after 10 us and 1 ms ramps, -40/27/125 C | <= 20 us | 0 to 12.6 | 0 to 16.2 | 0 to 11.8 | met |
+| model_track: model against transistors, -40 to 125 C | <= 3 mV | 0.124 | 0.109 | 0.111 | met |
 | logic_bench / logic_reset: Icarus bench failures / unknown outputs | 0 / 0 | 0 / 0 | - | - | met |
 | flow_setup / flow_hold: worst slack, slow and fast Liberty, 5% derate | >= 0 ns | 479.30 / 0.109 | - | - | met |
 | flow_route: violations after detailed routing | 0 | 0 | - | - | met |
 
 The project's own rows (signoff/parts: rows_review.toml, rows_noise.toml, rows_latch.toml,
-rows_headroom.toml, rows_supply.toml, bench_matching.toml, bench_model.toml, bench_rules.toml,
+rows_headroom.toml, rows_supply.toml, bench_matching.toml, bench_model.toml, bench_rules.toml, bench_npn.toml,
 and rows_sequencing.toml in girder_vref_sequencing.toml; doc/design_review.rst maps them to the
 review's findings), same run:
 
 | Row | Limit | tt | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|
-| startup_fast: start-up as startup_time, -40/27/125 C | <= 50 us | 43.3 | 45.8 to 46.3 | 41.3 to 42.3 | met |
+| startup_fast: start-up as startup_time, -40/27/125 C | <= 50 us | 43.3 | 46.3 to 47.3 | 41.3 to 42.3 | met |
 | headroom_mv: least \|V_DS\| - V_DSsat of every mirror, cascode and bias device, VDD 2.7 and 3.6 V | >= 100 mV | 164.2 to 166.0 | 127.6 to 138.0 | 141.5 to 188.3 | met |
 | line_reg: V_REF from VDD 2.7 to 3.6 V, DC, 27 C | <= 0.5 mV/V | 1.44 | 1.46 | 1.43 | missed, pending (three attempts) |
 | psrr_60db: PSRR at 1 kHz | >= 60 dB | 55.7 | 51.5 | 56.0 | missed, pending (three attempts) |
 | match_* (10 rows): centroid distance of each matched group (npn, resistors, mirror, cascodes, NMOS pair) / metal over a unit against another of its group | <= 0.05 um / <= 0.01 um2 | 0 / 0 | - | - | met |
 | latch_offset_sigma / latch_offset_max: latch input offset at 1.6 V, 30 samples | <= 10 mV / within +-30 mV | 7.11 / -14.4 to 15.2 | 6.90 / -13.7 to 14.7 | 7.63 / -14.1 to 15.4 | met |
 | cal_code: offset code, -40/27/125 C | 1 to 62 | 32 | 32 | 32 | met |
-| logic_input_max: margin to VDDD + 0.1 V | >= 0 mV | 37.0 to 98.0 | 24.6 to 98.7 | 52.2 to 97.2 | met |
-| good_rise / good_fall: VDD at GOOD's trips, -40/27/125 C | 2.4-2.7 / 2.2-2.6 V | 2.523-2.530 / 2.390-2.414 | 2.532-2.549 / 2.404-2.437 | 2.515-2.516 / 2.384-2.402 | met |
+| logic_input_max: margin to VDDD + 0.1 V | >= 0 mV | 49.3 to 98.0 | 24.4 to 98.7 | 52.2 to 97.2 | met |
+| good_rise / good_fall: VDD at GOOD's trips, -40/27/125 C | 2.4-2.7 / 2.2-2.6 V | 2.560-2.569 / 2.439-2.448 | 2.570-2.585 / 2.451-2.466 | 2.552-2.559 / 2.433-2.439 | met |
 | trim_span_lo / trim_span_hi at 27 C | -60..-40 / 40..60 mV | -44.4 / +43.2 | -44.3 / +43.1 | -44.5 / +43.3 | met |
 | trim_mid_step: TRIM 31 to 32 at 27 C | 0.5 to 2.5 mV | 1.21 | 1.19 | 1.23 | met |
 | dac_lsb / dac_range_neg / dac_range_pos | 0.45-0.55 / >= 15.5 / >= 15 mV | 0.507 / 16.0 / 16.0 | 0.517 / 16.3 / 16.3 | 0.509 / 16.0 / 16.0 | met |
-| tc_code_typ / tc_vref_typ: best trim code and V_REF at it, tt | 28 to 36 / 0.995 to 1.005 V | 32 / 1.0001 | - | - | met |
+| tc_code_typ / tc_vref_typ: best trim code and V_REF at it, tt | 28 to 36 / 0.995 to 1.005 V | 32 / 1.0002 | - | - | met |
 | tc_code: best trim code | 8 to 55 | 32 | 28 | 34 | met |
-| offset_drift: offset at -40 and 125 C, code held from 27 C, 10 samples | <= 1 mV | 0.047 to 0.258 | 0.063 to 0.268 | 0.029 to 0.303 | met |
+| offset_drift: offset at -40 and 125 C, code held from 27 C, 10 samples | <= 1 mV | 0.068 to 0.374 | 0.099 to 0.414 | 0.095 to 0.337 | met |
 | model_vref_27: the model's V_REF at 27 C at its best code | 0.99 to 1.01 V | 0.9989 | 0.9989 | 1.0002 | met |
-| noise_floor / noise_resistors: 10 Hz-100 kHz noise, rppd share | >= 10 uV / >= 10 uV | 65.2 / 56.7 | 60.8 / 51.7 | 71.1 / 61.9 | met |
-| noise_wideband: V_REF noise 10 Hz to 100 kHz (estimate from .noise) | <= 50 uV | 65.2 | 60.8 | 71.1 | missed, pending |
+| noise_floor / noise_resistors: 10 Hz-100 kHz noise, rppd share | >= 10 uV / >= 10 uV | 64.8 / 56.3 | 60.5 / 51.3 | 70.7 / 61.5 | met |
+| noise_wideband: V_REF noise 10 Hz to 100 kHz (estimate from .noise) | <= 50 uV | 64.8 | 60.5 | 70.7 | missed, pending |
 | noise_lowfreq: V_REF noise 0.1 to 10 Hz (estimate from .noise) | 0.1 to 20 uV | 29.1 | 24.3 | 37.2 | missed, pending |
 | vref_close: least V_REF after CAL falls over final V_REF | >= 0.98 | 0.463 to 0.850 | 0.444 to 0.823 | 0.486 to 0.873 | missed, pending (three attempts) |
 | ramp_1ms_vref / ramp_1ms_code: VDD ramp of 1 ms, judged at 850 us | 0.99-1.01 V / 1-62 | 1.0000 / 32 | - | - | met |
 | late_vdd_vref / late_vdd_code: VDD 50 us after VDDD and RST_N | 0.99-1.01 V / 1-62 | 1.0002 / 32 | - | - | met |
-| dip_ready_low / dip_recalibrates / dip_vref: VDD dip to 2.0 V | <= 1 us / >= 145 us / 0.99-1.01 V | 0.77 / 149.3 / 1.0002 | - | - | met |
+| dip_ready_low / dip_recalibrates / dip_vref: VDD dip to 2.0 V | <= 1 us / >= 145 us / 0.99-1.01 V | 0.63 / 149.3 / 1.0002 | - | - | met |
 | clkstop_ready_low / clkstop_recalibrates / clkstop_vref | <= 1 us / >= 163 us / 0.99-1.01 V | 0.56 / 163.3 / 1.0002 | - | - | met |
 | cal_sign: correction against +5 mV and -5 mV put in | 9 to 11 LSB | 10 and 10 | - | - | met |
 | lu_b / metal_wide: own rule check of the drawn core | 0 / 0 | 0 / 0 | - | - | met |
+| npn_diode: npn13G2 of the analog blocks with the collector off the base (of 201) | 0 | 0 | - | - | met |
 
 The recalibration bounds come from the logic's counts: READY rises on the 29th clock edge after
 GOOD returns (dip) or the clock returns (clkstop), so not before 117 + 28 and 135 + 28 us.
@@ -131,6 +132,11 @@ The long spread record, outside CI (`make spread-long`, doc/spread-long.md, on c
 circuit, extracted core, seeds CI does not use): sigma/mean 0.00406 at tt over 200 draws, 0.00400
 at slow_cold and 0.00452 at fast_hot over 100, against the 0.0045 aimed at; fast_hot misses it by
 0.5 %, within one standard error (about 7 %), and stays on the pending list (design notes, A13).
+
+GOOD's trips with mismatch, outside CI (doc/crossings.md, schematic core, 30 draws at ss_hot,
+ff_hot_low and ss_cold): every draw is within the rows' ranges and the highest rising trip is
+2.691 V at ff_hot_low, but sigma is 40 to 49 mV and three sigma reach 2.72 V there. This stays
+on the pending list as good_trip_margin (design notes, A14).
 
 The drawn core alone (signoff/vref_core.toml, kind analog, same run):
 
@@ -158,7 +164,7 @@ of the flow bench, not the CI run). The model's long records (`make model-sweeps
 sigma/mean 0.00329 to 0.00331, and the trim step 1.20 to 1.41 mV over all 64 codes
 (doc/model.md). The datasheet (doc/datasheet.md) has the curves.
 
-CI time: run CI-6fb9fbf took 3588 s (60 minutes) on 8 cores and 23,990 s of CPU (400 core-minutes), over the 30 minutes and 160 core-minutes aimed at; on a 2-core machine it would take, by its CPU time alone, about 200 minutes. The core of 16:128 units with its halves adds about 21 % to every whole-IP time point, and the start-up samples now run with trtol 1 until READY and core_start with gear against the npn13G2 stalls (design notes, T23; doc/attempts/ci-time.md).
+CI time: run CI-018c25b took 3408 s (56 minutes) on 8 cores and 21,302 s of CPU (355 core-minutes), over the 30 minutes and 160 core-minutes aimed at; on a 2-core machine it would take, by its CPU time alone, about 178 minutes. The start-up samples run with trtol 1 until READY and gmin 1e-15, and supply_trip, trim and core_start with gmin 1e-15, against the npn13G2 stalls (design notes, T23 and T24; doc/attempts/ci-time.md).
 
 ## Status
 

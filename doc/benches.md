@@ -36,9 +36,11 @@ measures.
 
 The benches place the IP as it sits on a chip. VDD and VDDD come through 10 Ohm of wiring
 (100 Ohm in the block benches of the core), logic inputs through 1 kOhm with 2 ns edges, and
-VREF drives its next stage: the input gate of a reference buffer (an hv PMOS of 20/1 um) and
-1 pF of routing and decoupling (cap_cmim). The level shifters' complement outputs are loaded
-as by the steering switches (30 fF) and the logic's inputs by one gate (5 fF).
+VREF drives its next stage: the input gate of a reference buffer (an hv PMOS of 20/1 um, its
+source 100 kOhm from VDD and its drain 100 kOhm to ground) and 1 pF of routing and decoupling
+(cap_cmim). The startup bench's idd counts that device's current, which it draws from VDD. The
+level shifters' complement outputs are loaded as by the steering switches (30 fF) and the
+logic's inputs by one gate (5 fF).
 
 Most decks carry `rshunt=1e12` (1 TOhm from every node to ground, far below the devices' own
 leakage), because the operating point of the whole loop with the kit's rppd and npn13G2 models
@@ -81,7 +83,7 @@ least of them and headroom_index its row in headroom.txt, which the bench writes
 folder with every device's V_DS, V_GS, V_DSsat and margin. In a series stack of units only the
 drain-end device saturates, so it alone is listed. Switches, logic, the level shifters, the latch,
 the input pairs and the devices on a node that a comparator has decided (startup's DET,
-supply_ok's OUT1, OUTK and BAD) are left out.
+supply_ok's OUTN, OUT1, OUTK and BAD) are left out.
 
 The drawn core is simulated extracted, and its devices are renamed there. The bench finds each
 listed core device in the simulated netlist by the nets and size that its schematic gives, and
@@ -123,7 +125,7 @@ input gates sit on INP inside the cell, so such a source is common to both.
 | Bench | Circuit and stimulus | Figures |
 |---|---|---|
 | core_alone | vref_core and startup, 10 us VDD ramp, one unit copy of the bias (4/20 um at VBP, 4/2 um cascode at VBPC) into an ammeter, 60 us | dvbe_vt ((V_E1 - V_E2) / V_T, ln 16 = 2.773 for the 1:8 pair at 2:1 current), dvbe_mv, vbe3_mv, i_u_ua, means of the last 10 us |
-| core_start | vref_blocks, VDD from 0 in ramp_us through 100 Ohm with VDDD present, logic pins as the logic holds them in reset (CAL high, offset and trim codes 32), startup's supply (vdd_su) through an ammeter, the unit copy at xa.vbp and xa.vbpc into an ammeter; trtol 1, and steps of 0.4 us at most on the 1 ms ramp, where GOOD switches | t_settle_us (end of the ramp until I_U stays within 1% of its mean over the last 20 us, 0 if already there), i_core_ua, i_startup_ua, i_vdd_ua |
+| core_start | vref_blocks, VDD from 0 in ramp_us through 100 Ohm with VDDD present, logic pins as the logic holds them in reset (CAL high, offset and trim codes 32), startup's supply (vdd_su) through an ammeter, the unit copy at xa.vbp and xa.vbpc into an ammeter; trtol 1, gear and gmin 1e-15, and steps of 0.3 us at most on the 1 ms ramp, where GOOD switches | t_settle_us (end of the ramp until I_U stays within 1% of its mean over the last 20 us, 0 if already there), i_core_ua, i_startup_ua, i_vdd_ua |
 | supply_trip | vref_blocks with VDDD present, codes 32, CAL low, supply_ok's supply (vdd_sok) through an ammeter; VDD rises to the corner's supply in 2 ms, falls to 2.0 V in 0.9 ms and holds 0.1 ms | good_rise_v, good_fall_v (VDD where xa.good crosses VDD / 2, counted above 1 V), good_low_max_v (highest GOOD below 2.2 V on the way up), i_supply_ok_ua (mean over 1.9 to 2.0 ms) |
 | trim | vref_blocks with VDDD present, the follower's copy (ictat) to ground, so that VREF carries the PTAT part alone; TRIM steps 32, 0, 63, 31 in one run (32 to 60 us, then 20 us each), so every code sees one mismatch sample; figures are means over the last 5 us of each code | vptat_mid, trim_lsb_mv ((V63 - V0) / 63), trim_span_lo_mv (V0 - V32), trim_span_hi_mv (V63 - V32), trim_step_mid_mv (V32 - V31) |
 | loop | vref_blocks, codes 32, CAL low, broken between amp_out and fol_g by a series AC source (Middlebrook; DC closed), so the latch stays on the amplifier's side | pm_deg (180 + phase of T at unity), ugf_khz, dc_gain_db |
@@ -164,3 +166,12 @@ input slowly: 4 mV a strobe over +-40 mV, then 0.5 mV a strobe about the coarse 
 decision only if exactly one side of the latch is at a rail before CLK falls and Q holds it.
 Every ramp must hold exactly one flip from 0 to 1, or the run prints no offset_mv. kick_mv and
 kick_diff_mv are the largest glitch at an input pin against its source and across the pair.
+
+## Connections
+
+The npn_diode bench simulates nothing. It reads the netlist that signoff hands to the benches
+(every block as simulated, the drawn core as extracted), expands each analog block through its
+subcircuits, and counts the npn13G2 instances whose collector and base are on different nets
+(npn_not_diode, 0 allowed) beside all of them (npn_count). A block or subcircuit that is missing,
+an instance with too few nets and a netlist without any npn13G2 fail the run
+(tests/test_npn_diode.py).

@@ -157,6 +157,34 @@ over 100 us there. `signoff sim signoff/girder_vref.toml psrr --corner tt --samp
 54.34 dB, the same as the cells from before (54.33 dB). `signoff sim signoff/girder_vref.toml
 spread --corner slow_cold --samples 0` gives V_REF 1.003 V at code 32.
 
+## supply_ok with every npn diode-connected
+
+supply_ok's threshold now comes from two diode branches compared by a PMOS pair (design notes,
+A14). `signoff sim crossings/girder_vref_crossings.toml supply_trip -j 3` on commit 063c890's
+circuit (schematic core, as this configuration simulates it) gives:
+
+| Figure (supply_trip) | Limit | ss_hot | ss_cold | ff_hot_low | sf_cold | fs_cold | sf_hot | fs_hot | Status |
+|---|---|---|---|---|---|---|---|---|---|
+| good_rise | 2.4 to 2.7 V | 2.555 | 2.551 | 2.586 | 2.557 | 2.558 | 2.586 | 2.567 | met |
+| good_fall | 2.2 to 2.6 V | 2.440 | 2.438 | 2.463 | 2.440 | 2.442 | 2.462 | 2.446 | met |
+| good_low_max_v | - | 0.045 | 0.152 | 0.037 | 0.142 | 0.129 | 0.069 | 0.025 | |
+| i_supply_ok_ua | - | 5.75 | 3.96 | 5.04 | 3.59 | 3.62 | 5.71 | 5.71 | |
+
+With mismatch, `signoff sim crossings/girder_vref_crossings.toml supply_trip --corner
+ss_hot,ff_hot_low,ss_cold --samples 30 -j 4` on commit 018c25b (the same supply_ok as 063c890)
+gives the figures below. Three ss_cold draws stopped at the core's npn13G2 units ("timestep too
+small") and are left out there.
+
+| Figure (30 draws) | ss_hot | ff_hot_low | ss_cold (27) |
+|---|---|---|---|
+| good_rise mean / sigma (V) | 2.548 / 0.049 | 2.579 / 0.047 | 2.547 / 0.040 |
+| good_rise lowest to highest (V) | 2.467 to 2.667 | 2.502 to 2.691 | 2.488 to 2.647 |
+| good_fall mean / sigma (V) | 2.433 / 0.047 | 2.457 / 0.045 | 2.435 / 0.038 |
+| good_fall lowest to highest (V) | 2.356 to 2.547 | 2.384 to 2.564 | 2.378 to 2.529 |
+
+Every draw is within the rows' ranges, but three sigma of good_rise reach 2.72 V at ff_hot_low
+(pending, good_trip_margin).
+
 ## The trim span at the corners' own temperatures
 
 A first run of `make crossings` at commit cad7f83 held the trim rows at each corner's own

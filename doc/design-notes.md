@@ -18,15 +18,22 @@ figures are in the CI signoff run (README, Results).
 - **startup.** A quarter-unit copy against a 0.3u/200u pull-down makes a detect node held low by
   0.2 pF while VDD ramps; it turns on a 1u/4u injector into SU; two inverters make OK. 0.006 to
   0.24 uA after start-up (core_start).
-- **supply_ok.** A bandgap (Brokaw) comparator of its own against 21/50 of VDD rising (21/48
-  with GOOD high): QA (4 npn13G2 units) and QB (32 units, over R1 = 4 units of 51.5 kOhm) with
-  both bases on the divider, R2 = 16.5 units under both, collector cascodes gated from the divider
-  at 0.76 VDD, a PMOS mirror load. It trips at V_BE(QA) + 2 (R2/R1) V_T ln 8, about 1.06 V,
-  whatever the core carries (failure A8). A second comparator checks that the core carries about
-  2/3 of its nominal current (copies of I_U/4). GOOD rises at 2.51 to 2.55 V and falls at 2.38 to
-  2.44 V (supply_trip at each corner, -40/27/125 C, and at the seven crossings). With 10 mismatch
-  samples at ss_hot, sigma is 31 mV on the rising trip. 3.7 / 4.2 / 4.9 uA at tt, -40 / 27 /
-  125 C, VDD 3.3 V, still over its 3 uA budget.
+- **supply_ok.** A bandgap threshold of its own, from two diode branches on the divided VDD
+  (RT2 + RT1 = 29 units over RB = 20 units, RT2 shorted once GOOD is high). RLA (14 units) feeds
+  QA (4 npn13G2 units) and makes TA; RLB (28 units) and RP (10.5 units) feed QB (32 units) and
+  make TB. TA and TB meet only where V_BE(QA) - V_BE(QB) = V_T ln 16 stands across RP, which puts
+  the trip at about 2.45 (V_BE(QA) + 0.45 V), flat over temperature and free of any copy of the
+  core's current (failures A8 and A14). Every npn is diode-connected. A PMOS pair (10u/8u, bulk
+  on its I_U/2 tail) with a 2u/4u NMOS mirror over 5 rppd units each compares TA with TB, and a
+  second stage drives OUT1 to the rails. A second comparator checks that the core carries about
+  2/3 of its nominal current (copies of I_U/4). GOOD rises at 2.552 to 2.585 V and falls at
+  2.433 to 2.466 V at tt, slow_cold and fast_hot, -40/27/125 C (supply_trip in run CI-018c25b,
+  extracted core), and at 2.551 to 2.586 / 2.438 to 2.463 V at the seven crossings
+  (doc/crossings.md). In a dip of VDD at 1.3 V/us GOOD falls 0.53 to 0.66 us after VDD passes
+  2.3 V at the three corners (scratch, failure A14), and READY 0.63 us at tt (dip_ready_low in
+  run CI-018c25b). It draws 3.40 to 6.35 uA over the supply_trip runs, 4.59 uA at tt, 27 C,
+  3.3 V, of which the divider and its branches take 1.69 uA (scratch operating point), over its
+  3 uA budget.
 - **ptat_trim.** Always-on 2 unit pairs + a 1/16 and a 1/32 unit, and six bits from a PMOS M-2M divider,
   each steered to VREF or VSS by a PMOS pair. LSB 1.42 mV at 27 C (span -45.5/+44.3 mV at tt,
   27 C; trim). In PTAT units the span shrinks cold (-35.5/+34.6 mV at slow_cold, -40 C).
@@ -85,8 +92,8 @@ figures are in the CI signoff run (README, Results).
    CTAT copy: both need the core's bias lines, which the plan's port lists left out.
 4. **supply_ok refers its threshold to V_BE plus a PTAT drop** (a bandgap-like level), not to a
    multiple of V_BE, so GOOD's trip is flat over temperature (second review, case 1; row
-   good_trip in the project's rows). Since failure A8 both come from a bandgap comparator inside
-   supply_ok (npn13G2 with their bases on the divider), not from copies of the core's current.
+   good_trip in the project's rows). Both come from supply_ok's own diode-connected npn13G2 on
+   the divided VDD (failures A8 and A14), not from copies of the core's current.
 5. **GOOD low clears READY and the calibration state asynchronously** in vref_cal, so a VDD
    power cycle with CLK stopped cannot leave READY high (second review, case 2; rows clkstop_*).
 6. **The half-LSB shift lowers the DAC during CAL** (effective code = code - 0.5): the SAR keeps
@@ -236,7 +243,8 @@ figures are in the CI signoff run (README, Results).
   2.51 to 2.55 V and falls at 2.38 to 2.44 V at tt, slow_cold and fast_hot (-40/27/125 C) and at
   the seven crossings (doc/crossings.md). With mismatch, good_rise spans 2.497 to 2.607 V at
   ss_hot (10 samples, sigma 31 mV). supply_ok draws 4.2 uA at tt, 27 C against 4.7 uA before.
-  The core itself still carries only 86 % of its current at 2.43 V at ss_hot (open items).
+  The core itself still carries only 86 % of its current at 2.43 V at ss_hot (open items). Its
+  collectors were apart from its bases, and it was replaced after failure A14.
 - **A9. supply_trip stopped with "timestep too small" as GOOD switched** (the core's npn13G2
   units named, or node vdd), at one to four of its 16 runs (tt, slow_cold, fast_hot at
   -40/27/125 C and the seven crossings). Which runs stopped changed with every option tried:
@@ -281,6 +289,32 @@ figures are in the CI signoff run (README, Results).
   largest term, and Q3 and the copies add more than the model's terms. Not mended here: a larger
   dV_BE (p = 8: ln 64 against ln 32, 17 % less of the largest term) or Q1:Q2 of 24:192 (18 %
   less), each with the core redrawn and the CPU it adds to every whole-IP time point.
+- **A14. 36 npn13G2 of supply_ok had the collector apart from the base** (row npn_diode read 36),
+  though every npn must be diode-connected to keep V_CE well under the kit's 1.6 V. The Brokaw
+  comparator of failure A8 had QA and QB with their bases on DIV and their collectors through the
+  NMOS cascodes MCA and MCB to a PMOS mirror, so V_CE stood up to 0.98 V (failure A8, scratch),
+  under the kit's limit but far above a diode's V_BE. Cause: the comparator came in to fix A8,
+  and nothing checked how an npn is connected. Fix: the row npn_diode (benches/npn_diode.py
+  counts, in the netlist that signoff simulates, every npn13G2 whose collector is not on its
+  base) and supply_ok's threshold from two diode branches with a MOS comparator (Blocks as
+  built). The branches alone, at equal currents (RLA = RLB), would give V_T ln 8 and about
+  32 mV of trip for each mV of comparator offset (scratch DC sweeps of the branches); half the
+  current into QB gives V_T ln 16 and 22 mV/mV, 18 mV for each mV of a V_BE draw of QA. The
+  first comparator (a 20u/10u pair on I_U/4 with an 8u/20u mirror) let GOOD fall 1.42 us after
+  VDD passed 2.3 V in a dip at 1.3 V/us (row dip_ready_low, 1 us at most, in the clean-clone run
+  of commit 3e66f2b): the pair's gates made TB lag TA, and the mirror's 0.8 pF slewed on
+  0.25 uA. The pair of 10u/8u on I_U/2 with a degenerated 2u/4u mirror takes 0.64 / 0.66 /
+  0.53 us at tt / slow_cold / fast_hot (a scratch copy of supply_trip with the dip). A 20u/4u
+  pair was as fast but moved the trip up by 0.1 V at 125 C through its output conductance.
+  With mismatch GOOD's trips spread more than the Brokaw comparator's (31 mV over 10 draws at
+  ss_hot). Over 30 draws at ss_hot and ff_hot_low and 27 at ss_cold (doc/crossings.md, schematic
+  core) good_rise has a sigma of 49, 47 and 40 mV, and the highest draw is 2.691 V at
+  ff_hot_low. A 1 mV source in series (scratch copies at ff_hot_low and ss_cold) moves good_rise
+  by 22 mV at the pair's gate, 9 mV at the mirror's, 18 mV at QA's emitter and 16 mV at QB's.
+  With the kit's draws (0.50 mV a pair device, 2.5 mV a mirror device, 2.6 mV an npn unit at
+  27 C) that is about 31 mV from the mirror, 23 mV from QA, 16 mV from the pair and 7 mV from QB.
+  Three sigma of the rising trip reach 2.72 V at ff_hot_low, over its 2.7 V (pending,
+  good_trip_margin; doc/attempts/good-trip.md).
 
 ### ctat_amp, ctat_follower
 
@@ -625,6 +659,23 @@ right strapped into R_CTAT's four units in parallel; LVS catches it as before.
   trapezoidal runs that passed. Fix: the samples take the last setting above, and core_start
   takes gear. The stall moves with any change of the matrix, so a later change can bring it
   back; the nominal runs keep their settings, under which none has stopped.
+- **T24. With supply_ok's new comparator (failure A14) the stalls came back in other runs**,
+  each with "timestep too small" at the core's first Q2 unit x116: supply_trip at tt, -40 C (as
+  VDD passed 0.54 V); in the clean-clone run of commit 3e66f2b, trim at tt and fast_hot (at the
+  code steps of 80 and 60 us) and start-up sample 8 at tt (2.47 us); and, on the comparator of
+  commit 063c890, core_start's 1 ms ramp at tt, 27 C and at fast_hot, -40 C (VDD near 0.5 V)
+  and, with gear in the samples, start-up sample 4 at slow_cold (3.9 us). Cause: as in T23, a
+  change of the matrix moves the stall. Tried on copies of the stopped runs: itl4 100, trtol 7
+  and chgtol 1e-12 left trim where it stopped and chgtol 1e-13 stopped it sooner, while gmin
+  1e-15 took both through; sample 4 went through with trapezoidal steps at 20 or 10 ns and with
+  gear at 10 ns, not with gear and chgtol 1e-12; the 1 ms ramp at fast_hot, -40 C went through
+  with trapezoidal steps and gmin 1e-15, with gear, gmin 1e-15 and 0.3 us, or with trtol 2,
+  not with gmin 1e-14. A second transient in the same deck after a stop went through too, but
+  signoff voids a run whose log holds the stop. Fix: supply_trip and trim take gmin 1e-15, and
+  core_start gmin 1e-15 and 0.3 us on the 1 ms ramp; the start-up samples keep T23's settings.
+  On commit 063c890's circuit every run of those benches then went through (`signoff sim` of
+  startup, trim, core_start and supply_trip at the three corners, girder_vref_sequencing, and
+  trim under the planted fault trim_bit5_shunt), and so did every run of CI-018c25b.
 - **T8. Operating points of fast_hot mismatch samples stop in the search** ("timestep too
   small ... xcore.xq1_1" at 27 C after gmin, source and transient stepping; 6 of 10 drift
   samples in a first run). The same samples stop in the deck with every block (vref_analog).
@@ -817,7 +868,7 @@ V_REF saved (`signoff sim signoff/girder_vref.toml startup --corner tt,slow_cold
 |---|---|---|
 | SETTLE_START | 6 | The first strobe comes 8 cycles after the later of RST_N and GOOD (25.3 us at slow_cold, -40 C). OUT - VGR then moves 10 mV in the 2 us before it, at a rail (1.58 V under VGR at slow_cold), and the core's V_BE3 is within 0.3 mV of its final value. The first strobe decides the MSB, a 16 mV step. |
 | AMP_SETTLE | 2 | After a code step OUT crosses from rail to rail within 0.5 us at slow_cold, -40 C. Near the null the first stage's output moves with a time constant of about 2 us (failure B15), and a residual of a fraction of an LSB must still reach the latch's side of VGR, so two cycles are kept. |
-| SETTLE_CLOSE | 3 | V_REF enters its 0.5 % band 1.8 us (tt, 27 C) to 2.9 us (slow_cold, -40 C) after CAL falls, and 0.1 % 2.1 to 3.1 us after. |
+| SETTLE_CLOSE | 3 | Measured on the previous core: V_REF entered its 0.5 % band 1.8 us (tt, 27 C) to 2.9 us (slow_cold, -40 C) after CAL fell. On the present core READY comes before V_REF is within 0.5 % at slow_cold. |
 
 cmp keeps no synchroniser. The latch is strobed by the logic's own registered strobe, decides
 within 2 ns and holds its decision in its SR stage until the next strobe, so cmp is a
@@ -839,13 +890,15 @@ clock and keep their two flops.
   next to the trip did not converge at any gmin (failure T8). In run CI-2fc8351 every one of the
   10 samples at each corner gave a value, but the margin is not known.
 - **CAL release (R3.2).** At the end of the search the amplifier's OUT is at a rail, and when
-  CAL hands the follower's gate back to OUT, V_REF dips to about 0.56 V for about 2 us (row
-  vref_close). The preset of change 13 mended it but broke the DC searches at fast_hot (T9); a
-  preset whose idle devices leave o1 and d1 alone (switched off at their sources, not only at
-  their gates) is the next try (doc/attempts/vref-close.md).
-- **supply_ok draws 4.2 uA** at tt, 27 C (2.9 to 5.8 uA over the corners, supply_trip) against
-  its 3 uA budget: the divider takes 1.3 uA at 3.3 V and the bandgap comparator 0.6 to 1.1 uA;
-  doubling R1 and R2 would save about 0.4 uA for 20 more units of rppd.
+  CAL hands the follower's gate back to OUT, V_REF dips (row vref_close, which measures the
+  dip's depth), and at slow_cold it is still outside its 0.5 % band when READY rises. The preset
+  of change 13 mended it but broke the DC searches at fast_hot (T9); a preset whose idle devices
+  leave o1 and d1 alone (switched off at their sources, not only at their gates) is the next try
+  (doc/attempts/vref-close.md).
+- **supply_ok draws 4.59 uA** at tt, 27 C (3.40 to 6.35 uA over the corners, supply_trip)
+  against its 3 uA budget: the divider with its threshold branches takes 1.69 uA at 3.3 V, the
+  comparator's tail I_U/2 and three I_U/4 copies on VBP (the two check branches and the check's
+  bias) most of the rest.
 - **vref_core at ss, 125 C has little headroom at the bottom of the supply range**: a unit's V_SG
   is 1.93 V, and MN2 keeps only 0.27 V of V_DS at VDD 2.69 V. The core's current is 86 % of its
   full value at 2.43 V (failure A8, scratch). supply_ok no longer follows it. At 2.7 V the core

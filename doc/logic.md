@@ -19,7 +19,7 @@ while cal is asserted), and the logic only keeps or clears bits.
 | os[5:0] | out | offset code to the amplifier through ls_up |
 | cal | out | 1 = calibration: amplifier open loop, follower gate held at VGR |
 | strobe | out | latch clock, a pulse of one cycle; the latch decides on its rising edge and holds the decision until the next |
-| ready | out | the code is held and the loop has settled |
+| ready | out | asserted once the offset code is held and the loop is closed; V_REF can still be settling (datasheet, Limitations) |
 | cal_sat | out | the final code is 0 or 63: the offset was out of range |
 
 ## Sequence
@@ -55,7 +55,9 @@ which is 29 at the defaults. Strobe k (bit 5 - k, k = 0 to 5) rises on edge
 
 In the whole IP GOOD rises after RST_N (at 13 to 16 us after a 10 us ramp), so the count
 starts later and READY rises at 41.3 to 45.3 us. The counts rest on settling times measured in
-the whole IP (design notes, "Settling behind the logic's counts").
+the whole IP (design notes, "Settling behind the logic's counts"). SETTLE_CLOSE's were measured
+on the previous core; on the present one READY can rise at slow_cold before V_REF is within
+0.5 %.
 
 Each parameter must be at least 1. The sequencer has one counter, whose last value is
 SETTLE_START - 1 while waiting, AMP_SETTLE in a bit and SETTLE_CLOSE - 1 after cal falls. Its

@@ -282,6 +282,19 @@ runs, which are most of CI's CPU, this adds about 35 to 40 core-minutes to attem
 - Runs CI-4ee2d37 and CI-92818bd were stopped once a start-up sample had stopped (T23).
 - Run CI-6fb9fbf: 3588 s (60 minutes) and 23,990 s of CPU (400 core-minutes), exit 0: girder_vref SIGNOFF OPEN with every failing item pending and every planted fault caught, vref_core and girder_vref_sequencing SIGNOFF PASS.
 
+The supply monitor with every npn13G2 diode-connected (design notes, A14) keeps supply_ok's 45
+npn13G2 and adds 41 rppd and 3 MOS to it (144 rppd and 24 MOS in all). Measured on clean clones:
+
+- Run CI-3e66f2b took 3856 s for its spec check alone while scratch runs shared the machine,
+  and was stopped in its faults check: dip_ready_low was missed and trim and one start-up sample
+  had stopped at the npn units (T24).
+- Run CI-063c890 was stopped once a start-up sample had stopped (T24).
+- Run CI-018c25b: 3408 s (56 minutes) and 21,302 s of CPU (355 core-minutes), exit 0:
+  girder_vref SIGNOFF OPEN with every failing item pending and every planted fault caught,
+  vref_core and girder_vref_sequencing SIGNOFF PASS. Its spec check took 2542 s, its faults
+  check 803 s, and nothing else ran on the machine. No bench became shorter; the 45
+  core-minutes less than run CI-6fb9fbf are not explained.
+
 ## What stays open
 
 Run CI-16b5e03 took 1799 s on 8 cores and 11,558 s of CPU (192 core-minutes) with start-up runs
