@@ -266,7 +266,7 @@ or signoff/parts/rows_review.toml and rows_sequencing.toml (the project's own). 
      - high
      - a calibration of 29 cycles instead of about 64 halves the tight phase of every whole-IP run; mismatch samples stop at 66 us; the 1 ms ramp takes trtol 7 and ends at 850 us; the dac bench reads operating points instead of sweeps; doc/attempts/ci-time.md, attempt 6
      - .ci/run's wall and CPU lines
-     - missed (CI-018c25b): 56 min on 8 cores and 355 core-minutes against 30 min and 160; pending (ci_time)
+     - missed (CI-b4af8c5): 39 min on 8 cores and 239 core-minutes against 30 min and 160; pending (ci_time)
    * - I1
      - A limited amplifier swing leaves little room between the latch's offset and the loop's closing
      - high
@@ -284,7 +284,7 @@ or signoff/parts/rows_review.toml and rows_sequencing.toml (the project's own). 
      - medium
      - each measure estimated and measured in doc/attempts/ci-time.md, attempt 6
      - .ci/run's lines
-     - missed (CI-018c25b): 56 min on 8 cores and 355 core-minutes against 30 min and 160; pending (ci_time)
+     - missed (CI-b4af8c5): 39 min on 8 cores and 239 core-minutes against 30 min and 160; pending (ci_time)
    * - I4
      - The drawn core's headroom cannot be read by device name
      - medium

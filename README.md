@@ -133,10 +133,10 @@ circuit, extracted core, seeds CI does not use): sigma/mean 0.00406 at tt over 2
 at slow_cold and 0.00452 at fast_hot over 100, against the 0.0045 aimed at; fast_hot misses it by
 0.5 %, within one standard error (about 7 %), and stays on the pending list (design notes, A13).
 
-GOOD's trips with mismatch, outside CI (doc/crossings.md, schematic core, 30 draws at ss_hot,
-ff_hot_low and ss_cold): every draw is within the rows' ranges and the highest rising trip is
-2.691 V at ff_hot_low, but sigma is 40 to 49 mV and three sigma reach 2.72 V there. This stays
-on the pending list as good_trip_margin (design notes, A14).
+GOOD's trips with mismatch, outside CI (doc/crossings.md, schematic core): over 30 draws at
+ss_hot, ff_hot_low and ss_cold every draw is within the rows' ranges, with sigma 40 to 49 mV.
+Over 220 draws at ff_hot_low on seeds CI does not use, GOOD never rose in 5 on that corner's
+2.7 V supply. This is on the pending list as good_trip_margin (design notes, A14).
 
 The drawn core alone (signoff/vref_core.toml, kind analog, same run):
 
@@ -164,7 +164,7 @@ of the flow bench, not the CI run). The model's long records (`make model-sweeps
 sigma/mean 0.00329 to 0.00331, and the trim step 1.20 to 1.41 mV over all 64 codes
 (doc/model.md). The datasheet (doc/datasheet.md) has the curves.
 
-CI time: run CI-018c25b took 3408 s (56 minutes) on 8 cores and 21,302 s of CPU (355 core-minutes), over the 30 minutes and 160 core-minutes aimed at; on a 2-core machine it would take, by its CPU time alone, about 178 minutes. The start-up samples run with trtol 1 until READY and gmin 1e-15, and supply_trip, trim and core_start with gmin 1e-15, against the npn13G2 stalls (design notes, T23 and T24; doc/attempts/ci-time.md).
+CI time: run CI-b4af8c5 (`.ci/run` on a clean clone of the documents commit b4af8c5, the same circuit and figures as CI-018c25b) took 2380 s (39 minutes) on 8 cores and 14,357 s of CPU (239 core-minutes), over the 30 minutes and 160 core-minutes aimed at. On a 2-core machine it would take, by its CPU time alone, about 120 minutes, the limit there. Run CI-018c25b of the same circuit had taken 3408 s and 355 core-minutes (doc/attempts/ci-time.md). The start-up samples run with trtol 1 until READY and gmin 1e-15, and supply_trip, trim and core_start with gmin 1e-15, against the npn13G2 stalls (design notes, T23 and T24; doc/attempts/ci-time.md).
 
 ## Status
 

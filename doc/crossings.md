@@ -182,8 +182,11 @@ small") and are left out there.
 | good_fall mean / sigma (V) | 2.433 / 0.047 | 2.457 / 0.045 | 2.435 / 0.038 |
 | good_fall lowest to highest (V) | 2.356 to 2.547 | 2.384 to 2.564 | 2.378 to 2.529 |
 
-Every draw is within the rows' ranges, but three sigma of good_rise reach 2.72 V at ff_hot_low
-(pending, good_trip_margin).
+Every one of these draws is within the rows' ranges, but three sigma of good_rise reach 2.72 V
+at ff_hot_low. Over 220 more draws at ff_hot_low (`--samples 200 --seed 7000`, stopped after
+120, and `--samples 100 --seed 8000`, seeds CI does not use) GOOD never rose in 5, on that
+corner's 2.7 V supply. The other 215 rose at 2.454 to 2.688 V (mean 2.583 V, sigma 46 mV) and
+fell at 2.339 to 2.560 V. This is pending as good_trip_margin.
 
 ## The trim span at the corners' own temperatures
 

@@ -164,9 +164,9 @@ block over the resistor row and the npn array below it; every unit is named by i
   (and at tt, -40 C, just before V_REF enters it), so there READY fails as a sign that VREF
   has settled. The start-up time counts the later of the two.
 - GOOD's thresholds vary with mismatch by 40 to 49 mV (sigma over 30 draws at ss_hot,
-  ff_hot_low and ss_cold, schematic core, outside CI; doc/crossings.md). The rising threshold
-  reached 2.691 V in one draw, and three sigma reach 2.72 V at ff_hot_low, above the 2.7 V
-  minimum supply. Such a die would not start its calibration at VDD 2.7 V.
+  ff_hot_low and ss_cold, schematic core, outside CI; doc/crossings.md). At ff_hot_low GOOD
+  never rose on a 2.7 V supply in 5 of 220 draws, so such a die does not start its calibration
+  at the bottom of the supply range.
 - The noise is above the project's design targets of 50 uV rms (10 Hz to 100 kHz) and 20 uV rms
   (0.1 to 10 Hz). The core's diode-side mirror PMOS and the follower's mirror pair dominate it.
 - V_REF follows VDD by about 1.45 mV/V (the project aims at 0.5 mV/V) and PSRR at 1 kHz is 51.5

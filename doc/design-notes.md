@@ -313,8 +313,9 @@ figures are in the CI signoff run (README, Results).
   by 22 mV at the pair's gate, 9 mV at the mirror's, 18 mV at QA's emitter and 16 mV at QB's.
   With the kit's draws (0.50 mV a pair device, 2.5 mV a mirror device, 2.6 mV an npn unit at
   27 C) that is about 31 mV from the mirror, 23 mV from QA, 16 mV from the pair and 7 mV from QB.
-  Three sigma of the rising trip reach 2.72 V at ff_hot_low, over its 2.7 V (pending,
-  good_trip_margin; doc/attempts/good-trip.md).
+  Three sigma of the rising trip reach 2.72 V at ff_hot_low, over its 2.7 V, and in 5 of 220
+  further draws there GOOD never rose on the 2.7 V supply (pending, good_trip_margin;
+  doc/attempts/good-trip.md).
 
 ### ctat_amp, ctat_follower
 

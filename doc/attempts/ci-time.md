@@ -294,6 +294,11 @@ npn13G2 and adds 41 rppd and 3 MOS to it (144 rppd and 24 MOS in all). Measured 
   vref_core and girder_vref_sequencing SIGNOFF PASS. Its spec check took 2542 s, its faults
   check 803 s, and nothing else ran on the machine. No bench became shorter; the 45
   core-minutes less than run CI-6fb9fbf are not explained.
+- Run CI-b4af8c5, of a commit that changed documents only: 2380 s (39 minutes) and 14,357 s of
+  CPU (239 core-minutes), exit 0, with the same verdicts and figures as run CI-018c25b. Its spec
+  check took 1728 s and its faults check 601 s. A scratch `signoff sim` at nice 19, three
+  simulations at a time, ran beside it. The same circuit took a third less CPU than in run
+  CI-018c25b, on a machine of the same kind (8 cores) after a restart. The cause is not known.
 
 ## What stays open
 

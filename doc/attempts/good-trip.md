@@ -5,7 +5,8 @@ over a degenerated NMOS mirror (design notes, supply_ok and A14). Without mismat
 at 2.552 to 2.585 V and falls at 2.433 to 2.466 V (run CI-018c25b), inside the rows' 2.4 to
 2.7 V and 2.2 to 2.6 V. With mismatch the rising trip has a sigma of 40 to 49 mV over 30 draws
 at ss_hot, ff_hot_low and ss_cold, and three sigma reach 2.72 V at ff_hot_low (doc/crossings.md).
-The aim is three sigma inside both ranges at every corner.
+Over 220 draws at ff_hot_low GOOD never rose in 5 on that corner's 2.7 V supply. The aim is
+three sigma inside both ranges at every corner.
 
 A 1 mV source in series (scratch copies of supply_trip at ff_hot_low and ss_cold) gives each
 term's weight on good_rise, and the kit's draws give its sigma:
