@@ -41,7 +41,8 @@ bdg dg 0 v=v(xa.good)-0.5*v(vdd)
 * trtol 1 (default 7): with trapezoidal steps of 0.2 to 0.4 us taken into GOOD's switching, the npn
 * units stalled there at some corners whatever gmin, cshunt or gear.
 * gmin 1e-15: without it the core's npn units stalled at tt, -40 C, as VDD passed 0.54 V
-.option trtol=1 gmin=1e-15
+* cshunt 1e-17: with the 3u/6u mirror in supply_ok they stalled there again
+.option trtol=1 gmin=1e-15 cshunt=1e-17
 .tran 100n 3m 0 0.4u
 
 .control

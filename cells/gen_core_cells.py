@@ -200,16 +200,21 @@ def startup():
 
 def supply_ok():
     c = Cell("supply_ok", [("VDD", "io"), ("VSS", "io"), ("VBP", "in"), ("GOOD", "out")],
-             "supply_ok: GOOD = VDD above 2.55 V (falls below 2.42 V) with the core's current near its nominal; "
+             "supply_ok: GOOD = VDD above about 2.55 V (falls below about 2.43 V) with the core's current near its nominal; "
              "a bandgap threshold of its own, made from the divided VDD, so the trip does not follow the core")
-    c.row("Divider VDD -> RT2 + RT1 (29 units) -> DIV -> RB (20 units) -> VSS, with the two threshold branches "
-          "from DIV beside RB; RT2 shorted once GOOD is high: trips about 2.55 V up, 2.42 V down")
+    c.row("Divider VDD -> RT2 + RT1 (28.75 units) -> DIV -> RB (20 units) -> VSS, with the two threshold branches "
+          "from DIV beside RB; RT2 shorted once GOOD is high: trips about 2.55 V up, 2.43 V down")
     top = ["VDD", "dt1", "dh"]
     for i in range(2):
         c.res(f"RT2_{i + 1}", top[i], top[i + 1], RH_W, RH_L, "RT2: hysteresis,\nshorted by MH" if i == 0 else "")
-    nodes = ["dh"] + [f"dt{i}" for i in range(2, 28)] + ["DIV"]
-    for i in range(27):
-        c.res(f"RT1_{i + 1}", nodes[i], nodes[i + 1], RH_W, RH_L, "RT1 = 27 units" if i == 0 else "")
+    nodes = ["dh"] + [f"dt{i}" for i in range(2, 28)]
+    for i in range(26):
+        c.res(f"RT1_{i + 1}", nodes[i], nodes[i + 1], RH_W, RH_L,
+              "RT1 = 26.75 units: centres\nboth trips in their ranges" if i == 0 else "")
+    for i in range(2):
+        c.res(f"RT1_{27 + i}", "dt27", "dq", RH_W, RH_L, "half unit: two\nin parallel" if i == 0 else "")
+    for i in range(4):
+        c.res(f"RT1_{29 + i}", "dq", "DIV", RH_W, RH_L, "quarter unit: four\nin parallel" if i == 0 else "")
     nodes = ["DIV"] + [f"db{i}" for i in range(1, 20)] + ["VSS"]
     for i in range(20):
         c.res(f"RB{i + 1}", nodes[i], nodes[i + 1], RH_W, RH_L, "RB = 20 units" if i == 0 else "")
@@ -248,14 +253,15 @@ def supply_ok():
           "pair: 80 um2, 0.5 mV (sigma),\n11 mV of trip; L = 8u, since\nat 4u its output conductance\n"
           "put 0.1 V on the trip at 125 C", bulk="tail1")
     c.mos("pmos", "MPB", "OUTN", "TB", "tail1", "10u", "8u", "pair (TB side)", bulk="tail1")
-    c.mos("nmos", "MNL", "lda", "lda", "sl", "2u", "4u", "mirror load, diode on\nthe TA side")
-    c.mos("nmos", "MNO", "OUTN", "lda", "so", "2u", "4u", "mirror load: OUTN low\nwhile TA is below TB")
+    c.mos("nmos", "MNL", "lda", "lda", "sl", "3u", "6u", "mirror load, diode on\nthe TA side: 18 um2 for\n"
+          "its V_th draws; a longer L\nslows GOOD's fall in a dip")
+    c.mos("nmos", "MNO", "OUTN", "lda", "so", "3u", "6u", "mirror load: OUTN low\nwhile TA is below TB")
     for side in ("l", "o"):
         nodes = ["s" + side] + [f"s{side}{i}" for i in range(1, 5)] + ["VSS"]
         for i in range(5):
             c.res(f"RD{side.upper()}{i + 1}", nodes[i], nodes[i + 1], RH_W, RH_L,
-                  "degeneration, 5 units:\nabout 4 / gm, so the\nmirror's 2.5 mV of V_th\n"
-                  "reach TA - TB as 0.5 mV" if side == "l" and i == 0 else "")
+                  "degeneration, 5 units:\nthe mirror's V_th draws\nreach the trip 8 times,\n"
+                  "the pair's 22 times" if side == "l" and i == 0 else "")
     c.mos("nmos", "MNC", "OUT1", "OUTN", "VSS", "1u", "2u", "second stage")
     c.mos("pmos", "MLC", "OUT1", "VBP", "VDD", "1u", UNIT_L, "its load: I_U/4")
     c.row("Core-current check: VCK = V_BE(QK, 8 units) + I_U/4 * (R_REF + 3 units) against "
