@@ -47,11 +47,12 @@ vramp rampref 0 {ramp_us}
 .param t_end={ramp_us*1u + 60u}
 * Keep the 20 ns step limit on the fast ramp: at 50 ns and above the npn13G2 units stall
 * ("timestep too small").
-* trtol 1 (default 7) and a step limit of 0.3 us on the 1 ms ramp: with 0.2 us, and with trtol 7,
-* the npn13G2 units stalled as GOOD switched, and with 0.4 us at fast_hot, -40 C as VDD passed 0.5 V.
+* trtol 1 (default 7): with trtol 7 the npn13G2 units stalled as GOOD switched.
 * gmin 1e-15: with the default the 1 ms ramp at tt, 27 C stalled as VDD passed 0.5 V (T24)
-.option trtol=1 method=gear gmin=1e-15
-.tran 20n {t_end} 0 {min(0.3u, ramp_us*1u/500)}
+* cshunt 1e-17 and a step limit of 0.2 us on the 1 ms ramp: with supply_ok's 3u/6u mirror the
+* 1 ms ramp stalled there at fast_hot, -40 C with 0.3 us, and at slow_cold, 27 C with cshunt alone
+.option trtol=1 method=gear gmin=1e-15 cshunt=1e-17
+.tran 20n {t_end} 0 {min(0.2u, ramp_us*1u/500)}
 
 .control
 * Gear integration: with trapezoidal integration the core of 16:128 units stalled at fast_hot,
