@@ -43,7 +43,8 @@ cgood good_d 0 5f
 * gear: with trapezoidal integration the run at fast_hot, 27 C stopped with "timestep too small"
 * as the code stepped from 0 to 63 (design notes, T21)
 * gmin 1e-15: with the default the runs at tt and fast_hot stopped there at a code step (T24)
-.option method=gear gmin=1e-15
+* cshunt 1e-17: with supply_ok's 3u/6u mirror the run at tt under trim_bit5_shunt stopped at 1.9 us
+.option method=gear gmin=1e-15 cshunt=1e-17
 .tran 10n 120u 0 20n
 
 .control
