@@ -5,8 +5,8 @@ Each finding of the plan's reviews (F1 to F10, G1 to G5), each case of the secon
 R2.2), each repair from the review of the first cut (R3.1 to R3.4), the model's and the noise
 estimate's own hazards, the findings of the review of the built IP (H1 to H12, I1 to I5) and two
 faults found in it later (V_CE, READY) have one line here. The
-status names the run that shows it; CI-018c25b is the clean-clone CI run named in the README
-(a row whose status names an earlier run keeps that run's figure; CI-018c25b ran it again), whose
+status names the run that shows it; CI-4f4616c is the clean-clone CI run named in the README
+(a row whose status names an earlier run keeps that run's figure; CI-4f4616c ran it again), whose
 whole-IP benches simulate the drawn core as extracted (capacitance only, selft=0 on every
 npn13G2) and the other blocks as schematics. Rows are in signoff/girder_vref.limits.toml (locked)
 or signoff/parts/rows_review.toml and rows_sequencing.toml (the project's own). Longer reasons are in the design notes.
@@ -266,7 +266,7 @@ or signoff/parts/rows_review.toml and rows_sequencing.toml (the project's own). 
      - high
      - a calibration of 29 cycles instead of about 64 halves the tight phase of every whole-IP run; mismatch samples stop at 66 us; the 1 ms ramp takes trtol 7 and ends at 850 us; the dac bench reads operating points instead of sweeps; doc/attempts/ci-time.md, attempt 6
      - .ci/run's wall and CPU lines
-     - missed (CI-b4af8c5): 39 min on 8 cores and 239 core-minutes against 30 min and 160; pending (ci_time)
+     - missed (CI-4f4616c): 35 min on 8 cores and 210 core-minutes against 30 min and 160; pending (ci_time)
    * - I1
      - A limited amplifier swing leaves little room between the latch's offset and the loop's closing
      - high
@@ -284,7 +284,7 @@ or signoff/parts/rows_review.toml and rows_sequencing.toml (the project's own). 
      - medium
      - each measure estimated and measured in doc/attempts/ci-time.md, attempt 6
      - .ci/run's lines
-     - missed (CI-b4af8c5): 39 min on 8 cores and 239 core-minutes against 30 min and 160; pending (ci_time)
+     - missed (CI-4f4616c): 35 min on 8 cores and 210 core-minutes against 30 min and 160; pending (ci_time)
    * - I4
      - The drawn core's headroom cannot be read by device name
      - medium
@@ -302,7 +302,7 @@ or signoff/parts/rows_review.toml and rows_sequencing.toml (the project's own). 
      - low
      - threshold from two diode branches, compared by a PMOS pair
      - npn_diode; good_rise, good_fall; dip_ready_low
-     - met (CI-018c25b): 0 of 201; good_trip_margin pending
+     - met (CI-4f4616c): 0 of 201; good_trip_margin pending
    * - READY
      - Documents said READY waits for V_REF's settling and quoted a supply current that counts the benches' load
      - low

@@ -54,7 +54,7 @@ off; the items still open are in signoff/pending.
 |---|---|---|---|
 | VDD, VSS | supply | 2.7 to 3.6 V | analog supply and ground (VSS shared by the logic) |
 | VDDD | supply | 1.08 to 1.32 V | logic supply |
-| CLK | in | VDDD | 1 MHz calibration clock. It may be stopped after READY: GOOD low (VDD below about 2.45 V) clears READY without it, and the next calibration runs when CLK is back |
+| CLK | in | VDDD | 1 MHz calibration clock. It may be stopped after READY: GOOD low (VDD below about 2.43 V) clears READY without it, and the next calibration runs when CLK is back |
 | RST_N | in | VDDD | from the chip's power-on reset; each release starts a calibration |
 | TRIM[5:0] | in | VDDD | PTAT trim code, static; 32 = untrimmed; about 1.25 mV a step at 27 C |
 | VREF | out | analog | 1.0 V; source resistance about R_OUT (80 kOhm): drives gates only |
@@ -63,7 +63,7 @@ off; the items still open are in signoff/pending.
 
 ## Results
 
-Figures are from **run CI-018c25b**: `.ci/run` on a clean clone of commit 018c25b, which ran
+Figures are from **run CI-4f4616c**: `.ci/run` on a clean clone of commit 4f4616c, which ran
 `signoff run` on the three configurations, girder_vref_sequencing beside the other two. Every
 whole-IP bench simulated the drawn core as extracted (capacitance only, selft=0, dummies left out)
 and the other blocks as schematics; signoff's own tables call these runs "schematic". A range gives
@@ -74,8 +74,8 @@ planted fault caught; girder_vref_sequencing and vref_core ended SIGNOFF PASS.
 
 | Row (locked) | Limit | tt | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|
-| offset_cal: amplifier offset after calibration, 10 mismatch samples | <= 1 mV | 0.002 to 0.350 | 0.057 to 0.541 | 0.095 to 0.337 | met |
-| vref_spread: sigma/mean at 27 C, 30 samples | <= 0.00667 | 0.00398 | 0.00396 | 0.00400 | met |
+| offset_cal: amplifier offset after calibration, 10 mismatch samples | <= 1 mV | 0.102 to 0.431 | 0.015 to 0.413 | 0.031 to 0.381 | met |
+| vref_spread: sigma/mean at 27 C, 30 samples | <= 0.00667 | 0.00418 | 0.00416 | 0.00420 | met |
 | tc_box: box TC -40 to 125 C at the best trim code | <= 80 ppm/C | 7.71 (code 32) | 7.71 (code 28) | 6.91 (code 34) | met |
 | tc_box_stretch | <= 40 ppm/C | 7.71 | 7.71 | 6.91 | met (stretch) |
 | psrr_1k: PSRR at 1 kHz | >= 40 dB | 55.7 | 51.5 | 56.0 | met |
@@ -84,8 +84,8 @@ planted fault caught; girder_vref_sequencing and vref_core ended SIGNOFF PASS.
 | idd: supply current with latch and logic, including the benches' VREF load device biased from VDD | <= 100 uA | 67.7 | - | - | met |
 | vref_typ: V_REF, TRIM = 32 | 0.99 to 1.01 V | 1.0002 | - | - | met |
 | vref_corners: V_REF at -40/27/125 C | 0.96 to 1.04 V | 0.9989 to 1.0002 | 1.0018 to 1.0052 | 0.9955 to 0.9974 | met |
-| core_start: core settling after 10 us and 1 ms ramps, -40/27/125 C | <= 20 us | 0 to 12.6 | 0 to 16.2 | 0 to 11.8 | met |
-| model_track: model against transistors, -40 to 125 C | <= 3 mV | 0.124 | 0.109 | 0.111 | met |
+| core_start: core settling after 10 us and 1 ms ramps, -40/27/125 C | <= 20 us | 0 to 12.6 | 0 to 16.1 | 0 to 11.7 | met |
+| model_track: model against transistors, -40 to 125 C | <= 3 mV | 0.106 | 0.109 | 0.113 | met |
 | logic_bench / logic_reset: Icarus bench failures / unknown outputs | 0 / 0 | 0 / 0 | - | - | met |
 | flow_setup / flow_hold: worst slack, slow and fast Liberty, 5% derate | >= 0 ns | 479.30 / 0.109 | - | - | met |
 | flow_route: violations after detailed routing | 0 | 0 | - | - | met |
@@ -104,14 +104,14 @@ review's findings), same run:
 | match_* (10 rows): centroid distance of each matched group (npn, resistors, mirror, cascodes, NMOS pair) / metal over a unit against another of its group | <= 0.05 um / <= 0.01 um2 | 0 / 0 | - | - | met |
 | latch_offset_sigma / latch_offset_max: latch input offset at 1.6 V, 30 samples | <= 10 mV / within +-30 mV | 7.11 / -14.4 to 15.2 | 6.90 / -13.7 to 14.7 | 7.63 / -14.1 to 15.4 | met |
 | cal_code: offset code, -40/27/125 C | 1 to 62 | 32 | 32 | 32 | met |
-| logic_input_max: margin to VDDD + 0.1 V | >= 0 mV | 49.3 to 98.0 | 24.4 to 98.7 | 52.2 to 97.2 | met |
-| good_rise / good_fall: VDD at GOOD's trips, -40/27/125 C | 2.4-2.7 / 2.2-2.6 V | 2.560-2.569 / 2.439-2.448 | 2.570-2.585 / 2.451-2.466 | 2.552-2.559 / 2.433-2.439 | met |
+| logic_input_max: margin to VDDD + 0.1 V | >= 0 mV | 37.1 to 98.0 | 24.4 to 98.7 | 52.2 to 97.2 | met |
+| good_rise / good_fall: VDD at GOOD's trips, -40/27/125 C | 2.4-2.7 / 2.2-2.6 V | 2.545-2.549 / 2.422-2.427 | 2.555-2.566 / 2.434-2.446 | 2.536-2.539 / 2.414-2.417 | met |
 | trim_span_lo / trim_span_hi at 27 C | -60..-40 / 40..60 mV | -44.4 / +43.2 | -44.3 / +43.1 | -44.5 / +43.3 | met |
 | trim_mid_step: TRIM 31 to 32 at 27 C | 0.5 to 2.5 mV | 1.21 | 1.19 | 1.23 | met |
 | dac_lsb / dac_range_neg / dac_range_pos | 0.45-0.55 / >= 15.5 / >= 15 mV | 0.507 / 16.0 / 16.0 | 0.517 / 16.3 / 16.3 | 0.509 / 16.0 / 16.0 | met |
 | tc_code_typ / tc_vref_typ: best trim code and V_REF at it, tt | 28 to 36 / 0.995 to 1.005 V | 32 / 1.0002 | - | - | met |
 | tc_code: best trim code | 8 to 55 | 32 | 28 | 34 | met |
-| offset_drift: offset at -40 and 125 C, code held from 27 C, 10 samples | <= 1 mV | 0.068 to 0.374 | 0.099 to 0.414 | 0.095 to 0.337 | met |
+| offset_drift: offset at -40 and 125 C, code held from 27 C, 10 samples | <= 1 mV | 0.080 to 0.302 | 0.085 to 0.285 | 0.082 to 0.338 | met |
 | model_vref_27: the model's V_REF at 27 C at its best code | 0.99 to 1.01 V | 0.9989 | 0.9989 | 1.0002 | met |
 | noise_floor / noise_resistors: 10 Hz-100 kHz noise, rppd share | >= 10 uV / >= 10 uV | 64.8 / 56.3 | 60.5 / 51.3 | 70.7 / 61.5 | met |
 | noise_wideband: V_REF noise 10 Hz to 100 kHz (estimate from .noise) | <= 50 uV | 64.8 | 60.5 | 70.7 | missed, pending |
@@ -119,7 +119,7 @@ review's findings), same run:
 | vref_close: least V_REF after CAL falls over final V_REF | >= 0.98 | 0.463 to 0.850 | 0.444 to 0.823 | 0.486 to 0.873 | missed, pending (three attempts) |
 | ramp_1ms_vref / ramp_1ms_code: VDD ramp of 1 ms, judged at 850 us | 0.99-1.01 V / 1-62 | 1.0000 / 32 | - | - | met |
 | late_vdd_vref / late_vdd_code: VDD 50 us after VDDD and RST_N | 0.99-1.01 V / 1-62 | 1.0002 / 32 | - | - | met |
-| dip_ready_low / dip_recalibrates / dip_vref: VDD dip to 2.0 V | <= 1 us / >= 145 us / 0.99-1.01 V | 0.63 / 149.3 / 1.0002 | - | - | met |
+| dip_ready_low / dip_recalibrates / dip_vref: VDD dip to 2.0 V | <= 1 us / >= 145 us / 0.99-1.01 V | 0.73 / 149.3 / 1.0002 | - | - | met |
 | clkstop_ready_low / clkstop_recalibrates / clkstop_vref | <= 1 us / >= 163 us / 0.99-1.01 V | 0.56 / 163.3 / 1.0002 | - | - | met |
 | cal_sign: correction against +5 mV and -5 mV put in | 9 to 11 LSB | 10 and 10 | - | - | met |
 | lu_b / metal_wide: own rule check of the drawn core | 0 / 0 | 0 / 0 | - | - | met |
@@ -133,10 +133,11 @@ circuit, extracted core, seeds CI does not use): sigma/mean 0.00406 at tt over 2
 at slow_cold and 0.00452 at fast_hot over 100, against the 0.0045 aimed at; fast_hot misses it by
 0.5 %, within one standard error (about 7 %), and stays on the pending list (design notes, A13).
 
-GOOD's trips with mismatch, outside CI (doc/crossings.md, schematic core): over 30 draws at
-ss_hot, ff_hot_low and ss_cold every draw is within the rows' ranges, with sigma 40 to 49 mV.
-Over 220 draws at ff_hot_low on seeds CI does not use, GOOD never rose in 5 on that corner's
-2.7 V supply. This is on the pending list as good_trip_margin (design notes, A14).
+GOOD's trips with mismatch, outside CI (doc/crossings.md, schematic core): with the first sizes
+of supply_ok's comparator GOOD never rose in 5 of 220 draws at ff_hot_low on that corner's 2.7 V
+supply. With the present sizes every one of 55 draws at ss_hot and 55 at ff_hot_low rose, at
+2.412 to 2.690 V with sigma 44 to 46 mV, but three sigma still reach 2.395 and 2.694 V. This is
+on the pending list as good_trip_margin (design notes, A15).
 
 The drawn core alone (signoff/vref_core.toml, kind analog, same run):
 
@@ -164,7 +165,7 @@ of the flow bench, not the CI run). The model's long records (`make model-sweeps
 sigma/mean 0.00329 to 0.00331, and the trim step 1.20 to 1.41 mV over all 64 codes
 (doc/model.md). The datasheet (doc/datasheet.md) has the curves.
 
-CI time: run CI-b4af8c5 (`.ci/run` on a clean clone of the documents commit b4af8c5, the same circuit and figures as CI-018c25b) took 2380 s (39 minutes) on 8 cores and 14,357 s of CPU (239 core-minutes), over the 30 minutes and 160 core-minutes aimed at. On a 2-core machine it would take, by its CPU time alone, about 120 minutes, the limit there. Run CI-018c25b of the same circuit had taken 3408 s and 355 core-minutes (doc/attempts/ci-time.md). The start-up samples run with trtol 1 until READY and gmin 1e-15, and supply_trip, trim and core_start with gmin 1e-15, against the npn13G2 stalls (design notes, T23 and T24; doc/attempts/ci-time.md).
+CI time: run CI-4f4616c took 2100 s (35 minutes) on 8 cores and 12,614 s of CPU (210 core-minutes), over the 30 minutes and 160 core-minutes aimed at. On a 2-core machine it would take, by its CPU time alone, about 105 minutes, under the 120-minute limit there. Runs of one circuit have differed by a third in CPU time (doc/attempts/ci-time.md). The start-up samples run with trtol 1 until READY and gmin 1e-15, and supply_trip, trim and core_start with gmin 1e-15 and cshunt 1e-17, against the npn13G2 stalls (design notes, T23 and T24).
 
 ## Status
 

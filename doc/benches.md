@@ -125,8 +125,8 @@ input gates sit on INP inside the cell, so such a source is common to both.
 | Bench | Circuit and stimulus | Figures |
 |---|---|---|
 | core_alone | vref_core and startup, 10 us VDD ramp, one unit copy of the bias (4/20 um at VBP, 4/2 um cascode at VBPC) into an ammeter, 60 us | dvbe_vt ((V_E1 - V_E2) / V_T, ln 16 = 2.773 for the 1:8 pair at 2:1 current), dvbe_mv, vbe3_mv, i_u_ua, means of the last 10 us |
-| core_start | vref_blocks, VDD from 0 in ramp_us through 100 Ohm with VDDD present, logic pins as the logic holds them in reset (CAL high, offset and trim codes 32), startup's supply (vdd_su) through an ammeter, the unit copy at xa.vbp and xa.vbpc into an ammeter; trtol 1, gear and gmin 1e-15, and steps of 0.3 us at most on the 1 ms ramp, where GOOD switches | t_settle_us (end of the ramp until I_U stays within 1% of its mean over the last 20 us, 0 if already there), i_core_ua, i_startup_ua, i_vdd_ua |
-| supply_trip | vref_blocks with VDDD present, codes 32, CAL low, supply_ok's supply (vdd_sok) through an ammeter; VDD rises to the corner's supply in 2 ms, falls to 2.0 V in 0.9 ms and holds 0.1 ms | good_rise_v, good_fall_v (VDD where xa.good crosses VDD / 2, counted above 1 V), good_low_max_v (highest GOOD below 2.2 V on the way up), i_supply_ok_ua (mean over 1.9 to 2.0 ms) |
+| core_start | vref_blocks, VDD from 0 in ramp_us through 100 Ohm with VDDD present, logic pins as the logic holds them in reset (CAL high, offset and trim codes 32), startup's supply (vdd_su) through an ammeter, the unit copy at xa.vbp and xa.vbpc into an ammeter; trtol 1, gear, gmin 1e-15 and cshunt 1e-17, and steps of 0.2 us at most on the 1 ms ramp, where GOOD switches | t_settle_us (end of the ramp until I_U stays within 1% of its mean over the last 20 us, 0 if already there), i_core_ua, i_startup_ua, i_vdd_ua |
+| supply_trip | vref_blocks with VDDD present, codes 32, CAL low, supply_ok's supply (vdd_sok) through an ammeter; VDD rises to the corner's supply in 2 ms, falls to 2.0 V in 0.9 ms and holds 0.1 ms; trtol 1, gmin 1e-15 and cshunt 1e-17 | good_rise_v, good_fall_v (VDD where xa.good crosses VDD / 2, counted above 1 V; a run in which GOOD does not rise by the corner's supply prints neither), good_low_max_v (highest GOOD below 2.2 V on the way up), i_supply_ok_ua (mean over 1.9 to 2.0 ms) |
 | trim | vref_blocks with VDDD present, the follower's copy (ictat) to ground, so that VREF carries the PTAT part alone; TRIM steps 32, 0, 63, 31 in one run (32 to 60 us, then 20 us each), so every code sees one mismatch sample; figures are means over the last 5 us of each code | vptat_mid, trim_lsb_mv ((V63 - V0) / 63), trim_span_lo_mv (V0 - V32), trim_span_hi_mv (V63 - V32), trim_step_mid_mv (V32 - V31) |
 | loop | vref_blocks, codes 32, CAL low, broken between amp_out and fol_g by a series AC source (Middlebrook; DC closed), so the latch stays on the amplifier's side | pm_deg (180 + phase of T at unity), ugf_khz, dc_gain_db |
 | amp_ol | the loop bench's circuit with ammeters in vdd_amp, vdd_fol, fol_s and ictat; A = v(amp_out) / (v(xa.vbe3) - v(rct)) whatever the loop around it | dc_gain_db, gbw_khz, ph_gbw_deg, idd_amp_ua, idd_fol_ua (10 us transient after the operating point), ictat_ua, copy_err_pct |

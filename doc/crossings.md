@@ -159,9 +159,10 @@ spread --corner slow_cold --samples 0` gives V_REF 1.003 V at code 32.
 
 ## supply_ok with every npn diode-connected
 
-supply_ok's threshold now comes from two diode branches compared by a PMOS pair (design notes,
-A14). `signoff sim crossings/girder_vref_crossings.toml supply_trip -j 3` on commit 063c890's
-circuit (schematic core, as this configuration simulates it) gives:
+supply_ok's threshold comes from two diode branches compared by a PMOS pair (design notes,
+A14). With its first sizes (a 2u/4u mirror, RT1 of 27 units), `signoff sim
+crossings/girder_vref_crossings.toml supply_trip -j 3` on commit 063c890's circuit (schematic
+core, as this configuration simulates it) gave:
 
 | Figure (supply_trip) | Limit | ss_hot | ss_cold | ff_hot_low | sf_cold | fs_cold | sf_hot | fs_hot | Status |
 |---|---|---|---|---|---|---|---|---|---|
@@ -186,7 +187,26 @@ Every one of these draws is within the rows' ranges, but three sigma of good_ris
 at ff_hot_low. Over 220 more draws at ff_hot_low (`--samples 200 --seed 7000`, stopped after
 120, and `--samples 100 --seed 8000`, seeds CI does not use) GOOD never rose in 5, on that
 corner's 2.7 V supply. The other 215 rose at 2.454 to 2.688 V (mean 2.583 V, sigma 46 mV) and
-fell at 2.339 to 2.560 V. This is pending as good_trip_margin.
+fell at 2.339 to 2.560 V.
+
+With the 3u/6u mirror and RT1 of 26.75 units (design notes, A15) the crossings were run at
+ss_hot and ff_hot_low only (`signoff sim crossings/girder_vref_crossings.toml supply_trip
+--corner ff_hot_low,ss_hot --samples 30`, and `--samples 100 --seed 7000` at each, on the
+circuit of commit 4f4616c). Without mismatch GOOD rises at 2.536 / 2.566 V and falls at 2.420 /
+2.443 V at ss_hot / ff_hot_low. The other five crossings have not been run with these sizes.
+
+With mismatch, 30 draws at ff_hot_low (default seed) rise at 2.507 to 2.660 V (sigma 47 mV).
+The runs of 100 draws on seed 7000 were stopped after 55 draws at each corner:
+
+| Figure (55 draws) | ss_hot | ff_hot_low |
+|---|---|---|
+| good_rise mean / sigma (V) | 2.532 / 0.046 | 2.562 / 0.044 |
+| good_rise lowest to highest (V) | 2.412 to 2.664 | 2.447 to 2.690 |
+| good_fall mean / sigma (V) | 2.416 / 0.043 | 2.439 / 0.041 |
+| good_fall lowest to highest (V) | 2.303 to 2.543 | 2.330 to 2.560 |
+
+Every draw rose, but three sigma of good_rise reach 2.395 V at ss_hot and 2.694 V at
+ff_hot_low (pending, good_trip_margin).
 
 ## The trim span at the corners' own temperatures
 

@@ -24,7 +24,7 @@ minus 4%.
 ## Operation
 
 After VDD and VDDD are up and RST_N is released, the logic waits until the core runs (OK) and VDD
-is above its good level (GOOD, about 2.56 V rising), then for a settle count. During calibration
+is above its good level (GOOD, about 2.55 V rising), then for a settle count. During calibration
 (CAL) the amplifier runs open loop with both input gates on V_BE3, the follower's gate is held at
 VGR so that V_REF is already near its value, and the latch compares the amplifier output with
 VGR once a bit. The SAR sets the 6-bit offset DAC (0.5 mV steps, -16 to +15.5 mV), then the loop
@@ -63,7 +63,7 @@ Absolute maximum ratings are those of the kit's sg13_hv devices and are not char
 
 ## Electrical characteristics
 
-Figures are from run CI-018c25b (`.ci/run` on a clean clone of commit 018c25b, which runs
+Figures are from run CI-4f4616c (`.ci/run` on a clean clone of commit 4f4616c, which runs
 `signoff run` on every configuration) unless the source says otherwise. Min and max are taken
 over the corners tt (typical, 3.3 V, 27 C), slow_cold (ss, 2.7 V, -40 C, resistors, capacitors
 and npn at wcs) and fast_hot (ff, 3.6 V, 125 C, bcs), over -40, 27 and 125 C where the row asks
@@ -75,7 +75,7 @@ schematics; TRIM is 32 unless the condition names the best code.
 |---|---|---|---|---|---|---|
 | V_REF | tt, 27 C, after READY | | 1.0002 | | V | whole IP, extracted |
 | V_REF | every corner, -40, 27 and 125 C | 0.9955 | | 1.0052 | V | whole IP, extracted |
-| V_REF spread, 3 sigma / mean | 27 C, 30 mismatch samples a corner, before trim | | 1.19 | 1.20 | % | DC search, extracted |
+| V_REF spread, 3 sigma / mean | 27 C, 30 mismatch samples a corner, before trim | | 1.25 | 1.26 | % | DC search, extracted |
 | V_REF spread, 3 sigma / mean | 27 C, 200 draws at tt, 100 at slow_cold and fast_hot, seeds CI does not use (`make spread-long`, commit 435f372's circuit) | 1.20 | 1.22 | 1.36 | % | DC search, extracted |
 | Box TC at the best trim code | -40 to 125 C | 6.91 | 7.71 | 7.71 | ppm/C | DC sweep, extracted |
 | Best trim code | | 28 | 32 | 34 | | DC sweep, extracted |
@@ -87,12 +87,12 @@ schematics; TRIM is 32 unless the condition names the best code.
 | PSRR | 1 kHz, VREF loaded | 51.5 | 55.7 | | dB | AC, extracted |
 | Supply current, VDD and VDDD with the logic | tt, including the current of the benches' VREF load device, biased from VDD | | 67.7 | | uA | whole IP, extracted, with OpenSTA's logic power |
 | Start-up time, V_REF within 0.5% and READY | 10 us supply ramp | 41.3 | 43.3 | 47.3 | us | whole IP, extracted |
-| Amplifier offset after calibration | 10 mismatch samples a corner | 0.002 | | 0.541 | mV | whole IP, extracted |
-| Offset drift, code held from 27 C | -40 and 125 C, 10 samples a corner | 0.068 | | 0.414 | mV | DC, extracted |
+| Amplifier offset after calibration | 10 mismatch samples a corner | 0.015 | | 0.431 | mV | whole IP, extracted |
+| Offset drift, code held from 27 C | -40 and 125 C, 10 samples a corner | 0.080 | | 0.338 | mV | DC, extracted |
 | Offset DAC step | | 0.507 | | 0.517 | mV | dac bench (closed loop), extracted core |
 | Offset DAC range | | -15.97 | | +15.95 | mV | dac bench (closed loop), extracted core |
-| GOOD rising threshold | -40 to 125 C, without mismatch (see Limitations) | 2.552 | 2.561 | 2.585 | V | supply_trip, extracted core |
-| GOOD falling threshold | -40 to 125 C, without mismatch | 2.433 | 2.440 | 2.466 | V | supply_trip, extracted core |
+| GOOD rising threshold | -40 to 125 C, without mismatch (see Limitations) | 2.536 | 2.545 | 2.566 | V | supply_trip, extracted core |
+| GOOD falling threshold | -40 to 125 C, without mismatch | 2.414 | 2.422 | 2.446 | V | supply_trip, extracted core |
 | Phase margin of the CTAT loop | | 80.6 | 83.1 | | deg | loop bench, extracted core |
 | Noise density | 10 Hz | 3.01 | 3.60 | 4.59 | uV/sqrt(Hz) | .noise, extracted (estimate) |
 | Noise density | 1 kHz | 306 | 345 | 409 | nV/sqrt(Hz) | .noise, extracted (estimate) |
@@ -102,7 +102,7 @@ schematics; TRIM is 32 unless the condition names the best code.
 
 The noise figures are an estimate from .noise at the operating point after READY, with the clock
 and the latch idle: ngspice has no periodic noise analysis, and the reference is clocked only
-during calibration. The spread rows read sigma/mean 0.00396 to 0.00400 on CI's 30 draws a corner,
+during calibration. The spread rows read sigma/mean 0.00416 to 0.00420 on CI's 30 draws a corner,
 and 0.00406, 0.00400 and 0.00452 at tt, slow_cold and fast_hot on the long record
 (doc/spread-long.md). Over 1000 draws of the model's fitted mismatch terms it is 0.00329 to
 0.00331 (`make model-sweeps` on commit 435f372, model): the model's terms miss about 2.5 mV of
@@ -110,7 +110,7 @@ the transistors' spread, which a paired run at fast_hot puts on Q3, the copies a
 (design notes, A13).
 
 The model (doc/model.md) tracks the transistors' V_REF(T) within 0.12 mV at every corner (row
-model_track, run CI-018c25b); its sweeps give the trim transfer, the TC at every code and the spread
+model_track, run CI-4f4616c); its sweeps give the trim transfer, the TC at every code and the spread
 curves below.
 
 ## Typical characteristics
@@ -122,11 +122,11 @@ run CI-6fb9fbf), with the model's curve (dashed, `make model-sweeps` on commit 4
 
 ![PSRR](img/psrr.png)
 
-PSRR against frequency (extracted core, run CI-018c25b).
+PSRR against frequency (extracted core, run CI-4f4616c).
 
 ![Start-up](img/startup.png)
 
-Start-up and calibration at tt, 27 C (whole IP, extracted core, run CI-018c25b). The dip of V_REF when
+Start-up and calibration at tt, 27 C (whole IP, extracted core, run CI-4f4616c). The dip of V_REF when
 CAL falls is described under Limitations.
 
 ![Trim transfer](img/trim_transfer.png)
@@ -136,11 +136,11 @@ V_REF against the trim code at 27 C (solid), -40 C (dotted) and 125 C (dashed) a
 ![Offset after calibration](img/offset_cal.png)
 
 Amplifier offset after calibration, 10 mismatch samples at each corner (whole IP, extracted core,
-run CI-018c25b).
+run CI-4f4616c).
 
 ![Noise density](img/noise.png)
 
-V_REF noise density after READY (extracted core, run CI-018c25b, an estimate from .noise).
+V_REF noise density after READY (extracted core, run CI-4f4616c, an estimate from .noise).
 
 ![V_REF spread](img/vref_spread.png)
 
@@ -158,15 +158,15 @@ block over the resistor row and the npn array below it; every unit is named by i
 ## Limitations
 
 - V_REF falls to 0.44 to 0.87 of its final value when CAL falls at the end of the calibration,
-  because the amplifier leaves its open-loop state at a rail (run CI-018c25b;
+  because the amplifier leaves its open-loop state at a rail (run CI-4f4616c;
   doc/attempts/vref-close.md, three attempts). READY comes 3 cycles after CAL falls. At
   slow_cold, with and without mismatch, it rises while V_REF is still outside its 0.5 % band
   (and at tt, -40 C, just before V_REF enters it), so there READY fails as a sign that VREF
   has settled. The start-up time counts the later of the two.
-- GOOD's thresholds vary with mismatch by 40 to 49 mV (sigma over 30 draws at ss_hot,
-  ff_hot_low and ss_cold, schematic core, outside CI; doc/crossings.md). At ff_hot_low GOOD
-  never rose on a 2.7 V supply in 5 of 220 draws, so such a die does not start its calibration
-  at the bottom of the supply range.
+- GOOD's thresholds vary with mismatch by 44 to 46 mV (sigma over 55 draws at each of ss_hot
+  and ff_hot_low, schematic core, outside CI; doc/crossings.md). Every draw rose by 2.690 V, but
+  three sigma of the rising threshold reach 2.694 V at ff_hot_low and 2.395 V at ss_hot, so a
+  die at the tail can fail to start its calibration at VDD 2.7 V.
 - The noise is above the project's design targets of 50 uV rms (10 Hz to 100 kHz) and 20 uV rms
   (0.1 to 10 Hz). The core's diode-side mirror PMOS and the follower's mirror pair dominate it.
 - V_REF follows VDD by about 1.45 mV/V (the project aims at 0.5 mV/V) and PSRR at 1 kHz is 51.5

@@ -19,20 +19,19 @@ figures are in the CI signoff run (README, Results).
   0.2 pF while VDD ramps; it turns on a 1u/4u injector into SU; two inverters make OK. 0.006 to
   0.24 uA after start-up (core_start).
 - **supply_ok.** A bandgap threshold of its own, from two diode branches on the divided VDD
-  (RT2 + RT1 = 29 units over RB = 20 units, RT2 shorted once GOOD is high). RLA (14 units) feeds
-  QA (4 npn13G2 units) and makes TA; RLB (28 units) and RP (10.5 units) feed QB (32 units) and
-  make TB. TA and TB meet only where V_BE(QA) - V_BE(QB) = V_T ln 16 stands across RP, which puts
-  the trip at about 2.45 (V_BE(QA) + 0.45 V), flat over temperature and free of any copy of the
-  core's current (failures A8 and A14). Every npn is diode-connected. A PMOS pair (10u/8u, bulk
-  on its I_U/2 tail) with a 2u/4u NMOS mirror over 5 rppd units each compares TA with TB, and a
-  second stage drives OUT1 to the rails. A second comparator checks that the core carries about
-  2/3 of its nominal current (copies of I_U/4). GOOD rises at 2.552 to 2.585 V and falls at
-  2.433 to 2.466 V at tt, slow_cold and fast_hot, -40/27/125 C (supply_trip in run CI-018c25b,
-  extracted core), and at 2.551 to 2.586 / 2.438 to 2.463 V at the seven crossings
-  (doc/crossings.md). In a dip of VDD at 1.3 V/us GOOD falls 0.53 to 0.66 us after VDD passes
-  2.3 V at the three corners (scratch, failure A14), and READY 0.63 us at tt (dip_ready_low in
-  run CI-018c25b). It draws 3.40 to 6.35 uA over the supply_trip runs, 4.59 uA at tt, 27 C,
-  3.3 V, of which the divider and its branches take 1.69 uA (scratch operating point), over its
+  (RT2 + RT1 = 28.75 units over RB = 20 units, RT2 shorted once GOOD is high). RLA (14 units)
+  feeds QA (4 npn13G2 units) and makes TA; RLB (28 units) and RP (10.5 units) feed QB (32 units)
+  and make TB. TA and TB meet only where V_BE(QA) - V_BE(QB) = V_T ln 16 stands across RP, which
+  puts the trip at about 2.44 (V_BE(QA) + 0.45 V), flat over temperature and free of any copy of
+  the core's current (failures A8 and A14). Every npn is diode-connected. A PMOS pair (10u/8u,
+  bulk on its I_U/2 tail) with a 3u/6u NMOS mirror over 5 rppd units each compares TA with TB
+  (failure A15), and a second stage drives OUT1 to the rails. A second comparator checks that
+  the core carries about 2/3 of its nominal current (copies of I_U/4). GOOD rises at 2.536 to
+  2.566 V and falls at 2.414 to 2.446 V at tt, slow_cold and fast_hot, -40/27/125 C (supply_trip
+  in run CI-4f4616c, extracted core). In a dip of VDD at 1.3 V/us GOOD falls 0.67 to 0.73 us
+  after VDD passes 2.3 V at the three corners (scratch, failure A15), and READY 0.73 us at
+  tt (dip_ready_low in run CI-4f4616c). It draws 3.25 to 6.36 uA over the supply_trip runs,
+  4.60 uA at tt, 27 C, 3.3 V, of which the divider and its branches take about 1.7 uA, over its
   3 uA budget.
 - **ptat_trim.** Always-on 2 unit pairs + a 1/16 and a 1/32 unit, and six bits from a PMOS M-2M divider,
   each steered to VREF or VSS by a PMOS pair. LSB 1.42 mV at 27 C (span -45.5/+44.3 mV at tt,
@@ -306,16 +305,21 @@ figures are in the CI signoff run (README, Results).
   0.25 uA. The pair of 10u/8u on I_U/2 with a degenerated 2u/4u mirror takes 0.64 / 0.66 /
   0.53 us at tt / slow_cold / fast_hot (a scratch copy of supply_trip with the dip). A 20u/4u
   pair was as fast but moved the trip up by 0.1 V at 125 C through its output conductance.
-  With mismatch GOOD's trips spread more than the Brokaw comparator's (31 mV over 10 draws at
-  ss_hot). Over 30 draws at ss_hot and ff_hot_low and 27 at ss_cold (doc/crossings.md, schematic
-  core) good_rise has a sigma of 49, 47 and 40 mV, and the highest draw is 2.691 V at
-  ff_hot_low. A 1 mV source in series (scratch copies at ff_hot_low and ss_cold) moves good_rise
-  by 22 mV at the pair's gate, 9 mV at the mirror's, 18 mV at QA's emitter and 16 mV at QB's.
-  With the kit's draws (0.50 mV a pair device, 2.5 mV a mirror device, 2.6 mV an npn unit at
-  27 C) that is about 31 mV from the mirror, 23 mV from QA, 16 mV from the pair and 7 mV from QB.
-  Three sigma of the rising trip reach 2.72 V at ff_hot_low, over its 2.7 V, and in 5 of 220
-  further draws there GOOD never rose on the 2.7 V supply (pending, good_trip_margin;
-  doc/attempts/good-trip.md).
+
+- **A15. GOOD never rose on a 2.7 V supply in 5 of 220 draws at ff_hot_low** (seeds 7000 and
+  8000 of the crossings configuration, outside CI) with the comparator of A14. Over 30 draws at
+  ss_hot, ff_hot_low and ss_cold the rising trip's sigma was 40 to 49 mV, against 31 mV over 10
+  draws for the Brokaw comparator. Cause: a 1 mV source in series (scratch copies at ff_hot_low
+  and ss_cold) moves good_rise by 22 mV at the pair's gate, 9 mV at the mirror's, 18 mV at QA's
+  emitter and 16 mV at QB's. With the kit's draws (0.50 mV a pair device, 2.5 mV a 2u/4u mirror
+  device, 2.6 mV an npn unit at 27 C) the mirror gave about 31 mV, QA 23 mV, the pair 16 mV and
+  QB 7 mV, and the trips sat about 20 mV above the middle of their ranges. Fix: the mirror at
+  3u/6u (1.65 mV a device, 8.3 mV of trip per mV) and RT1 at 26.75 units. A 4u/8u mirror let
+  GOOD fall 0.81 us into a dip, and 10 units of degeneration kept GOOD from rising at 125 C
+  (doc/attempts/good-trip.md). Over 55 draws at each of ff_hot_low and ss_hot (seed 7000,
+  outside CI) GOOD then rose at 2.447 to 2.690 V and 2.412 to 2.664 V, with sigma 44 and 46 mV.
+  Every draw rose within good_rise's range, but three sigma reach 2.694 V at ff_hot_low and
+  2.395 V at ss_hot, so the aim stays pending (good_trip_margin).
 
 ### ctat_amp, ctat_follower
 
@@ -676,7 +680,14 @@ right strapped into R_CTAT's four units in parallel; LVS catches it as before.
   core_start gmin 1e-15 and 0.3 us on the 1 ms ramp; the start-up samples keep T23's settings.
   On commit 063c890's circuit every run of those benches then went through (`signoff sim` of
   startup, trim, core_start and supply_trip at the three corners, girder_vref_sequencing, and
-  trim under the planted fault trim_bit5_shunt), and so did every run of CI-018c25b.
+  trim under the planted fault trim_bit5_shunt), and so did every run of CI-018c25b. With the
+  3u/6u mirror of failure A15 supply_trip at tt, -40 C stalled again as VDD passed 0.54 V and
+  went through with cshunt 1e-17. In run CI-1c4fd7a core_start's 1 ms ramp at fast_hot, -40 C
+  stopped as VDD passed 0.5 V, and with cshunt alone the one at slow_cold, 27 C; with cshunt and
+  0.2 us all 18 cases went through (`signoff sim` of core_start). In run CI-3a5bf04 trim at tt
+  stopped at 1.9 us under the planted fault trim_bit5_shunt and went through with cshunt, as did
+  the other five trim runs on copies of that run's decks. supply_trip, trim and core_start now
+  take cshunt 1e-17, and core_start 0.2 us on the 1 ms ramp.
 - **T8. Operating points of fast_hot mismatch samples stop in the search** ("timestep too
   small ... xcore.xq1_1" at 27 C after gmin, source and transient stepping; 6 of 10 drift
   samples in a first run). The same samples stop in the deck with every block (vref_analog).
@@ -896,8 +907,9 @@ clock and keep their two flops.
   of change 13 mended it but broke the DC searches at fast_hot (T9); a preset whose idle devices
   leave o1 and d1 alone (switched off at their sources, not only at their gates) is the next try
   (doc/attempts/vref-close.md).
-- **supply_ok draws 4.59 uA** at tt, 27 C (3.40 to 6.35 uA over the corners, supply_trip)
-  against its 3 uA budget: the divider with its threshold branches takes 1.69 uA at 3.3 V, the
+- **supply_ok draws 4.60 uA** at tt, 27 C (3.25 to 6.36 uA over the corners, supply_trip in
+  run CI-4f4616c) against its 3 uA budget: the divider with its threshold branches takes about
+  1.7 uA at 3.3 V, the
   comparator's tail I_U/2 and three I_U/4 copies on VBP (the two check branches and the check's
   bias) most of the rest.
 - **vref_core at ss, 125 C has little headroom at the bottom of the supply range**: a unit's V_SG

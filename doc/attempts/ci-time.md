@@ -300,6 +300,17 @@ npn13G2 and adds 41 rppd and 3 MOS to it (144 rppd and 24 MOS in all). Measured 
   simulations at a time, ran beside it. The same circuit took a third less CPU than in run
   CI-018c25b, on a machine of the same kind (8 cores) after a restart. The cause is not known.
 
+With supply_ok's 3u/6u mirror and RT1 of 26.75 units (design notes, A15), on clean clones:
+
+- Run CI-1c4fd7a was stopped in its faults check: core_start's 1 ms ramp at fast_hot, -40 C had
+  stopped at the core's npn units in the spec check (T24).
+- Run CI-3a5bf04: 2234 s and 13,571 s of CPU (226 core-minutes), SIGNOFF FAIL on the faults
+  check alone (trim under trim_bit5_shunt stopped at 1.9 us, T24). Niced scratch simulations
+  ran beside it.
+- Run CI-4f4616c: 2100 s (35 minutes) and 12,614 s of CPU (210 core-minutes), exit 0:
+  girder_vref SIGNOFF OPEN with every failing item pending and every planted fault caught,
+  vref_core and girder_vref_sequencing SIGNOFF PASS. Niced scratch simulations ran beside it.
+
 ## What stays open
 
 Run CI-16b5e03 took 1799 s on 8 cores and 11,558 s of CPU (192 core-minutes) with start-up runs

@@ -1,12 +1,13 @@
-# GOOD's trips with mismatch (aim good_trip_margin)
+# GOOD's trips with mismatch
 
 supply_ok's threshold comes from two diode branches on the divided VDD, compared by a PMOS pair
-over a degenerated NMOS mirror (design notes, supply_ok and A14). Without mismatch GOOD rises
-at 2.552 to 2.585 V and falls at 2.433 to 2.466 V (run CI-018c25b), inside the rows' 2.4 to
-2.7 V and 2.2 to 2.6 V. With mismatch the rising trip has a sigma of 40 to 49 mV over 30 draws
-at ss_hot, ff_hot_low and ss_cold, and three sigma reach 2.72 V at ff_hot_low (doc/crossings.md).
-Over 220 draws at ff_hot_low GOOD never rose in 5 on that corner's 2.7 V supply. The aim is
-three sigma inside both ranges at every corner.
+over a degenerated NMOS mirror (design notes, supply_ok, A14 and A15). With the first sizes
+(a 2u/4u mirror, RT1 of 27 units, commit 018c25b) GOOD rose at 2.552 to 2.585 V and fell at
+2.433 to 2.466 V without mismatch (run CI-018c25b), inside the rows' 2.4 to 2.7 V and 2.2 to
+2.6 V. With mismatch the rising trip had a sigma of 40 to 49 mV over 30 draws at ss_hot,
+ff_hot_low and ss_cold, three sigma reached 2.72 V at ff_hot_low (doc/crossings.md), and over
+220 draws there GOOD never rose in 5 on that corner's 2.7 V supply. The aim is three sigma
+inside both ranges at every corner. Attempt 4 is the product.
 
 A 1 mV source in series (scratch copies of supply_trip at ff_hot_low and ss_cold) gives each
 term's weight on good_rise, and the kit's draws give its sigma:
@@ -22,9 +23,9 @@ The resistors add little: a rppd unit of 0.5u/100u draws 0.30 % (200 units in on
 operating point), so the divider's ratio moves the trip by about 1.3 mV. The npn terms grow with
 V_T, so the sum is about 43 mV at 27 C and 47 mV at 125 C, as the draws show.
 
-Every attempt below also lowered the divider's tap, RT1 from 27 to 26.5 units (a half unit of
-two in parallel), to move both trips about 26 mV down towards the middle of their ranges. Each
-was run from a clean clone of commit 018c25b with cells/gen_core_cells.py changed, by
+Attempts 1 to 3 also lowered the divider's tap, RT1 from 27 to 26.5 units (a half unit of two
+in parallel), to move both trips about 26 mV down towards the middle of their ranges. Each was
+run from a clean clone of commit 018c25b with cells/gen_core_cells.py changed, by
 `signoff sim signoff/girder_vref.toml supply_trip --corner tt,slow_cold,fast_hot` (extracted
 core) and `signoff sim crossings/girder_vref_crossings.toml supply_trip` (schematic core). The
 dip figure is the time from VDD passing 2.3 V to GOOD's fall in a scratch copy of supply_trip
@@ -64,15 +65,31 @@ with `cshunt=1e-17` added to the bench's options (2.530 / 2.407 V). In the dip G
 | good_fall lowest to highest (V) | 2.331 to 2.489 | 2.364 to 2.507 |
 
 Three sigma now lie under 2.7 V at ff_hot_low (2.661 V), but reach 2.391 V at ss_hot, under the
-2.4 V bottom of good_rise: the tap went down too far. The sigma fell by a sixth, not by the
-quarter the terms promised. The attempt is kept on branch tripmargin (cells and the bench's
-cshunt) and did not land. Its stall at tt, -40 C shows that the matrix has changed, and each
-such change has so far brought back stalls in other whole-IP runs (design notes, T23 and T24),
-which only a whole CI run finds. That run did not fit in this work.
+2.4 V bottom of good_rise, so the tap went down too far. The attempt is kept on branch
+tripmargin.
+
+## Attempt 4: mirror 3u/6u and RT1 of 26.75 units (the product)
+
+RT1 takes a half and a quarter unit (two and four units in parallel). Without mismatch GOOD
+rises at 2.536 to 2.566 V and falls at 2.414 to 2.446 V at tt, slow_cold and fast_hot, -40, 27
+and 125 C (run CI-4f4616c), and at 2.536 / 2.566 V at ss_hot / ff_hot_low (crossings
+configuration). In the dip GOOD falls 0.73 / 0.72 / 0.67 us after VDD passes 2.3 V. 30 draws at
+ff_hot_low rise at 2.507 to 2.660 V (mean 2.575 V, sigma 47 mV): the mismatch draws are dealt
+afresh with the four new units, and 30 draws do not tell a sigma within a sixth.
+Over 55 draws at each of ff_hot_low and ss_hot (seed 7000, stopped after 55) GOOD rose at
+2.447 to 2.690 V (mean 2.562 V, sigma 44 mV) and 2.412 to 2.664 V (mean 2.532 V, sigma 46 mV),
+and fell at 2.330 to 2.560 V and 2.303 to 2.543 V. Every draw rose within 2.4 to 2.7 V, but
+three sigma of the rising trip reach 2.694 V at ff_hot_low and 2.395 V at ss_hot, just inside
+and just outside the range. The sigma fell by about a tenth, not by the sixth that the terms
+promised, so one of the terms is larger than its estimate or one is missing. The aim is not
+met.
+
+The new matrix brought back the npn13G2 stalls in three benches: supply_trip at tt, -40 C,
+core_start's 1 ms ramp at fast_hot, -40 C (run CI-1c4fd7a) and trim at tt under the planted
+fault trim_bit5_shunt (run CI-3a5bf04). They now take cshunt 1e-17, and core_start a 0.2 us
+step limit on that ramp (design notes, T24).
 
 ## What would close it
 
-RT1 at 26.75 units (four units in parallel for the quarter) would put the means about 13 mV
-higher, with three sigma at about 2.40 V at ss_hot and 2.68 V at ff_hot_low, still at the
-bottom's edge. The sigma must fall too, and the QA term is then the largest: QA of 8 units with
-QB of 64 would take about a third off both npn terms, at 36 more npn13G2 in every whole-IP run.
+The QA term is the largest left (about 30 mV at 125 C). QA of 8 units with QB of 64 would take
+about a third off both npn terms, at 36 more npn13G2 in every whole-IP run.
