@@ -75,7 +75,7 @@ rises at 2.536 to 2.566 V and falls at 2.414 to 2.446 V at tt, slow_cold and fas
 and 125 C (run CI-4f4616c), and at 2.536 / 2.566 V at ss_hot / ff_hot_low (crossings
 configuration). In the dip GOOD falls 0.73 / 0.72 / 0.67 us after VDD passes 2.3 V. 30 draws at
 ff_hot_low rise at 2.507 to 2.660 V (mean 2.575 V, sigma 47 mV): the mismatch draws are dealt
-afresh with the four new units, and 30 draws do not tell a sigma within a sixth.
+afresh with the five more rppd units, and 30 draws do not tell a sigma within a sixth.
 Over 55 draws at each of ff_hot_low and ss_hot (seed 7000, stopped after 55) GOOD rose at
 2.447 to 2.690 V (mean 2.562 V, sigma 44 mV) and 2.412 to 2.664 V (mean 2.532 V, sigma 46 mV),
 and fell at 2.330 to 2.560 V and 2.303 to 2.543 V. Every draw rose within 2.4 to 2.7 V, but
